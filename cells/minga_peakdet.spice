@@ -1,0 +1,76 @@
+* ------------------------------------------------------------------------------
+* minga_peakdet.spice  Summed peak detector with vref replica
+* ------------------------------------------------------------------------------
+.subckt minga_peakdet outp outn vref vpk vrp ib en vdd vss
+
+* ---- Bias --------------------------------------------------------------------
+XMB   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=5    l=1
++     ad=1.45 as=1.45 pd=10.6 ps=10.6                     $ 25 uA in
+
+* ---- Peak followers and hold capacitors ---------------------------------------
+XMDp  vdd  outp pkp  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5
++     ad=0.29 as=0.29 pd=2.6  ps=2.6                      $ Vgs 0.78 V at ss_cold keeps vpk low
+XMDn  vdd  outn pkn  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5
++     ad=0.29 as=0.29 pd=2.6  ps=2.6
+XCHp  pkp  vss  sky130_fd_pr__cap_mim_m3_1 w=35 l=35        $ 2.45 pF
+XCHn  pkn  vss  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XMBp  pkp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1.05 l=2.1
++     ad=0.3  as=0.3  pd=2.7  ps=2.7                      $ 2.5 uA bleed, 1 V/us
+XMBn  pkn  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1.05 l=2.1
++     ad=0.3  as=0.3  pd=2.7  ps=2.7
+
+* ---- Sum of both pins --------------------------------------------------------
+* Averaging the two peaks cancels a differential offset of the output.
+XRAp  pkp  vpk  vss  sky130_fd_pr__res_high_po_0p35 l=49.3   $ 50 k
+XRAn  pkn  vpk  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
+
+* ---- Replica at the output common mode -----------------------------------------
+* The vref/4 shift is added at the replica's gate, so it passes the body
+* effect of the follower exactly as the peaks do.
+XRCp  outp cm   vss  sky130_fd_pr__res_high_po_0p35 l=19.1   $ 20 k, 10 k seen from cm
+XRCn  outn cm   vss  sky130_fd_pr__res_high_po_0p35 l=19.1
+XMR   vdd  cm   vrp  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5
++     ad=0.29 as=0.29 pd=2.6  ps=2.6
+XMRB  vrp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1.68 l=2.1
++     ad=0.44 as=0.44 pd=3.6  ps=3.6                      $ 4 uA, set for 200 mVpp at tt
+
+* ---- vref to current ---------------------------------------------------------
+XMN1  pd   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=1
++     ad=0.29 as=0.29 pd=2.6  ps=2.6                      $ 5 uA
+XMPD  pd   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=1
++     ad=0.58 as=0.58 pd=4.6  ps=4.6
+XMPT  tv   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=1
++     ad=0.58 as=0.58 pd=4.6  ps=4.6
+XMV1  mv   vref tv   vdd  sky130_fd_pr__pfet_01v8 w=4    l=1
++     ad=1.16 as=1.16 pd=8.6  ps=8.6
+XMV2  gv   fb   tv   vdd  sky130_fd_pr__pfet_01v8 w=4    l=1
++     ad=1.16 as=1.16 pd=8.6  ps=8.6
+XMV3  mv   mv   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=1
++     ad=0.58 as=0.58 pd=4.6  ps=4.6
+XMV4  gv   mv   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=1
++     ad=0.58 as=0.58 pd=4.6  ps=4.6
+XCC   gv   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10        $ 0.2 pF
+XMVI  dv   gv   fb   vss  sky130_fd_pr__nfet_01v8 w=4    l=1
++     ad=1.16 as=1.16 pd=8.6  ps=8.6
+* Two sections equal to the common-mode resistors, so the shift is exactly
+* vref/4 at every corner.
+XRV1  fb   f1   vss  sky130_fd_pr__res_high_po_0p35 l=19.1
+XRV2  f1   vss  vss  sky130_fd_pr__res_high_po_0p35 l=19.1   $ 40 k, 5 uA at 200 mV
+
+* ---- Shift current into cm ----------------------------------------------------
+XMPI  dv   dv   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=1
++     ad=1.16 as=1.16 pd=8.6  ps=8.6
+XMS1  cm   dv   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=1
++     ad=1.16 as=1.16 pd=8.6  ps=8.6
+
+* ---- Reset by en low ---------------------------------------------------------
+XMI1  enb  en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15
++     ad=0.29 as=0.29 pd=2.6  ps=2.6
+XMI2  enb  en   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15
++     ad=0.15 as=0.15 pd=1.6  ps=1.6
+XMRp  pkp  enb  vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15
++     ad=0.58 as=0.58 pd=4.6  ps=4.6
+XMRn  pkn  enb  vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15
++     ad=0.58 as=0.58 pd=4.6  ps=4.6
+
+.ends

@@ -1,0 +1,32 @@
+* ------------------------------------------------------------------------------
+* minga_post.spice  Resistively loaded post amplifier
+* ------------------------------------------------------------------------------
+.subckt minga_post inp inn outp outn ib vdd vss
+
+* ---- Loads -------------------------------------------------------------------
+XRLp  vdd  outp vss  sky130_fd_pr__res_high_po_5p73 l=7.2    $ 480 ohm, 0.36 V drop
+XRLn  vdd  outn vss  sky130_fd_pr__res_high_po_5p73 l=7.2
+
+* ---- Input pair --------------------------------------------------------------
+XM1   outn inp  tail vss  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=6
++     ad=5    as=5    pd=40  ps=40                        $ gm/ID 10 at 0.75 mA
+XM2   outp inn  tail vss  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=6
++     ad=5    as=5    pd=40  ps=40
+
+* ---- Tail mirror -------------------------------------------------------------
+XMB   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=4   l=0.5
++     ad=1.16 as=1.16 pd=8.6 ps=8.6                       $ 50 uA in
+XMT   tail ib   vss  vss  sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24
++     ad=18   as=18   pd=150 ps=150                       $ x30, 1.5 mA
+
+* ---- Dummies -----------------------------------------------------------------
+XD1   vss  vss  vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=0.15
++     ad=1.45 as=1.45 pd=10.6 ps=10.6
+XD2   vss  vss  vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=0.15
++     ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* ---- Wire load estimates -----------------------------------------------------
+Cwire_outp outp vss  15f
+Cwire_outn outn vss  15f
+
+.ends

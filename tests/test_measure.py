@@ -1,0 +1,560 @@
+# ------------------------------------------------------------------------------
+# test_measure.py  Waveform figures on known waveforms
+# ------------------------------------------------------------------------------
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import make_cases as cases
+from minga import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "py" / "minga" / "measure.py"
+NS = 1e-9
+UI = 800e-12
+
+
+# ---- Helpers -----------------------------------------------------------------
+
+def run(*args, cwd=ROOT, env=None):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    environment.update(env or {})
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], cwd=cwd,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def case(name):
+    return CASES / name
+
+
+def printed(result):
+    """Figures and withheld names of a successful run."""
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    values, withheld = {}, {}
+    for line in result.stdout.splitlines():
+        if line.startswith("# "):
+            name, reason = line[2:].split(" not printed: ")
+            withheld[name] = reason
+        else:
+            name, value = line.split(" = ")
+            assert "e" not in value.lower(), line
+            values[name] = float(value)
+    return values, withheld
+
+
+def assert_refused(result):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert lines[0].startswith("measure: ")
+    assert "Traceback" not in result.stderr
+
+
+def by_name(figures):
+    return {figure.name: figure for figure in figures}
+
+
+def pm_from_zeta(zeta):
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+
+
+def reference_step(level_db, t_step, t_stop, span=100 * NS):
+    """Settling time and overshoot of an analytic envelope in dB, on a fine grid."""
+    time = np.linspace(t_step, t_stop, 1_000_001)[1:]
+    level = level_db(time)
+    final = level[time >= t_stop - span].mean()
+    outside = np.flatnonzero(np.abs(level - final) > 1.0)
+    settle = (time[outside[-1]] - t_step) / NS
+    first = outside[0]
+    side = np.sign(level[first] - final)
+    back = first + np.flatnonzero(side * (level[first:] - final) <= 0)[0]
+    overshoot = max(0.0, float((-side * (level[back:] - final)).max()))
+    return settle, overshoot
+
+
+# ---- Case files --------------------------------------------------------------
+
+def test_cases_match_their_generator(tmp_path):
+    written = cases.write(tmp_path)
+    assert written
+    for name in written:
+        assert (tmp_path / name).read_bytes() == case(name).read_bytes(), name
+
+
+def test_cases_carry_banner_and_stay_small():
+    for path in CASES.glob("*.txt"):
+        assert path.read_text().splitlines()[0] == cases.BANNER, path.name
+        assert path.stat().st_size < 200_000, path.name
+
+
+# ---- Garbled input -----------------------------------------------------------
+
+GARBLED = ["garbled_empty.txt", "garbled_header_only.txt", "garbled_one_row.txt",
+           "garbled_no_vout.txt", "garbled_text.txt", "garbled_nan.txt",
+           "garbled_truncated.txt", "garbled_backwards.txt", "no_such_file.txt"]
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_garbled_file_is_refused(name):
+    assert_refused(run("acquire", case(name)))
+
+
+@pytest.mark.parametrize("command", [["step"], ["loop", "--t-up-ns", "20", "--t-down-ns", "60"]])
+def test_garbled_file_is_refused_by_every_command(command):
+    assert_refused(run(command[0], case("garbled_text.txt"), *command[1:]))
+    assert_refused(run(command[0], case("garbled_truncated.txt"), *command[1:]))
+
+
+def test_zero_byte_file_is_refused(tmp_path):
+    (tmp_path / "empty.txt").write_text("")
+    assert_refused(run("acquire", "empty.txt", "--dir", tmp_path))
+
+
+def test_file_without_header_is_refused(tmp_path):
+    rows = case("acquire_short.txt").read_text().splitlines()[2:]
+    (tmp_path / "bare.txt").write_text("\n".join(rows) + "\n")
+    result = run("acquire", tmp_path / "bare.txt")
+    assert_refused(result)
+    assert "header" in result.stderr
+
+
+def test_garbled_base_is_clean():
+    values, withheld = printed(run("acquire", case("acquire_short.txt")))
+    assert not withheld
+    assert values["vout_mvpp"] == pytest.approx(200.0, abs=0.01)
+    assert values["ddj_ui"] == pytest.approx(0.0, abs=1e-4)
+    assert values["acquire_ns"] == 0
+    assert values["idd_ma"] == pytest.approx(12.0, abs=1e-6)
+
+
+def test_missing_column_is_refused(tmp_path):
+    assert_refused(run("startup", case("acquire_short.txt"), "--live", case("bias_live.txt")))
+    lines = case("acquire_short.txt").read_text().splitlines()[1:]
+    without_vc = [" ".join(field for index, field in enumerate(line.split()) if index != 2) for line in lines]
+    (tmp_path / "without_vc.txt").write_text("\n".join(without_vc) + "\n")
+    assert printed(run("acquire", tmp_path / "without_vc.txt"))[0]
+    assert_refused(run("acquire", tmp_path / "without_vc.txt", "--vc-lo", "0.2", "--vc-hi", "1.6"))
+
+
+def test_columns_are_found_by_name(tmp_path):
+    lines = case("acquire_200mv.txt").read_text().splitlines()
+    order = [4, 2, 0, 3, 1]
+    shuffled = [" ".join(line.split()[index] for index in order) for line in lines[1:]]
+    (tmp_path / "shuffled.txt").write_text("\n".join(shuffled) + "\n")
+    assert printed(run("acquire", tmp_path / "shuffled.txt")) == \
+        printed(run("acquire", case("acquire_200mv.txt")))
+
+
+def test_bad_options_give_one_line():
+    assert_refused(run("loop", case("agc_loop_a.txt")))
+    assert_refused(run("acquire", case("acquire_200mv.txt"), "--vc-lo", "0.2"))
+    assert_refused(run("acquire", case("acquire_200mv.txt"), "--vc-lo", "1.5", "--vc-hi", "0.5"))
+    assert_refused(run("acquire", case("acquire_200mv.txt"), "--t-end-ns", "900"))
+    assert_refused(run("acquire", case("acquire_200mv.txt"), "--t-end-ns", "80"))
+    assert_refused(run("frobnicate", case("acquire_200mv.txt")))
+
+
+# ---- Crossings and grid ------------------------------------------------------
+
+def test_crossings_interpolate_both_edges():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([-1.0, 3.0, 3.0, -1.0, -1.0])
+    assert measure.zero_crossings(time, signal) == pytest.approx([0.25, 2.75])
+
+
+def test_grid_phase_wraps_about_the_edge():
+    crossings = np.arange(40) * UI + np.where(np.arange(40) % 2, 0.03, -0.03) * UI + 5 * NS
+    phase = measure.grid_phase(crossings, UI)
+    assert math.remainder(phase - 5 * NS, UI) == pytest.approx(0.0, abs=1e-15)
+    deviation = measure.grid_deviation(crossings, phase, UI)
+    assert (deviation.max() - deviation.min()) / UI == pytest.approx(0.06)
+
+
+def test_bit_centres_lie_half_a_ui_from_edges():
+    centres = measure.bit_centres(0.1 * UI, UI, 0.0, 10 * UI)
+    assert len(centres) == 10
+    assert centres[0] == pytest.approx(0.6 * UI)
+    assert np.diff(centres) == pytest.approx(np.full(9, UI))
+
+
+# ---- Acquisition -------------------------------------------------------------
+
+def test_acquire_rising_amplitude():
+    values, withheld = printed(run("acquire", case("acquire_200mv.txt")))
+    tau = cases.ACQUIRE_200["tau"] / NS
+    assert not withheld
+    assert values["vout_mvpp"] == pytest.approx(200.0, abs=0.1)
+    assert values["ddj_ui"] == pytest.approx(0.10, abs=0.002)
+    assert values["acquire_ns"] == pytest.approx(-tau * math.log(1 - 10 ** (-1 / 20)), abs=0.3)
+    assert values["idd_ma"] == pytest.approx(10 + 5 * (600 - 127 * 0.4) / 600, abs=0.005)
+
+
+def test_acquire_falling_amplitude():
+    values, withheld = printed(run("acquire", case("acquire_150mv.txt"),
+                                   "--vc-lo", "0.2", "--vc-hi", "1.8", "--ib-nominal", "100e-6"))
+    tau = cases.ACQUIRE_150["tau"] / NS
+    assert not withheld
+    assert values["vout_mvpp"] == pytest.approx(150.0, abs=0.1)
+    assert values["ddj_ui"] == pytest.approx(0.05, abs=0.002)
+    assert values["acquire_ns"] == pytest.approx(tau * math.log(2 / (10 ** (1 / 20) - 1)), abs=0.3)
+    assert values["idd_ma"] == pytest.approx(6 + 4 * (600 - 127 * 0.4) / 600, abs=0.005)
+
+
+def test_acquire_window_ends_at_t_end():
+    values, _ = printed(run("acquire", case("acquire_200mv.txt"), "--t-end-ns", "400"))
+    assert values["vout_mvpp"] == pytest.approx(200.0, abs=0.1)
+    assert values["idd_ma"] == pytest.approx(10 + 5 * (400 - 127 * 0.4) / 600, abs=0.005)
+
+
+def test_acquire_polarity_of_supply_and_data():
+    time, vout = cases.nrz(200 * NS, lambda t: np.full_like(t, 0.075))
+    idd = np.full_like(time, -9e-3)
+    plain = by_name(measure.acquire(time, vout, idd))
+    inverted = by_name(measure.acquire(time, -vout, -idd))
+    for name in ("vout_mvpp", "ddj_ui", "idd_ma"):
+        assert plain[name].value == pytest.approx(inverted[name].value, abs=1e-9)
+    assert plain["vout_mvpp"].value == pytest.approx(150.0, abs=1e-6)
+    assert plain["idd_ma"].value == pytest.approx(9.0)
+
+
+def test_acquire_amplitude_ignores_offset():
+    time, vout = cases.nrz(200 * NS, lambda t: np.full_like(t, 0.1), offset=5e-3)
+    figures = by_name(measure.acquire(time, vout, np.zeros_like(time)))
+    assert figures["vout_mvpp"].value == pytest.approx(200.0, abs=1e-6)
+    assert figures["ddj_ui"].value == pytest.approx(2 * 0.5 * cases.EDGE * 5 / 100 / UI, abs=1e-4)
+
+
+@pytest.mark.parametrize("low, high, parked", [
+    (0.0, 1.0 / 0.96, True), (0.0, 1.0 / 0.94, False),
+    (0.92 / 0.96, 2.0, True), (0.88 / 0.94, 2.0, False)])
+def test_acquire_vc_rail(low, high, parked):
+    values, withheld = printed(run("acquire", case("acquire_200mv.txt"),
+                                   "--vc-lo", f"{low:.6f}", "--vc-hi", f"{high:.6f}"))
+    assert {"vout_mvpp", "ddj_ui", "idd_ma"} <= set(values)
+    if parked:
+        assert withheld == {"acquire_ns": "vc parked at a rail"}
+    else:
+        assert not withheld and "acquire_ns" in values
+
+
+@pytest.mark.parametrize("nominal, low", [(190e-6, False), (210e-6, True)])
+def test_acquire_bias_threshold(nominal, low):
+    values, withheld = printed(run("acquire", case("acquire_200mv.txt"), "--ib-nominal", nominal))
+    if low:
+        assert not values and set(withheld) == set(measure.ACQUIRE_FIGURES)
+    else:
+        assert not withheld and len(values) == 4
+
+
+@pytest.mark.parametrize("row", [0, -1])
+def test_acquire_bias_at_first_and_last_row(row):
+    time, vout = cases.nrz(200 * NS, lambda t: np.full_like(t, 0.1))
+    ib = np.full_like(time, 100e-6)
+    ib[row] = 40e-6
+    figures = measure.acquire(time, vout, np.zeros_like(time), ib=ib, ib_nominal=100e-6)
+    assert all(figure.value is None for figure in figures)
+    ib[row] = 100e-6
+    ib[len(ib) // 2] = 40e-6
+    figures = measure.acquire(time, vout, np.zeros_like(time), ib=ib, ib_nominal=100e-6)
+    assert all(figure.value is not None for figure in figures)
+
+
+def test_dead_circuit_prints_nothing():
+    values, withheld = printed(run("acquire", case("acquire_dead.txt"), "--ib-nominal", "100e-6"))
+    assert not values
+    assert set(withheld.values()) == {"bias below half nominal"}
+
+
+def test_flat_output_is_refused():
+    assert_refused(run("acquire", case("acquire_dead.txt")))
+
+
+# ---- Gain steps --------------------------------------------------------------
+
+def test_step_settling_and_overshoot():
+    values, withheld = printed(run("step", case("agc_step.txt"), "--ib-nominal", "100e-6",
+                                   "--vc-lo", "0.2", "--vc-hi", "1.8"))
+    assert not withheld
+    step = cases.STEP
+    for direction, start, stop in (("up", step["t_up"], step["t_down"]),
+                                   ("down", step["t_down"], step["t_end"])):
+        settle, overshoot = reference_step(cases.step_level_db, start, stop)
+        assert values[f"settle_{direction}_ns"] == pytest.approx(settle, abs=0.5)
+        assert values[f"overshoot_{direction}_db"] == pytest.approx(overshoot, abs=0.02)
+    assert values["overshoot_up_db"] == pytest.approx(20 * step["up_overshoot"], abs=0.03)
+    assert values["overshoot_down_db"] == pytest.approx(20 * step["down_overshoot"], abs=0.03)
+
+
+@pytest.mark.parametrize("low, high, railed", [(0.58, 1.8, "up"), (0.2, 1.25, "down")])
+def test_step_vc_rail(low, high, railed):
+    values, withheld = printed(run("step", case("agc_step.txt"), "--vc-lo", low, "--vc-hi", high))
+    other = "down" if railed == "up" else "up"
+    assert withheld == {f"settle_{railed}_ns": "vc parked at a rail",
+                        f"overshoot_{railed}_db": "vc parked at a rail"}
+    assert set(values) == {f"settle_{other}_ns", f"overshoot_{other}_db"}
+
+
+def test_step_not_reached():
+    stuck = cases.STEP_STUCK
+    values, withheld = printed(run("step", case("agc_step_stuck.txt"),
+                                   "--t-up-ns", stuck["t_up"] / NS, "--t-down-ns", stuck["t_down"] / NS))
+    assert withheld == {"settle_down_ns": "step not reached", "overshoot_down_db": "step not reached"}
+    settle, _ = reference_step(cases.stuck_level_db, stuck["t_up"], stuck["t_down"])
+    assert values["settle_up_ns"] == pytest.approx(settle, abs=0.5)
+
+
+def test_step_bias_guard():
+    values, withheld = printed(run("step", case("agc_step.txt"), "--ib-nominal", "300e-6"))
+    assert not values and len(withheld) == 4
+
+
+def test_step_without_departure_reads_zero():
+    time, vout = cases.nrz(1450 * NS, lambda t: np.full_like(t, 0.1))
+    figures = by_name(measure.step(time, vout, 450 * NS, 950 * NS))
+    assert [figures[name].value for name in ("settle_up_ns", "overshoot_up_db",
+                                             "settle_down_ns", "overshoot_down_db")] == [0, 0, 0, 0]
+
+
+# ---- AGC loop ----------------------------------------------------------------
+
+@pytest.mark.parametrize("name, zetas", [("agc_loop_a.txt", cases.LOOP_A), ("agc_loop_b.txt", cases.LOOP_B)])
+def test_loop_phase_margin_both_orders(name, zetas):
+    loop = cases.LOOP
+    values, withheld = printed(run("loop", case(name), "--t-up-ns", loop["t_up"] / NS,
+                                   "--t-down-ns", loop["t_down"] / NS, "--vc-lo", "0.2",
+                                   "--vc-hi", "1.6", "--ib-nominal", "1e-4"))
+    assert not withheld
+    up, down = pm_from_zeta(zetas["up_zeta"]), pm_from_zeta(zetas["down_zeta"])
+    assert values["pm_up_deg"] == pytest.approx(up, abs=1.5)
+    assert values["pm_down_deg"] == pytest.approx(down, abs=1.5)
+    assert values["pm_deg"] == min(values["pm_up_deg"], values["pm_down_deg"])
+    assert values["pm_deg"] == pytest.approx(pm_from_zeta(0.4), abs=1.5)
+
+
+def test_phase_margin_relation():
+    assert measure.phase_margin(1.0) == pytest.approx(76.345, abs=0.01)
+    assert measure.phase_margin(0.5) == pytest.approx(pm_from_zeta(0.5))
+    assert measure.damping(0.0) == 1.0
+    assert measure.damping(-0.1) == 1.0
+    assert measure.damping(math.exp(-math.pi * 0.5 / math.sqrt(0.75))) == pytest.approx(0.5)
+    assert measure.damping(1.5) == 0.0
+
+
+def loop_wave(rise_db=1.0, fall_db=1.0, tau=15 * NS, isi=0.0, flat=False):
+    """Envelope steps of the loop bench through a first-order or ramped response."""
+    loop = cases.LOOP
+
+    def part(t, start):
+        elapsed = np.maximum(t - start, 0.0)
+        if flat:
+            return np.where(t > start, 0.5 - 0.5 * np.cos(np.pi * np.minimum(elapsed / (40 * NS), 1)), 0.0)
+        return np.where(t > start, 1 - np.exp(-elapsed / tau), 0.0)
+
+    def amplitude(t):
+        rise = (10 ** (rise_db / 20) - 1) * part(t, loop["t_up"])
+        fall = (10 ** (rise_db / 20) - 10 ** ((rise_db - fall_db) / 20)) * part(t, loop["t_down"])
+        return 0.1 * (1 + rise - fall)
+
+    return cases.nrz(loop["t_end"], amplitude, isi=isi)
+
+
+def loop_figures(time, vout, **options):
+    loop = cases.LOOP
+    return by_name(measure.loop(time, vout, loop["t_up"], loop["t_down"], **options))
+
+
+def test_loop_without_overshoot_reads_critical_damping():
+    figures = loop_figures(*loop_wave(flat=True))
+    assert figures["pm_up_deg"].value == pytest.approx(76.35, abs=0.3)
+    assert figures["pm_down_deg"].value == pytest.approx(76.35, abs=0.3)
+
+
+@pytest.mark.parametrize("rise_db, fall_db, failing", [
+    (0.3, 0.3, {"up", "down"}), (1.0, 0.3, {"down"}), (-1.0, -1.0, {"up", "down"})])
+def test_loop_small_or_reversed_response(rise_db, fall_db, failing):
+    figures = loop_figures(*loop_wave(rise_db, fall_db))
+    assert figures["pm_deg"].value is None
+    for direction in ("up", "down"):
+        figure = figures[f"pm_{direction}_deg"]
+        assert (figure.value is None) == (direction in failing)
+
+
+def test_loop_vc_rail_and_bias():
+    time, vout = loop_wave()
+    vc = np.where(time < cases.LOOP["t_down"], 0.9, 1.58)
+    figures = loop_figures(time, vout, vc=vc, vc_range=(0.2, 1.6))
+    assert figures["pm_up_deg"].value is not None
+    assert figures["pm_down_deg"].reason == "vc parked at a rail"
+    assert figures["pm_deg"].value is None
+    ib = np.full_like(time, 30e-6)
+    assert all(figure.value is None for figure in loop_figures(time, vout, ib=ib, ib_nominal=1e-4).values())
+
+
+def test_loop_smoothing_suppresses_pattern_ripple():
+    time, vout = loop_wave(isi=0.03)
+    raw = loop_figures(time, vout, smooth_bits=1)["pm_up_deg"].value
+    smooth = loop_figures(time, vout)["pm_up_deg"].value
+    assert smooth > raw + 3
+
+
+# ---- Bias start-up -----------------------------------------------------------
+
+def bias_runs(*configurations, ratio=cases.SETTLED_RATIO):
+    runs = []
+    for number, configuration in enumerate(configurations):
+        columns = cases.bias_run(configuration, ratio)
+        currents = {name: columns[name] for name in cases.LIVE}
+        runs.append((f"run{number}", columns["time"], columns["vdd"], columns["en"], currents))
+    return runs
+
+
+def enable_ready(delay, tau, ratio=cases.SETTLED_RATIO):
+    return delay + tau * math.log(ratio / (ratio - 0.9))
+
+
+def disable_ready(delay, tau, ratio=cases.SETTLED_RATIO):
+    return delay + tau * math.log(ratio / 0.1)
+
+
+def test_startup_events_on_both_edges():
+    columns = cases.bias_run(cases.BIAS_EN)
+    events = measure.supply_events(columns["time"], columns["vdd"], columns["en"])
+    assert [event.kind for event in events] == ["enable", "disable", "enable", "disable"]
+    assert [event.time / NS for event in events] == pytest.approx([200.5, 600.5, 1000.5, 1400.5])
+    columns = cases.bias_run(cases.BIAS_RAMP)
+    events = measure.supply_events(columns["time"], columns["vdd"], columns["en"])
+    assert [(event.kind, round(event.time / NS, 6)) for event in events] == [("enable", 110.0)]
+
+
+def test_startup_single_run():
+    values, withheld = printed(run("startup", case("bias_startup_en.txt"), "--live", case("bias_live.txt")))
+    assert not withheld
+    assert values["ready_ns"] == pytest.approx(enable_ready(5, 60), abs=0.1)
+
+
+@pytest.mark.parametrize("order", [("bias_startup_en.txt", "bias_startup_ramp.txt"),
+                                   ("bias_startup_ramp.txt", "bias_startup_en.txt")])
+def test_startup_worst_over_runs(order):
+    values, _ = printed(run("startup", *order, "--live", "bias_live.txt", "--dir", CASES))
+    assert values["ready_ns"] == pytest.approx(enable_ready(20, 100), abs=0.1)
+
+
+def test_startup_worst_over_edges_both_orders():
+    first_slow = dict(cases.BIAS_EN, blocks=dict(cases.BIAS_EN["blocks"], i_vga=[(5, 70), (2, 10), (5, 30), (2, 10)]))
+    second_slow = cases.BIAS_EN
+    for configuration, expected in ((first_slow, enable_ready(5, 70)), (second_slow, enable_ready(5, 60))):
+        figure = measure.startup(bias_runs(configuration), cases.LIVE)[0]
+        assert figure.value == pytest.approx(expected, abs=0.1)
+
+
+def test_startup_disable_counts():
+    slow_off = dict(cases.BIAS_EN, blocks=dict(cases.BIAS_EN["blocks"], i_buf=[(3, 20), (1, 80), (3, 20), (1, 8)]))
+    figure = measure.startup(bias_runs(slow_off), cases.LIVE)[0]
+    assert figure.value == pytest.approx(disable_ready(1, 80), abs=0.1)
+
+
+def test_startup_reads_against_live_value():
+    figure = measure.startup(bias_runs(cases.BIAS_EN, ratio=1.15), cases.LIVE)[0]
+    assert figure.value is None and "enable at t = 200.500 ns" in figure.reason
+    figure = measure.startup(bias_runs(cases.BIAS_EN, ratio=0.95), cases.LIVE)[0]
+    assert figure.value == pytest.approx(enable_ready(5, 60, 0.95), abs=0.1)
+
+
+def test_startup_enable_never_ready():
+    values, withheld = printed(run("startup", case("bias_startup_stuck.txt"), "--live", case("bias_live.txt")))
+    assert not values
+    assert withheld["ready_ns"].startswith("not ready after enable at t = 1000.500 ns")
+
+
+def test_startup_disable_never_off():
+    runs = bias_runs(cases.BIAS_EN)
+    time, current = runs[0][1], runs[0][4]["i_pa"]
+    late = time > 620 * NS
+    current[late] = np.maximum(current[late], 0.3 * cases.LIVE["i_pa"])
+    figure = measure.startup(runs, cases.LIVE)[0]
+    assert figure.value is None and "disable at t = 600.500 ns" in figure.reason
+
+
+def test_startup_slow_enable_edge():
+    time = np.linspace(0, 800, 4001) * NS
+    vdd = np.full_like(time, cases.VDD)
+    en = np.interp(time, np.array([0, 100, 101, 500, 540]) * NS, [0, 0, cases.VDD, cases.VDD, 0])
+    falling = np.clip((time - 500 * NS) / (40 * NS), 0, 1)
+    rising = 1 - np.exp(-np.maximum(time - 110 * NS, 0) / (20 * NS))
+    currents = {name: value * np.where(time > 100 * NS, rising, 0) * (1 - falling)
+                for name, value in cases.LIVE.items()}
+    figure = measure.startup([("slow", time, vdd, en, currents)], cases.LIVE)[0]
+    assert figure.value is not None
+    events = measure.supply_events(time, vdd, en)
+    assert events[0].hold_until == pytest.approx(500 * NS, abs=0.2 * NS)
+
+
+def test_startup_without_enable_is_refused():
+    result = run("startup", case("bias_startup_dark.txt"), "--live", case("bias_live.txt"))
+    assert_refused(result)
+    assert "no enable event" in result.stderr
+
+
+def test_startup_with_disable_alone_is_refused():
+    time = np.linspace(0, 400, 401) * NS
+    vdd = np.full_like(time, cases.VDD)
+    en = np.interp(time, np.array([0, 200, 201]) * NS, [cases.VDD, cases.VDD, 0])
+    currents = {name: np.where(time < 205 * NS, value, 0.0) for name, value in cases.LIVE.items()}
+    with pytest.raises(measure.MeasureError, match="no enable event"):
+        measure.startup([("off", time, vdd, en, currents)], cases.LIVE)
+
+
+@pytest.mark.parametrize("live", ["bias_live_two_rows.txt", "bias_live_no_buf.txt", "no_such_file.txt"])
+def test_startup_bad_live_file_is_refused(live):
+    assert_refused(run("startup", case("bias_startup_en.txt"), "--live", case(live)))
+
+
+def test_startup_dead_live_point():
+    live = dict(cases.LIVE, i_pa=0.0)
+    figure = measure.startup(bias_runs(cases.BIAS_EN), live)[0]
+    assert figure.value is None and "i_pa" in figure.reason
+
+
+# ---- Command line ------------------------------------------------------------
+
+def test_run_folder_from_environment(tmp_path):
+    direct = printed(run("acquire", case("acquire_short.txt")))
+    assert printed(run("acquire", "acquire_short.txt", cwd=tmp_path,
+                       env={"SIGNOFF_DIR": str(CASES)})) == direct
+    assert printed(run("acquire", "acquire_short.txt", "--dir", CASES, cwd=tmp_path)) == direct
+
+
+@pytest.mark.parametrize("value, text", [
+    (201.35, "201.35"), (0.0001234, "0.0001234"), (-3.5e-5, "-0.000035"), (123456.7, "123457"),
+    (0.0, "0"), (-1e-13, "0"), (76.3454152, "76.3454"), (4e-13, "0")])
+def test_plain_decimal_output(value, text):
+    assert measure.format_value(value) == text
+
+
+@pytest.mark.parametrize("low, high, parked", [
+    (0.0, 1.0 / 0.96, True), (0.0, 1.0 / 0.94, False),
+    (0.92 / 0.96, 2.0, True), (0.88 / 0.94, 2.0, False)])
+def test_acquire_vc_range_from_columns(tmp_path, low, high, parked):
+    lines = case("acquire_200mv.txt").read_text().splitlines()
+    body = [line for line in lines if not line.startswith("#")]
+    rows = [body[0] + " vclo vchi"] + [f"{row} {low:.6f} {high:.6f}" for row in body[1:]]
+    path = tmp_path / "acquire.dat"
+    path.write_text("\n".join(rows) + "\n")
+    values, withheld = printed(run("acquire", path, "--vc-range-columns"))
+    assert {"vout_mvpp", "ddj_ui", "idd_ma"} <= set(values)
+    if parked:
+        assert withheld == {"acquire_ns": "vc parked at a rail"}
+    else:
+        assert not withheld and "acquire_ns" in values
+
+
+def test_vc_range_columns_missing_is_refused():
+    assert_refused(run("acquire", case("acquire_200mv.txt"), "--vc-range-columns"))
