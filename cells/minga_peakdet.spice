@@ -12,17 +12,18 @@ XMDp  vdd  outp pkp  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5
 +     ad=0.29 as=0.29 pd=2.6  ps=2.6                      $ Vgs 0.78 V at ss_cold keeps vpk low
 XMDn  vdd  outn pkn  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5
 +     ad=0.29 as=0.29 pd=2.6  ps=2.6
-XCHp  pkp  vss  sky130_fd_pr__cap_mim_m3_1 w=35 l=35        $ 2.45 pF
-XCHn  pkn  vss  sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCHp  pkp  vss  sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5    $ 1.2 pF
+XCHn  pkn  vss  sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 XMBp  pkp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1.05 l=2.1
-+     ad=0.3  as=0.3  pd=2.7  ps=2.7                      $ 2.5 uA bleed, 1 V/us
++     ad=0.3  as=0.3  pd=2.7  ps=2.7                      $ 2.5 uA bleed, 2 V/us
 XMBn  pkn  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1.05 l=2.1
 +     ad=0.3  as=0.3  pd=2.7  ps=2.7
 
 * ---- Sum of both pins --------------------------------------------------------
 * Averaging the two peaks cancels a differential offset of the output.
-XRAp  pkp  vpk  vss  sky130_fd_pr__res_high_po_0p35 l=49.3   $ 50 k
-XRAn  pkn  vpk  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
+* 10 k keeps the pole with the integrator's input near 30 MHz.
+XRAp  pkp  vpk  vss  sky130_fd_pr__res_high_po_0p35 l=9.08   $ 10 k
+XRAn  pkn  vpk  vss  sky130_fd_pr__res_high_po_0p35 l=9.08
 
 * ---- Replica at the output common mode -----------------------------------------
 * The vref/4 shift is added at the replica's gate, so it passes the body
@@ -31,8 +32,8 @@ XRCp  outp cm   vss  sky130_fd_pr__res_high_po_0p35 l=19.1   $ 20 k, 10 k seen f
 XRCn  outn cm   vss  sky130_fd_pr__res_high_po_0p35 l=19.1
 XMR   vdd  cm   vrp  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5
 +     ad=0.29 as=0.29 pd=2.6  ps=2.6
-XMRB  vrp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1.68 l=2.1
-+     ad=0.44 as=0.44 pd=3.6  ps=3.6                      $ 4 uA, set for 200 mVpp at tt
+XMRB  vrp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1.62 l=2.1
++     ad=0.47 as=0.47 pd=3.8  ps=3.8                      $ 3.9 uA, set for 200 mVpp at tt
 
 * ---- vref to current ---------------------------------------------------------
 XMN1  pd   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=1
@@ -62,6 +63,26 @@ XMPI  dv   dv   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=1
 +     ad=1.16 as=1.16 pd=8.6  ps=8.6
 XMS1  cm   dv   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=1
 +     ad=1.16 as=1.16 pd=8.6  ps=8.6
+
+* ---- Fast bleed in overload ------------------------------------------------------
+* Once vpk stands well above vrp, the excess of the vrp side over a fixed
+* 65 % of the tail is mirrored onto both hold capacitors. This removes the
+* detector lag after a rising step, when the slow bleed alone would let the
+* integrator cut far too much gain. Near balance it adds nothing.
+XMQT  tq   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=1
++     ad=2.32 as=2.32 pd=16.6 ps=16.6                     $ 20 uA
+XMQa  vss  vpk  tq   vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.5 nf=4
++     ad=7    as=7    pd=52   ps=52                       $ wide for headroom at ss_cold
+XMQb  nq   vrp  tq   vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.5 nf=4
++     ad=7    as=7    pd=52   ps=52
+XMQs  nq   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2.6  l=1
++     ad=0.75 as=0.75 pd=5.8  ps=5.8                      $ 13 uA threshold
+XMQd  nq   nq   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=1
++     ad=0.58 as=0.58 pd=4.6  ps=4.6
+XMQp  pkp  nq   vss  vss  sky130_fd_pr__nfet_01v8 w=5    l=1
++     ad=1.45 as=1.45 pd=10.6 ps=10.6                     $ x2.5 of the excess
+XMQn  pkn  nq   vss  vss  sky130_fd_pr__nfet_01v8 w=5    l=1
++     ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * ---- Reset by en low ---------------------------------------------------------
 XMI1  enb  en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15

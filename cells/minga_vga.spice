@@ -8,16 +8,16 @@ XRLp  vdd  a1p  vss  sky130_fd_pr__res_high_po_5p73 l=4.5    $ 330 ohm, 0.33 V d
 XRLn  vdd  a1n  vss  sky130_fd_pr__res_high_po_5p73 l=4.5
 
 * ---- Steering pair T2 (vc1) --------------------------------------------------
-XT2p  a1p  vc1  xp   vss  sky130_fd_pr__nfet_01v8 w=40  l=0.15 nf=8
-+     ad=6.5  as=6.5  pd=50  ps=50                        $ gm/ID 10 with all of T1's current
-XT2n  a1n  vc1  xn   vss  sky130_fd_pr__nfet_01v8 w=40  l=0.15 nf=8
-+     ad=6.5  as=6.5  pd=50  ps=50
+XT2p  a1p  vc1  xp   vss  sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12
++     ad=19   as=19   pd=140 ps=140                        $ weak to moderate inversion keeps the dB slope even
+XT2n  a1n  vc1  xn   vss  sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12
++     ad=19   as=19   pd=140 ps=140
 
 * ---- Shunt pair T3 (vc2) -----------------------------------------------------
-XT3p  vdd  vc2  xp   vss  sky130_fd_pr__nfet_01v8 w=40  l=0.15 nf=8
-+     ad=6.5  as=6.5  pd=50  ps=50                        $ equal to T2, split set by vc1 - vc2
-XT3n  vdd  vc2  xn   vss  sky130_fd_pr__nfet_01v8 w=40  l=0.15 nf=8
-+     ad=6.5  as=6.5  pd=50  ps=50
+XT3p  vdd  vc2  xp   vss  sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12
++     ad=19   as=19   pd=140 ps=140                        $ equal to T2, split set by vc1 - vc2
+XT3n  vdd  vc2  xn   vss  sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12
++     ad=19   as=19   pd=140 ps=140
 
 * ---- Input pair T1 -----------------------------------------------------------
 * gm/ID near 13 rather than 10, because at 1.0 V input common mode a gm/ID of 10

@@ -21,6 +21,7 @@ SEED = 0x7F                      # LFSR state, x^7 + x^6 + 1
 # name: (stop time, [(from time, amplitude in Vpp)])
 PROFILES = {
     "prbs7_8mv":    (0.6e-6,  [(0.0, 0.008)]),
+    "prbs7_20mv":   (0.6e-6,  [(0.0, 0.020)]),
     "prbs7_200mv":  (0.6e-6,  [(0.0, 0.200)]),
     "prbs7_step":   (1.45e-6, [(0.0, 0.020), (0.45e-6, 0.200), (0.95e-6, 0.020)]),
     "prbs7_loop_8mv":   (0.7e-6, [(0.0, 0.008)]),

@@ -1,0 +1,47 @@
+Minga AGC loop response to 1 dB steps of vref, PRBS-7 at 200 mVpp
+* ------------------------------------------------------------------------------
+* agc_loop_200mv.sp  Loop response to vref steps at 200 mVpp
+* ------------------------------------------------------------------------------
+
+.param vdd = 1.8
+.include ../netlist/minga_chain.spice
+.include ../netlist/minga_agc.spice
+
+* ---- Supply, references and enable -------------------------------------------
+Vdd    vdd    0      {vdd}
+Iref   vdd    ibias  100u
+* 1 dB up at 450 ns and back at 575 ns, after acquisition has settled
+Vref   vref   0      pwl(0 0.2 450n 0.2 451n 0.224404 575n 0.224404 576n 0.2)
+Ven    en     0      {vdd}
+
+* ---- Source, 100 ohm differential with 60 ps edges ---------------------------
+.include stim/prbs7_loop_200mv.inc
+Rsp    sp     inp    50
+Rsn    sn     inn    50
+
+* ---- Device ------------------------------------------------------------------
+Xdut   inp inn outp outn vref ibias en vdd 0  minga_agc
+
+* ---- Load, 100 ohm differential and 100 fF per side --------------------------
+Rterm  outp   outn   100
+Clp    outp   0      100f
+Cln    outn   0      100f
+
+* ---- Hold capacitors empty ---------------------------------------------------
+.ic v(xdut.xpk.pkp)=0 v(xdut.xpk.pkn)=0
+
+.save outp outn xdut.vc xdut.xbias.nrs xdut.xea.nlo xdut.xea.nhi
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p 700n
+let vout = v(outp) - v(outn)
+let vc   = v(xdut.vc)
+let ib   = v(xdut.xbias.nrs)
+let vclo = v(xdut.xea.nlo)
+let vchi = v(xdut.xea.nhi)
+wrdata loop.dat vout vc ib vclo vchi
+.endc
+
+.end
