@@ -39,10 +39,10 @@ XML2  vo   md   vss  vss  sky130_fd_pr__nfet_01v8 w=40  l=2   nf=4
 * the PMOS threshold at ss_cold.
 XMPL  gl   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1.05
 +     ad=0.12 as=0.12 pd=1.4  ps=1.4                      $ 1.25 uA
-XMLD  gl   gl   nhi  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15
-+     ad=0.58 as=0.58 pd=4.6  ps=4.6
+XMLD  gl   gl   nhi  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15 nf=2
++     ad=1.5  as=1.5  pd=12   ps=12
 XMLP  vo   gl   vc   vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15 nf=2
-+     ad=1.5  as=1.5  pd=12   ps=12                       $ x5, the whole tail 75 mV below nhi
++     ad=1.5  as=1.5  pd=12   ps=12                       $ equal to the diode, vc rests at nhi
 * A small sink keeps the pass device conducting when the loop rests, which
 * holds vc near nhi and not one threshold above it.
 XMK   vz   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4.2
@@ -56,9 +56,10 @@ XRZ   vc   vz   vss  sky130_fd_pr__res_high_po_0p35 l=2.35   $ 3.3 k
 XCI   vz   vss  sky130_fd_pr__cap_mim_m3_1 w=74 l=74        $ 11 pF
 
 * ---- Clamp levels ------------------------------------------------------------
-XRS1  vdd  nhi  vss  sky130_fd_pr__res_high_po_0p35 l=37.2   $ 0.36 vdd, top of the gain curve
-XRS2  nhi  nlo  vss  sky130_fd_pr__res_high_po_0p35 l=16.6
-XRS3  nlo  vss  vss  sky130_fd_pr__res_high_po_0p35 l=4.06   $ 0.083 vdd, bottom of the gain curve
+* Lengths include the head resistance of each section.
+XRS1  vdd  nhi  vss  sky130_fd_pr__res_high_po_0p35 l=39.4   $ 0.33 vdd, top of the gain curve
+XRS2  nhi  nlo  vss  sky130_fd_pr__res_high_po_0p35 l=13.7
+XRS3  nlo  vss  vss  sky130_fd_pr__res_high_po_0p35 l=4.26   $ 0.087 vdd, bottom of the gain curve
 
 * ---- Bottom clamp --------------------------------------------------------------
 * The clamp device equals a diode biased at 1.25 uA, so it leaks under 30 nA

@@ -1,0 +1,70 @@
+# ------------------------------------------------------------------------------
+# Makefile  Build, test and sign-off targets of Minga
+# ------------------------------------------------------------------------------
+SIGNOFF ?= signoff
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+CONFIGS := signoff/minga.toml
+JOBS    ?= $(shell nproc)
+
+# The venv goes first on PATH, because signoff runs each bench's post command
+# as plain python3.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all typical test build check-stimulus pytest signoff plots records \
+        mc10 vref250 crossings clean
+
+all: typical
+
+# ---- Environment ---------------------------------------------------------------
+$(VENV)/.installed: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+include mk/sizing.mk
+$(SIZING_TABLES): $(VENV)/.installed
+
+# ---- Typical acquisition ---------------------------------------------------------
+typical: $(VENV)/.installed
+	$(SIGNOFF) sim signoff/minga.toml acquire_8mv acquire_200mv --corner tt -j 2
+
+# ---- Build from source -----------------------------------------------------------
+# The PWL stimulus is generated and committed, so the build checks that the
+# committed files are what the generator writes.
+check-stimulus: $(VENV)/.installed
+	rm -rf build/stim
+	$(PYTHON) py/minga/stimulus.py --out build/stim
+	diff -r build/stim benches/stim
+
+build: check-stimulus tables sizing
+
+# ---- Tests ------------------------------------------------------------------------
+pytest: $(VENV)/.installed
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(VENV)/.installed
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+test: build pytest signoff
+
+# ---- Datasheet plots ----------------------------------------------------------------
+plots: $(VENV)/.installed
+	$(PYTHON) py/minga/plots.py
+
+# ---- Recorded runs outside CI -------------------------------------------------------
+mc10: $(VENV)/.installed
+	$(SIGNOFF) sim signoff/minga.toml acquire_200mv agc_step --corner tt --samples 10 \
+	    -j $(JOBS) --out build/records/mc10
+
+vref250: $(VENV)/.installed
+	$(SIGNOFF) sim signoff/minga.toml acquire_vref250 --corner ss_cold \
+	    --out build/records/vref250
+
+crossings: $(VENV)/.installed
+	$(PYTHON) py/minga/crossings.py
+
+records: mc10 vref250 crossings
+
+clean:
+	rm -rf build
