@@ -31,7 +31,7 @@ Xpa2   a2p  a2n  a3p  a3n  ib_pa2 vdd 0                    minga_post
 Xpa3   a3p  a3n  a4p  a4n  ib_pa3 vdd 0                    minga_post
 Xbuf   a4p  a4n  outp outn ib_buf vdd 0                    minga_outbuf
 Xosv   a1p  a1n  cvp  cvn  ib_osv vdd 0                    minga_offset
-Xosc   outp outn ccp  ccn  ib_osc vdd 0                    minga_offset
+Xosc   outp outn ccp  ccn  ib_osc vdd 0                    minga_offset_chain
 Cwire_vc1  vc1  0  20f
 Cwire_vc2  vc2  0  20f
 

@@ -8,16 +8,16 @@ XMB   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=5    l=1
 +     ad=1.45 as=1.45 pd=10.6 ps=10.6                     $ 25 uA in
 
 * ---- Peak followers and hold capacitors ---------------------------------------
-XMDp  vdd  outp pkp  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5
-+     ad=0.29 as=0.29 pd=2.6  ps=2.6                      $ Vgs 0.78 V at ss_cold keeps vpk low
-XMDn  vdd  outn pkn  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5
-+     ad=0.29 as=0.29 pd=2.6  ps=2.6
+XMDp  vdd  outp pkp  vss  sky130_fd_pr__nfet_01v8 w=4    l=2  
++     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ large area for matching, low vpk
+XMDn  vdd  outn pkn  vss  sky130_fd_pr__nfet_01v8 w=4    l=2  
++     ad=1.16 as=1.16 pd=8.6  ps=8.6
 XCHp  pkp  vss  sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5    $ 1.2 pF
 XCHn  pkn  vss  sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-XMBp  pkp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1.05 l=2.1
-+     ad=0.3  as=0.3  pd=2.7  ps=2.7                      $ 2.5 uA bleed, 2 V/us
-XMBn  pkn  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1.05 l=2.1
-+     ad=0.3  as=0.3  pd=2.7  ps=2.7
+XMBp  pkp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2.1  l=4.2
++     ad=0.61 as=0.61 pd=4.8  ps=4.8                      $ 2.5 uA bleed, 2 V/us
+XMBn  pkn  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2.1  l=4.2
++     ad=0.61 as=0.61 pd=4.8  ps=4.8
 
 * ---- Sum of both pins --------------------------------------------------------
 * Averaging the two peaks cancels a differential offset of the output.
@@ -30,10 +30,10 @@ XRAn  pkn  vpk  vss  sky130_fd_pr__res_high_po_0p35 l=9.08
 * effect of the follower exactly as the peaks do.
 XRCp  outp cm   vss  sky130_fd_pr__res_high_po_0p35 l=19.1   $ 20 k, 10 k seen from cm
 XRCn  outn cm   vss  sky130_fd_pr__res_high_po_0p35 l=19.1
-XMR   vdd  cm   vrp  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5
-+     ad=0.29 as=0.29 pd=2.6  ps=2.6
-XMRB  vrp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1.62 l=2.1
-+     ad=0.47 as=0.47 pd=3.8  ps=3.8                      $ 3.9 uA, set for 200 mVpp at tt
+XMR   vdd  cm   vrp  vss  sky130_fd_pr__nfet_01v8 w=4    l=2  
++     ad=1.16 as=1.16 pd=8.6  ps=8.6
+XMRB  vrp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=3.31 l=4.2
++     ad=0.96 as=0.96 pd=7.2  ps=7.2                      $ about 3.9 uA, set for 200 mVpp at tt
 
 * ---- vref to current ---------------------------------------------------------
 XMN1  pd   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=1

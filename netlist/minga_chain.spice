@@ -16,7 +16,7 @@ Xbuf   a4p  a4n  outp outn ib_buf vdd vss                    minga_outbuf
 
 * ---- Offset loops ------------------------------------------------------------
 Xosv   a1p  a1n  xp   xn   ib_osv vdd vss                    minga_offset
-Xosc   outp outn a2p  a2n  ib_osc vdd vss                    minga_offset
+Xosc   outp outn a2p  a2n  ib_osc vdd vss                    minga_offset_chain
 
 * ---- Wire load estimates between blocks --------------------------------------
 Cwire_vc1  vc1  vss  20f
