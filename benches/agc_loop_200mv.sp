@@ -10,8 +10,9 @@ Minga AGC loop response to 1 dB steps of vref, PRBS-7 at 200 mVpp
 * ---- Supply, references and enable -------------------------------------------
 Vdd    vdd    0      {vdd}
 Iref   vdd    ibias  100u
-* 1 dB up at 450 ns and back at 575 ns, after acquisition has settled
-Vref   vref   0      pwl(0 0.2 450n 0.2 451n 0.224404 575n 0.224404 576n 0.2)
+* 1 dB up at 650 ns and back at 800 ns, after acquisition has settled at the
+* slow corners too
+Vref   vref   0      pwl(0 0.2 650n 0.2 651n 0.224404 800n 0.224404 801n 0.2)
 Ven    en     0      {vdd}
 
 * ---- Source, 100 ohm differential with 60 ps edges ---------------------------
@@ -35,7 +36,7 @@ Cln    outn   0      100f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 700n
+tran 20p 950n
 let vout = v(outp) - v(outn)
 let vc   = v(xdut.vc)
 let ib   = v(xdut.xbias.nrs)

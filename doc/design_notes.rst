@@ -1,0 +1,136 @@
+Minga design notes
+==================
+
+Each note records a failure met while bringing the circuit up, its cause and the fix as built.
+Figures are from the schematic, with the bench and corner named. Runs were made with
+``signoff sim signoff/minga.toml BENCH --corner CORNER``.
+
+1. Top clamp on vc could not be a PMOS
+--------------------------------------
+
+The first integrator clamped vc with a PMOS follower from a divider tap. The tap sits near 0.33 vdd,
+and a pfet_01v8 needs a source-gate voltage of 1.0 to 1.13 V at the clamp current, so the device
+never turned on inside the supply at ss_cold. The top limit is now an NMOS pass device (XMLP) in the
+integrator output, with its gate one Vgs above nhi set by an equal diode-connected replica (XMLD).
+The limiter needs a small idle sink (XMK) so that vc rests at nhi and not one threshold above it.
+
+2. Clamp levels shifted by the resistor heads
+---------------------------------------------
+
+The clamp string was first sized from the resistor bodies alone. The head resistance of each
+res_high_po section moved nlo and nhi by several percent of vdd, so the ratios are now computed with
+the heads included (nhi at 0.33 vdd with sections of length 39.4, 13.7 and 4.26).
+
+3. Clamp through the zero resistor
+----------------------------------
+
+With the bottom clamp acting on vc itself, the slew current through the integrator's zero resistor
+(3.3 k) added its drop to the clamped level while slewing, so the clamp held the wrong node. Both
+clamps now act on vz, the node between the resistor and the capacitor.
+
+4. Systematic offset of the error amplifier at low vc
+-----------------------------------------------------
+
+With short NMOS mirror devices, the output-side mirror device entered triode when vc was low
+(200 mVpp input), and the amplifier's systematic offset moved the regulated amplitude. The mirror is now W = 40, L = 2 with PMOS cascodes on the pair (gates at vss).
+
+5. Detector gain near one eleventh
+----------------------------------
+
+A source follower with a bleed current settles at the log-mean-exp of its gate voltage over many
+bits, and the body effect reduces it further. At 200 mVpp differential each pin moves only 50 mV
+either way, so vpk rises by about 9 mV between zero input and the target (offset bench, tt,
+1.62 V). A shift added at the replica's source would not see the same body effect, so the vref/4
+shift is injected as a current into the replica's gate node (V-I converter with 40 k). The
+replica current (XMRB) then sets the regulated amplitude. Its width is calibrated at tt
+(W = 3.24 gave about 220 mVpp and W = 3.5 about 160 mVpp in acquire_8mv), which shows how steep
+this calibration is.
+
+6. Undershoot after the rising step
+-----------------------------------
+
+With a bleed of 0.3 to 0.5 V/us the detector stayed above vrp for well over 100 ns after the output
+left the OUTBUF ceiling, and the integrator cut far too much gain (agc_step). A fast bleed path
+(XMQ devices) now mirrors the excess of vpk over vrp beyond a fixed threshold onto both hold
+capacitors. It adds nothing near balance. The hold capacitors were reduced to 1.2 pF and the
+integrator capacitor set to 11 pF.
+
+7. AGC loop phase margin at the cold corners
+--------------------------------------------
+
+The loop gain rises roughly as 1/T, because both the steering slope of T2 and T3 in weak inversion
+and the detector's log-mean-exp gain scale with the thermal voltage. agc_loop_200mv reads 48 to
+66 degrees at tt and the hot corners but 30 to 32 degrees at ss_cold and ff_cold (build/corners2
+run, schematic). Attempts recorded:
+
+* zero resistor 1.65 k and 6.6 k in place of 3.3 k;
+* hold capacitors at 1.8 pF;
+* integrator capacitor from 3.7 to 11 pF, and source degeneration of the error amplifier.
+
+None of these brought the cold corners to 45 degrees. A fourth attempt enlarged the detector:
+
+
+followers, bleed and replica devices at four times the area (W = 8, L = 4) gave 40 degrees at
+ss_cold and 36 degrees at ff_cold (build/corners run), but the regulated amplitude at ff_hot fell
+to 167 mVpp (acquire_200mv), under the 168.27 mVpp limit, so this change was not kept.
+
+The row stays in signoff/pending with its best figure. A fix needs a loop gain that does not
+track 1/T, for example a detector referred to a PTAT-compensated replica.
+
+8. Input pair headroom at 1.0 V common mode
+-------------------------------------------
+
+At the 1.0 V input common mode, a gm/ID of 10 in T1 left the tail node under 0.15 V at ss_cold
+and the tail mirror in triode. T1 runs at gm/ID near 13 (W = 100), which the sizing script flags
+as a departure, and the tail mirror is wide (W = 200, L = 0.5).
+
+9. Control slope too steep
+--------------------------
+
+With narrow T2 and T3, the gain changed too fast with vc, and the loop's crossover at 8 mVpp lay
+above the budget. T2 and T3 were widened to W = 120 and the control
+split was degenerated (4 k between the PMOS sources).
+
+10. Offset loops too weak at low gain
+-------------------------------------
+
+A single transconductor after the low-pass filter gave too little DC loop gain, and the output
+offset at the minimum-gain end reached 41.8 mV in the 40-sample Monte Carlo at 1.62 V (sample 14,
+offset bench, CI run of that version). Both loops now have a
+resistively loaded sense stage with large-area input devices ahead of the filter (gain about 9),
+which raises the DC loop gain to 15 (VGA loop) and 34 (chain loop) at tt. Their high-pass corner is
+at most 55 kHz and their phase margin at least 89 degrees at every corner (offset_loop).
+
+11. VGA output common-mode excursion
+------------------------------------
+
+The VGA output common mode moves by 360 mV at ss_hot and 377 mV at ff_hot across the vc range
+(gain_range, vga_cm_excursion_mv), over the 350 mV that the plan budgeted. PA1 keeps at least
+296 mV of saturation margin at both ends of vc at every corner (pa1_margin row), so the excess is
+accepted and printed.
+
+12. Output offset at intermediate gain
+--------------------------------------
+
+Mismatch between T2 and T3 steers a differential current at intermediate gain, which the offset
+loops (corner under 100 kHz) cannot remove within the 0.6 us run. In acquire_8mv at tt, sample 8
+of the 10-sample Monte Carlo, vc settles at 0.34 V and the output carries about 75 mV of offset,
+so the eye has no zero crossing and DDJ gives no value. Attempts recorded:
+
+* T2 and T3 at L = 0.45 (three times the area): the offset halved, but at 200 mVpp and minimum
+  gain the edges fed through T2 as 270 mV spikes, and acquire_200mv regulated to 133 mVpp at tt;
+* T2 and T3 at L = 0.25: every sample then had zero crossings, but sample 8 still read 0.43 UI
+  and the edge spikes cut the 200 mVpp amplitude to 188 mVpp at tt. Not kept.
+
+The MC rows ddj_8mv_mc and ddj_20mv_mc stay in signoff/pending.
+
+13. AGC resting below maximum gain at zero input
+------------------------------------------------
+
+Since the detector moves only about 9 mV between zero input and the target (note 5), the mismatch
+of the followers, the bleed mirrors and the error amplifier can make the loop regulate at zero
+input. In the 40-sample Monte Carlo at 1.62 V (offset bench), samples 2 and 27 rest 36 to 52 mV
+below the top of the vc swing, so the bench gives no vos_mv for them. The followers were enlarged
+to W = 4, L = 2 with the bleed and replica devices scaled with them, which reduced the failures
+from 6 of 40 to 2 of 40. A further doubling of every detector device (note 7, last attempt)
+left the same two samples failing.
