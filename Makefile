@@ -27,7 +27,8 @@ $(SIZING_TABLES): $(VENV)/.installed
 
 # ---- Typical acquisition ---------------------------------------------------------
 typical: $(VENV)/.installed
-	$(SIGNOFF) sim signoff/minga.toml acquire_8mv acquire_200mv --corner tt -j 2
+	$(SIGNOFF) sim signoff/minga.toml acquire_8mv acquire_200mv --corner tt --samples 0 \
+	    -j 2 --out build/typical
 
 # ---- Build from source -----------------------------------------------------------
 # The PWL stimulus is generated and committed, so the build checks that the
@@ -49,20 +50,28 @@ signoff: $(VENV)/.installed
 test: build pytest signoff
 
 # ---- Datasheet plots ----------------------------------------------------------------
-plots: $(VENV)/.installed
-	$(PYTHON) py/minga/plots.py
+# Reads the typical runs that the target typical leaves in build/typical.
+plots: typical
+	$(PYTHON) py/minga/plots.py --runs build/typical/spec --out doc/plots
 
 # ---- Recorded runs outside CI -------------------------------------------------------
+RECORDS := mk/records.toml
+
 mc10: $(VENV)/.installed
-	$(SIGNOFF) sim signoff/minga.toml acquire_200mv agc_step --corner tt --samples 10 \
-	    -j $(JOBS) --out build/records/mc10
+	$(SIGNOFF) sim signoff/minga.toml acquire_8mv acquire_200mv agc_step --corner tt \
+	    --samples 10 -j $(JOBS) --out build/records/mc10
 
 vref250: $(VENV)/.installed
-	$(SIGNOFF) sim signoff/minga.toml acquire_vref250 --corner ss_cold \
+	$(SIGNOFF) sim $(RECORDS) acquire_vref250 --corner ss_cold --samples 0 \
 	    --out build/records/vref250
 
+# Each block's shortest bench at the crossings of the specified ranges
+CROSSING_BENCHES := bias_startup ac_maxgain gain_range offset_loop outbuf_ceiling \
+                    acquire_8mv acquire_200mv
 crossings: $(VENV)/.installed
-	$(PYTHON) py/minga/crossings.py
+	$(SIGNOFF) sim $(RECORDS) $(CROSSING_BENCHES) \
+	    --corner ss_cold,ff_hot_low,ss_cold_rlow,ff_hot_rhigh --samples 0 -j $(JOBS) \
+	    --out build/records/crossings
 
 records: mc10 vref250 crossings
 

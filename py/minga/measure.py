@@ -284,6 +284,16 @@ def amplitude_mvpp(time, vout, grid):
     return 1e3 * (float(levels[ones].mean()) - float(levels[~ones].mean()))
 
 
+def offset_mv(time, vout, grid):
+    """Magnitude of the mid-level of ones and zeros at the bit centres of the window, in mV."""
+    centres = bit_centres(grid.phase, grid.ui, grid.start, grid.stop)
+    levels = np.interp(centres, time, vout)
+    ones = levels > 0
+    if ones.all() or not ones.any():
+        raise MeasureError("no ones or no zeros at the bit centres of the window")
+    return 1e3 * abs(float(levels[ones].mean()) + float(levels[~ones].mean())) / 2
+
+
 def jitter_ui(grid):
     deviation = grid_deviation(grid.crossings, grid.phase, grid.ui)
     return float(deviation.max() - deviation.min()) / grid.ui
@@ -329,7 +339,7 @@ def check_steps(time, steps, t_end):
 
 # ---- Acquisition -------------------------------------------------------------
 
-ACQUIRE_FIGURES = ("vout_mvpp", "ddj_ui", "acquire_ns", "idd_ma")
+ACQUIRE_FIGURES = ("vout_mvpp", "ddj_ui", "acquire_ns", "idd_ma", "vos_mv")
 
 
 def acquire(time, vout, idd, t_end=None, ui=UI_PS * 1e-12,
@@ -354,7 +364,7 @@ def acquire(time, vout, idd, t_end=None, ui=UI_PS * 1e-12,
         acquire_figure = Figure("acquire_ns", 0.0 if last is None else last * 1e9)
 
     return [Figure("vout_mvpp", mvpp), Figure("ddj_ui", ddj), acquire_figure,
-            Figure("idd_ma", idd_ma)]
+            Figure("idd_ma", idd_ma), Figure("vos_mv", offset_mv(time, vout, grid))]
 
 
 # ---- Gain steps --------------------------------------------------------------

@@ -1,0 +1,130 @@
+Minga design review
+===================
+
+The plan was reviewed before design work by readers who had only the requirements and the plan.
+The table keeps each fault they could show, its severity, the fix as built and the run that covers
+it. Severity is high where a binding row would fail, medium where a row passes only by luck or a
+check could pass a broken circuit, and low where a budget was wrong without a row at risk yet.
+Runs are ``signoff run signoff/minga.toml`` (CI) unless a make target is named.
+
+1. Plan review
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 34 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 1
+     - Offset corrected only at the input-pair drains cannot reach the post-amplifier offsets at
+       low gain (about 50 mV σ left at 200 mVpp input).
+     - high
+     - Two loops. minga_offset senses a1 and corrects at xp and xn, minga_offset_chain senses the
+       pins and corrects at a2. Both have a sense stage ahead of the filter for loop gain.
+     - offset_min_gain_mc (project row, 40 samples at 1.62 V) and offset_mc. The 10-sample Monte
+       Carlo of acquire_200mv and agc_step is the make target mc10.
+   * - 2
+     - OUTBUF on the constant-gm reference loses its swing ceiling at ss_cold.
+     - high
+     - OUTBUF tail from an ibias copy (25 uA × 280).
+     - outbuf_ceiling (project row, ≥ 450 mVpp) at every corner, acquire_200mv at ss_cold, and
+       acquire_vref250 at ss_cold (make target vref250).
+   * - 3
+     - The settling budget used a log-domain rule while the loop is linear in amplitude and clips
+       in overload.
+     - high
+     - Crossover raised, integrator capacitor 11 pF with a 3.3 k zero, fast bleed in overload,
+       vc clamped at nlo and nhi.
+     - agc_step, acquire_8mv, acquire_200mv, agc_loop_8mv and agc_loop_200mv at every corner.
+       agc_loop_200mv is still short of 45 degrees at the cold corners and is listed as pending.
+   * - 4
+     - Stage gain budgeted as gm·RL, ignoring ro at L = 0.15 um.
+     - high
+     - Stages sized for gm·(RL ∥ ro) by py/minga/sizing.py, chain 36.5 dB typical.
+     - gain_range prints gmax_db at every corner, acquire_8mv at every corner.
+   * - 5
+     - A detector taking the larger pin reads output offset as amplitude.
+     - medium
+     - Peaks of both pins summed through 10 k resistors.
+     - amplitude_8mv_mc (project row, 10 samples), which is still listed as pending because the
+       detector's own mismatch spreads the amplitude.
+   * - 6
+     - PA3 drives OUTBUF's input capacitance, missing from the pole budget.
+     - high
+     - PA1 to PA3 identical and sized for PA3's load. The sizing script prints the OUTBUF input
+       capacitance.
+     - ac_maxgain at every corner (schematic). The extracted core is not built yet.
+   * - 7
+     - Loop and step benches could pass a dead circuit, and start-up ramped vdd and en together.
+     - medium
+     - measure.py withholds a loop or step figure when vc ends within 5 % of a clamp, when the
+       response misses 90 % of its step, or when the bias monitor is under half nominal.
+       bias_startup toggles en at steady vdd and also ramps vdd with en high.
+     - pytest cases on railed, dead and garbled waveforms. bias_startup at every corner.
+   * - 8
+     - An operating point at a data level stores that level in the offset loops.
+     - medium
+     - Every stimulus starts at zero differential (py/minga/stimulus.py).
+     - make check-stimulus regenerates and compares the committed PWL files.
+   * - 9
+     - The CPU budget counted only the longest run.
+     - low
+     - agc_step at 1.45 us. agc_loop runs 0.95 us, so that the slow corners have settled before
+       the steps. CPU seconds are measured per bench.
+     - The README's results table and the recorded CI time.
+   * - 10
+     - Constant-gm currents rise at ff_hot, so PA1 nears triode at minimum gain.
+     - medium
+     - PA load drop budgeted at ff_hot. The VGA output common mode moves 377 mV at ff_hot,
+       over the 350 mV budget, but PA1 keeps 296 mV of margin.
+     - pa1_margin (project row, ≥ 50 mV) at every corner.
+
+2. Second review
+----------------
+
+Four further cases were worked from the plan without simulation. Each was then run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 34 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - 1
+     - After a 20 to 200 mVpp step the output sits at the OUTBUF ceiling, the detector decays at
+       only 0.3 to 0.5 V/us, and the integrator cuts several dB too much gain.
+     - high
+     - Held. A fast bleed path mirrors the excess of vpk over vrp beyond a threshold onto both
+       hold capacitors and adds nothing near balance. overshoot_up is at most 1.26 dB and
+       settle_down at most 362 ns at the corners.
+     - agc_step at every corner.
+   * - 2
+     - A reference that never starts passes the start-up row, because readiness was judged
+       against each current's own final value, and no bench ramps vdd with en high.
+     - high
+     - Held. measure.py judges readiness against the currents of a live operating point at the
+       same corner and fails if they are not reached. bias_startup also ramps vdd with en tied
+       high.
+     - bias_startup at every corner, pytest cases on a reference that stays dark.
+   * - 3
+     - T2 and T3 mismatch steers an offset at intermediate gain that the offset loops cannot
+       remove within the run, and that no check saw.
+     - high
+     - Held and still open. The 10-sample Monte Carlo of acquire_8mv gives 67 mV of offset in one
+       sample and no zero crossing in another. Longer T2 and T3 reduced it but let edges feed
+       through at minimum gain (design notes).
+     - offset_8mv_mc, offset_20mv_mc, ddj_8mv_mc and ddj_20mv_mc (project rows), listed as pending.
+   * - 4
+     - The detector's small-signal pole lies below the AGC crossover, so the phase margin cannot
+       be met with a plain integrator.
+     - high
+     - Held. The integrator has a 3.3 k zero resistor in series with its capacitor. The margin is
+       51 to 69 degrees at tt and the hot corners, and 32 degrees at the cold corners.
+     - agc_loop_8mv and agc_loop_200mv at every corner. agc_loop_200mv is listed as pending.
