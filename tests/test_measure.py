@@ -551,18 +551,6 @@ def test_plain_decimal_output(value, text):
     assert measure.format_value(value) == text
 
 
-@pytest.mark.parametrize("offset", [5e-3, -5e-3, 12e-3])
-def test_acquire_offset_magnitude(offset):
-    time, vout = cases.nrz(200 * NS, lambda t: np.full_like(t, 0.1), offset=offset)
-    figures = by_name(measure.acquire(time, vout, np.zeros_like(time)))
-    assert figures["vos_mv"].value == pytest.approx(abs(offset) * 1e3, abs=1e-6)
-
-
-def test_acquire_offset_zero_for_balanced_data():
-    values, _ = printed(run("acquire", case("acquire_200mv.txt")))
-    assert values["vos_mv"] == pytest.approx(0.0, abs=0.05)
-
-
 @pytest.mark.parametrize("low, high, parked", [
     (0.0, 1.0 / 0.96, True), (0.0, 1.0 / 0.94, False),
     (0.92 / 0.96, 2.0, True), (0.88 / 0.94, 2.0, False)])

@@ -274,24 +274,26 @@ def envelope(time, vout, grid, bits=ENVELOPE_BITS):
     return running_mean(centres, bits), running_mean(peaks, bits)
 
 
-def amplitude_mvpp(time, vout, grid):
-    """Mean of ones less mean of zeros at the bit centres of the window, in mV."""
+def bit_levels(time, vout, grid):
+    """Mean levels of ones and of zeros at the bit centres of the window."""
     centres = bit_centres(grid.phase, grid.ui, grid.start, grid.stop)
     levels = np.interp(centres, time, vout)
     ones = levels > 0
     if ones.all() or not ones.any():
         raise MeasureError("no ones or no zeros at the bit centres of the window")
-    return 1e3 * (float(levels[ones].mean()) - float(levels[~ones].mean()))
+    return float(levels[ones].mean()), float(levels[~ones].mean())
+
+
+def amplitude_mvpp(time, vout, grid):
+    """Mean of ones less mean of zeros at the bit centres of the window, in mV."""
+    one, zero = bit_levels(time, vout, grid)
+    return 1e3 * (one - zero)
 
 
 def offset_mv(time, vout, grid):
     """Magnitude of the mid-level of ones and zeros at the bit centres of the window, in mV."""
-    centres = bit_centres(grid.phase, grid.ui, grid.start, grid.stop)
-    levels = np.interp(centres, time, vout)
-    ones = levels > 0
-    if ones.all() or not ones.any():
-        raise MeasureError("no ones or no zeros at the bit centres of the window")
-    return 1e3 * abs(float(levels[ones].mean()) + float(levels[~ones].mean())) / 2
+    one, zero = bit_levels(time, vout, grid)
+    return 1e3 * abs(one + zero) / 2
 
 
 def jitter_ui(grid):
@@ -393,16 +395,21 @@ def step_response(env_time, env, t_step, t_stop, reach=0.0, final_span=STEP_FINA
     return settle, overshoot_db(values, final, low, high)
 
 
+def stepped_envelope(time, vout, t_up, t_down, t_end, ui):
+    """Run end and bit-centre envelope of a run with steps at t_up and t_down."""
+    t_end = check_span(time, t_end)
+    check_steps(time, (t_up, t_down), t_end)
+    grid = fit_grid(time, vout, t_end, ui)
+    return (t_end, *envelope(time, vout, grid))
+
+
 def step(time, vout, t_up, t_down, t_end=None, ui=UI_PS * 1e-12,
          vc=None, vc_range=None, ib=None, ib_nominal=None):
     """Settling and overshoot of the envelope after a gain step up and down."""
     names = ("settle_up_ns", "overshoot_up_db", "settle_down_ns", "overshoot_down_db")
     if bias_low(ib, ib_nominal):
         return withheld(names, "bias below half nominal")
-    t_end = check_span(time, t_end)
-    check_steps(time, (t_up, t_down), t_end)
-    grid = fit_grid(time, vout, t_end, ui)
-    env_time, env = envelope(time, vout, grid)
+    t_end, env_time, env = stepped_envelope(time, vout, t_up, t_down, t_end, ui)
     reach = (ENVELOPE_BITS - 1) / 2 * ui
 
     figures = []
@@ -449,10 +456,7 @@ def loop(time, vout, t_up, t_down, t_end=None, ui=UI_PS * 1e-12, smooth_bits=SMO
     names = ("pm_deg", "pm_up_deg", "pm_down_deg")
     if bias_low(ib, ib_nominal):
         return withheld(names, "bias below half nominal")
-    t_end = check_span(time, t_end)
-    check_steps(time, (t_up, t_down), t_end)
-    grid = fit_grid(time, vout, t_end, ui)
-    env_time, env = envelope(time, vout, grid)
+    t_end, env_time, env = stepped_envelope(time, vout, t_up, t_down, t_end, ui)
 
     # Pattern ripple would read as overshoot
     env_time = running_mean(env_time, smooth_bits)

@@ -24,6 +24,13 @@ def load(runs, bench):
     return (table.column("time"), table.column("vout"), table.column("vc"))
 
 
+def save(figure, path, runs, bottom):
+    figure.subplots_adjust(bottom=bottom)
+    figure.text(0.01, 0.01, STAMP.format(runs), fontsize=7)
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 def acquisition(runs, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     for bench, label in LEVELS:
@@ -38,10 +45,7 @@ def acquisition(runs, out):
     bottom.set_ylabel("vc (V)")
     bottom.set_xlabel("time (ns)")
     figure.suptitle("Acquisition from empty hold capacitors, PRBS-7")
-    figure.subplots_adjust(bottom=0.14)
-    figure.text(0.01, 0.01, STAMP.format("acquire_8mv and acquire_200mv"), fontsize=7)
-    figure.savefig(out / "acquisition.png", dpi=80)
-    plt.close(figure)
+    save(figure, out / "acquisition.png", "acquire_8mv and acquire_200mv", 0.14)
 
 
 def eye(runs, out):
@@ -57,10 +61,7 @@ def eye(runs, out):
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("vout (mV)")
     axes.set_title("Eye after acquisition, 8 mVpp PRBS-7, last 127 bits")
-    figure.subplots_adjust(bottom=0.2)
-    figure.text(0.01, 0.01, STAMP.format("acquire_8mv"), fontsize=7)
-    figure.savefig(out / "eye_8mv.png", dpi=80)
-    plt.close(figure)
+    save(figure, out / "eye_8mv.png", "acquire_8mv", 0.2)
 
 
 def main(argv=None):
