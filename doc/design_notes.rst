@@ -59,20 +59,19 @@ integrator capacitor set to 11 pF.
 --------------------------------------------
 
 The loop gain rises roughly as 1/T, because both the steering slope of T2 and T3 in weak inversion
-and the detector's log-mean-exp gain scale with the thermal voltage. agc_loop_200mv reads 48 to
-66 degrees at tt and the hot corners but 30 to 32 degrees at ss_cold and ff_cold (build/corners2
-run, schematic). Attempts recorded:
+and the detector's log-mean-exp gain scale with the thermal voltage. agc_loop_200mv reads 51 to
+69 degrees at tt and the hot corners but 32.3 degrees at ss_cold and 32.6 degrees at ff_cold
+(signoff run, schematic). Attempts recorded:
 
 * zero resistor 1.65 k and 6.6 k in place of 3.3 k;
 * hold capacitors at 1.8 pF;
 * integrator capacitor from 3.7 to 11 pF, and source degeneration of the error amplifier.
 
-None of these brought the cold corners to 45 degrees. A fourth attempt enlarged the detector:
-
-
-followers, bleed and replica devices at four times the area (W = 8, L = 4) gave 40 degrees at
-ss_cold and 36 degrees at ff_cold (build/corners run), but the regulated amplitude at ff_hot fell
-to 167 mVpp (acquire_200mv), under the 168.27 mVpp limit, so this change was not kept.
+None of these brought the cold corners to 45 degrees. A fourth attempt enlarged the
+detector. Followers, bleed and replica devices at four times the area (W = 8, L = 4) gave
+40 degrees at ss_cold and 36 degrees at ff_cold (five-corner signoff sim run), but the regulated
+amplitude at ff_hot fell to 167 mVpp (acquire_200mv), under the 168.27 mVpp limit, so this change
+was not kept.
 
 The row stays in signoff/pending with its best figure. A fix needs a loop gain that does not
 track 1/T, for example a detector referred to a PTAT-compensated replica.
