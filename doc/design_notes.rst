@@ -71,7 +71,10 @@ None of these brought the cold corners to 45 degrees. A fourth attempt enlarged 
 detector. Followers, bleed and replica devices at four times the area (W = 8, L = 4) gave
 40 degrees at ss_cold and 36 degrees at ff_cold (five-corner signoff sim run), but the regulated
 amplitude at ff_hot fell to 167 mVpp (acquire_200mv), under the 168.27 mVpp limit, so this change
-was not kept.
+was not kept. A fifth attempt fed the integrator tail from the constant-gm reference, whose
+current falls by a quarter at ss_cold. ss_cold rose to 39.4 degrees, but ff_cold stayed at
+32.6 degrees, because the constant-gm current at ff_cold equals the typical one (agc_loop_200mv
+at five corners). It was not kept.
 
 The row stays in signoff/pending with its best figure. A fix needs a loop gain that does not
 track 1/T, for example a detector referred to a PTAT-compensated replica.
