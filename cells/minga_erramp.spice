@@ -10,18 +10,25 @@ XMN1  pd   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
 XMPD  pd   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8   l=1
 +     ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMPT  tail pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=2
-+     ad=2.32 as=2.32 pd=18   ps=18                       $ 50 uA tail, slew 9 V/us
+XMTA  ta   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=10  l=4
++     ad=2.9  as=2.9  pd=20.6 ps=20.6                     $ 8 uA, long for matching
+XMTR  tr   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=10  l=4
++     ad=2.9  as=2.9  pd=20.6 ps=20.6
 
 * ---- Input pair and mirror ---------------------------------------------------
 * The output sits on the vpk side, so vc rises while vpk is below vrp. vpk
 * sits near 0.3 V at ss_cold, where Vsg is 1.1 V, so the pair is wide enough
 * to leave the tail 0.15 V at 1.62 V. The mirror runs in weak inversion to
 * stay saturated with vc at the bottom clamp.
-XMA   ca   vpk  tail vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
+XMA   ca   vpk  ta   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
 +     ad=12   as=12   pd=100  ps=100                      $ weak inversion, low Vsg
-XMR   cr   vrp  tail vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
+XMR   cr   vrp  tr   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
 +     ad=12   as=12   pd=100  ps=100
+* The detector's preamplifier raises its gain about fourfold, so the pair
+* runs at 8 uA a side and is degenerated to a sixth of its former
+* transconductance, which then hardly moves with temperature. Large errors
+* are left to the overload boost.
+XRD   ta   tr   vss  sky130_fd_pr__res_high_po_0p35 l=11.3   $ 12 k
 * Cascodes with their gates at vss hold both pair drains one Vsg above vss,
 * so the offset no longer moves with vc.
 XMCA  vo   vss  ca   vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.5 nf=4
@@ -32,6 +39,27 @@ XML1  md   md   vss  vss  sky130_fd_pr__nfet_01v8 w=40  l=2   nf=4
 +     ad=7    as=7    pd=52   ps=52                       $ Vdsat under 0.1 V
 XML2  vo   md   vss  vss  sky130_fd_pr__nfet_01v8 w=40  l=2   nf=4
 +     ad=7    as=7    pd=52   ps=52
+
+* ---- Overload boost ----------------------------------------------------------
+* The degenerated pair alone slews too slowly once the detector's preamplifier
+* compresses, about 60 mV above balance. The excess of the vrp side over 1.5
+* times the vpk side is mirrored onto vo, which starts near 25 mV whatever the
+* tail current, and brings vc down at the old rate. Near balance it adds
+* nothing.
+XMBT  tb   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=2
++     ad=3.5  as=3.5  pd=26   ps=26                       $ 50 uA
+XMBa  na   vpk  tb   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
++     ad=12   as=12   pd=100  ps=100
+XMBr  nb   vrp  tb   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
++     ad=12   as=12   pd=100  ps=100
+XMBe  na   na   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
++     ad=0.58 as=0.58 pd=4.6  ps=4.6
+XMBs  nb   na   vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=1
++     ad=0.87 as=0.87 pd=6.6  ps=6.6                      $ threshold at 1.5 times
+XMBd  nb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
++     ad=0.58 as=0.58 pd=4.6  ps=4.6
+XMBo  vo   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
++     ad=0.58 as=0.58 pd=4.6  ps=4.6
 
 * ---- Top limit ---------------------------------------------------------------
 * The pass device stops charging once vc reaches nhi, where its replica sets
@@ -44,15 +72,22 @@ XMLD  gl   gl   nhi  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15 nf=2
 XMLP  vo   gl   vc   vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15 nf=2
 +     ad=1.5  as=1.5  pd=12   ps=12                       $ equal to the diode, vc rests at nhi
 * A small sink keeps the pass device conducting when the loop rests, which
-* holds vc near nhi and not one threshold above it.
-XMK   vz   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4.2
+* holds vc near nhi and not one threshold above it. It is steered by vz
+* against nhi, so it draws nothing while the loop regulates, where its
+* current would read as an offset through the degenerated pair.
+XMK   tk   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4.2
 +     ad=0.12 as=0.12 pd=1.4  ps=1.4                      $ 1.25 uA
+XMKa  vz   vz   tk   vss  sky130_fd_pr__nfet_01v8 w=8   l=1
++     ad=2.32 as=2.32 pd=16.6 ps=16.6                     $ four times XMKb, most of the sink at nhi
+XMKb  vdd  nhi  tk   vss  sky130_fd_pr__nfet_01v8 w=2   l=1
++     ad=0.58 as=0.58 pd=4.6  ps=4.6
 
 * ---- Integrator with stabilising zero ----------------------------------------
-* The zero sits at the detector pole (n Vt over the decay rate, about 36 ns).
+* The zero sits at 18 ns, half the detector pole. With the larger detector
+* swing, 3.3 k or more brought the phase margin at 200 mVpp under 20 degrees.
 * The capacitor sets the crossover at 200 mVpp, where the gain slope is
 * steepest. The bottom clamp and the reset hold the capacitor (vz).
-XRZ   vc   vz   vss  sky130_fd_pr__res_high_po_0p35 l=2.35   $ 3.3 k
+XRZ   vc   vz   vss  sky130_fd_pr__res_high_po_0p35 l=0.96   $ 1.65 k
 XCI   vz   vss  sky130_fd_pr__cap_mim_m3_1 w=74 l=74        $ 11 pF
 
 * ---- Clamp levels ------------------------------------------------------------

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* minga_peakdet.spice  Summed peak detector with vref replica
+* minga_peakdet.spice  Summed peak detector with preamplifier and vref replica
 * ------------------------------------------------------------------------------
 .subckt minga_peakdet outp outn vref vpk vrp ib en vdd vss
 
@@ -7,10 +7,26 @@
 XMB   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=5    l=1
 +     ad=1.45 as=1.45 pd=10.6 ps=10.6                     $ 25 uA in
 
+* ---- Preamplifier ------------------------------------------------------------
+* A gain of about 3.5 ahead of the followers lifts the peaks well above n Vt,
+* so vpk moves several times more per mV of output. Most of the load drop is
+* taken in one resistor shared with the replica, so the drop that can differ
+* between the two stays small.
+XRT   vdd  vt   vss  sky130_fd_pr__res_high_po_5p73 l=5.41   $ 380 ohm, shared drop
+XRLp  vt   qp   vss  sky130_fd_pr__res_high_po_2p85 l=11.9   $ 1.5 k
+XRLn  vt   qn   vss  sky130_fd_pr__res_high_po_2p85 l=11.9
+XRG   qp   qn   vss  sky130_fd_pr__res_high_po_0p69 l=17.6   $ 8.8 k, sets the gain
+XM1   qn   outp ta   vss  sky130_fd_pr__nfet_01v8 w=50   l=0.25 nf=4
++     ad=9    as=9    pd=64   ps=64                       $ large area, the pair sets the replica offset
+XM2   qp   outn ta   vss  sky130_fd_pr__nfet_01v8 w=50   l=0.25 nf=4
++     ad=9    as=9    pd=64   ps=64
+XMT1  ta   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=92   l=1   nf=4
++     ad=17   as=17   pd=118  ps=118                      $ 460 uA
+
 * ---- Peak followers and hold capacitors ---------------------------------------
-XMDp  vdd  outp pkp  vss  sky130_fd_pr__nfet_01v8 w=4    l=2  
-+     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ large area for matching, low vpk
-XMDn  vdd  outn pkn  vss  sky130_fd_pr__nfet_01v8 w=4    l=2  
+XMDp  vdd  qp   pkp  vss  sky130_fd_pr__nfet_01v8 w=4    l=2
++     ad=1.16 as=1.16 pd=8.6  ps=8.6
+XMDn  vdd  qn   pkn  vss  sky130_fd_pr__nfet_01v8 w=4    l=2
 +     ad=1.16 as=1.16 pd=8.6  ps=8.6
 XCHp  pkp  vss  sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5    $ 1.2 pF
 XCHn  pkn  vss  sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
@@ -20,20 +36,38 @@ XMBn  pkn  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2.1  l=4.2
 +     ad=0.61 as=0.61 pd=4.8  ps=4.8
 
 * ---- Sum of both pins --------------------------------------------------------
-* Averaging the two peaks cancels a differential offset of the output.
-* 10 k keeps the pole with the integrator's input near 30 MHz.
+* Averaging the two peaks cancels a differential offset of the output and
+* of the preamplifier. 10 k keeps the pole with the integrator's input near
+* 30 MHz.
 XRAp  pkp  vpk  vss  sky130_fd_pr__res_high_po_0p35 l=9.08   $ 10 k
 XRAn  pkn  vpk  vss  sky130_fd_pr__res_high_po_0p35 l=9.08
 
-* ---- Replica at the output common mode -----------------------------------------
-* The vref/4 shift is added at the replica's gate, so it passes the body
-* effect of the follower exactly as the peaks do.
+* ---- Replica inputs at the output common mode --------------------------------
+* Equal currents into hp and out of hn place them vref/4 either side of cm,
+* so the replica preamplifier sees the differential level of a regulated
+* output. Any difference of the two currents only moves the common mode.
 XRCp  outp cm   vss  sky130_fd_pr__res_high_po_0p35 l=19.1   $ 20 k, 10 k seen from cm
 XRCn  outn cm   vss  sky130_fd_pr__res_high_po_0p35 l=19.1
-XMR   vdd  cm   vrp  vss  sky130_fd_pr__nfet_01v8 w=4    l=2  
+XRHp  cm   hp   vss  sky130_fd_pr__res_high_po_0p35 l=9.08   $ 10 k, a quarter of the V-I resistor
+XRHn  cm   hn   vss  sky130_fd_pr__res_high_po_0p35 l=9.08
+
+* ---- Replica preamplifier and follower ---------------------------------------
+* The follower sits on the high output, biased at about twice the bleed. A
+* 50 % duty signal holds each peak follower on for half the time, so this
+* cancels the log-mean-exp offset of the data.
+XRLr  vt   rp   vss  sky130_fd_pr__res_high_po_2p85 l=11.9
+XRLs  vt   rn   vss  sky130_fd_pr__res_high_po_2p85 l=11.9
+XRGr  rp   rn   vss  sky130_fd_pr__res_high_po_0p69 l=17.6
+XM3   rn   hp   tr   vss  sky130_fd_pr__nfet_01v8 w=50   l=0.25 nf=4
++     ad=9    as=9    pd=64   ps=64
+XM4   rp   hn   tr   vss  sky130_fd_pr__nfet_01v8 w=50   l=0.25 nf=4
++     ad=9    as=9    pd=64   ps=64
+XMT2  tr   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=92   l=1   nf=4
++     ad=17   as=17   pd=118  ps=118
+XMR   vdd  rp   vrp  vss  sky130_fd_pr__nfet_01v8 w=4    l=2
 +     ad=1.16 as=1.16 pd=8.6  ps=8.6
-XMRB  vrp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=3.31 l=4.2
-+     ad=0.96 as=0.96 pd=7.2  ps=7.2                      $ about 3.9 uA, set for 200 mVpp at tt
+XMRB  vrp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=4.8  l=4.2
++     ad=1.39 as=1.39 pd=10.2 ps=10.2                     $ about 5.7 uA, set for 200 mVpp at tt
 
 * ---- vref to current ---------------------------------------------------------
 XMN1  pd   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=1
@@ -42,38 +76,49 @@ XMPD  pd   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
 XMPT  tv   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
-XMV1  mv   vref tv   vdd  sky130_fd_pr__pfet_01v8 w=4    l=1
+XMV1  mv   vref tv   vdd  sky130_fd_pr__pfet_01v8 w=16   l=2   nf=2
++     ad=3.5  as=3.5  pd=26   ps=26                       $ large area, offset reads as vref
+XMV2  gv   fb   tv   vdd  sky130_fd_pr__pfet_01v8 w=16   l=2   nf=2
++     ad=3.5  as=3.5  pd=26   ps=26
+XMV3  mv   mv   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=4
 +     ad=1.16 as=1.16 pd=8.6  ps=8.6
-XMV2  gv   fb   tv   vdd  sky130_fd_pr__pfet_01v8 w=4    l=1
+XMV4  gv   mv   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=4
 +     ad=1.16 as=1.16 pd=8.6  ps=8.6
-XMV3  mv   mv   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=1
-+     ad=0.58 as=0.58 pd=4.6  ps=4.6
-XMV4  gv   mv   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=1
-+     ad=0.58 as=0.58 pd=4.6  ps=4.6
 XCC   gv   vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10        $ 0.2 pF
 XMVI  dv   gv   fb   vss  sky130_fd_pr__nfet_01v8 w=4    l=1
 +     ad=1.16 as=1.16 pd=8.6  ps=8.6
-* Two sections equal to the common-mode resistors, so the shift is exactly
-* vref/4 at every corner.
-XRV1  fb   f1   vss  sky130_fd_pr__res_high_po_0p35 l=19.1
-XRV2  f1   vss  vss  sky130_fd_pr__res_high_po_0p35 l=19.1   $ 40 k, 5 uA at 200 mV
+* Four sections equal to XRHp and XRHn, so each shift is exactly vref/4.
+XRV1  fb   f1   vss  sky130_fd_pr__res_high_po_0p35 l=9.08
+XRV2  f1   f2   vss  sky130_fd_pr__res_high_po_0p35 l=9.08
+XRV3  f2   f3   vss  sky130_fd_pr__res_high_po_0p35 l=9.08
+XRV4  f3   vss  vss  sky130_fd_pr__res_high_po_0p35 l=9.08   $ 40 k, 5 uA at 200 mV
 
-* ---- Shift current into cm ----------------------------------------------------
-XMPI  dv   dv   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=1
-+     ad=1.16 as=1.16 pd=8.6  ps=8.6
-XMS1  cm   dv   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=1
-+     ad=1.16 as=1.16 pd=8.6  ps=8.6
+* ---- Shift currents into hp and out of hn ------------------------------------
+XMPI  dv   dv   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=2
++     ad=2.32 as=2.32 pd=16.6 ps=16.6                     $ short enough for headroom at ss_cold
+XMS1  hp   dv   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=2
++     ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMS2  sd   dv   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=2
++     ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMSD  sd   sd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=4
++     ad=0.58 as=0.58 pd=4.6  ps=4.6
+XMSK  hn   sd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=4
++     ad=0.58 as=0.58 pd=4.6  ps=4.6
 
 * ---- Fast bleed in overload ------------------------------------------------------
 * Once vpk stands well above vrp, the excess of the vrp side over a fixed
 * 65 % of the tail is mirrored onto both hold capacitors. This removes the
 * detector lag after a rising step, when the slow bleed alone would let the
-* integrator cut far too much gain. Near balance it adds nothing.
-XMQT  tq   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=1
-+     ad=2.32 as=2.32 pd=16.6 ps=16.6                     $ 20 uA
-XMQa  vss  vpk  tq   vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.5 nf=4
+* integrator cut far too much gain. Near balance it adds nothing. The
+* resistor between the split tails moves the threshold to about 30 mV.
+XMQT  tqa  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=1
++     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ 10 uA
+XMQU  tqb  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=1
++     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ 10 uA
+XRQ   tqa  tqb  vss  sky130_fd_pr__res_high_po_0p35 l=2.32   $ 3 k, threshold near 30 mV
+XMQa  vss  vpk  tqa  vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.5 nf=4
 +     ad=7    as=7    pd=52   ps=52                       $ wide for headroom at ss_cold
-XMQb  nq   vrp  tq   vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.5 nf=4
+XMQb  nq   vrp  tqb  vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.5 nf=4
 +     ad=7    as=7    pd=52   ps=52
 XMQs  nq   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2.6  l=1
 +     ad=0.75 as=0.75 pd=5.8  ps=5.8                      $ 13 uA threshold

@@ -134,3 +134,72 @@ below the top of the vc swing, so the bench gives no vos_mv for them. The follow
 to W = 4, L = 2 with the bleed and replica devices scaled with them, which reduced the failures
 from 6 of 40 to 2 of 40. A further doubling of every detector device (note 7, last attempt)
 left the same two samples failing.
+
+14. Preamplifier ahead of the peak detector
+-------------------------------------------
+
+Notes 5, 7 and 13 share one cause, the followers seeing only 50 mV either way at each pin. A
+differential preamplifier now sits between the output pins and the followers. It is an NMOS pair
+(W = 50, L = 0.25) with a 460 uA tail, 1.5 k loads and an 8.8 k shunt between its outputs, and its
+gain is 3.0 to 3.6 over the corners. Most of its load drop is taken in a 380 ohm resistor shared with
+an identical replica preamplifier, so vrp stays near 0.27 V at ss_cold and the error amplifier keeps
+its headroom. The replica is driven at cm + vref/4 and cm - vref/4 (equal currents into hp and out of
+hn), and its follower sits on the high output at about twice the bleed. With zero input, vrp now
+stands 100 mV above vpk at tt (11 mV before). The replica current was trimmed to 5.7 uA for
+200 mVpp at tt.
+
+The detector gain rose about fourfold, so the error amplifier was rebuilt around it:
+
+* the input pair runs at 8 uA a side with 12 k between its split tails, which gives 0.058 mS at tt
+  (0.37 mS before) and varies by under 20 % over the corners;
+* an overload boost mirrors the excess of the vrp side over 1.5 times the vpk side onto vo. The
+  preamplifier compresses about 60 mV above balance, and without the boost vc fell at only
+  0.8 V/us, so acquire_200mv had not settled at 0.6 us at tt (272.5 mVpp);
+* the idle sink of the top limiter (XMK) is steered by vz against nhi. Left on, its 1.25 uA read as
+  a 24 mV offset through the degenerated pair;
+* the zero resistor is 1.65 k. With 3.3 k and 8.3 k of degeneration, agc_loop_200mv read 15 deg at
+  tt and 14 deg at ff_cold, and 6.6 k gave 8 deg at tt.
+
+The fast bleed has 3 k between split tails, which puts its threshold near 30 mV. The vref
+converter's mirrors were first made L = 4 for matching, but at ss_cold they lost headroom, fb
+settled at 0.172 V in place of 0.2 V and acquire_8mv gave 183.6 mVpp. They are now W = 8, L = 2.
+
+The results below are from the schematic at the five corners (signoff sim, benches as named).
+
++----------------------------------+------------------+-------------------------------------------+
+| row                              | before           | with the preamplifier                     |
++==================================+==================+===========================================+
+| amplitude_8mv, _20mv, _200mv     | 172.6 to 227.0   | 192.5 (ff_hot, 20 mVpp) to 216.7 (ss_hot, |
+|                                  |                  | 200 mVpp)                                 |
++----------------------------------+------------------+-------------------------------------------+
+| startup_8mv, startup_200mv       | up to 461 ns     | up to 416 ns (ss_cold, 200 mVpp)          |
++----------------------------------+------------------+-------------------------------------------+
+| agc_loop_200mv                   | 32.3 (ss_cold)   | 50.3 (ff_cold) to 67.9 (ff_hot)           |
++----------------------------------+------------------+-------------------------------------------+
+| agc_loop_8mv                     | 57.6 (ss_cold)   | 53.7 (ss_cold) to 65.9, no value at       |
+|                                  |                  | ss_hot (down step) and ff_hot             |
++----------------------------------+------------------+-------------------------------------------+
+| offset_mc, 40 samples at 1.62 V  | 2 give no value  | all 40 give a value, at most 7.6 mV       |
++----------------------------------+------------------+-------------------------------------------+
+| amplitude_8mv_mc, 10 samples     | 101.6 to 237.3,  | 184.0 to 260.6 (sample 8)                 |
+|                                  | sample 8 no value|                                           |
++----------------------------------+------------------+-------------------------------------------+
+
+At ss_hot and ff_hot with 8 mVpp the loop is too slow. The VGA slope is flattest there, and after
+the 1 dB step vc moves about 5 mV in 150 ns, so the response stays under half the step. Raising the
+transconductance by 1.4 times (8 k) and 1.6 times (5 k with a 1.04 k zero resistor) did not bring
+ff_hot back, and it took agc_loop_200mv at ff_cold down to 47.7 and 37.5 deg. Other variants
+recorded:
+
+* a degenerated (split-tail) preamplifier, linear to three times the target, let acquire_200mv
+  undershoot to about 40 mVpp after the cut at tt, and agc_loop_200mv gave 19 deg at tt;
+* with three times the bleed current, vpk rose only 34 mV above vrp in overload, and acquisition
+  at 200 mVpp had not finished at 0.6 us (ss_cold);
+* a boost with a fixed threshold current moved its onset from 35 mV at tt to 95 mV at ss_cold as
+  the tail lost headroom, so the threshold is now a ratio.
+
+In the Monte Carlo of acquire_8mv, samples 1, 4, 5, 8 and 10 carry 16 to 82 mV of output offset
+(note 12) and have not settled at 0.6 us. Sample 8 reads 260.6 mVpp, because with 82 mV of offset
+one side of the preamplifier compresses and the summed peaks no longer cancel the offset. The
+other nine samples lie within 184.0 to 225.6 mVpp. The change is kept on its own branch until
+agc_loop_8mv is met at the hot corners.
