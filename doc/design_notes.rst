@@ -76,8 +76,8 @@ current falls by a quarter at ss_cold. ss_cold rose to 39.4 degrees, but ff_cold
 32.6 degrees, because the constant-gm current at ff_cold equals the typical one (agc_loop_200mv
 at five corners). It was not kept.
 
-The row stays in signoff/pending with its best figure. A fix needs a loop gain that does not
-track 1/T, for example a detector referred to a PTAT-compensated replica.
+The detector preamplifier of note 14 removed the detector's share of the 1/T dependence, and with
+it agc_loop_200mv reads at least 50.3 degrees at every corner.
 
 8. Input pair headroom at 1.0 V common mode
 -------------------------------------------
@@ -134,8 +134,8 @@ of the followers, the bleed mirrors and the error amplifier can make the loop re
 input. In the 40-sample Monte Carlo at 1.62 V (offset bench), samples 2 and 27 rest 36 to 52 mV
 below the top of the vc swing, so the bench gives no vos_mv for them. The followers were enlarged
 to W = 4, L = 2 with the bleed and replica devices scaled with them, which reduced the failures
-from 6 of 40 to 2 of 40. A further doubling of every detector device (note 7, last attempt)
-left the same two samples failing.
+from 6 of 40 to 2 of 40. A further doubling of every detector device (note 7, fourth attempt)
+left the same two samples failing. The preamplifier of note 14 fixed it.
 
 14. Preamplifier ahead of the peak detector
 -------------------------------------------
@@ -203,5 +203,6 @@ recorded:
 In the Monte Carlo of acquire_8mv, samples 1, 4, 5, 8 and 10 carry 16 to 82 mV of output offset
 (note 12) and have not settled at 0.6 us. Sample 8 reads 260.6 mVpp, because with 82 mV of offset
 one side of the preamplifier compresses and the summed peaks no longer cancel the offset. The
-other nine samples lie within 184.0 to 225.6 mVpp. The change is kept on its own branch until
-agc_loop_8mv is met at the hot corners.
+other nine samples lie within 184.0 to 225.6 mVpp. The change is kept, and agc_loop_8mv at the
+hot corners stays in signoff/pending. A loop gain that follows the VGA slope with vc is the likely
+fix.
