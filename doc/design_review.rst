@@ -37,10 +37,11 @@ Runs are ``signoff run signoff/minga.toml`` (CI) unless a make target is named.
      - The settling budget used a log-domain rule while the loop is linear in amplitude and clips
        in overload.
      - high
-     - Crossover raised, integrator capacitor 11 pF with a 3.3 k zero, fast bleed in overload,
-       vc clamped at nlo and nhi.
+     - Integrator capacitor 11 pF with a 1.65 k zero, fast bleed and an overload boost for large
+       errors, vc clamped at nlo and nhi.
      - agc_step, acquire_8mv, acquire_200mv, agc_loop_8mv and agc_loop_200mv at every corner.
-       agc_loop_200mv is still short of 45 degrees at the cold corners and is listed as pending.
+       At 8 mVpp and the hot corners the loop is slower than the budget, and agc_loop_8mv gives no
+       value there. It is listed as pending.
    * - 4
      - Stage gain budgeted as gm·RL, ignoring ro at L = 0.15 um.
      - high
@@ -49,9 +50,10 @@ Runs are ``signoff run signoff/minga.toml`` (CI) unless a make target is named.
    * - 5
      - A detector taking the larger pin reads output offset as amplitude.
      - medium
-     - Peaks of both pins summed through 10 k resistors.
-     - amplitude_8mv_mc (project row, 10 samples), which is still listed as pending because the
-       detector's own mismatch spreads the amplitude.
+     - Peaks of both pins summed through 10 k resistors, behind a preamplifier with a matched
+       replica.
+     - amplitude_8mv_mc (project row, 10 samples), listed as pending. One sample carries 82 mV of
+       output offset, which compresses one side of the preamplifier.
    * - 6
      - PA3 drives OUTBUF's input capacitance, missing from the pole budget.
      - high
@@ -102,8 +104,8 @@ Four further cases were worked from the plan without simulation. Each was then r
        only 0.3 to 0.5 V/us, and the integrator cuts several dB too much gain.
      - high
      - Held. A fast bleed path mirrors the excess of vpk over vrp beyond a threshold onto both
-       hold capacitors and adds nothing near balance. overshoot_up is at most 1.26 dB and
-       settle_down at most 362 ns at the corners.
+       hold capacitors and adds nothing near balance. overshoot_up is at most 1.93 dB and
+       settle_down at most 281 ns at the corners.
      - agc_step at every corner.
    * - 2
      - A reference that never starts passes the start-up row, because readiness was judged
@@ -125,6 +127,7 @@ Four further cases were worked from the plan without simulation. Each was then r
      - The detector's small-signal pole lies below the AGC crossover, so the phase margin cannot
        be met with a plain integrator.
      - high
-     - Held. The integrator has a 3.3 k zero resistor in series with its capacitor. The margin is
-       51 to 69 degrees at tt and the hot corners, and 32 degrees at the cold corners.
-     - agc_loop_8mv and agc_loop_200mv at every corner. agc_loop_200mv is listed as pending.
+     - Held. The integrator has a zero resistor in series with its capacitor, and the detector
+       preamplifier takes the detector's 1/T out of the loop gain. agc_loop_200mv reads 50 to
+       68 degrees at every corner. At 8 mVpp the hot corners are too slow to read.
+     - agc_loop_8mv and agc_loop_200mv at every corner. agc_loop_8mv is listed as pending.
