@@ -206,3 +206,12 @@ one side of the preamplifier compresses and the summed peaks no longer cancel th
 other nine samples lie within 184.0 to 225.6 mVpp. The change is kept, and agc_loop_8mv at the
 hot corners stays in signoff/pending. A loop gain that follows the VGA slope with vc is the likely
 fix.
+
+The preamplifier compresses before the replica's level when vref is at the top of its range and
+the devices are cold. acquire_vref250 parks at the OUTBUF ceiling at ss_cold (599.9 mVpp) and
+reads 453.9 mVpp at ff_cold, while tt, ss_hot and ff_hot regulate at 248.6 to 275.2 mVpp (make
+vref250, and the same bench at the other corners). A preamplifier with twice the linear range
+(pair W = 24, L = 0.5 without the shunt) regulated at vref = 250 mV at every corner (247.6 to
+268.2 mVpp), but overshoot_up reached 4.8 to 11.9 dB and agc_loop_200mv fell to 36.3 degrees at
+ff_cold, because the fast bleed and the overload boost rely on the compression. It was not kept,
+and the vref range stays open in signoff/pending.

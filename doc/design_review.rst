@@ -32,7 +32,8 @@ Runs are ``signoff run signoff/minga.toml`` (CI) unless a make target is named.
      - high
      - OUTBUF tail from an ibias copy (25 uA × 280).
      - outbuf_ceiling (project row, ≥ 450 mVpp) at every corner, acquire_200mv at ss_cold, and
-       acquire_vref250 at ss_cold (make target vref250).
+       acquire_vref250 at ss_cold (make target vref250). That run parks at the ceiling, because
+       the detector preamplifier compresses first, and is listed in signoff/pending.
    * - 3
      - The settling budget used a log-domain rule while the loop is linear in amplitude and clips
        in overload.

@@ -7,8 +7,8 @@ SKY130. It sits between the transimpedance amplifier and the clock-and-data reco
 pair at fixed tail current, a common-gate steering pair (vc1) into res_high_po loads and a shunt
 pair (vc2) that diverts signal current to vdd. Because the input pair's bias never moves, jitter and
 compression stay the same from the weakest input to the strongest. A preamplifier ahead of the peak
-detector, with a matched replica driven at vref, keeps the regulated amplitude within 198 to
-217 mVpp over the five corners.
+detector, with a matched replica driven at vref, keeps the regulated amplitude within 192 to
+217 mVpp at 8, 20 and 200 mVpp input over the five corners.
 
 This is a first cut on transistors. It regulates at every corner on the schematic. The layout, the
 Verilog-A model and the planted faults are not built yet, and the open rows are listed in
@@ -60,25 +60,25 @@ seconds are user plus system time of one tt run of the bench on this machine.
 
 | row | bench | limit | tt | worst (corner) | state | CPU s at tt |
 |---|---|---|---|---|---|---|
-| amplitude_8mv, _tt | acquire_8mv | 168.27 to 237.71 mVpp | 201.4 | 197.7 (ff_hot), 208.2 (ss_cold) | met | CPU_A8 |
-| amplitude_200mv, _tt | acquire_200mv | 168.27 to 237.71 mVpp | 205.7 | 199.8 (ff_hot), 216.7 (ss_hot) | met | CPU_A200 |
+| amplitude_8mv, _tt | acquire_8mv | 168.27 to 237.71 mVpp | 201.4 | 197.7 (ff_hot), 208.2 (ss_cold) | met | 90 |
+| amplitude_200mv, _tt | acquire_200mv | 168.27 to 237.71 mVpp | 205.7 | 199.8 (ff_hot), 216.7 (ss_hot) | met | 92 |
 | startup_8mv | acquire_8mv | ≤ 498.4 ns | 239 | 323 (ff_hot) | met | |
 | startup_200mv | acquire_200mv | ≤ 498.4 ns | 302 | 416 (ss_cold) | met | |
 | ddj_8mv | acquire_8mv | ≤ 0.15 UI | 0.0008 | 0.0015 (ss_cold) | met | |
 | ddj_200mv | acquire_200mv | ≤ 0.15 UI | 0.0015 | 0.0024 (ss_cold) | met | |
-| bandwidth, bandwidth_900 | ac_maxgain | ≥ 750 MHz (900 stretch) | 1263 | 1021 (ss_hot) | met, schematic only | CPU_AC |
-| gain_range | gain_range | ≥ 30 dB | 94.7 | 69.9 (ss_hot) | met | CPU_GR |
+| bandwidth, bandwidth_900 | ac_maxgain | ≥ 750 MHz (900 stretch) | 1263 | 1021 (ss_hot) | met, schematic only | 3 |
+| gain_range | gain_range | ≥ 30 dB | 94.7 | 69.9 (ss_hot) | met | 3 |
 | gain_range_mc | gain_range | ≥ 30 dB, 40 samples at 1.62 V | | 72.2 | met | |
-| offset_mc | offset | ≤ 15 mV, 40 samples at 1.62 V | | 7.6 | met | CPU_OF |
-| settle_up | agc_step | ≤ 400 ns | 68 | 95 (ff_hot) | met | CPU_ST |
+| offset_mc | offset | ≤ 15 mV, 40 samples at 1.62 V | | 7.6 | met | 3 |
+| settle_up | agc_step | ≤ 400 ns | 68 | 95 (ff_hot) | met | 154 |
 | overshoot_up | agc_step | ≤ 2 dB | 1.49 | 1.93 (ff_hot) | met | |
 | settle_down | agc_step | ≤ 400 ns | 163 | 281 (ff_hot) | met | |
 | overshoot_down | agc_step | ≤ 2 dB | 0.17 | 0.27 (ff_cold) | met | |
 | supply_current | acquire_200mv | ≤ 25 mA | 16.1 | | met | |
-| agc_loop_8mv | agc_loop_8mv | ≥ 45 deg | 56.2 | 53.7 (ss_cold), no value at ss_hot and ff_hot | open | CPU_L8 |
-| agc_loop_200mv | agc_loop_200mv | ≥ 45 deg | 59.5 | 50.3 (ff_cold) | met | CPU_L200 |
-| offset_loop | offset_loop | ≥ 45 deg | 91.1 | 90.0 (ss_cold) | met | CPU_OL |
-| bias_startup | bias_startup | ≤ 500 ns | 102 | 179 (ss_hot) | met | CPU_BS |
+| agc_loop_8mv | agc_loop_8mv | ≥ 45 deg | 56.2 | 53.7 (ss_cold), no value at ss_hot and ff_hot | open | 111 |
+| agc_loop_200mv | agc_loop_200mv | ≥ 45 deg | 59.5 | 50.3 (ff_cold) | met | 125 |
+| offset_loop | offset_loop | ≥ 45 deg | 91.1 | 90.0 (ss_cold) | met | 3 |
+| bias_startup | bias_startup | ≤ 500 ns | 102 | 179 (ss_hot) | met | 19 |
 | model_agreement | none | ≤ 0.8 dB | | | not built | |
 
 The project's own rows are below.
@@ -86,9 +86,9 @@ The project's own rows are below.
 | row | bench | limit | tt | worst (corner) | state | CPU s at tt |
 |---|---|---|---|---|---|---|
 | offset_min_gain_mc | offset | ≤ 15 mV, 40 samples at 1.62 V | | 6.4 | met | |
-| outbuf_ceiling | outbuf_ceiling | ≥ 450 mVpp | 588 | 564 (ff_hot) | met | CPU_OC |
+| outbuf_ceiling | outbuf_ceiling | ≥ 450 mVpp | 588 | 564 (ff_hot) | met | 1 |
 | pa1_margin | gain_range | ≥ 50 mV | 410 | 296 (ff_hot) | met | |
-| amplitude_20mv | acquire_20mv | 168.27 to 237.71 mVpp | 203.1 | 192.5 (ff_hot) | met | CPU_A20 |
+| amplitude_20mv | acquire_20mv | 168.27 to 237.71 mVpp | 203.1 | 192.5 (ff_hot) | met | 73 |
 | amplitude_8mv_mc | acquire_8mv | 168.27 to 237.71 mVpp, 10 samples | | 184.0 to 260.6 | open | |
 | ddj_8mv_mc | acquire_8mv | ≤ 0.15 UI, 10 samples | | 0.235 | open | |
 | ddj_20mv_mc | acquire_20mv | ≤ 0.15 UI, 10 samples | | 0.184 | open | |
@@ -111,9 +111,9 @@ Runs recorded outside CI are below (schematic).
 
 | run | make target | result |
 |---|---|---|
-| acquire_vref250 at ss_cold | `vref250` | 299.8 mVpp after 262 ns, under the OUTBUF ceiling |
-| crossings: ss_cold, ff at 85 C and 1.62 V, ss cold with low passives, ff hot with high passives | `crossings` | every row of bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and acquire_200mv met. Lowest amplitude 187.7 mVpp (200 mVpp input, ff hot with high passives), lowest ceiling 523 mVpp (ff at 1.62 V) |
-| 10-sample Monte Carlo of acquire_200mv and agc_step at tt | `mc10` | acquire_200mv 99.9 to 243.9 mVpp. agc_step settle_up 41 to 494 ns, overshoot_up 0.18 to 3.84 dB, overshoot_down up to 11.7 dB, and in sample 8 the down step does not reach 90 % |
+| acquire_vref250 at ss_cold | `vref250` | parks at the OUTBUF ceiling, 599.9 mVpp. The same bench regulates at tt, ss_hot and ff_hot (248.6 to 275.2 mVpp) and reads 453.9 mVpp at ff_cold. Listed in signoff/pending |
+| crossings: ss_cold, ff at 85 C and 1.62 V, ss cold with low passives, ff hot with high passives | `crossings` | every row of bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and acquire_200mv met. Amplitude 197.9 to 219.1 mVpp, lowest ceiling 523 mVpp (ff at 1.62 V) |
+| 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt | `mc10` | acquire_8mv 184.0 to 260.6 mVpp, acquire_200mv 185.0 to 237.7 mVpp. agc_step settle_up 60 to 494 ns, overshoot_up 1.28 to 5.47 dB, and in sample 8 the down step does not reach 90 % |
 
 ## 4. Use
 
@@ -127,7 +127,7 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `make` | installs the Python packages into build/venv and runs the typical acquisition at 8 and 200 mVpp, printing the figures |
 | `make test` | builds from source (stimulus check, device tables, sizing), runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make plots` | redraws the PNG files in doc/plots from the typical runs |
-| `make records` | the recorded runs outside CI (mc10, vref250, crossings), configured in mk/records.toml |
+| `make -k records` | the recorded runs outside CI (mc10, vref250, crossings), configured in mk/records.toml. A run with a missed figure exits non-zero, hence -k |
 
 `.ci/run` installs what it needs and calls `make test`. The whole CI run took CI_TIME on this
 machine (8 cores), of which `signoff run` took 3 min 35 s.
