@@ -129,5 +129,8 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `make plots` | redraws the PNG files in doc/plots from the typical runs |
 | `make -k records` | the recorded runs outside CI (mc10, vref250, crossings), configured in mk/records.toml. A run with a missed figure exits non-zero, hence -k |
 
-`.ci/run` installs what it needs and calls `make test`. The whole CI run took CI_TIME on this
-machine (8 cores), of which `signoff run` took 3 min 35 s.
+`.ci/run` installs what it needs and calls `make test`. The whole CI run on a clean clone took
+5 min 1 s on this machine (8 cores, 34 CPU-minutes), of which the spec check of `signoff run` took
+268 s. One tt run of every bench costs about 680 CPU seconds, and agc_step, the agc_loop benches
+and the acquisitions take nine tenths of it. The five-corner CI with its Monte Carlo stays well
+inside 30 minutes on 8 cores.
