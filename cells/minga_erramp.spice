@@ -24,10 +24,10 @@ XMA   ca   vpk  ta   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
 +     ad=12   as=12   pd=100  ps=100                      $ weak inversion, low Vsg
 XMR   cr   vrp  tr   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
 +     ad=12   as=12   pd=100  ps=100
-* The detector's preamplifier raises its gain about fourfold, so the pair
-* runs at 8 uA a side and is degenerated to a sixth of its former
-* transconductance, which then hardly moves with temperature. Large errors
-* are left to the overload boost.
+* The detector's preamplifier gives the loop about four times the detector
+* gain, so the pair runs at 8 uA a side and is degenerated to about 0.06 mS,
+* which hardly moves with temperature. Large errors are left to the overload
+* boost.
 XRD   ta   tr   vss  sky130_fd_pr__res_high_po_0p35 l=11.3   $ 12 k
 * Cascodes with their gates at vss hold both pair drains one Vsg above vss,
 * so the offset no longer moves with vc.
@@ -44,8 +44,8 @@ XML2  vo   md   vss  vss  sky130_fd_pr__nfet_01v8 w=40  l=2   nf=4
 * The degenerated pair alone slews too slowly once the detector's preamplifier
 * compresses, about 60 mV above balance. The excess of the vrp side over 1.5
 * times the vpk side is mirrored onto vo, which starts near 25 mV whatever the
-* tail current, and brings vc down at the old rate. Near balance it adds
-* nothing.
+* tail current, and lets vc fall at up to 4.5 V/us (50 uA into 11 pF). Near
+* balance it adds nothing.
 XMBT  tb   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=2
 +     ad=3.5  as=3.5  pd=26   ps=26                       $ 50 uA
 XMBa  na   vpk  tb   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
@@ -83,8 +83,8 @@ XMKb  vdd  nhi  tk   vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
 
 * ---- Integrator with stabilising zero ----------------------------------------
-* The zero sits at 18 ns, half the detector pole. With the larger detector
-* swing, 3.3 k or more brought the phase margin at 200 mVpp under 20 degrees.
+* The zero sits at 18 ns, half the detector pole. With 8.3 k of degeneration,
+* 3.3 k gave 15 degrees at 200 mVpp and tt, and 6.6 k gave 8 degrees.
 * The capacitor sets the crossover at 200 mVpp, where the gain slope is
 * steepest. The bottom clamp and the reset hold the capacitor (vz).
 XRZ   vc   vz   vss  sky130_fd_pr__res_high_po_0p35 l=0.96   $ 1.65 k

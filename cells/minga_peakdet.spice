@@ -25,7 +25,7 @@ XMT1  ta   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=92   l=1   nf=4
 
 * ---- Peak followers and hold capacitors ---------------------------------------
 XMDp  vdd  qp   pkp  vss  sky130_fd_pr__nfet_01v8 w=4    l=2
-+     ad=1.16 as=1.16 pd=8.6  ps=8.6
++     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ large area for matching, equal to XMR
 XMDn  vdd  qn   pkn  vss  sky130_fd_pr__nfet_01v8 w=4    l=2
 +     ad=1.16 as=1.16 pd=8.6  ps=8.6
 XCHp  pkp  vss  sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5    $ 1.2 pF
@@ -106,8 +106,8 @@ XMSK  hn   sd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=4
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
 
 * ---- Fast bleed in overload ------------------------------------------------------
-* Once vpk stands well above vrp, the excess of the vrp side over a fixed
-* 65 % of the tail is mirrored onto both hold capacitors. This removes the
+* Once vpk stands well above vrp, the excess of the vrp side over 13 uA,
+* 65 % of the two tails, is mirrored onto both hold capacitors. This removes the
 * detector lag after a rising step, when the slow bleed alone would let the
 * integrator cut far too much gain. Near balance it adds nothing. The
 * resistor between the split tails moves the threshold to about 30 mV.
