@@ -20,18 +20,21 @@ XT3n  vdd  vc2  xn   vss  sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12
 +     ad=19   as=19   pd=140 ps=140
 
 * ---- Input pair T1 -----------------------------------------------------------
-* gm/ID near 13 rather than 10, because at 1.0 V input common mode a gm/ID of 10
-* leaves the tail under 0.15 V at ss_cold.
-XT1p  xn   inp  tail vss  sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10
-+     ad=16   as=16   pd=120 ps=120                       $ 1 mA, 10 uA/um
-XT1n  xp   inn  tail vss  sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10
-+     ad=16   as=16   pd=120 ps=120
+* gm/ID near 15, so the tail keeps over 50 mV of saturation margin at an input
+* common mode of 0.95 V at every corner.
+XT1p  xn   inp  tail vss  sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16
++     ad=24   as=24   pd=190 ps=190                       $ 6 uA/um
+XT1n  xp   inn  tail vss  sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16
++     ad=24   as=24   pd=190 ps=190
 
 * ---- Tail mirror -------------------------------------------------------------
-XMB   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=0.5
-+     ad=1.45 as=1.45 pd=10.6 ps=10.6                     $ 50 uA in
-XMT   tail ib   vss  vss  sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=40
-+     ad=30   as=30   pd=250 ps=250                       $ x40, 2 mA, low Vdsat for the 1.0 V input
+* XRB drops the diode's drain to about the tail's own Vds (0.33 V against 0.25 V
+* at tt), so channel-length modulation no longer takes a tenth of the current.
+XRB   ib   nb   vss  sky130_fd_pr__res_high_po_0p69 l=16     $ 7.6 k
+XMB   nb   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=12  l=0.5
++     ad=3.5  as=3.5  pd=24.6 ps=24.6                     $ 50 uA in at tt
+XMT   tail ib   vss  vss  sky130_fd_pr__nfet_01v8 w=480 l=0.5 nf=96
++     ad=70   as=70   pd=510 ps=510                       $ x40, 1.85 mA at tt, Vdsat 0.12 V
 
 * ---- Dummies -----------------------------------------------------------------
 XD1   vss  vss  vss  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15
