@@ -20,13 +20,21 @@ XMT   tail ib   vss  vss  sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24
 +     ad=18   as=18   pd=150 ps=150                       $ x30, 1.5 mA
 
 * ---- Dummies -----------------------------------------------------------------
-XD1   vss  vss  vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=0.15
-+     ad=1.45 as=1.45 pd=10.6 ps=10.6
-XD2   vss  vss  vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=0.15
-+     ad=1.45 as=1.45 pd=10.6 ps=10.6
-
-* ---- Wire load estimates -----------------------------------------------------
-Cwire_outp outp vss  15f
-Cwire_outn outn vss  15f
+* Each matched row ends in a dummy finger tied to its outer strip and to the
+* strip it shares, so every dummy has all terminals on one net.
+XD1   tail tail tail vss  sky130_fd_pr__nfet_01v8 w=5   l=0.15
++     ad=1.65 as=1.65 pd=10.7 ps=10.7                     $ input row ends
+XD2   tail tail tail vss  sky130_fd_pr__nfet_01v8 w=5   l=0.15
++     ad=1.65 as=1.65 pd=10.7 ps=10.7
+XD3   vss  vss  vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=0.5
++     ad=1.65 as=1.65 pd=10.7 ps=10.7                     $ tail row ends
+XD4   vss  vss  vss  vss  sky130_fd_pr__nfet_01v8 w=5   l=0.5
++     ad=1.65 as=1.65 pd=10.7 ps=10.7
+XD5   vss  vss  vss  vss  sky130_fd_pr__nfet_01v8 w=4   l=0.5
++     ad=1.32 as=1.32 pd=8.7  ps=8.7                      $ XMB source end
+XD6   ib   ib   ib   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.5
++     ad=1.32 as=1.32 pd=8.7  ps=8.7                      $ XMB drain end
+XRD1  vdd  vdd  vss  sky130_fd_pr__res_high_po_5p73 l=7.2    $ load row ends
+XRD2  vdd  vdd  vss  sky130_fd_pr__res_high_po_5p73 l=7.2
 
 .ends

@@ -37,15 +37,23 @@ XMT   tail ib   vss  vss  sky130_fd_pr__nfet_01v8 w=480 l=0.5 nf=96
 +     ad=70   as=70   pd=510 ps=510                       $ x40, 1.85 mA at tt, Vdsat 0.12 V
 
 * ---- Dummies -----------------------------------------------------------------
-XD1   vss  vss  vss  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15
-+     ad=2.9  as=2.9  pd=20.6 ps=20.6
-XD2   vss  vss  vss  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15
-+     ad=2.9  as=2.9  pd=20.6 ps=20.6
-
-* ---- Wire load estimates -----------------------------------------------------
-Cwire_a1p  a1p  vss  15f
-Cwire_a1n  a1n  vss  15f
-Cwire_xp   xp   vss  10f
-Cwire_xn   xn   vss  10f
+* Each matched row ends in a dummy finger tied to its outer strip and to the
+* strip it shares, so every dummy has all terminals on one net.
+XD1   vdd  vdd  vdd  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15
++     ad=3.3  as=3.3  pd=20.7 ps=20.7                     $ steering row ends
+XD2   vdd  vdd  vdd  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15
++     ad=3.3  as=3.3  pd=20.7 ps=20.7
+XD3   tail tail tail vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15
++     ad=3.3  as=3.3  pd=20.7 ps=20.7                     $ input row ends
+XD4   tail tail tail vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15
++     ad=3.3  as=3.3  pd=20.7 ps=20.7
+XD5   vss  vss  vss  vss  sky130_fd_pr__nfet_01v8 w=40  l=0.5 nf=8
++     ad=13   as=13   pd=85  ps=85                        $ ends of the four tail rows
+XD6   vss  vss  vss  vss  sky130_fd_pr__nfet_01v8 w=12  l=0.5
++     ad=4    as=4    pd=24.7 ps=24.7                     $ XMB source end
+XD7   nb   nb   nb   vss  sky130_fd_pr__nfet_01v8 w=12  l=0.5
++     ad=4    as=4    pd=24.7 ps=24.7                     $ XMB drain end
+XRD1  vdd  vdd  vss  sky130_fd_pr__res_high_po_5p73 l=4.5    $ load row ends
+XRD2  vdd  vdd  vss  sky130_fd_pr__res_high_po_5p73 l=4.5
 
 .ends
