@@ -4,15 +4,15 @@
 SIGNOFF ?= signoff
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
-CONFIGS := signoff/minga.toml
+CONFIGS := signoff/minga.toml signoff/minga_vga.toml signoff/minga_post.toml
 JOBS    ?= $(shell nproc)
 
 # The venv goes first on PATH, because signoff runs each bench's post command
 # as plain python3.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical test build check-stimulus pytest signoff plots records \
-        mc10 vref250 crossings clean
+.PHONY: all typical test build check-stimulus layout layout-plots pytest signoff plots \
+        records mc10 vref250 crossings clean
 
 all: typical
 
@@ -40,6 +40,19 @@ check-stimulus: $(VENV)/.installed
 
 build: check-stimulus tables sizing
 
+# ---- Layout -----------------------------------------------------------------------
+LAYOUT_GDS := build/gds/minga_vga.gds build/gds/minga_post.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/core.py $(VENV)/.installed
+	$(PYTHON) layout/core.py --out build/gds
+
+# Committed pictures of the drawn cells, made from the GDS
+layout-plots: $(LAYOUT_GDS)
+	$(PYTHON) layout/plot.py build/gds/minga_vga.gds doc/plots/layout_minga_vga.png
+	$(PYTHON) layout/plot.py build/gds/minga_post.gds doc/plots/layout_minga_post.png
+
 # ---- Tests ------------------------------------------------------------------------
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests
@@ -47,7 +60,7 @@ pytest: $(VENV)/.installed
 signoff: $(VENV)/.installed
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-test: build pytest signoff
+test: build layout pytest signoff
 
 # ---- Datasheet plots ----------------------------------------------------------------
 # Reads the typical runs that the target typical leaves in build/typical.

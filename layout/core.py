@@ -106,13 +106,12 @@ class Track:
         box(cell, VIA, x - VIA_SIZE / 2, vy0, x + VIA_SIZE / 2, vy0 + VIA_SIZE)
         self.xs.append(x)
 
-    def pad(self, cell, x, label=True):
+    def pad(self, cell, x):
         """Metal 1 pad with a via at x, labelled as the track's net."""
         vy0 = (self.y0 + self.y1 - VIA_SIZE) / 2
         box(cell, MET1, x - 0.25, self.y0, x + 0.25, self.y1)
         box(cell, VIA, x - VIA_SIZE / 2, vy0, x + VIA_SIZE / 2, vy0 + VIA_SIZE)
-        if label:
-            pin(cell, self.net, x - 0.25, self.y0, x + 0.25, self.y1)
+        pin(cell, self.net, x - 0.25, self.y0, x + 0.25, self.y1)
         self.xs.append(x)
 
     def draw(self, cell):
@@ -587,7 +586,7 @@ def vga(sizes):
 
 # ==== Output ====================================================================
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Layout of minga_vga and minga_post")
     parser.add_argument("--out", default="build/gds", type=Path)
     parser.add_argument("cells", nargs="*", default=["minga_post", "minga_vga"])
     args = parser.parse_args()

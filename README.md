@@ -10,9 +10,9 @@ compression stay the same from the weakest input to the strongest. A preamplifie
 detector, with a matched replica driven at vref, keeps the regulated amplitude within 192 to
 217 mVpp at 8, 20 and 200 mVpp input over the five corners.
 
-This is a first cut on transistors. It regulates at every corner on the schematic. The layout, the
-Verilog-A model and the planted faults are not built yet, and the open rows are listed in
-`signoff/pending`.
+This is a first cut on transistors. The VGA and the post amplifier are drawn, and every bench
+simulates their Magic extraction. The other blocks are still schematics, the Verilog-A model and the
+circuit faults are not built yet, and the open rows are listed in `signoff/pending`.
 
 ```
  inp/inn  +-----+ a1 +-----+ a2 +-----+ a3 +-----+ a4 +--------+ outp/outn
@@ -36,7 +36,7 @@ Verilog-A model and the planted faults are not built yet, and the open rows are 
 | Benches (ngspice decks) | `benches/*.sp`, stimulus in `benches/stim/` | one for each locked bench except model_agreement |
 | Measurement | `py/minga/measure.py`, tests in `tests/` | built |
 | Sizing tables and script | `py/minga/techsweep.py`, `py/minga/sizing.py` | built |
-| Layout of minga_vga and minga_post | none yet | not built |
+| Layout of minga_vga and minga_post | `layout/core.py`, GDS in build/gds | DRC clean, LVS matched, extracted |
 | Verilog-A model | none yet | not built |
 
 ## 2. Pins
@@ -54,7 +54,8 @@ Verilog-A model and the planted faults are not built yet, and the open rows are 
 
 All figures are from the schematic with junction areas and estimated wire loads, made by
 `signoff run signoff/minga.toml` on the committed design (five corners, Monte Carlo at tt with
-fixed seeds). The corners are tt (1.8 V, 27 C), ss_hot and ss_cold (1.62 V, 85 C and -40 C, high
+fixed seeds). The bandwidth row is the exception: it was rerun with `signoff sim` at each corner
+on the extracted VGA and post amplifiers. The corners are tt (1.8 V, 27 C), ss_hot and ss_cold (1.62 V, 85 C and -40 C, high
 resistors and capacitors) and ff_hot and ff_cold (1.98 V, low resistors and capacitors). CPU
 seconds are user plus system time of one tt run of the bench on this machine.
 
@@ -66,7 +67,7 @@ seconds are user plus system time of one tt run of the bench on this machine.
 | startup_200mv | acquire_200mv | ≤ 498.4 ns | 302 | 416 (ss_cold) | met | |
 | ddj_8mv | acquire_8mv | ≤ 0.15 UI | 0.0008 | 0.0015 (ss_cold) | met | |
 | ddj_200mv | acquire_200mv | ≤ 0.15 UI | 0.0015 | 0.0024 (ss_cold) | met | |
-| bandwidth, bandwidth_900 | ac_maxgain | ≥ 750 MHz (900 stretch) | 1263 | 1021 (ss_hot) | met, schematic only | 3 |
+| bandwidth, bandwidth_900 | ac_maxgain | ≥ 750 MHz (900 stretch) | 1218 | 992 (ss_hot) | met, VGA and PAs extracted | 3 |
 | gain_range | gain_range | ≥ 30 dB | 94.7 | 69.9 (ss_hot) | met | 3 |
 | gain_range_mc | gain_range | ≥ 30 dB, 40 samples at 1.62 V | | 72.2 | met | |
 | offset_mc | offset | ≤ 15 mV, 40 samples at 1.62 V | | 7.6 | met | 3 |
@@ -115,7 +116,43 @@ Runs recorded outside CI are below (schematic).
 | crossings: ss_cold, ff at 85 C and 1.62 V, ss cold with low passives, ff hot with high passives | `crossings` | every row of bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and acquire_200mv met. Amplitude 197.9 to 219.1 mVpp, lowest ceiling 523 mVpp (ff at 1.62 V) |
 | 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt | `mc10` | acquire_8mv 184.0 to 260.6 mVpp, acquire_200mv 185.0 to 237.7 mVpp. agc_step settle_up 60 to 494 ns, overshoot_up 1.28 to 5.47 dB, and in sample 8 the down step does not reach 90 % |
 
-## 4. Use
+## 4. Layout
+
+`layout/core.py` draws minga_vga and minga_post with gdstk. Its device table holds the schematic's
+widths, lengths and finger counts, so a resize is an edit of that table. Every matched row is
+common-centroid (ABBA units of two fingers) or, for an odd unit count, interdigitated, and ends in a
+dummy finger tied to the strip it shares. The steering row of the VGA interleaves T2 and T3 of both
+sides on shared vdd strips. The loads are res_high_po rows with a dummy at each end, strapped to vdd.
+A contacted p tap rings each cell, and tap strips between the transistor rows keep every n
+diffusion within 15 um of one. Ports are met1 pins in the top cell. The two cells are listed
+below.
+
+| cell | size | rows |
+|---|---|---|
+| minga_post | 29.6 x 32.4 um | input pair ABBAAB, 24-finger tail row with XMB beside it, four loads |
+| minga_vga | 34.0 x 73.7 um | T2 and T3 row, T1 row, tail mirror folded into four rows, XMB and XRB beside them, four loads |
+
+Each cell has its own configuration of kind analog with one row on the block alone, driven through
+a resistance and loaded by the next stage's schematic. The table below gives the figures of
+`signoff run` on the extracted cells (post_stage and vga_stage at tt, ss_hot and ff_cold). Both rows
+miss the 2.5 GHz stage budget at ss_hot and stand in `signoff/pending`. The whole chain meets its
+bandwidth row on the extracted cells (992 MHz at ss_hot).
+
+| row | bench | limit | tt | ss_hot | ff_cold | schematic at ss_hot |
+|---|---|---|---|---|---|---|
+| pa3_bandwidth | post_stage, PA3 into OUTBUF | ≥ 2.5 GHz | 2.69 | 2.18 | 3.45 | 2.34 |
+| vga_bandwidth | vga_stage, maximum gain into PA1 | ≥ 2.5 GHz | 2.71 | 2.30 | 3.36 | 2.56 |
+
+The VGA loses a tenth of its bandwidth in the layout. Each of a1p and a1n carries 30 fF of
+extracted wiring, 19 fF of it to xp or xn along the interleaved strips of the steering row.
+acquire_8mv at tt on the extracted cells gives 202.3 mVpp, a start-up of 239 ns and 0.0009 UI of
+DDJ. A planted fault in minga_vga.toml leaves out the strap that joins the gate track of the two
+lower tail rows to ib, and LVS reports it.
+
+![minga_post](doc/plots/layout_minga_post.png)
+![minga_vga](doc/plots/layout_minga_vga.png)
+
+## 5. Use
 
 The project needs `ngspice` and the sign-off command `signoff` on the path, the SKY130 kit under
 `PDK_ROOT`, and Python 3 with venv. `signoff` is the project's sign-off. Only its last line
@@ -125,7 +162,9 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages into build/venv and runs the typical acquisition at 8 and 200 mVpp, printing the figures |
-| `make test` | builds from source (stimulus check, device tables, sizing), runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make test` | builds from source (stimulus check, device tables, sizing, layout), runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make layout` | writes build/gds/minga_vga.gds and build/gds/minga_post.gds |
+| `make layout-plots` | redraws the layout pictures in doc/plots from the GDS |
 | `make plots` | redraws the PNG files in doc/plots from the typical runs |
 | `make -k records` | the recorded runs outside CI (mc10, vref250, crossings), configured in mk/records.toml. A run with a missed figure exits non-zero, hence -k |
 
