@@ -19,13 +19,13 @@ XMI2   enb    en    vss   vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1  ad=0.1
 XM1    vgn    vgn   vss   vss sky130_fd_pr__nfet_01v8 w=3.2  l=0.5  nf=2  ad=0.928  as=0.928  pd=6.98   ps=6.98   $ gm/ID near 10 at 25 uA
 XM2    vbp    vgn   nrs   vss sky130_fd_pr__nfet_01v8 w=25.6 l=0.5  nf=16 ad=7.424  as=7.424  pd=51.78  ps=51.78  $ eight units of XM1
 XR1    nrs    vss   vss       sky130_fd_pr__res_high_po_0p69 l=8.8                                                $ 25 uA per branch at tt
-XM3    vgn    vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=40   l=2    nf=4  ad=11.6   as=11.6   pd=80.58  ps=80.58  $ matches XM4
-XM4    vbp    vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=40   l=2    nf=4  ad=11.6   as=11.6   pd=80.58  ps=80.58  $ 0.6 uA/um keeps vsg low at 1.62 V
+XM3    vgn    vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=1    nf=2  ad=2.9    as=5.8    pd=20.6   ps=41.2   $ matches XM4
+XM4    vbp    vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=1    nf=2  ad=2.9    as=5.8    pd=20.6   ps=41.2   $ 1.25 uA/um keeps vsg low at 1.62 V
 
 * ---- Start-up ----------------------------------------------------------------
 * XMS1 pulls vbp down while en is high and vgn is still low. Once the core
 * runs, XMS3 holds kick near vss, so XMS1 is off (below 10 pA at the op).
-XMS1   vbp    kick  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ kick of some 50 uA
+XMS1   vbp    kick  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1     nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ kick of some 50 uA
 XMS2   kick   enb   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8    nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ weak pull-up, 1 to 2.5 uA
 XMS3   kick   vgn   vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ only has to beat XMS2
 XMS4   kick   enb   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ reset while en is low
@@ -34,7 +34,7 @@ XMS4   kick   enb   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1  ad=0.1
 XMB1   ibias  ibias vss   vss sky130_fd_pr__nfet_01v8 w=16   l=1    nf=4  ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 100 uA from the pin
 XMB2   nsw    ibias vss   vss sky130_fd_pr__nfet_01v8 w=4    l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ one finger of XMB1, 25 uA
 XMB3   vbq    en    nsw   vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ small drop when on
-XMB4   vbq    vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=40   l=2    nf=4  ad=11.6   as=11.6   pd=80.58  ps=80.58  $ same density as XM4
+XMB4   vbq    vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=1    nf=2  ad=2.9    as=5.8    pd=20.6   ps=41.2   $ same density as XM4
 
 * ---- Disable -----------------------------------------------------------------
 XME1   vbp    en    vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ off in operation
@@ -42,17 +42,34 @@ XME2   vgn    enb   vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.2
 XME3   vbq    en    vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ off in operation
 
 * ---- Constant-gm outputs -----------------------------------------------------
-XMO1   ib_vga vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=80   l=2    nf=8  ad=23.2   as=23.2   pd=160.58 ps=160.58 $ twice XM4, L = 2 for compliance
-XMO2   ib_pa1 vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=80   l=2    nf=8  ad=23.2   as=23.2   pd=160.58 ps=160.58
-XMO3   ib_pa2 vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=80   l=2    nf=8  ad=23.2   as=23.2   pd=160.58 ps=160.58
-XMO4   ib_pa3 vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=80   l=2    nf=8  ad=23.2   as=23.2   pd=160.58 ps=160.58
+* The PMOS mirrors use L = 1. At L = 2 their gate area took 100 ns to slew
+* after en rose, which the detector's reset then had to wait for.
+XMO1   ib_vga vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=40   l=1    nf=4  ad=5.8    as=8.7    pd=41.2   ps=61.8   $ twice XM4
+XMO2   ib_pa1 vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=40   l=1    nf=4  ad=5.8    as=8.7    pd=41.2   ps=61.8
+XMO3   ib_pa2 vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=40   l=1    nf=4  ad=5.8    as=8.7    pd=41.2   ps=61.8
+XMO4   ib_pa3 vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=40   l=1    nf=4  ad=5.8    as=8.7    pd=41.2   ps=61.8
 
 * ---- ibias outputs -----------------------------------------------------------
-XMO5   ib_buf vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=40   l=2    nf=4  ad=11.6   as=11.6   pd=80.58  ps=80.58  $ same as XMB4
-XMO6   ib_ctl vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=40   l=2    nf=4  ad=11.6   as=11.6   pd=80.58  ps=80.58
-XMO7   ib_osv vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=40   l=2    nf=4  ad=11.6   as=11.6   pd=80.58  ps=80.58
-XMO8   ib_osc vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=40   l=2    nf=4  ad=11.6   as=11.6   pd=80.58  ps=80.58
-XMO9   ib_det vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=40   l=2    nf=4  ad=11.6   as=11.6   pd=80.58  ps=80.58
-XMO10  ib_ea  vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=40   l=2    nf=4  ad=11.6   as=11.6   pd=80.58  ps=80.58
+XMO5   ib_buf vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=1    nf=2  ad=2.9    as=5.8    pd=20.6   ps=41.2   $ same as XMB4
+XMO6   ib_ctl vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=1    nf=2  ad=2.9    as=5.8    pd=20.6   ps=41.2
+XMO7   ib_osv vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=1    nf=2  ad=2.9    as=5.8    pd=20.6   ps=41.2
+XMO8   ib_osc vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=1    nf=2  ad=2.9    as=5.8    pd=20.6   ps=41.2
+XMO9   ib_det vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=1    nf=2  ad=2.9    as=5.8    pd=20.6   ps=41.2
+XMO10  ib_ea  vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=1    nf=2  ad=2.9    as=5.8    pd=20.6   ps=41.2
+
+* ---- Outputs grounded while disabled -----------------------------------------
+* The block mirrors hold their gate charge for microseconds once the bias is cut,
+* and the output buffer still drew 0.17 mA 200 ns after en fell. Each output is
+* therefore grounded while en is low.
+XMG1   ib_vga enb   vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMG2   ib_pa1 enb   vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMG3   ib_pa2 enb   vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMG4   ib_pa3 enb   vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMG5   ib_buf enb   vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMG6   ib_ctl enb   vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMG7   ib_osv enb   vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMG8   ib_osc enb   vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMG9   ib_det enb   vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMG10  ib_ea  enb   vss   vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 .ends minga_bias

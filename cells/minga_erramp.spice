@@ -8,12 +8,12 @@ XMB   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6                      $ 25 uA in
 XMN1  pd   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
-XMPD  pd   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8   l=1
-+     ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMTA  ta   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=10  l=4
-+     ad=2.9  as=2.9  pd=20.6 ps=20.6                     $ 8 uA, long for matching
-XMTR  tr   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=10  l=4
-+     ad=2.9  as=2.9  pd=20.6 ps=20.6
+XMPD  pd   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=32  l=1   nf=4
++     ad=4.6  as=7    pd=40   ps=60                       $ 0.8 uA/um, low Vdsat in every mirror below
+XMTA  ta   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=40  l=4   nf=4
++     ad=5.8  as=8.7  pd=41  ps=62                        $ 8 uA, long for matching
+XMTR  tr   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=40  l=4   nf=4
++     ad=5.8  as=8.7  pd=41  ps=62
 
 * ---- Input pair and mirror ---------------------------------------------------
 * The output sits on the vpk side, so vc rises while vpk is below vrp. vpk
@@ -43,11 +43,11 @@ XML2  vo   md   vss  vss  sky130_fd_pr__nfet_01v8 w=40  l=2   nf=4
 * ---- Overload boost ----------------------------------------------------------
 * The degenerated pair alone slews too slowly once the detector's preamplifier
 * compresses, about 60 mV above balance. The excess of the vrp side over 1.5
-* times the vpk side is mirrored onto vo, which starts near 25 mV whatever the
-* tail current, and lets vc fall at up to 4.5 V/us (50 uA into 11 pF). Near
-* balance it adds nothing.
-XMBT  tb   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=16  l=1 nf=2
-+     ad=3.5  as=3.5  pd=26   ps=26                       $ 50 uA
+* times the vpk side is mirrored onto vo. It starts near 25 mV whatever the
+* tail current, and lets vc fall at 1.3 V/us at ss_cold with the output at the
+* OUTBUF ceiling (14 uA into 11 pF). Near balance it adds nothing.
+XMBT  tb   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=64  l=1 nf=8
++     ad=9.3  as=10.4 pd=74   ps=83                       $ 50 uA
 XMBa  na   vpk  tb   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
 +     ad=12   as=12   pd=100  ps=100
 XMBr  nb   vrp  tb   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
@@ -61,15 +61,40 @@ XMBd  nb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 XMBo  vo   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
 
+* ---- Recovery boost -----------------------------------------------------------
+* The mirror image of the overload boost. Once vpk lies far below vrp, the excess
+* of the vpk side over three times the vrp side is sourced onto vo, so vc climbs
+* back from any level in well under the acquisition time. The threshold lies
+* beyond a 1 dB error, so the loop's small-signal response is left alone.
+XMUT  tu   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=64  l=1 nf=8
++     ad=9.3  as=10.4 pd=74   ps=83                       $ 50 uA
+XMUa  ua   vpk  tu   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
++     ad=12   as=12   pd=100  ps=100
+XMUr  ur   vrp  tu   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
++     ad=12   as=12   pd=100  ps=100
+XMUd  ur   ur   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
++     ad=0.58 as=0.58 pd=4.6  ps=4.6
+XMUs  ua   ur   vss  vss  sky130_fd_pr__nfet_01v8 w=6   l=1
++     ad=1.7  as=1.7  pd=12.6 ps=12.6                     $ threshold at three times
+XMUe  ua   ua   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
++     ad=0.58 as=0.58 pd=4.6  ps=4.6
+XMUo  up   ua   vss  vss  sky130_fd_pr__nfet_01v8 w=4   l=1
++     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ twice the excess
+XMUp  up   up   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8   l=1
++     ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMUq  vo   up   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8   l=1
++     ad=2.32 as=2.32 pd=16.6 ps=16.6
+
 * ---- Top limit ---------------------------------------------------------------
 * The pass device stops charging once vc reaches nhi, where its replica sets
 * the gate one Vgs above. A PMOS clamp cannot do this, because nhi lies below
-* the PMOS threshold at ss_cold.
-XMPL  gl   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1.05
-+     ad=0.12 as=0.12 pd=1.4  ps=1.4                      $ 1.25 uA
-XMLD  gl   gl   nhi  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15 nf=2
+* the PMOS threshold at ss_cold. Both are L = 1, because at L = 0.15 the pass
+* device's drain-induced barrier lowering let vc rest 50 mV above nhi.
+XMPL  gl   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.6 l=1
++     ad=0.46 as=0.46 pd=4.2  ps=4.2                      $ 1.25 uA
+XMLD  gl   gl   nhi  vss  sky130_fd_pr__nfet_01v8 w=10  l=1   nf=2
 +     ad=1.5  as=1.5  pd=12   ps=12
-XMLP  vo   gl   vc   vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15 nf=2
+XMLP  vo   gl   vc   vss  sky130_fd_pr__nfet_01v8 w=10  l=1   nf=2
 +     ad=1.5  as=1.5  pd=12   ps=12                       $ equal to the diode, vc rests at nhi
 * A small sink keeps the pass device conducting when the loop rests, which
 * holds vc near nhi and not one threshold above it. It is steered by vz
@@ -92,22 +117,36 @@ XCI   vz   vss  sky130_fd_pr__cap_mim_m3_1 w=74 l=74        $ 11 pF
 
 * ---- Clamp levels ------------------------------------------------------------
 * Lengths include the head resistance of each section.
-XRS1  vdd  nhi  vss  sky130_fd_pr__res_high_po_0p35 l=39.4   $ 0.33 vdd, top of the gain curve
-XRS2  nhi  nlo  vss  sky130_fd_pr__res_high_po_0p35 l=13.7
-XRS3  nlo  vss  vss  sky130_fd_pr__res_high_po_0p35 l=4.26   $ 0.087 vdd, bottom of the gain curve
+XRS1  vdd  nhi  vss  sky130_fd_pr__res_high_po_0p35 l=42.4   $ 0.28 vdd, knee of the gain curve
+XRS2  nhi  nlo  vss  sky130_fd_pr__res_high_po_0p35 l=10.7
+XRS3  nlo  vss  vss  sky130_fd_pr__res_high_po_0p35 l=4.28   $ 0.087 vdd, bottom of the gain curve
 
 * ---- Bottom clamp --------------------------------------------------------------
 * The clamp device equals a diode biased at 1.25 uA, so it leaks under 30 nA
 * once vz is 0.15 V above nlo, where a wider clamp would offset the loop.
-XMP2  glo  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.8 l=2
-+     ad=0.23 as=0.23 pd=2.2  ps=2.2                      $ 1.25 uA
+XMP2  glo  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.6 l=1
++     ad=0.46 as=0.46 pd=4.2  ps=4.2                      $ 1.25 uA
 XMLR  glo  glo  nlo  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
 XMLC  vdd  glo  vz   vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6                      $ equal to the diode
 
-* ---- Reset to maximum gain ---------------------------------------------------
-XMRS  vz   en   nhi  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15
-+     ad=0.58 as=0.58 pd=4.6  ps=4.6
+* ---- Reset to maximum gain until the bias is live ------------------------------
+* An NMOS switch, because a PMOS at nhi stays off at ss_cold. The reset holds
+* until a copy of the bias current has charged lv, as in the detector.
+XMI1  enb  en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15
++     ad=0.29 as=0.29 pd=2.6  ps=2.6
+XMI2  enb  en   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++     ad=0.15 as=0.15 pd=1.6  ps=1.6
+XMSV  lv   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=1
++     ad=0.58 as=0.58 pd=4.6  ps=4.6                      $ 1.6 uA once the bias is live
+XMSR  lv   enb  vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15
++     ad=0.29 as=0.29 pd=2.6  ps=2.6
+XMSJ1 rst  lv   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15
++     ad=0.29 as=0.29 pd=2.6  ps=2.6
+XMSJ2 rst  lv   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++     ad=0.15 as=0.15 pd=1.6  ps=1.6
+XMRS  vz   rst  nhi  vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15
++     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ 11 pF to nhi in about 20 ns
 
 .ends

@@ -24,9 +24,9 @@ XMT1  ta   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=92   l=1   nf=4
 +     ad=17   as=17   pd=118  ps=118                      $ 460 uA
 
 * ---- Peak followers and hold capacitors ---------------------------------------
-XMDp  vdd  qp   pkp  vss  sky130_fd_pr__nfet_01v8 w=4    l=2
+XMDp  fd   qp   pkp  vss  sky130_fd_pr__nfet_01v8 w=4    l=2
 +     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ large area for matching, equal to XMR
-XMDn  vdd  qn   pkn  vss  sky130_fd_pr__nfet_01v8 w=4    l=2
+XMDn  fd   qn   pkn  vss  sky130_fd_pr__nfet_01v8 w=4    l=2
 +     ad=1.16 as=1.16 pd=8.6  ps=8.6
 XCHp  pkp  vss  sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5    $ 1.2 pF
 XCHn  pkn  vss  sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
@@ -129,14 +129,30 @@ XMQp  pkp  nq   vss  vss  sky130_fd_pr__nfet_01v8 w=5    l=1
 XMQn  pkn  nq   vss  vss  sky130_fd_pr__nfet_01v8 w=5    l=1
 +     ad=1.45 as=1.45 pd=10.6 ps=10.6
 
-* ---- Reset by en low ---------------------------------------------------------
+* ---- Reset until the bias is live --------------------------------------------
+* An unbiased preamplifier leaves qp and qn near vdd, so the followers would
+* charge the hold capacitors far above the regulated level. The reset therefore
+* lasts until a copy of the bias current has charged lv, and it cuts the
+* followers' drain, so the pull-downs empty the capacitors with nothing
+* fighting them.
 XMI1  enb  en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15
 +     ad=0.29 as=0.29 pd=2.6  ps=2.6
 XMI2  enb  en   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15
 +     ad=0.15 as=0.15 pd=1.6  ps=1.6
-XMRp  pkp  enb  vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15
+XMLV  lv   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=1
++     ad=0.58 as=0.58 pd=4.6  ps=4.6                      $ 5 uA once the bias is live
+XMLR  lv   enb  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15
++     ad=0.29 as=0.29 pd=2.6  ps=2.6
+XCLV  lv   vss  sky130_fd_pr__cap_mim_m3_1 w=5 l=5          $ 50 fF, released about 10 ns after the bias
+XMJ1  rst  lv   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15
++     ad=0.29 as=0.29 pd=2.6  ps=2.6
+XMJ2  rst  lv   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15
++     ad=0.15 as=0.15 pd=1.6  ps=1.6
+XMSW  fd   rst  vdd  vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.15 nf=2
++     ad=3    as=5.8  pd=21  ps=42                        $ follower supply, 0.1 V at the attack current
+XMRp  pkp  rst  vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
-XMRn  pkn  enb  vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15
+XMRn  pkn  rst  vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
 
 .ends

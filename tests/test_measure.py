@@ -279,6 +279,36 @@ def test_acquire_bias_at_first_and_last_row(row):
     assert all(figure.value is not None for figure in figures)
 
 
+def test_acquire_from_power_down_judges_the_end():
+    time, vout = cases.nrz(200 * NS, lambda t: np.full_like(t, 0.1))
+    ib = np.full_like(time, 100e-6)
+    ib[: len(ib) // 4] = 0.0
+    figures = measure.acquire(time, vout, np.zeros_like(time), ib=ib, ib_nominal=100e-6,
+                              dark_start=True)
+    assert all(figure.value is not None for figure in figures)
+    figures = measure.acquire(time, vout, np.zeros_like(time), ib=ib, ib_nominal=100e-6)
+    assert all(figure.value is None for figure in figures)
+    ib[-1] = 40e-6
+    figures = measure.acquire(time, vout, np.zeros_like(time), ib=ib, ib_nominal=100e-6,
+                              dark_start=True)
+    assert all(figure.value is None for figure in figures)
+
+
+def test_acquire_counts_from_start_time(tmp_path):
+    # Settles at 300 ns on an absolute clock, so 100 ns after a start at 200 ns
+    def amplitude(t):
+        return np.where(t < 300 * NS, 0.02, 0.1)
+    time, vout = cases.nrz(600 * NS, amplitude)
+    table = np.column_stack((time, vout, np.zeros_like(time)))
+    np.savetxt(tmp_path / "run.dat", table, header="time vout idd", comments="")
+    values, _ = printed(run("acquire", "run.dat", "--dir", tmp_path))
+    late, _ = printed(run("acquire", "run.dat", "--dir", tmp_path, "--t-start-ns", 200))
+    assert values["acquire_ns"] == pytest.approx(300, abs=8)
+    assert late["acquire_ns"] == pytest.approx(values["acquire_ns"] - 200, abs=0.01)
+    assert late["vout_mvpp"] == pytest.approx(values["vout_mvpp"], rel=1e-9)
+    assert_refused(run("acquire", "run.dat", "--dir", tmp_path, "--t-start-ns", 700))
+
+
 def test_dead_circuit_prints_nothing():
     values, withheld = printed(run("acquire", case("acquire_dead.txt"), "--ib-nominal", "100e-6"))
     assert not values

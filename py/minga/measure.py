@@ -64,6 +64,17 @@ class Table:
             raise MeasureError(f"{self.label}: no column '{name}'")
         return self.data[:, index]
 
+    def from_time(self, start):
+        """Rows from start on, with time counted from start."""
+        time = self.column("time")
+        if not time[0] <= start < time[-1]:
+            raise MeasureError(f"{self.label}: start time {start * 1e9:.3f} ns lies outside the run")
+        data = self.data[time >= start].copy()
+        data[:, self._index("time")] -= start
+        if data.shape[0] < 2:
+            raise MeasureError(f"{self.label}: fewer than 2 rows after {start * 1e9:.3f} ns")
+        return Table(self.label, self.names, data)
+
 
 def read_table(path, label=None, min_rows=2, timed=True):
     """Read a wrdata table with a header of column names."""
@@ -303,9 +314,15 @@ def jitter_ui(grid):
 
 # ---- Guards ------------------------------------------------------------------
 
-def bias_low(ib, nominal):
-    """True when the bias monitor is below half nominal at the first or last row."""
-    return nominal is not None and (ib[0] < nominal / 2 or ib[-1] < nominal / 2)
+def bias_low(ib, nominal, dark_start=False):
+    """True when the bias monitor is below half nominal at the first or last row.
+
+    A run that starts from power-down has a dark bias at its first row, so only
+    its last row is judged.
+    """
+    if nominal is None:
+        return False
+    return ib[-1] < nominal / 2 or (not dark_start and ib[0] < nominal / 2)
 
 
 def railed(time, vc, at, vc_range):
@@ -345,9 +362,9 @@ ACQUIRE_FIGURES = ("vout_mvpp", "ddj_ui", "acquire_ns", "idd_ma", "vos_mv")
 
 
 def acquire(time, vout, idd, t_end=None, ui=UI_PS * 1e-12,
-            vc=None, vc_range=None, ib=None, ib_nominal=None):
+            vc=None, vc_range=None, ib=None, ib_nominal=None, dark_start=False):
     """Amplitude, jitter, acquisition time and supply current of a PRBS run."""
-    if bias_low(ib, ib_nominal):
+    if bias_low(ib, ib_nominal, dark_start):
         return withheld(ACQUIRE_FIGURES, "bias below half nominal")
     t_end = check_span(time, t_end)
     grid = fit_grid(time, vout, t_end, ui)
@@ -404,10 +421,10 @@ def stepped_envelope(time, vout, t_up, t_down, t_end, ui):
 
 
 def step(time, vout, t_up, t_down, t_end=None, ui=UI_PS * 1e-12,
-         vc=None, vc_range=None, ib=None, ib_nominal=None):
+         vc=None, vc_range=None, ib=None, ib_nominal=None, dark_start=False):
     """Settling and overshoot of the envelope after a gain step up and down."""
     names = ("settle_up_ns", "overshoot_up_db", "settle_down_ns", "overshoot_down_db")
-    if bias_low(ib, ib_nominal):
+    if bias_low(ib, ib_nominal, dark_start):
         return withheld(names, "bias below half nominal")
     t_end, env_time, env = stepped_envelope(time, vout, t_up, t_down, t_end, ui)
     reach = (ENVELOPE_BITS - 1) / 2 * ui
@@ -630,6 +647,10 @@ def build_parser():
                         help="read vc's clamped swing from columns vclo and vchi at the end")
     common.add_argument("--ib-nominal", type=float, help="nominal bias monitor current, A")
     common.add_argument("--t-end-ns", type=float, help="end of the measured run")
+    common.add_argument("--t-start-ns", type=float,
+                        help="measure from this time on, counting every time from it")
+    common.add_argument("--dark-start", action="store_true",
+                        help="the run starts from power-down, so judge the bias at its end only")
 
     parser = Parser(prog="measure.py", description="Minga waveform figures")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -680,6 +701,8 @@ def run(args):
     if not args.ui_ps > 0:
         raise MeasureError("--ui-ps must be positive")
     table = read_table(where(args.file), label=args.file)
+    if args.t_start_ns is not None:
+        table = table.from_time(seconds(args.t_start_ns))
     if args.vc_range_columns:
         if vc_range is not None:
             raise MeasureError("--vc-range-columns replaces --vc-lo and --vc-hi")
@@ -691,10 +714,11 @@ def run(args):
                   vc_range=vc_range, ib_nominal=args.ib_nominal)
     if args.command == "acquire":
         columns = _columns(table, ("time", "vout", "idd"), optional)
-        return acquire(**columns, **shared)
+        return acquire(**columns, **shared, dark_start=args.dark_start)
     columns = _columns(table, ("time", "vout"), optional)
     if args.command == "step":
-        return step(**columns, t_up=seconds(args.t_up_ns), t_down=seconds(args.t_down_ns), **shared)
+        return step(**columns, t_up=seconds(args.t_up_ns), t_down=seconds(args.t_down_ns),
+                    dark_start=args.dark_start, **shared)
     if args.smooth_bits < 1:
         raise MeasureError("--smooth-bits must be at least 1")
     return loop(**columns, t_up=seconds(args.t_up_ns), t_down=seconds(args.t_down_ns),
