@@ -11,7 +11,8 @@ Minga acquisition from an empty hold capacitor, PRBS-7 at 8 mVpp
 Vdd    vdd    0      {vdd}
 Iref   vdd    ibias  100u
 Vref   vref   0      0.2
-Ven    en     0      {vdd}
+* en low at the operating point, raised at 2 ns
+Ven    en     0      pwl(0 0 2n 0 2.1n {vdd})
 
 * ---- Source, 100 ohm differential with 60 ps edges ---------------------------
 .include stim/prbs7_8mv.inc
@@ -25,9 +26,6 @@ Xdut   inp inn outp outn vref ibias en vdd 0  minga_agc
 Rterm  outp   outn   100
 Clp    outp   0      100f
 Cln    outn   0      100f
-
-* ---- Hold capacitors empty ---------------------------------------------------
-.ic v(xdut.xpk.pkp)=0 v(xdut.xpk.pkn)=0
 
 .save outp outn xdut.vc xdut.xbias.nrs xdut.xea.nlo xdut.xea.nhi i(vdd)
 
