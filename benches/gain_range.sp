@@ -15,17 +15,17 @@ Ven    en     0      {vdd}
 Xbias  ibias en ib_vga ib_pa1 ib_pa2 ib_pa3 ib_buf ib_ctl ib_osv ib_osc
 +      ib_det ib_ea vdd 0                              minga_bias
 
-* Detector and integrator inputs
+* Detector input
 XLDET  ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XLEA   ib_ea  ib_ea  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6  ps=4.6
 
 * ---- Gain control ------------------------------------------------------------
-* vc is held at the integrator's clamp levels (nlo, nhi), which follow vdd,
-* through 28 k, the output resistance of the integrator (its series resistor
-* to the capacitor). vsel = 1 selects the top (maximum gain), 0 the bottom.
-Vsel   vsel   0      1
-Bvc    vcs    0      v = v(vsel)*{0.36*vdd} + (1 - v(vsel))*{0.083*vdd}
-Rz     vcs    vc     28k
+* The integrator is driven hard one way and then the other, so vc rests where
+* its own clamps hold it. vrp above vpk gives the top (maximum gain), vpk above
+* vrp the bottom. The levels are set in the control block.
+Vpk    vpk    0      0
+Vrp    vrp    0      0
+Xea    vpk  vrp  vc   ib_ea en vdd 0                   minga_erramp
+Cwire_vc   vc   0  20f
 
 * ---- Source, 100 ohm differential at 1.0 V common mode -----------------------
 Vsp    sp     0      dc 1.0  ac 0.5
@@ -56,23 +56,38 @@ XR1    r1d r1g r1s 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=5 as=5 pd=40 ps
 XR2    r2d r2g r2s 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=5 as=5 pd=40 ps=40
 
 .control
+set num_threads=1
 
 * ---- Maximum gain, vc at the top clamp ---------------------------------------
+* 0.2 V apart saturates the degenerated pair and turns the overload boost
+* fully on. The vc ends moved under 20 mV between 0.1 and 0.3 V apart.
+let vin_low  = 0.25
+let vin_high = 0.45
+alter vpk dc = vin_low
+alter vrp dc = vin_high
 op
 let m1     = v(r1d) - v(r1s) - @m.xr1.msky130_fd_pr__nfet_01v8[vdsat]
 let m2     = v(r2d) - v(r2s) - @m.xr2.msky130_fd_pr__nfet_01v8[vdsat]
 let margin = (m1 + m2 - abs(m1 - m2))/2
 let cm     = (v(xchain.a1p) + v(xchain.a1n))/2
 let vcdc   = v(vc)
+let nhi    = v(xea.nhi)
+let nlo    = v(xea.nlo)
 set margin_top = $&margin
 set cm_top     = $&cm
 set vc_top     = $&vcdc
+set vc_nhi     = $&nhi
+set vc_nlo     = $&nlo
 ac lin 1 10meg 10meg
 let gain = db((v(outp) - v(outn))/(v(sp) - v(sn)))
 set gain_top = $&gain
+ac lin 1 625meg 625meg
+let gain = db((v(outp) - v(outn))/(v(sp) - v(sn)))
+set gain_top_625 = $&gain
 
 * ---- Minimum gain, vc at the bottom clamp ------------------------------------
-alter vsel dc = 0
+alter vpk dc = vin_high
+alter vrp dc = vin_low
 op
 let m1     = v(r1d) - v(r1s) - @m.xr1.msky130_fd_pr__nfet_01v8[vdsat]
 let m2     = v(r2d) - v(r2s) - @m.xr2.msky130_fd_pr__nfet_01v8[vdsat]
@@ -85,19 +100,34 @@ set vc_bottom     = $&vcdc
 ac lin 1 10meg 10meg
 let gain = db((v(outp) - v(outn))/(v(sp) - v(sn)))
 set gain_bottom = $&gain
+ac lin 1 625meg 625meg
+let gain = db((v(outp) - v(outn))/(v(sp) - v(sn)))
+set gain_bottom_625 = $&gain
 
 * ---- Figures -----------------------------------------------------------------
-echo "# vc top $vc_top V, bottom $vc_bottom V"
+echo "# vc_top_v = $vc_top"
+echo "# vc_bottom_v = $vc_bottom"
+echo "# clamp nodes nhi $vc_nhi V, nlo $vc_nlo V"
 echo "# a1 common mode top $cm_top V, bottom $cm_bottom V"
 echo "# PA1 margin top $margin_top V, bottom $margin_bottom V"
 let gmax_db             = $gain_top
 let gmin_db             = $gain_bottom
-let range_db            = gmax_db - gmin_db
+let gmax_625_db         = $gain_top_625
+let gmin_625_db         = $gain_bottom_625
+let range_10_db         = gmax_db - gmin_db
+let range_625_db        = gmax_625_db - gmin_625_db
+let range_db            = (range_10_db + range_625_db - abs(range_10_db - range_625_db))/2
+let gain_headroom_db    = gmax_db - 28
 let pa1_margin_mv       = 500*($margin_top + $margin_bottom - abs($margin_top - $margin_bottom))
 let vga_cm_excursion_mv = 1000*abs($cm_bottom - $cm_top)
 echo "gmax_db = $&gmax_db"
 echo "gmin_db = $&gmin_db"
+echo "gmax_625_db = $&gmax_625_db"
+echo "gmin_625_db = $&gmin_625_db"
+echo "range_10_db = $&range_10_db"
+echo "range_625_db = $&range_625_db"
 echo "range_db = $&range_db"
+echo "gain_headroom_db = $&gain_headroom_db"
 echo "pa1_margin_mv = $&pa1_margin_mv"
 echo "vga_cm_excursion_mv = $&vga_cm_excursion_mv"
 .endc

@@ -186,19 +186,19 @@ else
   echo "# chain loop unity gain at $fu_chain kHz"
   echo "pm_chain_deg = $pm_chain"
 end
-if $has_vga = 1
-  if $has_chain = 1
+* A loop that is missing or of the wrong sign withholds pm_deg, so that the
+* row fails rather than reading the other loop alone.
+if $has_vga = 0
+  echo "# pm_deg not printed: the VGA loop has no phase margin"
+else
+  if $has_chain = 0
+    echo "# pm_deg not printed: the chain loop has no phase margin"
+  else
     if $pm_vga < $pm_chain
       echo "pm_deg = $pm_vga"
     else
       echo "pm_deg = $pm_chain"
     end
-  else
-    echo "pm_deg = $pm_vga"
-  end
-else
-  if $has_chain = 1
-    echo "pm_deg = $pm_chain"
   end
 end
 if $has_fhp = 0

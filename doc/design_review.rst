@@ -132,3 +132,50 @@ Four further cases were worked from the plan without simulation. Each was then r
        preamplifier takes the detector's 1/T out of the loop gain. agc_loop_200mv reads 50 to
        68 degrees at every corner. At 8 mVpp the hot corners are too slow to read.
      - agc_loop_8mv and agc_loop_200mv at every corner. agc_loop_8mv is listed as pending.
+
+3. Bench and record review
+--------------------------
+
+Two benches could pass a faulty circuit, and one recorded failure was missing from
+``signoff/pending``. The table gives each case with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 34 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 1
+     - With the drains of XM1 and XM2 in minga_offset swapped, the VGA offset loop has positive
+       feedback, yet offset_loop printed pm_deg from the chain loop alone and the row was met.
+     - medium
+     - pm_deg is printed only when both loops are present, have negative feedback at 10 Hz and
+       cross unity gain. Otherwise the deck prints a comment with the reason. The swap is kept as
+       the planted fault offset_pair_swapped.
+     - offset_loop at every corner (91.1 deg at tt). The fault is caught at all five corners by
+       ``signoff run signoff/minga.toml --only faults``. The same swap in minga_offset_chain also
+       withholds pm_deg (offset_loop at tt, on a copy).
+   * - 2
+     - gain_range held vc at 0.36 and 0.083 times vdd through 28 k, levels of an earlier
+       integrator, and read the gain at 10 MHz only. The integrator rests about 50 mV above nhi
+       at the top and about 0.13 V below nlo in overload, and through edge feedthrough the
+       minimum gain at 625 MHz lies 25 to 35 dB above that at 10 MHz (gain_range, five corners).
+     - medium
+     - The bench drives minga_erramp into each clamp with vpk and vrp 0.2 V apart, and its vc
+       drives the chain. range_db is the lower of the ranges at 10 MHz and 625 MHz. The maximum
+       gain less the 28 dB needed at 8 mVpp is held to at least 6 dB (project row gain_headroom).
+     - gain_range at every corner. range_db is 73.5 dB at tt and 63.2 dB at ss_hot, and
+       gain_headroom 7.1 dB at ff_hot. At the crossing ff at 85 C and 1.62 V gain_headroom reads
+       4.85 dB, listed in signoff/pending (records:crossings).
+   * - 3
+     - The 10-sample Monte Carlo of agc_step at tt misses settle_up (494 ns) and overshoot_up
+       (5.47 dB), and the down step of sample 8 never reaches 90 %, but signoff/pending did not
+       list it.
+     - medium
+     - Listed as records:mc10 with its figures. The cause is not traced beyond the T2 and T3
+       mismatch offset at intermediate gain seen in the acquisitions of the same run (design
+       note 12).
+     - make mc10, recorded outside CI.

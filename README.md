@@ -11,8 +11,8 @@ detector, with a matched replica driven at vref, keeps the regulated amplitude w
 217 mVpp at 8, 20 and 200 mVpp input over the five corners.
 
 This is a first cut on transistors. It regulates at every corner on the schematic. The layout, the
-Verilog-A model and the planted faults are not built yet, and the open rows are listed in
-`signoff/pending`.
+Verilog-A model and all planted faults but one (offset_pair_swapped, a circuit fault) are not built
+yet, and the open rows are listed in `signoff/pending`.
 
 ```
  inp/inn  +-----+ a1 +-----+ a2 +-----+ a3 +-----+ a4 +--------+ outp/outn
@@ -56,7 +56,9 @@ All figures are from the schematic with junction areas and estimated wire loads,
 `signoff run signoff/minga.toml` on the committed design (five corners, Monte Carlo at tt with
 fixed seeds). The corners are tt (1.8 V, 27 C), ss_hot and ss_cold (1.62 V, 85 C and -40 C, high
 resistors and capacitors) and ff_hot and ff_cold (1.98 V, low resistors and capacitors). CPU
-seconds are user plus system time of one tt run of the bench on this machine.
+seconds are user plus system time of one tt run of the bench on this machine. The four rows read from
+gain_range (gain_range, gain_range_mc, pa1_margin and gain_headroom) are from `signoff sim
+signoff/minga.toml gain_range` at each corner and with 40 samples.
 
 | row | bench | limit | tt | worst (corner) | state | CPU s at tt |
 |---|---|---|---|---|---|---|
@@ -67,8 +69,8 @@ seconds are user plus system time of one tt run of the bench on this machine.
 | ddj_8mv | acquire_8mv | ≤ 0.15 UI | 0.0008 | 0.0015 (ss_cold) | met | |
 | ddj_200mv | acquire_200mv | ≤ 0.15 UI | 0.0015 | 0.0024 (ss_cold) | met | |
 | bandwidth, bandwidth_900 | ac_maxgain | ≥ 750 MHz (900 stretch) | 1263 | 1021 (ss_hot) | met, schematic only | 3 |
-| gain_range | gain_range | ≥ 30 dB | 94.7 | 69.9 (ss_hot) | met | 3 |
-| gain_range_mc | gain_range | ≥ 30 dB, 40 samples at 1.62 V | | 72.2 | met | |
+| gain_range | gain_range | ≥ 30 dB | 73.5 | 63.2 (ss_hot) | met | 3 |
+| gain_range_mc | gain_range | ≥ 30 dB, 40 samples at 1.62 V | | 65.4 | met | |
 | offset_mc | offset | ≤ 15 mV, 40 samples at 1.62 V | | 7.6 | met | 3 |
 | settle_up | agc_step | ≤ 400 ns | 68 | 95 (ff_hot) | met | 154 |
 | overshoot_up | agc_step | ≤ 2 dB | 1.49 | 1.93 (ff_hot) | met | |
@@ -88,6 +90,7 @@ The project's own rows are below.
 | offset_min_gain_mc | offset | ≤ 15 mV, 40 samples at 1.62 V | | 6.4 | met | |
 | outbuf_ceiling | outbuf_ceiling | ≥ 450 mVpp | 588 | 564 (ff_hot) | met | 1 |
 | pa1_margin | gain_range | ≥ 50 mV | 410 | 296 (ff_hot) | met | |
+| gain_headroom | gain_range | ≥ 6 dB | 12.8 | 7.1 (ff_hot) | met | |
 | amplitude_20mv | acquire_20mv | 168.27 to 237.71 mVpp | 203.1 | 192.5 (ff_hot) | met | 73 |
 | amplitude_8mv_mc | acquire_8mv | 168.27 to 237.71 mVpp, 10 samples | | 184.0 to 260.6 | open | |
 | ddj_8mv_mc | acquire_8mv | ≤ 0.15 UI, 10 samples | | 0.235 | open | |
@@ -112,8 +115,8 @@ Runs recorded outside CI are below (schematic).
 | run | make target | result |
 |---|---|---|
 | acquire_vref250 at ss_cold | `vref250` | parks at the OUTBUF ceiling, 599.9 mVpp. The same bench regulates at tt, ss_hot and ff_hot (248.6 to 275.2 mVpp) and reads 453.9 mVpp at ff_cold. Listed in signoff/pending |
-| crossings: ss_cold, ff at 85 C and 1.62 V, ss cold with low passives, ff hot with high passives | `crossings` | every row of bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and acquire_200mv met. Amplitude 197.9 to 219.1 mVpp, lowest ceiling 523 mVpp (ff at 1.62 V) |
-| 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt | `mc10` | acquire_8mv 184.0 to 260.6 mVpp, acquire_200mv 185.0 to 237.7 mVpp. agc_step settle_up 60 to 494 ns, overshoot_up 1.28 to 5.47 dB, and in sample 8 the down step does not reach 90 % |
+| crossings: ss_cold, ff at 85 C and 1.62 V, ss cold with low passives, ff hot with high passives | `crossings` | every row of bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and acquire_200mv met. Amplitude 197.9 to 219.1 mVpp, lowest ceiling 523 mVpp (ff at 1.62 V). gain_range was run again at the crossings once it read vc from the integrator: gain_headroom reads 4.85 dB at ff at 85 C and 1.62 V, under its 6 dB, and is listed in signoff/pending |
+| 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt | `mc10` | acquire_8mv 184.0 to 260.6 mVpp, acquire_200mv 185.0 to 237.7 mVpp. agc_step settle_up 60 to 494 ns, overshoot_up 1.28 to 5.47 dB, and in sample 8 the down step does not reach 90 %. Listed in signoff/pending |
 
 ## 4. Use
 
@@ -133,4 +136,6 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 5 min 1 s on this machine (8 cores, 34 CPU-minutes), of which the spec check of `signoff run` took
 268 s. One tt run of every bench costs about 680 CPU seconds, and agc_step, the agc_loop benches
 and the acquisitions take nine tenths of it. The five-corner CI with its Monte Carlo stays well
-inside 30 minutes on 8 cores.
+inside 30 minutes on 8 cores. That time predates the faults check, which runs every spec row on a
+clean copy before it plants a fault. `signoff run signoff/minga.toml --only faults -j 2` took
+2076 s on this machine, almost all of it in that clean run.
