@@ -8,22 +8,23 @@ XMB   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6                      $ 25 uA in
 XMN1  pd   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
-XMPD  pd   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8   l=1
-+     ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMT1  s1   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8   l=1
-+     ad=2.32 as=2.32 pd=16.6 ps=16.6                     $ 25 uA each side
-XMT2  s2   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8   l=1
-+     ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMPD  pd   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=32  l=1   nf=4
++     ad=4.6  as=7    pd=40   ps=60                       $ 0.8 uA/um, Vdsat near 0.1 V
+XMT1  s1   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=32  l=1   nf=4
++     ad=4.6  as=7    pd=40   ps=60                       $ 25 uA each side
+XMT2  s2   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=32  l=1   nf=4
++     ad=4.6  as=7    pd=40   ps=60
 
 * ---- Degenerated PMOS pair ---------------------------------------------------
 * A PMOS pair keeps vc in the lower third of the supply, where the
 * integrator output has room at 1.62 V.
-* The pair must stay saturated with its gates at vcr, so vcr + Vsg + 0.15 V
-* stays below vdd at ss_cold, where Vsg is 1.1 V.
-XM1   d1   vc   s1   vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.5 nf=4
-+     ad=7    as=7    pd=52   ps=52                       $ low Vsg for headroom
-XM2   d2   vcr  s2   vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.5 nf=4
-+     ad=7    as=7    pd=52   ps=52
+* The tails run near 0.1 V of Vdsat for headroom under the pair. At ss_cold
+* the pair's Vsg is 1.17 V even in weak inversion, so the tails sit at the
+* edge of triode there and carry 12 to 18 uA in place of 25 uA (23 uA at tt).
+XM1   d1   vc   s1   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
++     ad=12   as=12   pd=100  ps=100                      $ weak inversion, low Vsg for headroom
+XM2   d2   vcr  s2   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
++     ad=12   as=12   pd=100  ps=100
 XRD   s1   s2   vss  sky130_fd_pr__res_high_po_0p35 l=3.05   $ 4 k, vc span +-0.25 V
 
 * ---- Fold to the vdd-referred outputs ----------------------------------------

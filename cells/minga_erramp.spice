@@ -63,7 +63,7 @@ XMBo  vo   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 
 * ---- Recovery boost -----------------------------------------------------------
 * The mirror image of the overload boost. Once vpk lies far below vrp, the excess
-* of the vpk side over three times the vrp side is sourced onto vo, so vc climbs
+* of the vpk side over four times the vrp side is sourced onto vo, so vc climbs
 * back from any level in well under the acquisition time. The threshold lies
 * beyond a 1 dB error, so the loop's small-signal response is left alone.
 XMUT  tu   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=64  l=1 nf=8
@@ -74,12 +74,12 @@ XMUr  ur   vrp  tu   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
 +     ad=12   as=12   pd=100  ps=100
 XMUd  ur   ur   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
-XMUs  ua   ur   vss  vss  sky130_fd_pr__nfet_01v8 w=6   l=1
-+     ad=1.7  as=1.7  pd=12.6 ps=12.6                     $ threshold at three times
+XMUs  ua   ur   vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1
++     ad=2.32 as=2.32 pd=16.6 ps=16.6                     $ threshold at four times
 XMUe  ua   ua   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
-XMUo  up   ua   vss  vss  sky130_fd_pr__nfet_01v8 w=4   l=1
-+     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ twice the excess
+XMUo  up   ua   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
++     ad=0.58 as=0.58 pd=4.6  ps=4.6
 XMUp  up   up   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8   l=1
 +     ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMUq  vo   up   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8   l=1
@@ -92,10 +92,10 @@ XMUq  vo   up   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8   l=1
 * device's drain-induced barrier lowering let vc rest 50 mV above nhi.
 XMPL  gl   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.6 l=1
 +     ad=0.46 as=0.46 pd=4.2  ps=4.2                      $ 1.25 uA
-XMLD  gl   gl   nhi  vss  sky130_fd_pr__nfet_01v8 w=10  l=1   nf=2
-+     ad=1.5  as=1.5  pd=12   ps=12
-XMLP  vo   gl   vc   vss  sky130_fd_pr__nfet_01v8 w=10  l=1   nf=2
-+     ad=1.5  as=1.5  pd=12   ps=12                       $ equal to the diode, vc rests at nhi
+XMLD  gl   gl   nhi  vss  sky130_fd_pr__nfet_01v8 w=40  l=1   nf=4
++     ad=5.8  as=8.7  pd=41   ps=62
+XMLP  vo   gl   vc   vss  sky130_fd_pr__nfet_01v8 w=40  l=1   nf=4
++     ad=5.8  as=8.7  pd=41   ps=62                       $ equal to the diode, vc rests at nhi
 * A small sink keeps the pass device conducting when the loop rests, which
 * holds vc near nhi and not one threshold above it. It is steered by vz
 * against nhi, so it draws nothing while the loop regulates, where its
