@@ -337,6 +337,44 @@ def test_step_without_departure_reads_zero():
 
 # ---- AGC loop ----------------------------------------------------------------
 
+def first_order(tau):
+    return lambda elapsed: np.where(elapsed > 0, 1 - np.exp(-np.maximum(elapsed, 0.0) / tau), 0.0)
+
+
+def second_order(zeta, creep=0.0, creep_tau=150 * NS):
+    return lambda elapsed: cases.loop_part(elapsed, zeta, creep=creep, creep_tau=creep_tau)
+
+
+def stepped_level(up, down=None, rise_db=1.0, fall_db=1.0, loop=cases.LOOP):
+    """Envelope in mVpp that moves by rise_db at t_up and back by fall_db at t_down."""
+    down = up if down is None else down
+    low = loop["mvpp"]
+
+    def level(t):
+        rise = (10 ** (rise_db / 20) - 1) * up(t - loop["t_up"])
+        fall = (10 ** (rise_db / 20) - 10 ** ((rise_db - fall_db) / 20)) * down(t - loop["t_down"])
+        return low * (1 + rise - fall)
+    return level
+
+
+def reference_margins(level, loop=cases.LOOP):
+    """Phase margin of each step of a noiseless envelope, on a fine grid."""
+    margins = {}
+    for direction, t_step, t_stop, sign in (("up", loop["t_up"], loop["t_down"], 1),
+                                            ("down", loop["t_down"], loop["t_end"], -1)):
+        time = np.linspace(t_step, t_stop, 600_001)[1:]
+        values = level(time)
+        initial, final = float(level(np.array([t_step]))[0]), float(values[-1])
+        beyond = float((sign * (values - final)).max()) / abs(final - initial)
+        margins[direction] = pm_from_zeta(cases.zeta_from_overshoot(beyond) if beyond > 0 else 1.0)
+    return margins
+
+
+def loop_figures(level, depth=None, loop=cases.LOOP, **options):
+    time, vout = cases.loop_run(level, loop["t_end"], depth)
+    return by_name(measure.loop(time, vout, loop["t_up"], loop["t_down"], **options))
+
+
 @pytest.mark.parametrize("name, zetas", [("agc_loop_a.txt", cases.LOOP_A), ("agc_loop_b.txt", cases.LOOP_B)])
 def test_loop_phase_margin_both_orders(name, zetas):
     loop = cases.LOOP
@@ -344,11 +382,135 @@ def test_loop_phase_margin_both_orders(name, zetas):
                                    "--t-down-ns", loop["t_down"] / NS, "--vc-lo", "0.2",
                                    "--vc-hi", "1.6", "--ib-nominal", "1e-4"))
     assert not withheld
-    up, down = pm_from_zeta(zetas["up_zeta"]), pm_from_zeta(zetas["down_zeta"])
-    assert values["pm_up_deg"] == pytest.approx(up, abs=1.5)
-    assert values["pm_down_deg"] == pytest.approx(down, abs=1.5)
+    expected = reference_margins(lambda t: cases.loop_mvpp(t, zetas["up_zeta"], zetas["down_zeta"]))
+    assert values["pm_up_deg"] == pytest.approx(expected["up"], abs=1.5)
+    assert values["pm_down_deg"] == pytest.approx(expected["down"], abs=1.5)
     assert values["pm_deg"] == min(values["pm_up_deg"], values["pm_down_deg"])
-    assert values["pm_deg"] == pytest.approx(pm_from_zeta(0.4), abs=1.5)
+    assert values["pm_deg"] == pytest.approx(min(expected.values()), abs=1.5)
+    assert 0 < values["loop_settle_up_ns"] < (loop["t_down"] - loop["t_up"]) / NS / 5
+    assert 0 < values["loop_settle_down_ns"] < (loop["t_end"] - loop["t_down"]) / NS / 5
+
+
+def test_loop_cases_carry_ripple_larger_than_their_overshoot():
+    time, vout = cases.loop_run(stepped_level(first_order(40 * NS)))
+    grid = measure.fit_grid(time, vout, time[-1], UI)
+    env_time, env = measure.envelope(time, vout, grid)
+    settled = env[(env_time > 200 * NS) & (env_time < 390 * NS)]
+    step = cases.LOOP["mvpp"] * (10 ** (1 / 20) - 1)
+    assert settled.max() - settled.min() > 0.15 * step
+
+
+@pytest.mark.parametrize("zeta", [0.3, 0.5, 0.7])
+def test_loop_known_damping(zeta):
+    figures = loop_figures(stepped_level(second_order(zeta)))
+    assert figures["pm_up_deg"].value == pytest.approx(pm_from_zeta(zeta), abs=1.5)
+    assert figures["pm_down_deg"].value == pytest.approx(pm_from_zeta(zeta), abs=1.5)
+
+
+@pytest.mark.parametrize("up_zeta, down_zeta", [(0.3, 0.6), (0.6, 0.3)])
+def test_loop_worst_of_unequal_steps(up_zeta, down_zeta):
+    figures = loop_figures(stepped_level(second_order(up_zeta), second_order(down_zeta)))
+    assert figures["pm_up_deg"].value == pytest.approx(pm_from_zeta(up_zeta), abs=1.5)
+    assert figures["pm_down_deg"].value == pytest.approx(pm_from_zeta(down_zeta), abs=1.5)
+    assert figures["pm_deg"].value == pytest.approx(pm_from_zeta(0.3), abs=1.5)
+
+
+@pytest.mark.parametrize("part", [first_order(40 * NS), second_order(1.0), second_order(1.0, 0.1)],
+                         ids=["first_order", "critical", "critical_with_creep"])
+@pytest.mark.parametrize("depth", [0.012, 0.03])
+@pytest.mark.parametrize("smooth_bits", [1, measure.SMOOTH_BITS])
+def test_loop_monotonic_response_reads_the_bound(part, depth, smooth_bits):
+    figures = loop_figures(stepped_level(part), depth, smooth_bits=smooth_bits)
+    for name in ("pm_deg", "pm_up_deg", "pm_down_deg"):
+        assert figures[name].value == pytest.approx(76.345, abs=0.3), name
+
+
+def test_loop_creep_enters_the_reading():
+    level = stepped_level(second_order(0.4, 0.1, 150 * NS))
+    figures = loop_figures(level)
+    expected = reference_margins(level)
+    assert expected["up"] > pm_from_zeta(0.4) + 4
+    assert figures["pm_up_deg"].value == pytest.approx(expected["up"], abs=1.5)
+    assert figures["pm_down_deg"].value == pytest.approx(expected["down"], abs=1.5)
+
+
+@pytest.mark.parametrize("direction", ["up", "down"])
+def test_loop_incomplete_response_gives_no_value(direction):
+    slow, fast = second_order(0.7, 0.3, 300 * NS), first_order(40 * NS)
+    level = stepped_level(slow, fast) if direction == "up" else stepped_level(fast, slow)
+    figures = loop_figures(level)
+    assert figures[f"pm_{direction}_deg"].value is None
+    assert "not complete" in figures[f"pm_{direction}_deg"].reason
+    assert figures["pm_deg"].value is None
+
+
+@pytest.mark.parametrize("rise_db, fall_db, reasons", [
+    (0.3, 0.3, {"up": "reaches 28 %", "down": "reaches 31 %"}),
+    (0.85, 0.85, {"up": "reaches 84 %", "down": "reaches 85 %"}),
+    (1.0, 0.3, {"down": "reaches 31 %"}),
+    (1.0, 0.95, {}),
+    (0.0, 0.0, {"up": "no response", "down": "no response"}),
+    (-1.0, -1.0, {"up": "reversed", "down": "reversed"})])
+def test_loop_reach_against_one_db(rise_db, fall_db, reasons):
+    figures = loop_figures(stepped_level(first_order(40 * NS), rise_db=rise_db, fall_db=fall_db))
+    for direction in ("up", "down"):
+        figure = figures[f"pm_{direction}_deg"]
+        if direction in reasons:
+            assert figure.value is None
+            assert reasons[direction] in figure.reason
+        else:
+            assert figure.value == pytest.approx(76.345, abs=0.3)
+    assert (figures["pm_deg"].value is None) == bool(reasons)
+
+
+def test_loop_envelope_moving_before_the_step():
+    settled = stepped_level(first_order(40 * NS))
+    figures = loop_figures(lambda t: settled(t) * (1 + 0.2 * np.exp(-t / (150 * NS))))
+    assert figures["pm_up_deg"].value is None
+    assert "still moving" in figures["pm_up_deg"].reason
+    assert figures["pm_down_deg"].value == pytest.approx(76.345, abs=0.3)
+
+
+def test_loop_vc_rail_and_bias():
+    loop = cases.LOOP
+    level = stepped_level(second_order(0.5))
+    time, vout = cases.loop_run(level)
+    vc = np.where(time < loop["t_down"], 0.9, 1.58)
+    figures = by_name(measure.loop(time, vout, loop["t_up"], loop["t_down"], vc=vc, vc_range=(0.2, 1.6)))
+    assert figures["pm_up_deg"].value is not None
+    assert figures["pm_down_deg"].reason == "vc parked at a rail"
+    assert figures["pm_deg"].value is None
+    ib = np.full_like(time, 30e-6)
+    figures = measure.loop(time, vout, loop["t_up"], loop["t_down"], ib=ib, ib_nominal=1e-4)
+    assert all(figure.value is None for figure in figures)
+
+
+@pytest.mark.parametrize("t_up, t_down", [(150, 1000), (400, 550), (400, 1500)])
+def test_loop_refuses_steps_without_whole_periods(t_up, t_down):
+    assert_refused(run("loop", case("agc_loop_a.txt"), "--t-up-ns", t_up, "--t-down-ns", t_down))
+
+
+@pytest.mark.parametrize("t_up, t_down", [(400, 1700), (-5, 1000), (1000, 400)])
+def test_loop_refuses_steps_outside_the_run(t_up, t_down):
+    assert_refused(run("loop", case("agc_loop_a.txt"), "--t-up-ns", t_up, "--t-down-ns", t_down))
+
+
+def test_pattern_positions_repeat_every_period():
+    env_time = 5 * UI + np.arange(400) * UI
+    position = measure.pattern_positions(env_time, 0.2 * UI, UI)
+    assert np.array_equal(position[127:], position[:-127])
+    assert np.all(np.diff(position)[position[:-1] != 126] == 1)
+
+
+def test_ripple_template_needs_whole_periods():
+    position = np.arange(300) % 127
+    segment = measure.Segment(np.arange(300.0), np.ones(300), position)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_template(segment)
+    whole = measure.Segment(np.arange(254.0), 2 + 0.01 * np.sin(np.arange(254.0)), position[:254])
+    level, ripple = measure.ripple_template(whole)
+    assert level == pytest.approx(2.0, abs=0.01)
+    assert np.mean(ripple) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_phase_margin_relation():
@@ -358,63 +520,6 @@ def test_phase_margin_relation():
     assert measure.damping(-0.1) == 1.0
     assert measure.damping(math.exp(-math.pi * 0.5 / math.sqrt(0.75))) == pytest.approx(0.5)
     assert measure.damping(1.5) == 0.0
-
-
-def loop_wave(rise_db=1.0, fall_db=1.0, tau=15 * NS, isi=0.0, flat=False):
-    """Envelope steps of the loop bench through a first-order or ramped response."""
-    loop = cases.LOOP
-
-    def part(t, start):
-        elapsed = np.maximum(t - start, 0.0)
-        if flat:
-            return np.where(t > start, 0.5 - 0.5 * np.cos(np.pi * np.minimum(elapsed / (40 * NS), 1)), 0.0)
-        return np.where(t > start, 1 - np.exp(-elapsed / tau), 0.0)
-
-    def amplitude(t):
-        rise = (10 ** (rise_db / 20) - 1) * part(t, loop["t_up"])
-        fall = (10 ** (rise_db / 20) - 10 ** ((rise_db - fall_db) / 20)) * part(t, loop["t_down"])
-        return 0.1 * (1 + rise - fall)
-
-    return cases.nrz(loop["t_end"], amplitude, isi=isi)
-
-
-def loop_figures(time, vout, **options):
-    loop = cases.LOOP
-    return by_name(measure.loop(time, vout, loop["t_up"], loop["t_down"], **options))
-
-
-def test_loop_without_overshoot_reads_critical_damping():
-    figures = loop_figures(*loop_wave(flat=True))
-    assert figures["pm_up_deg"].value == pytest.approx(76.35, abs=0.3)
-    assert figures["pm_down_deg"].value == pytest.approx(76.35, abs=0.3)
-
-
-@pytest.mark.parametrize("rise_db, fall_db, failing", [
-    (0.3, 0.3, {"up", "down"}), (1.0, 0.3, {"down"}), (-1.0, -1.0, {"up", "down"})])
-def test_loop_small_or_reversed_response(rise_db, fall_db, failing):
-    figures = loop_figures(*loop_wave(rise_db, fall_db))
-    assert figures["pm_deg"].value is None
-    for direction in ("up", "down"):
-        figure = figures[f"pm_{direction}_deg"]
-        assert (figure.value is None) == (direction in failing)
-
-
-def test_loop_vc_rail_and_bias():
-    time, vout = loop_wave()
-    vc = np.where(time < cases.LOOP["t_down"], 0.9, 1.58)
-    figures = loop_figures(time, vout, vc=vc, vc_range=(0.2, 1.6))
-    assert figures["pm_up_deg"].value is not None
-    assert figures["pm_down_deg"].reason == "vc parked at a rail"
-    assert figures["pm_deg"].value is None
-    ib = np.full_like(time, 30e-6)
-    assert all(figure.value is None for figure in loop_figures(time, vout, ib=ib, ib_nominal=1e-4).values())
-
-
-def test_loop_smoothing_suppresses_pattern_ripple():
-    time, vout = loop_wave(isi=0.03)
-    raw = loop_figures(time, vout, smooth_bits=1)["pm_up_deg"].value
-    smooth = loop_figures(time, vout)["pm_up_deg"].value
-    assert smooth > raw + 3
 
 
 # ---- Bias start-up -----------------------------------------------------------

@@ -14,13 +14,18 @@ import numpy as np
 UI_PS = 800.0
 WINDOW_BITS = 127
 ENVELOPE_BITS = 8
-SMOOTH_BITS = 16
+SMOOTH_BITS = 8
 MIN_CROSSINGS = 20
 BAND_DB = 1.0
 RAIL_FRACTION = 0.05
 STEP_FINAL_NS = 100.0
-LOOP_SPAN_NS = 50.0
+PATTERN_BITS = 127
 LOOP_STEP_DB = 1.0
+LOOP_REACH = 0.9
+TEMPLATE_PERIODS = 2
+FINAL_PERIODS = 2
+SETTLE_BAND = 0.05
+SEGMENT_SETTLES = 5
 LIVE_BAND = 0.10
 OFF_FRACTION = 0.10
 ENABLE_VDD = 0.9
@@ -427,56 +432,121 @@ def step(time, vout, t_up, t_down, t_end=None, ui=UI_PS * 1e-12,
 
 # ---- AGC loop ----------------------------------------------------------------
 
-def loop_response(env_time, env, t_step, t_stop, sign, reach=0.0, span=LOOP_SPAN_NS * 1e-9):
-    """Phase margin from one reference step, or the reason it cannot be read.
+class Segment(NamedTuple):
+    time: np.ndarray
+    values: np.ndarray
+    position: np.ndarray
 
-    sign is +1 for the step up and -1 for the step down, and reach is how far
-    each envelope sample's running mean looks either way.
+
+def pattern_positions(env_time, phase, ui, bits=ENVELOPE_BITS, pattern=PATTERN_BITS):
+    """Place in the pattern of the first bit of each envelope sample."""
+    first = np.rint((env_time - phase) / ui - 0.5 - (bits - 1) / 2).astype(np.int64)
+    return np.mod(first, pattern)
+
+
+def ripple_template(segment, pattern=PATTERN_BITS):
+    """Level and relative ripple at each pattern position of a settled segment."""
+    counts = np.bincount(segment.position, minlength=pattern)
+    sums = np.bincount(segment.position, weights=segment.values, minlength=pattern)
+    if counts.min() == 0 or counts.min() != counts.max():
+        raise MeasureError("template segment does not hold whole pattern periods")
+    level = float(sums.sum() / counts.sum())
+    return level, sums / counts / level - 1
+
+
+def loop_response(segments, t_step, t_stop, sign, smooth_bits=SMOOTH_BITS):
+    """Phase margin and settling time of one reference step, or the reason there are none.
+
+    segments holds the envelope before the step (whole pattern periods, the
+    last one ending at the step) and after it. sign is +1 for the step up and
+    -1 for the step down.
     """
-    before = (env_time - reach >= t_step - span) & (env_time + reach < t_step)
-    after = (env_time > t_step) & (env_time + reach <= t_stop)
-    tail = after & (env_time - reach >= t_stop - span)
-    if not before.any() or not tail.any():
-        raise MeasureError(f"no envelope samples about the step at {t_step * 1e9:.3f} ns")
-    initial = float(env[before].mean())
-    final = float(env[tail].mean())
+    before, after = segments
+    period = len(before.values) // TEMPLATE_PERIODS
+    initial, ripple = ripple_template(before)
     expected = abs(initial * (10 ** (sign * LOOP_STEP_DB / 20) - 1))
+    band_mv = SETTLE_BAND * expected
+    drift = float(before.values[-period:].mean() - before.values[-2 * period:-period].mean())
+    if abs(drift) > band_mv:
+        return None, None, f"envelope still moving by {drift:+.2f} mV a period before the step"
+
+    # The pattern's ripple is folded from the settled periods just before the step
+    # and divided out, as a fraction of the level. A second run without the step
+    # would remove it as well but doubles the bench's CPU time.
+    clean = after.values / (1 + ripple[after.position])
+    final = float(clean[-FINAL_PERIODS * period:].mean())
     change = sign * (final - initial)
-    if change < expected / 2:
-        return None, "response below half the 1 dB step"
-    if (sign * (env[after] - initial)).max() < 0.9 * change:
-        return None, "response never reaches 90 % of its step"
-    beyond = float((sign * (env[after] - final)).max())
-    return phase_margin(damping(max(0.0, beyond / change))), ""
+    if change < LOOP_REACH * expected:
+        if abs(change) < (1 - LOOP_REACH) * expected:
+            return None, None, "no response to the step"
+        if change < 0:
+            return None, None, "response reversed"
+        return None, None, (f"response reaches {math.floor(100 * change / expected)} %"
+                                f" of the 1 dB step")
+
+    times = running_mean(after.time, smooth_bits)
+    smooth = running_mean(clean, smooth_bits)
+    tail = times >= after.time[-FINAL_PERIODS * period]
+    floor = float(np.abs(smooth[tail] - final).max())
+    last, _ = settle_point(times, smooth, final - band_mv, final + band_mv)
+    settle = 0.0 if last is None else last - t_step
+    if SEGMENT_SETTLES * settle > t_stop - t_step:
+        return None, settle, (f"response not complete, it settles in {settle * 1e9:.0f} ns"
+                              f" and the segment is {(t_stop - t_step) * 1e9:.0f} ns")
+
+    # The residual ripple of the settled tail is taken off the excursion, so that
+    # a monotonic response reads no overshoot.
+    beyond = float((sign * (smooth - final)).max()) - floor
+    return phase_margin(damping(max(0.0, beyond) / change)), settle, ""
+
+
+def loop_segments(env_time, env, position, t_step, t_stop, reach, pattern=PATTERN_BITS):
+    """Envelope samples of whole pattern periods before a step, and those after it."""
+    ahead = np.flatnonzero(env_time + reach < t_step)
+    count = TEMPLATE_PERIODS * pattern
+    if len(ahead) < count:
+        raise MeasureError(f"fewer than {TEMPLATE_PERIODS} pattern periods of envelope"
+                           f" before the step at {t_step * 1e9:.3f} ns")
+    chosen = ahead[-count:]
+    after = (env_time - reach > t_step) & (env_time + reach <= t_stop)
+    if after.sum() < FINAL_PERIODS * pattern:
+        raise MeasureError(f"fewer than {FINAL_PERIODS} pattern periods of envelope"
+                           f" after the step at {t_step * 1e9:.3f} ns")
+    return (Segment(env_time[chosen], env[chosen], position[chosen]),
+            Segment(env_time[after], env[after], position[after]))
 
 
 def loop(time, vout, t_up, t_down, t_end=None, ui=UI_PS * 1e-12, smooth_bits=SMOOTH_BITS,
          vc=None, vc_range=None, ib=None, ib_nominal=None):
     """AGC loop phase margin from 1 dB reference steps up and down."""
-    names = ("pm_deg", "pm_up_deg", "pm_down_deg")
+    names = ("pm_deg", "pm_up_deg", "pm_down_deg", "loop_settle_up_ns", "loop_settle_down_ns")
     if bias_low(ib, ib_nominal):
         return withheld(names, "bias below half nominal")
-    t_end, env_time, env = stepped_envelope(time, vout, t_up, t_down, t_end, ui)
+    t_end = check_span(time, t_end)
+    check_steps(time, (t_up, t_down), t_end)
+    grid = fit_grid(time, vout, t_end, ui)
+    env_time, env = envelope(time, vout, grid)
+    position = pattern_positions(env_time, grid.phase, ui)
+    reach = (ENVELOPE_BITS - 1) / 2 * ui
 
-    # Pattern ripple would read as overshoot
-    env_time = running_mean(env_time, smooth_bits)
-    env = running_mean(env, smooth_bits)
-    reach = (ENVELOPE_BITS + smooth_bits - 2) / 2 * ui
-
-    margins = []
+    margins, settling = [], []
     for direction, t_step, t_stop, sign in (("up", t_up, t_down, +1), ("down", t_down, t_end, -1)):
+        segments = loop_segments(env_time, env, position, t_step, t_stop, reach)
+        names = (f"pm_{direction}_deg", f"loop_settle_{direction}_ns")
         if railed(time, vc, t_stop, vc_range):
-            margins.append(Figure(f"pm_{direction}_deg", None, "vc parked at a rail"))
+            margins.append(Figure(names[0], None, "vc parked at a rail"))
+            settling.append(Figure(names[1], None, "vc parked at a rail"))
             continue
-        value, reason = loop_response(env_time, env, t_step, t_stop, sign, reach)
-        margins.append(Figure(f"pm_{direction}_deg", value, reason))
+        value, settle, reason = loop_response(segments, t_step, t_stop, sign, smooth_bits)
+        margins.append(Figure(names[0], value, reason))
+        settling.append(Figure(names[1], None if settle is None else settle * 1e9, reason))
 
     failed = [figure for figure in margins if figure.value is None]
     if failed:
         worst = Figure("pm_deg", None, "; ".join(f"{figure.name}, {figure.reason}" for figure in failed))
     else:
         worst = Figure("pm_deg", min(figure.value for figure in margins))
-    return [worst] + margins
+    return [worst] + margins + settling
 
 
 # ---- Bias start-up -----------------------------------------------------------

@@ -24,7 +24,8 @@ STEP = dict(t_up=450 * NS, t_down=950 * NS, t_end=1450 * NS, mvpp=200.0, jump_db
             up_overshoot=0.075, down_overshoot=0.04, frequency=4e6)
 STEP_STUCK = dict(t_up=50 * NS, t_down=250 * NS, t_end=400 * NS)
 
-LOOP = dict(t_up=250 * NS, t_down=475 * NS, t_end=700 * NS, mvpp=200.0, frequency=10e6)
+LOOP = dict(t_up=400 * NS, t_down=1000 * NS, t_end=1600 * NS, mvpp=200.0, frequency=15e6,
+            creep=0.05, creep_tau=150 * NS, ripple=0.012, isi=0.02)
 LOOP_A = dict(up_zeta=0.4, down_zeta=0.6)
 LOOP_B = dict(up_zeta=0.6, down_zeta=0.4)
 
@@ -153,13 +154,36 @@ def stuck_level_db(time):
     return level
 
 
-def loop_mvpp(time, up_zeta, down_zeta):
-    """Envelope of a loop case: 1 dB up and back down through second-order responses."""
+def loop_part(elapsed, zeta, frequency=None, creep=None, creep_tau=None):
+    """Unit step through a second-order response with part of it left to a slow creep."""
+    frequency = LOOP["frequency"] if frequency is None else frequency
+    creep = LOOP["creep"] if creep is None else creep
+    creep_tau = LOOP["creep_tau"] if creep_tau is None else creep_tau
+    slow = np.where(elapsed > 0, 1 - np.exp(-np.maximum(elapsed, 0.0) / creep_tau), 0.0)
+    return (1 - creep) * (1 - remaining(elapsed, zeta, frequency)) + creep * slow
+
+
+def loop_mvpp(time, up_zeta, down_zeta, **response):
+    """Envelope of a loop case: 1 dB up and back down, without the pattern's ripple."""
     low = LOOP["mvpp"]
     high = low * 10 ** (1 / 20)
-    rise = 1 - remaining(time - LOOP["t_up"], up_zeta, LOOP["frequency"])
-    fall = 1 - remaining(time - LOOP["t_down"], down_zeta, LOOP["frequency"])
+    rise = loop_part(time - LOOP["t_up"], up_zeta, **response)
+    fall = loop_part(time - LOOP["t_down"], down_zeta, **response)
     return low + (high - low) * (rise - fall)
+
+
+def pattern_ripple(time, depth=None):
+    """Relative envelope ripple that repeats with the PRBS-7 period."""
+    depth = LOOP["ripple"] if depth is None else depth
+    phase = 2 * np.pi * time / (127 * UI)
+    return depth * (0.6 * np.sin(phase) + 0.3 * np.sin(3 * phase + 1.0) + 0.1 * np.sin(7 * phase + 2.0))
+
+
+def loop_run(level_mvpp, t_stop=None, depth=None, isi=None):
+    """PRBS run whose envelope follows level_mvpp(t) and carries the pattern's ripple."""
+    t_stop = LOOP["t_end"] if t_stop is None else t_stop
+    isi = LOOP["isi"] if isi is None else isi
+    return nrz(t_stop, lambda t: level_mvpp(t) / 2e3 * (1 + pattern_ripple(t, depth)), isi=isi)
 
 
 # ---- Bias runs ---------------------------------------------------------------
@@ -270,8 +294,7 @@ def cases():
 
     # Reference steps of 1 dB, each order of damping
     for name, zetas in (("agc_loop_a.txt", LOOP_A), ("agc_loop_b.txt", LOOP_B)):
-        envelope = lambda t, z=zetas: loop_mvpp(t, z["up_zeta"], z["down_zeta"]) / 2e3
-        time, vout = nrz(LOOP["t_end"], envelope)
+        time, vout = loop_run(lambda t, z=zetas: loop_mvpp(t, z["up_zeta"], z["down_zeta"]))
         files[name] = {"time": time, "vout": vout,
                        "vc": 0.9 + 0.05 * (loop_mvpp(time, zetas["up_zeta"], zetas["down_zeta"])
                                            / LOOP["mvpp"] - 1),
