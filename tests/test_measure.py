@@ -392,7 +392,7 @@ def test_loop_phase_margin_both_orders(name, zetas):
 
 
 def test_loop_cases_carry_ripple_larger_than_their_overshoot():
-    time, vout = cases.loop_run(stepped_level(first_order(40 * NS)))
+    time, vout = cases.loop_run(stepped_level(first_order(30 * NS)))
     grid = measure.fit_grid(time, vout, time[-1], UI)
     env_time, env = measure.envelope(time, vout, grid)
     settled = env[(env_time > 200 * NS) & (env_time < 390 * NS)]
@@ -415,7 +415,7 @@ def test_loop_worst_of_unequal_steps(up_zeta, down_zeta):
     assert figures["pm_deg"].value == pytest.approx(pm_from_zeta(0.3), abs=1.5)
 
 
-@pytest.mark.parametrize("part", [first_order(40 * NS), second_order(1.0), second_order(1.0, 0.1)],
+@pytest.mark.parametrize("part", [first_order(30 * NS), second_order(1.0), second_order(1.0, 0.1)],
                          ids=["first_order", "critical", "critical_with_creep"])
 @pytest.mark.parametrize("depth", [0.012, 0.03])
 @pytest.mark.parametrize("smooth_bits", [1, measure.SMOOTH_BITS])
@@ -436,7 +436,7 @@ def test_loop_creep_enters_the_reading():
 
 @pytest.mark.parametrize("direction", ["up", "down"])
 def test_loop_incomplete_response_gives_no_value(direction):
-    slow, fast = second_order(0.7, 0.3, 300 * NS), first_order(40 * NS)
+    slow, fast = second_order(0.7, 0.3, 300 * NS), first_order(30 * NS)
     level = stepped_level(slow, fast) if direction == "up" else stepped_level(fast, slow)
     figures = loop_figures(level)
     assert figures[f"pm_{direction}_deg"].value is None
@@ -452,7 +452,7 @@ def test_loop_incomplete_response_gives_no_value(direction):
     (0.0, 0.0, {"up": "no response", "down": "no response"}),
     (-1.0, -1.0, {"up": "reversed", "down": "reversed"})])
 def test_loop_reach_against_one_db(rise_db, fall_db, reasons):
-    figures = loop_figures(stepped_level(first_order(40 * NS), rise_db=rise_db, fall_db=fall_db))
+    figures = loop_figures(stepped_level(first_order(30 * NS), rise_db=rise_db, fall_db=fall_db))
     for direction in ("up", "down"):
         figure = figures[f"pm_{direction}_deg"]
         if direction in reasons:
@@ -464,7 +464,7 @@ def test_loop_reach_against_one_db(rise_db, fall_db, reasons):
 
 
 def test_loop_envelope_moving_before_the_step():
-    settled = stepped_level(first_order(40 * NS))
+    settled = stepped_level(first_order(30 * NS))
     figures = loop_figures(lambda t: settled(t) * (1 + 0.2 * np.exp(-t / (150 * NS))))
     assert figures["pm_up_deg"].value is None
     assert "still moving" in figures["pm_up_deg"].reason
@@ -483,6 +483,19 @@ def test_loop_vc_rail_and_bias():
     ib = np.full_like(time, 30e-6)
     figures = measure.loop(time, vout, loop["t_up"], loop["t_down"], ib=ib, ib_nominal=1e-4)
     assert all(figure.value is None for figure in figures)
+
+
+@pytest.mark.parametrize("name", GARBLED + ["acquire_dead.txt"])
+def test_loop_refuses_garbled_or_flat_files(name):
+    assert_refused(run("loop", case(name), "--t-up-ns", "40", "--t-down-ns", "80"))
+
+
+def test_loop_dead_circuit_prints_nothing():
+    values, withheld = printed(run("loop", case("acquire_dead.txt"), "--t-up-ns", "40",
+                                   "--t-down-ns", "80", "--ib-nominal", "1e-4"))
+    assert not values
+    assert set(withheld) == {"pm_deg", "pm_up_deg", "pm_down_deg",
+                             "loop_settle_up_ns", "loop_settle_down_ns"}
 
 
 @pytest.mark.parametrize("t_up, t_down", [(150, 1000), (400, 550), (400, 1500)])

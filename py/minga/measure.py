@@ -470,11 +470,17 @@ def loop_response(segments, t_step, t_stop, sign, smooth_bits=SMOOTH_BITS):
     if abs(drift) > band_mv:
         return None, None, f"envelope still moving by {drift:+.2f} mV a period before the step"
 
-    # The pattern's ripple is folded from the settled periods just before the step
-    # and divided out, as a fraction of the level. A second run without the step
-    # would remove it as well but doubles the bench's CPU time.
-    clean = after.values / (1 + ripple[after.position])
-    final = float(clean[-FINAL_PERIODS * period:].mean())
+    # The pattern's ripple is folded from the settled periods before the step and
+    # at the end of the segment, and divided out as a fraction of the level. It
+    # drifts with the offset loops, so the two templates are interpolated in time.
+    # A second run without the step would remove it too, at twice the CPU time.
+    tail = after.time >= after.time[-FINAL_PERIODS * period]
+    _, ripple_after = ripple_template(Segment(*(column[tail] for column in after)))
+    weight = np.clip((after.time - before.time.mean())
+                     / (after.time[tail].mean() - before.time.mean()), 0.0, 1.0)
+    clean = after.values / (1 + (1 - weight) * ripple[after.position]
+                            + weight * ripple_after[after.position])
+    final = float(clean[tail].mean())
     change = sign * (final - initial)
     if change < LOOP_REACH * expected:
         if abs(change) < (1 - LOOP_REACH) * expected:
@@ -486,16 +492,16 @@ def loop_response(segments, t_step, t_stop, sign, smooth_bits=SMOOTH_BITS):
 
     times = running_mean(after.time, smooth_bits)
     smooth = running_mean(clean, smooth_bits)
-    tail = times >= after.time[-FINAL_PERIODS * period]
-    floor = float(np.abs(smooth[tail] - final).max())
     last, _ = settle_point(times, smooth, final - band_mv, final + band_mv)
     settle = 0.0 if last is None else last - t_step
     if SEGMENT_SETTLES * settle > t_stop - t_step:
         return None, settle, (f"response not complete, it settles in {settle * 1e9:.0f} ns"
                               f" and the segment is {(t_stop - t_step) * 1e9:.0f} ns")
 
-    # The residual ripple of the settled tail is taken off the excursion, so that
-    # a monotonic response reads no overshoot.
+    # What remains of the ripple in the second half of the segment, which the
+    # response has left by then, is taken off the excursion, so that a monotonic
+    # response reads no overshoot.
+    floor = float(np.abs(smooth[times >= (t_step + t_stop) / 2] - final).max())
     beyond = float((sign * (smooth - final)).max()) - floor
     return phase_margin(damping(max(0.0, beyond) / change)), settle, ""
 
