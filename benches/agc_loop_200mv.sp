@@ -10,9 +10,10 @@ Minga AGC loop response to 1 dB steps of vref, PRBS-7 at 200 mVpp
 * ---- Supply, references and enable -------------------------------------------
 Vdd    vdd    0      {vdd}
 Iref   vdd    ibias  100u
-* 1 dB up at 650 ns and back at 800 ns, after acquisition has settled at the
-* slow corners too
-Vref   vref   0      pwl(0 0.2 650n 0.2 651n 0.224404 800n 0.224404 801n 0.2)
+* 1 dB up at 1.2 us and back at 4.2 us. Acquisition at 8 mVpp and ff_hot ends
+* near 1 us, and each 3 us segment holds five times the slowest settling
+* (530 ns at 8 mVpp and ff_hot).
+Vref   vref   0      pwl(0 0.2 1200n 0.2 1201n 0.224404 4200n 0.224404 4201n 0.2)
 Ven    en     0      {vdd}
 
 * ---- Source, 100 ohm differential with 60 ps edges ---------------------------
@@ -36,7 +37,9 @@ Cln    outn   0      100f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 950n
+* 50 ps steps read the envelope within 0.2 mV of 20 ps steps (agc_loop_8mv, tt)
+* at 40 % of the CPU time.
+tran 50p 7200n
 let vout = v(outp) - v(outn)
 let vc   = v(xdut.vc)
 let ib   = v(xdut.xbias.nrs)

@@ -215,3 +215,52 @@ vref250, and the same bench at the other corners). A preamplifier with twice the
 268.2 mVpp), but overshoot_up reached 4.8 to 11.9 dB and agc_loop_200mv fell to 36.3 degrees at
 ff_cold, because the fast bleed and the overload boost rely on the compression. It was not kept,
 and the vref range stays open in signoff/pending.
+
+15. AGC loop phase margin read from the pattern's ripple
+--------------------------------------------------------
+
+agc_loop_8mv read 56.2 deg at tt although its response never overshoots. The 8-bit envelope
+carries a ripple of about ±2 mV that repeats with the PRBS-7 pattern (127 bits, 101.6 ns), and the
+final value was taken 100 to 150 ns after each step, while the envelope was still creeping (218.9
+mVpp at 750 ns and 222.5 mVpp at 790 ns, against 225.8 mVpp for 1 dB). The excursion that was
+read as overshoot was this creep and ripple. Run for 1.5 us after each step, the same circuit
+settled fully and the old reading still gave 62.7 and 69.0 deg (tt) from the ripple alone. The
+missing values at ss_hot and ff_hot came from the 150 ns segments, too short for the slower
+responses there.
+
+measure.py now divides the ripple out before it reads the overshoot. The ripple is folded by pattern
+position over the two periods before the step and over the last two periods of the segment, and
+the two templates are blended in time, because the ripple drifts by a few tenths of a millivolt
+over 3 us as the offset loops move. The final value is the mean of those last two periods. A response is read only
+if it reaches 90 % of the expected 1 dB change and settles within 5 % of it in a fifth of its
+segment. What is left of the ripple in the second half of the segment is taken off the excursion,
+so a monotonic response reads 76.3 deg.
+
+The benches step vref at 1.2 us and 4.2 us and end at 7.2 us. The slowest case is 8 mVpp at
+ff_hot, where acquisition ends near 1 us and the envelope settles in 530 ns after the step up.
+The benches use 50 ps time steps, which moved the envelope by 0.2 mV against 20 ps steps at tt and
+cut the CPU time to 40 %. The results below are from the schematic (signoff sim, benches as named).
+Settling is the time after which the envelope stays within 5 % of the step, up and down.
+
++----------------------------------+------------+------------------+-------------------+
+| bench                            | corner     | pm_deg (up, down)| settling, ns      |
++==================================+============+==================+===================+
+| agc_loop_8mv                     | tt         | 76.3 (76.3, 76.3)| 222, 201          |
++----------------------------------+------------+------------------+-------------------+
+| agc_loop_8mv                     | ss_hot     | 76.3 (76.3, 76.3)| 269, 255          |
++----------------------------------+------------+------------------+-------------------+
+| agc_loop_8mv                     | ff_hot     | 76.3 (76.3, 76.3)| 530, 501          |
++----------------------------------+------------+------------------+-------------------+
+| agc_loop_8mv                     | ss_cold    | 76.3 (76.3, 76.3)| 193, 178          |
++----------------------------------+------------+------------------+-------------------+
+| agc_loop_8mv                     | ff_cold    | 71.7 (73.0, 71.7)| 110, 99           |
++----------------------------------+------------+------------------+-------------------+
+| agc_loop_200mv                   | tt         | 58.3 (58.3, 58.4)| 152, 149          |
++----------------------------------+------------+------------------+-------------------+
+| agc_loop_200mv                   | ff_cold    | 58.3 (59.0, 58.3)| 118, 115          |
++----------------------------------+------------+------------------+-------------------+
+
+At 8 mVpp the response overshoots only at ff_cold, by about 1 % of the step, and agc_loop_8mv
+meets its row at all five corners, so it has left signoff/pending. The 200 mVpp figures are about
+1 deg lower at tt and 8 deg higher at ff_cold than the earlier reading. agc_loop_200mv has not
+been rerun at ss_hot, ss_cold and ff_hot since the change.

@@ -41,8 +41,8 @@ Runs are ``signoff run signoff/minga.toml`` (CI) unless a make target is named.
      - Integrator capacitor 11 pF with a 1.65 k zero, fast bleed and an overload boost for large
        errors, vc clamped at nlo and nhi.
      - agc_step, acquire_8mv, acquire_200mv, agc_loop_8mv and agc_loop_200mv at every corner.
-       At 8 mVpp and the hot corners the loop is slower than the budget, and agc_loop_8mv gives no
-       value there. It is listed as pending.
+       At 8 mVpp and ff_hot the loop is slower than the budget, 530 ns to settle after a 1 dB step
+       of vref (agc_loop_8mv).
    * - 4
      - Stage gain budgeted as gm·RL, ignoring ro at L = 0.15 um.
      - high
@@ -65,7 +65,9 @@ Runs are ``signoff run signoff/minga.toml`` (CI) unless a make target is named.
      - Loop and step benches could pass a dead circuit, and start-up ramped vdd and en together.
      - medium
      - measure.py withholds a loop or step figure when vc ends within 5 % of a clamp, when the
-       response misses 90 % of its step, or when the bias monitor is under half nominal.
+       response misses 90 % of its step (for the loop benches, of the expected 1 dB), when a loop
+       response has not settled within a fifth of its segment, or when the bias monitor is under
+       half nominal.
        bias_startup toggles en at steady vdd and also ramps vdd with en high.
      - pytest cases on railed, dead and garbled waveforms. bias_startup at every corner.
    * - 8
@@ -76,8 +78,8 @@ Runs are ``signoff run signoff/minga.toml`` (CI) unless a make target is named.
    * - 9
      - The CPU budget counted only the longest run.
      - low
-     - agc_step at 1.45 us. agc_loop runs 0.95 us, so that the slow corners have settled before
-       the steps. CPU seconds are measured per bench.
+     - agc_step at 1.45 us. agc_loop runs 7.2 us with 3 us after each vref step, five times the
+       slowest settling (agc_loop_8mv at ff_hot). CPU seconds are measured per bench.
      - The README's results table and the recorded CI time.
    * - 10
      - Constant-gm currents rise at ff_hot, so PA1 nears triode at minimum gain.
@@ -129,6 +131,7 @@ Four further cases were worked from the plan without simulation. Each was then r
        be met with a plain integrator.
      - high
      - Held. The integrator has a zero resistor in series with its capacitor, and the detector
-       preamplifier takes the detector's 1/T out of the loop gain. agc_loop_200mv reads 50 to
-       68 degrees at every corner. At 8 mVpp the hot corners are too slow to read.
-     - agc_loop_8mv and agc_loop_200mv at every corner. agc_loop_8mv is listed as pending.
+       preamplifier takes the detector's 1/T out of the loop gain. agc_loop_200mv reads 58.3
+       degrees at tt and ff_cold, and agc_loop_8mv 71.7 to 76.3 degrees at every corner (design
+       note 15).
+     - agc_loop_8mv and agc_loop_200mv at every corner.

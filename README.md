@@ -75,11 +75,15 @@ seconds are user plus system time of one tt run of the bench on this machine.
 | settle_down | agc_step | ≤ 400 ns | 163 | 281 (ff_hot) | met | |
 | overshoot_down | agc_step | ≤ 2 dB | 0.17 | 0.27 (ff_cold) | met | |
 | supply_current | acquire_200mv | ≤ 25 mA | 16.1 | | met | |
-| agc_loop_8mv | agc_loop_8mv | ≥ 45 deg | 56.2 | 53.7 (ss_cold), no value at ss_hot and ff_hot | open | 111 |
-| agc_loop_200mv | agc_loop_200mv | ≥ 45 deg | 59.5 | 50.3 (ff_cold) | met | 125 |
+| agc_loop_8mv | agc_loop_8mv | ≥ 45 deg | 76.3 | 71.7 (ff_cold) | met | 220 |
+| agc_loop_200mv | agc_loop_200mv | ≥ 45 deg | 58.3 | 58.3 (ff_cold), three corners not rerun | met | 227 |
 | offset_loop | offset_loop | ≥ 45 deg | 91.1 | 90.0 (ss_cold) | met | 3 |
 | bias_startup | bias_startup | ≤ 500 ns | 102 | 179 (ss_hot) | met | 19 |
 | model_agreement | none | ≤ 0.8 dB | | | not built | |
+
+The agc_loop rows were remade with `signoff sim` after the loop measurement changed (design note
+15), agc_loop_8mv at all five corners and agc_loop_200mv at tt and ff_cold. agc_loop_200mv has not
+been rerun at ss_hot, ss_cold and ff_hot.
 
 The project's own rows are below.
 
@@ -97,9 +101,9 @@ The project's own rows are below.
 
 The Monte Carlo rows after acquisition are the main weakness of this cut. Mismatch between the
 steering and shunt pairs leaves an offset at intermediate gain that the offset loops, with their
-corner under 100 kHz, cannot remove within the 0.6 us run. At 8 mVpp and the hot corners the AGC
-loop is too slow for agc_loop_8mv to read a phase margin, because the VGA's gain slope is flattest
-there. `doc/design_notes.rst` gives the attempts made so far.
+corner under 100 kHz, cannot remove within the 0.6 us run. At 8 mVpp and ff_hot the AGC loop is
+slowest, 530 ns to settle after a 1 dB step of vref (agc_loop_8mv), because the VGA's gain slope is
+flattest there. `doc/design_notes.rst` gives the attempts made so far.
 
 The figure below shows the typical acquisition at 8 and 200 mVpp and the eye at 8 mVpp (`make
 plots`, acquire_8mv and acquire_200mv at tt, schematic).
@@ -131,6 +135,8 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 
 `.ci/run` installs what it needs and calls `make test`. The whole CI run on a clean clone took
 5 min 1 s on this machine (8 cores, 34 CPU-minutes), of which the spec check of `signoff run` took
-268 s. One tt run of every bench costs about 680 CPU seconds, and agc_step, the agc_loop benches
-and the acquisitions take nine tenths of it. The five-corner CI with its Monte Carlo stays well
-inside 30 minutes on 8 cores.
+268 s. The agc_loop benches were lengthened from 0.95 to 7.2 us after that run, which adds about
+18 CPU-minutes over the five corners (estimated from their tt runs), and the CI time has not been
+measured again. One tt run of every bench now costs about 890 CPU seconds, and agc_step, the
+agc_loop benches and the acquisitions take nine tenths of it. The five-corner CI with its Monte
+Carlo is expected to stay well inside 30 minutes on 8 cores.
