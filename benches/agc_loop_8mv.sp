@@ -10,10 +10,12 @@ Minga AGC loop response to 1 dB steps of vref, PRBS-7 at 8 mVpp
 * ---- Supply, references and enable -------------------------------------------
 Vdd    vdd    0      {vdd}
 Iref   vdd    ibias  100u
-* 1 dB up at 650 ns and back at 800 ns, after acquisition has settled at the
-* slow corners too
-Vref   vref   0      pwl(0 0.2 650n 0.2 651n 0.224404 800n 0.224404 801n 0.2)
-Ven    en     0      {vdd}
+* 1 dB up at 1.2 us and back at 4.2 us. Acquisition at 8 mVpp and ff_hot ends
+* near 1 us, and each 3 us segment holds five times the slowest settling
+* (530 ns at 8 mVpp and ff_hot).
+Vref   vref   0      pwl(0 0.2 1200n 0.2 1201n 0.224404 4200n 0.224404 4201n 0.2)
+* en low at the operating point, raised at 2 ns
+Ven    en     0      pwl(0 0 2n 0 2.1n {vdd})
 
 * ---- Source, 100 ohm differential with 60 ps edges ---------------------------
 .include stim/prbs7_loop_8mv.inc
@@ -28,15 +30,14 @@ Rterm  outp   outn   100
 Clp    outp   0      100f
 Cln    outn   0      100f
 
-* ---- Hold capacitors empty ---------------------------------------------------
-.ic v(xdut.xpk.pkp)=0 v(xdut.xpk.pkn)=0
-
 .save outp outn xdut.vc xdut.xbias.nrs xdut.xea.nlo xdut.xea.nhi
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 950n
+* 50 ps steps read the envelope within 0.2 mV of 20 ps steps (agc_loop_8mv, tt)
+* at 40 % of the CPU time.
+tran 50p 7200n
 let vout = v(outp) - v(outn)
 let vc   = v(xdut.vc)
 let ib   = v(xdut.xbias.nrs)
