@@ -11,7 +11,7 @@ JOBS    ?= $(shell nproc)
 # as plain python3.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical test build check-stimulus layout layout-plots pytest signoff plots \
+.PHONY: all typical test build check-stimulus layout extract layout-plots pytest signoff plots \
         records mc10 vref250 crossings clean
 
 all: typical
@@ -26,7 +26,7 @@ include mk/sizing.mk
 $(SIZING_TABLES): $(VENV)/.installed
 
 # ---- Typical acquisition ---------------------------------------------------------
-typical: $(VENV)/.installed
+typical: $(VENV)/.installed $(MERGED)
 	$(SIGNOFF) sim signoff/minga.toml acquire_8mv acquire_200mv --corner tt --samples 0 \
 	    -j 2 --out build/typical
 
@@ -48,6 +48,19 @@ layout: $(LAYOUT_GDS)
 $(LAYOUT_GDS) &: layout/core.py $(VENV)/.installed
 	$(PYTHON) layout/core.py --out build/gds
 
+# Magic's extraction of the drawn cells, taken through their own configurations,
+# with parallel fingers merged for the benches of minga.toml
+MERGED := build/merged/minga_vga.spice build/merged/minga_post.spice
+
+extract: $(MERGED)
+
+$(MERGED) &: $(LAYOUT_GDS) layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/minga_vga.toml minga_vga
+	$(SIGNOFF) extract signoff/minga_post.toml minga_post
+	mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py build/extracted/minga_vga.spice build/merged/minga_vga.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/minga_post.spice build/merged/minga_post.spice
+
 # Committed pictures of the drawn cells, made from the GDS
 layout-plots: $(LAYOUT_GDS)
 	$(PYTHON) layout/plot.py build/gds/minga_vga.gds doc/plots/layout_minga_vga.png
@@ -60,7 +73,7 @@ pytest: $(VENV)/.installed
 signoff: $(VENV)/.installed
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-test: build layout pytest signoff
+test: build layout extract pytest signoff
 
 # ---- Datasheet plots ----------------------------------------------------------------
 # Reads the typical runs that the target typical leaves in build/typical.
@@ -70,18 +83,18 @@ plots: typical
 # ---- Recorded runs outside CI -------------------------------------------------------
 RECORDS := mk/records.toml
 
-mc10: $(VENV)/.installed
+mc10: $(VENV)/.installed $(MERGED)
 	$(SIGNOFF) sim signoff/minga.toml acquire_8mv acquire_200mv agc_step --corner tt \
 	    --samples 10 -j $(JOBS) --out build/records/mc10
 
-vref250: $(VENV)/.installed
+vref250: $(VENV)/.installed $(MERGED)
 	$(SIGNOFF) sim $(RECORDS) acquire_vref250 --corner ss_cold --samples 0 \
 	    --out build/records/vref250
 
 # Each block's shortest bench at the crossings of the specified ranges
 CROSSING_BENCHES := bias_startup ac_maxgain gain_range offset_loop outbuf_ceiling \
                     acquire_8mv acquire_200mv
-crossings: $(VENV)/.installed
+crossings: $(VENV)/.installed $(MERGED)
 	$(SIGNOFF) sim $(RECORDS) $(CROSSING_BENCHES) \
 	    --corner ss_cold,ff_hot_low,ss_cold_rlow,ff_hot_rhigh --samples 0 -j $(JOBS) \
 	    --out build/records/crossings

@@ -21,10 +21,10 @@ XMT2  s2   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=32  l=1   nf=4
 * The tails run near 0.1 V of Vdsat for headroom under the pair. At ss_cold
 * the pair's Vsg is 1.17 V even in weak inversion, so the tails sit at the
 * edge of triode there and carry 12 to 18 uA in place of 25 uA (23 uA at tt).
-XM1   d1   vc   s1   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
-+     ad=12   as=12   pd=100  ps=100                      $ weak inversion, low Vsg for headroom
-XM2   d2   vcr  s2   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
-+     ad=12   as=12   pd=100  ps=100
+XM1   d1   vc   s1   vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.5 nf=4
++     ad=7    as=7    pd=52   ps=52                       $ low Vsg for headroom
+XM2   d2   vcr  s2   vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.5 nf=4
++     ad=7    as=7    pd=52   ps=52
 XRD   s1   s2   vss  sky130_fd_pr__res_high_po_0p35 l=3.05   $ 4 k, vc span +-0.25 V
 
 * ---- Fold to the vdd-referred outputs ----------------------------------------

@@ -65,13 +65,15 @@ XMBo  vo   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 * The mirror image of the overload boost. Once vpk lies far below vrp, the excess
 * of the vpk side over four times the vrp side is sourced onto vo, so vc climbs
 * back from any level in well under the acquisition time. The threshold lies
-* beyond a 1 dB error, so the loop's small-signal response is left alone.
-XMUT  tu   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=64  l=1 nf=8
-+     ad=9.3  as=10.4 pd=74   ps=83                       $ 50 uA
-XMUa  ua   vpk  tu   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
-+     ad=12   as=12   pd=100  ps=100
-XMUr  ur   vrp  tu   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
-+     ad=12   as=12   pd=100  ps=100
+* beyond a 1 dB error, so the loop's small-signal response is left alone. The
+* pair is small, because its gate load on vpk slows the detector and added
+* 0.6 dB to the overshoot after a rising step.
+XMUT  tu   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=12.8 l=1 nf=2
++     ad=1.9  as=3.7  pd=15   ps=30                       $ 10 uA
+XMUa  ua   vpk  tu   vdd  sky130_fd_pr__pfet_01v8 w=8   l=0.5
++     ad=2.32 as=2.32 pd=16.6 ps=16.6                     $ small, to keep load off vpk
+XMUr  ur   vrp  tu   vdd  sky130_fd_pr__pfet_01v8 w=8   l=0.5
++     ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMUd  ur   ur   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
 XMUs  ua   ur   vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1
@@ -86,20 +88,21 @@ XMUq  vo   up   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8   l=1
 +     ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * ---- Top limit ---------------------------------------------------------------
-* The pass device stops charging once vc reaches nhi, where its replica sets
-* the gate one Vgs above. A PMOS clamp cannot do this, because nhi lies below
-* the PMOS threshold at ss_cold. Both are L = 1, because at L = 0.15 the pass
-* device's drain-induced barrier lowering let vc rest 50 mV above nhi.
+* The pass device stops charging once vc nears nhi, where its replica sets the
+* gate one Vgs above. A PMOS clamp cannot do this, because nhi lies below the
+* PMOS threshold at ss_cold.
 XMPL  gl   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.6 l=1
 +     ad=0.46 as=0.46 pd=4.2  ps=4.2                      $ 1.25 uA
-XMLD  gl   gl   nhi  vss  sky130_fd_pr__nfet_01v8 w=40  l=1   nf=4
-+     ad=5.8  as=8.7  pd=41   ps=62
-XMLP  vo   gl   vc   vss  sky130_fd_pr__nfet_01v8 w=40  l=1   nf=4
-+     ad=5.8  as=8.7  pd=41   ps=62                       $ equal to the diode, vc rests at nhi
-* A small sink keeps the pass device conducting when the loop rests, which
-* holds vc near nhi and not one threshold above it. It is steered by vz
-* against nhi, so it draws nothing while the loop regulates, where its
-* current would read as an offset through the degenerated pair.
+XMLD  gl   gl   nhi  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15 nf=2
++     ad=1.5  as=1.5  pd=12   ps=12
+XMLP  vo   gl   vc   vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15 nf=2
++     ad=1.5  as=1.5  pd=12   ps=12                       $ equal to the diode
+* A small sink keeps the pass device conducting when the loop rests. It is
+* steered by vz against nhi, so it draws nothing while the loop regulates,
+* where its current would read as an offset through the degenerated pair.
+* With vz near the threshold of XMKa its tail falls into triode, so the pass
+* device carries 0.1 to 1 uA against the diode's 1.25 to 1.7 uA, and vc rests
+* 50 mV (tt) to 75 mV (ss_cold) above nhi. gain_range reads that rest level.
 XMK   tk   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4.2
 +     ad=0.12 as=0.12 pd=1.4  ps=1.4                      $ 1.25 uA
 XMKa  vz   vz   tk   vss  sky130_fd_pr__nfet_01v8 w=8   l=1

@@ -12,7 +12,8 @@ The first integrator clamped vc with a PMOS follower from a divider tap. The tap
 and a pfet_01v8 needs a source-gate voltage of 1.0 to 1.13 V at the clamp current, so the device
 never turned on inside the supply at ss_cold. The top limit is now an NMOS pass device (XMLP) in the
 integrator output, with its gate one Vgs above nhi set by an equal diode-connected replica (XMLD).
-The limiter needs a small idle sink (XMK) so that vc rests at nhi and not one threshold above it.
+The limiter needs a small idle sink (XMK) so that vc does not rest one threshold above nhi. That
+sink starves once vz nears its devices' threshold, so vc rests 50 to 75 mV above nhi (note 19).
 
 2. Clamp levels shifted by the resistor heads
 ---------------------------------------------
@@ -264,3 +265,58 @@ At 8 mVpp the response overshoots only at ff_cold, by about 1 % of the step, and
 meets its row at all five corners, so it has left signoff/pending. The 200 mVpp figures are about
 1 deg lower at tt and 8 deg higher at ff_cold than the earlier reading. agc_loop_200mv has not
 been rerun at ss_hot, ss_cold and ff_hot since the change.
+
+16. Start-up from enable
+------------------------
+
+The acquisition benches had started with en high at the operating point and with the hold
+capacitors emptied by ``.ic``. Started from power-down (en low at the operating point, raised at
+2 ns, no ``.ic``), three faults showed. The detector preamplifier stayed unbiased for the 55 to
+60 ns that the bias took, its outputs sat near vdd, and the followers charged the hold capacitors to
+about 1.0 V, so the loop drove vc to its bottom and acquisition took 650 to 940 ns. The PMOS reset
+switch of the integrator never conducted, because its source sits at nhi, below its threshold at
+ss_cold. The reset pull-downs fought the live followers while en was low.
+
+The fixes as built are listed below.
+
+* minga_peakdet holds its reset until a copy of its bias current (5 uA) has charged 50 fF on lv,
+  which happens about 10 ns after the bias is live. The reset cuts the followers' drain supply
+  (XMSW) and empties both hold capacitors, so nothing fights the pull-downs.
+* minga_erramp resets vz to nhi through an NMOS switch, with the same live detector on its own
+  bias.
+* The PMOS mirrors of minga_bias went from L = 2 to L = 1 at the same W/L. Their gate area had
+  taken about 100 ns to slew after en rose. bias_startup now reads 24 to 47 ns over the five
+  corners (102 to 179 ns before).
+* With the bias this fast, the acquisition at 200 mVpp took 465 ns at ss_cold, because the overload
+  boost's tail (XMBT) had only 0.17 V of drain voltage there. The integrator's PMOS diode (XMPD)
+  now runs at a quarter of its former current density, and every mirror from it was scaled, so the
+  tails sit near 0.1 V of Vdsat.
+* A recovery boost mirrors the overload boost. Beyond four times the vrp side, the excess of the
+  vpk side is sourced onto vo, so vc climbs back from any level.
+
+acquire_200mv then reads 318 to 408 ns and acquire_8mv 225 to 315 ns from power-down at the five
+corners (schematic, before the core was drawn). reenable_8mv regulates 200 mVpp, holds en low from
+600 to 800 ns and re-enables with 8 mVpp applied. vc is back at nhi before en rises, and the
+acquisition takes 230 to 272 ns from en rising at the five corners (schematic).
+
+17. Supply current with en low
+------------------------------
+
+Once the bias was cut, the block mirrors kept their gate charge for microseconds, and the output
+buffer alone still drew 0.17 mA 200 ns after en fell (tt). minga_bias now grounds each of its
+outputs while en is low. reenable_8mv prints idd_off_ua, the supply current over the last 50 ns of
+the 200 ns with en low, without the ibias pin's own 100 uA. It reads 49 to 69 uA at the five
+corners (schematic). The rest is the integrator's clamp divider (30 uA at tt), the control split's
+midpoint divider (9 uA) and the vref converter, all of which stay on so that vc is held at nhi.
+
+18. VGA tail headroom
+---------------------
+
+XMT in minga_vga had 49 to 56 mV of saturation margin at 1.0 V input common mode, 13 to 17 mV at
+0.95 V and none at 0.9 V. Its diode ran at 0.81 V of Vds against 0.22 V for the tail, so the tail
+carried 1.78 mA at tt in place of 2 mA. T1 is now W = 160 (gm/ID near 15), the tail W = 480, and a
+7.6 k resistor (XRB) between the diode's gate and drain brings the diode's Vds to 0.33 V at tt. The
+margin at 0.95 V is now 54 mV at ss_hot, 71 mV at ss_cold and 88 mV at tt and ff_hot, and the tail
+carries 1.85 mA at tt (operating point of the chain at each corner, schematic). The wider T1 also
+raised the chain's maximum gain by about 4 dB (41.8 dB at tt, 36.9 dB at ff_hot with vc forced,
+schematic).
