@@ -15,9 +15,13 @@ Vref   vref   0      0.2
 Ven    en     0      pwl(0 0 2n 0 2.1n {vdd})
 
 * ---- Source, 100 ohm differential with 60 ps edges ---------------------------
+* vcm_shift moves the input common mode from 1.0 V
+.param vcm_shift = 0
 .include stim/prbs7_8mv.inc
-Rsp    sp     inp    50
-Rsn    sn     inn    50
+Vshp   spx    sp     {vcm_shift}
+Vshn   snx    sn     {vcm_shift}
+Rsp    spx    inp    50
+Rsn    snx    inn    50
 
 * ---- Device ------------------------------------------------------------------
 Xdut   inp inn outp outn vref ibias en vdd 0  minga_agc
