@@ -36,7 +36,7 @@ Cln    outn   0      100f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 600n
+tran 50p 600n
 let vout = v(outp) - v(outn)
 let vc   = v(xdut.vc)
 let ib   = v(xdut.xbias.nrs)

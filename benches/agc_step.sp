@@ -32,7 +32,7 @@ Cln    outn   0      100f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 1450n
+tran 50p 1450n
 let vout = v(outp) - v(outn)
 let vc   = v(xdut.vc)
 let ib   = v(xdut.xbias.nrs)

@@ -5,6 +5,10 @@ Minga bias start-up testbench
 
 .param vdd = 1.8
 
+* Gear integration, because trapezoidal steps rang by +-6 uA in the block
+* currents once the disabled outputs were grounded.
+.options method=gear
+
 * ---- Supply, ibias and enable ------------------------------------------------
 * The op takes the dc values (en high, steady supply). The transients start from
 * the pwl values, so the supply ramps from zero with en low.

@@ -320,3 +320,33 @@ margin at 0.95 V is now 54 mV at ss_hot, 71 mV at ss_cold and 88 mV at tt and ff
 carries 1.85 mA at tt (operating point of the chain at each corner, schematic). The wider T1 also
 raised the chain's maximum gain by about 4 dB (41.8 dB at tt, 36.9 dB at ff_hot with vc forced,
 schematic).
+
+19. Top of the vc range
+-----------------------
+
+vc rested 49 to 55 mV above nhi at tt, in a part of the gain curve that lies within 0.5 dB of the
+maximum, so acquisition spent time there and 8 mVpp at ff_hot regulated on the knee. The rest level
+is set by the top limiter's idle sink (XMK), whose tail falls into triode once vz nears the
+threshold of its steering device, so the pass device carries 0.1 uA at ss_cold against its
+diode's 1.7 uA (operating point at zero input, ss_cold). Pass and diode devices at L = 1 in place
+of 0.15 did not move the rest level, so the cause is the sink and not drain-induced barrier
+lowering. nhi moved from 0.33 to 0.28 vdd, which puts the rest level near the knee of the gain
+curve (vc = 0.59 V at tt against a knee near 0.5 V). gain_range reads the real rest level, and
+gain_headroom holds the maximum gain at least 6 dB above the 28 dB that 8 mVpp needs.
+
+The loop at 8 mVpp is still slower than at 200 mVpp where the gain curve is flat. agc_loop_8mv
+settles in 191 ns at tt and 452 ns at ff_hot (extracted core), against about 150 ns for
+agc_loop_200mv. A loop gain that follows the slope of the gain curve is not built.
+
+20. Regulated amplitude with toggling data
+------------------------------------------
+
+With 1010 toggling data at 8 mVpp the output regulates at 257.1 mVpp at ss_cold and 234.2 mVpp at
+tt, against 203.7 and 200.3 mVpp with runs of 15 equal bits between toggles (acquire_toggle_8mv and
+acquire_runs_8mv, extracted core). The detector reads a toggle's peaks low. A first attempt made
+the followers and the replica follower four times stronger (W = 16, L = 1 in place of W = 4,
+L = 2) on the assumption that their attack was too slow. Toggling data then regulated at 308.0 mVpp
+at ss_cold and 260.2 mVpp at tt, and the runs at 221.2 and 217.7 mVpp, so the change was not kept.
+The larger follower gates load the preamplifier's 1.5 k outputs, which points at the
+preamplifier's own pole (near the 625 MHz of a toggle) as the cause. amplitude_toggle_8mv stays in
+signoff/pending.

@@ -182,3 +182,81 @@ Two benches could pass a faulty circuit, and one recorded failure was missing fr
        mismatch offset at intermediate gain seen in the acquisitions of the same run (design
        note 12).
      - make mc10, recorded outside CI.
+
+4. Review of the first cut
+--------------------------
+
+The first cut was read as netlists, its benches were rerun, and short simulations were made on
+copies with stimuli and corners that the project did not use. The table gives each case that a
+run showed, with the fix as built and the run that now covers it. Figures are from the schematic
+of the loop blocks with the VGA and post amplifiers extracted, unless a note says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 34 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 1
+     - With en raised after power-down, the unbiased detector preamplifier let the followers charge
+       the hold capacitors to about 1.0 V, and acquisition took 650 to 940 ns. The benches never
+       saw it, because they started with en high and emptied the hold capacitors by ``.ic``.
+     - high
+     - The detector and the integrator stay in reset until a copy of their own bias current has
+       charged a small capacitor. The reset cuts the followers' supply. The bias mirrors were made
+       four times faster (design notes 16).
+     - acquire_8mv, acquire_20mv, acquire_200mv, agc_step and the agc_loop benches start with en
+       low at the operating point and raise it at 2 ns, with no ``.ic``.
+   * - 2
+     - en low never reset vc: the PMOS reset switch sits at nhi, below its threshold at ss_cold.
+       Re-enabling at ff_hot with 8 mVpp gave 94.6 mVpp at 0.6 us.
+     - high
+     - An NMOS switch resets vz to nhi. A recovery boost sources current onto the integrator
+       output once vpk lies far below vrp, so vc also climbs back from any level.
+     - reenable_8mv, rows reenable_amplitude and reenable_startup at every corner.
+   * - 3
+     - en low drew 0.55 mA beyond the ibias pin, with the reset devices fighting live followers.
+     - medium
+     - Nothing fights the pull-downs (item 1), and minga_bias grounds its outputs while en is low,
+       so no block mirror holds its gate charge (design note 17).
+     - power_down_current (project row, at most 100 uA) from the transient of reenable_8mv.
+   * - 4
+     - pm_deg read the creep and the PRBS-7 ripple of the envelope, not the loop's overshoot.
+     - medium
+     - Segments of 3 us, the pattern's ripple divided out, reach judged against the expected 1 dB
+       (design note 15).
+     - agc_loop_8mv and agc_loop_200mv at every corner, pytest cases with ripple and creep.
+   * - 5
+     - The top of the vc range was dead (gain within 0.5 dB of its maximum from vc = 0.50 V up at
+       tt), and 8 mVpp regulated on the knee at ff_hot.
+     - medium
+     - nhi moved from 0.33 to 0.28 vdd, near the knee, and the wider input pair raised the maximum
+       gain by about 4 dB. vc still rests 50 to 75 mV above nhi (design note 19). At ff_hot the
+       loop at 8 mVpp still settles about three times slower than at 200 mVpp.
+     - gain_headroom (project row, at least 6 dB) and agc_loop_8mv at every corner.
+   * - 6
+     - The VGA tail had 13 to 17 mV of margin at 0.95 V input common mode and carried 1.78 mA in
+       place of 2 mA. The control split's tails and several detector and integrator mirrors ran
+       off their stated currents at ss_cold.
+     - medium
+     - T1 and the tail widened, the tail diode's drain lowered by a resistor (design note 18). The
+       integrator's and the split's mirrors run at low current density. The comments now state
+       the currents as simulated where they still differ at ss_cold.
+     - amplitude and startup rows at 0.95 and 1.05 V common mode (amplitude_8mv_cm and the three
+       others) at every corner.
+   * - 7
+     - Fast toggling data regulated 1.6 to 1.9 dB high at ss_cold, because the followers reach a
+       run's peak only over several bits.
+     - medium
+     - See design note 20.
+     - amplitude_toggle_8mv and amplitude_runs_8mv (project rows) at every corner.
+   * - 8
+     - At 200 mVpp a spike of the wrong sign came ahead of each crossing, and the minimum gain at
+       625 MHz lay 25 to 35 dB above that at 10 MHz.
+     - medium
+     - gain_range reports the lower of the ranges at 10 and 625 MHz (section 3). The feedthrough
+       itself is treated in design note 21.
+     - edge_peak_200mv (project row) at every corner.
