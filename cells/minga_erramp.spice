@@ -42,7 +42,7 @@ XML2  vo   md   vss  vss  sky130_fd_pr__nfet_01v8 w=40  l=2   nf=4
 
 * ---- Overload boost ----------------------------------------------------------
 * The degenerated pair alone slews too slowly once the detector's preamplifier
-* compresses, about 60 mV above balance. The excess of the vrp side over 1.5
+* compresses, about 60 mV above balance. The excess of the vrp side over 1.75
 * times the vpk side is mirrored onto vo. It starts near 25 mV whatever the
 * tail current, and lets vc fall at 1.3 V/us at ss_cold with the output at the
 * OUTBUF ceiling (14 uA into 11 pF). Near balance it adds nothing.
@@ -54,8 +54,8 @@ XMBr  nb   vrp  tb   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
 +     ad=12   as=12   pd=100  ps=100
 XMBe  na   na   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
-XMBs  nb   na   vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=1
-+     ad=0.87 as=0.87 pd=6.6  ps=6.6                      $ threshold at 1.5 times
+XMBs  nb   na   vss  vss  sky130_fd_pr__nfet_01v8 w=3.5 l=1
++     ad=0.87 as=0.87 pd=6.6  ps=6.6                      $ threshold at 1.75 times
 XMBd  nb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
 XMBo  vo   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1

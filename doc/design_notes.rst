@@ -350,3 +350,33 @@ at ss_cold and 260.2 mVpp at tt, and the runs at 221.2 and 217.7 mVpp, so the ch
 The larger follower gates load the preamplifier's 1.5 k outputs, which points at the
 preamplifier's own pole (near the 625 MHz of a toggle) as the cause. amplitude_toggle_8mv stays in
 signoff/pending.
+
+21. Simulation cost of the drawn core
+-------------------------------------
+
+Magic extracts every finger as a device, which took the chain from about 30 to 450 MOS instances,
+and each transient ran five to eight times slower (agc_step at tt, 20 CPU minutes against 2.5).
+``make extract`` now merges parallel fingers of the extraction (same terminals, model and length)
+into one instance with nf fingers and summed width and junction geometry, as the schematic writes
+them, and keeps every extracted capacitor. ac_maxgain reads 1216.1 MHz at tt and 990.6 MHz at
+ss_hot from the merged netlist, against 1218 and 992 MHz from Magic's own. The transient benches
+also moved from 20 ps to 50 ps steps. acquire_8mv and acquire_200mv at tt and ss_cold moved by at
+most 0.3 % in amplitude and 0.003 UI in DDJ, at about a third of the CPU time.
+
+bias_startup failed at ss_cold after the bias outputs were grounded while disabled, because the
+trapezoidal steps rang by about 6 uA in the block currents through the rest of each disabled
+interval. The bench now uses gear integration and reads 24 to 44 ns (tt, ss_cold, ff_hot).
+
+22. Overshoot after the rising step
+-----------------------------------
+
+After the start-up and clamp repairs, overshoot_up read 2.10 dB at ff_hot (agc_step, signoff run,
+extracted core), over its 2 dB limit. Two causes were found on copies at tt (schematic): the
+recovery boost's first input pair (W = 80) loaded vpk and slowed the detector, worth about 0.6 dB,
+and the control split's wider pair, worth about as much. The recovery boost now uses a pair of
+W = 8 and the split its former W = 40 pair. A stronger fast bleed (W = 8 in place of 5) and the
+former control split with the former tails both left ff_hot at 2.09 dB. Raising the overload
+boost's threshold from 1.5 to 1.75 times the vpk side brought overshoot_up to at most 0.61 dB at
+ff_hot, ss_cold and ss_hot, and acquire_200mv to 315 to 416 ns there (agc_step and acquire_200mv,
+extracted core). A threshold of 2 gave 0.30 dB but 440 ns at ss_cold, and a boost of 0.75 times
+gave 1.78 dB at ff_hot.
