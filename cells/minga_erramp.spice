@@ -11,7 +11,7 @@ XMN1  pd   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 XMPD  pd   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=32  l=1   nf=4
 +     ad=4.6  as=7    pd=40   ps=60                       $ 0.8 uA/um, low Vdsat in every mirror below
 XMTA  ta   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=40  l=4   nf=4
-+     ad=5.8  as=8.7  pd=41  ps=62                        $ 8 uA, long for matching
++     ad=5.8  as=8.7  pd=41  ps=62                        $ 5.1 uA at tt, 4.3 at ss_cold
 XMTR  tr   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=40  l=4   nf=4
 +     ad=5.8  as=8.7  pd=41  ps=62
 
@@ -25,7 +25,7 @@ XMA   ca   vpk  ta   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
 XMR   cr   vrp  tr   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
 +     ad=12   as=12   pd=100  ps=100
 * The detector's preamplifier gives the loop about four times the detector
-* gain, so the pair runs at 8 uA a side and is degenerated to about 0.06 mS,
+* gain, so the pair runs at about 5 uA a side and is degenerated to 0.06 mS,
 * which hardly moves with temperature. Large errors are left to the overload
 * boost.
 XRD   ta   tr   vss  sky130_fd_pr__res_high_po_0p35 l=11.3   $ 12 k

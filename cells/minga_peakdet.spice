@@ -67,11 +67,11 @@ XMT2  tr   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=92   l=1   nf=4
 XMR   vdd  rp   vrp  vss  sky130_fd_pr__nfet_01v8 w=4    l=2
 +     ad=1.16 as=1.16 pd=8.6  ps=8.6
 XMRB  vrp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=4.8  l=4.2
-+     ad=1.39 as=1.39 pd=10.2 ps=10.2                     $ about 5.7 uA, set for 200 mVpp at tt
++     ad=1.39 as=1.39 pd=10.2 ps=10.2                     $ 8.0 uA at tt, sets 200 mVpp
 
 * ---- vref to current ---------------------------------------------------------
 XMN1  pd   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=1
-+     ad=0.29 as=0.29 pd=2.6  ps=2.6                      $ 5 uA
++     ad=0.29 as=0.29 pd=2.6  ps=2.6                      $ 4.2 uA at tt, 3.2 at ss_cold (narrow)
 XMPD  pd   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
 XMPT  tv   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=1
@@ -110,11 +110,14 @@ XMSK  hn   sd   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=4
 * 65 % of the two tails, is mirrored onto both hold capacitors. This removes the
 * detector lag after a rising step, when the slow bleed alone would let the
 * integrator cut far too much gain. Near balance it adds nothing. The
-* resistor between the split tails moves the threshold to about 30 mV.
+* resistor between the split tails moves the threshold to about 30 mV. At
+* ss_cold the two tails give 10.4 uA, under the 12.7 uA that the threshold sink
+* takes there, so the fast bleed does not act at that corner, where agc_step
+* reads 0.19 dB of overshoot without it.
 XMQT  tqa  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=1
-+     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ 10 uA
++     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ 7.1 uA at tt, 5.2 at ss_cold
 XMQU  tqb  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=1
-+     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ 10 uA
++     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ 7.1 uA at tt, 5.2 at ss_cold
 XRQ   tqa  tqb  vss  sky130_fd_pr__res_high_po_0p35 l=2.32   $ 3 k, threshold near 30 mV
 XMQa  vss  vpk  tqa  vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.5 nf=4
 +     ad=7    as=7    pd=52   ps=52                       $ wide for headroom at ss_cold
