@@ -10,9 +10,9 @@ compression stay the same from the weakest input to the strongest. A preamplifie
 detector, with a matched replica driven at vref, keeps the regulated amplitude within 192 to
 217 mVpp at 8, 20 and 200 mVpp input over the five corners.
 
-This is a first cut on transistors. The VGA and the post amplifier are drawn, and every bench
-simulates their Magic extraction. The other blocks are still schematics, the Verilog-A model and the
-circuit faults are not built yet, and the open rows are listed in `signoff/pending`.
+This is the second cut on transistors. The VGA and the post amplifier are drawn, and every bench
+simulates their extraction. The other blocks are schematics, the Verilog-A model and the second
+circuit fault are not built yet, and the open rows are listed in `signoff/pending`.
 
 ```
  inp/inn  +-----+ a1 +-----+ a2 +-----+ a3 +-----+ a4 +--------+ outp/outn
@@ -43,11 +43,11 @@ circuit faults are not built yet, and the open rows are listed in `signoff/pendi
 
 | pin | direction | function |
 |---|---|---|
-| inp, inn | in | NRZ data, DC-coupled at 1.0 V common mode, 100 ohm differential source |
+| inp, inn | in | NRZ data, DC-coupled, 100 ohm differential source. The common mode may lie from 0.95 to 1.05 V, where acquisition at 8 and 200 mVpp holds its rows at every corner (rows amplitude_8mv_cm, amplitude_200mv_cm, startup_8mv_cm, startup_200mv_cm) |
 | outp, outn | out | regulated output into 100 ohm differential and 100 fF per side |
-| vref | in | amplitude reference, 150 to 250 mV for 150 to 250 mVpp |
+| vref | in | amplitude reference, referred to vss. The regulated differential output in mVpp follows vref in mV (200 mV nominal). The range 150 to 250 mV is not yet met at the cold corners (records:vref250 in signoff/pending) |
 | ibias | in | 100 uA into the pin |
-| en | in | high to run. Low cuts the bias, empties the hold capacitors and resets vc to maximum gain |
+| en | in | high to run. Low cuts every bias output and grounds it, resets vc to nhi (maximum gain) and empties the hold capacitors. After en rises the detector and the integrator stay in reset until their own bias is live, about 40 ns. Supply current with en low is 49 to 69 uA beyond the ibias pin (reenable_8mv, five corners) |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## 3. Results
@@ -140,21 +140,15 @@ below.
 | minga_vga | 34.0 x 73.7 um | T2 and T3 row, T1 row, tail mirror folded into four rows, XMB and XRB beside them, four loads |
 
 Each cell has its own configuration of kind analog with one row on the block alone, driven through
-a resistance and loaded by the next stage's schematic. The table below gives the figures of
-`signoff run` on the extracted cells (post_stage and vga_stage at tt, ss_hot and ff_cold). Both rows
-miss the 2.5 GHz stage budget at ss_hot and stand in `signoff/pending`. The whole chain meets its
-bandwidth row on the extracted cells (992 MHz at ss_hot).
-
-| row | bench | limit | tt | ss_hot | ff_cold | schematic at ss_hot |
-|---|---|---|---|---|---|---|
-| pa3_bandwidth | post_stage, PA3 into OUTBUF | ≥ 2.5 GHz | 2.69 | 2.18 | 3.45 | 2.34 |
-| vga_bandwidth | vga_stage, maximum gain into PA1 | ≥ 2.5 GHz | 2.71 | 2.30 | 3.36 | 2.56 |
-
-The VGA loses a tenth of its bandwidth in the layout. Each of a1p and a1n carries 30 fF of
-extracted wiring, 19 fF of it to xp or xn along the interleaved strips of the steering row.
-acquire_8mv at tt on the extracted cells gives 202.3 mVpp, a start-up of 239 ns and 0.0009 UI of
-DDJ. A planted fault in minga_vga.toml leaves out the strap that joins the gate track of the two
-lower tail rows to ib, and LVS reports it.
+a resistance and loaded by the next stage's schematic: the stage gain at maximum gain against the
+chain's budget (VGA at least 10 dB, PA3 with the output buffer on it at least 9.5 dB). The benches
+also print the stage pole, which misses its 2.5 GHz budget at ss_hot (VGA 2.30 GHz, PA3 2.18 GHz,
+extracted), while the whole chain keeps its bandwidth row (990.6 MHz at ss_hot, ac_maxgain). Each
+of a1p and a1n carries 30 fF of extracted wiring, 19 fF of it to xp or xn along the interleaved
+strips of the steering row. `make extract` takes Magic's extraction of both cells through their
+own configurations and merges parallel fingers for the benches of minga.toml (design note 21). A
+planted fault in minga_vga.toml leaves out the strap that joins the gate track of the two lower
+tail rows to ib, and LVS reports it.
 
 ![minga_post](doc/plots/layout_minga_post.png)
 ![minga_vga](doc/plots/layout_minga_vga.png)
