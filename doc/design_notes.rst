@@ -380,3 +380,14 @@ boost's threshold from 1.5 to 1.75 times the vpk side brought overshoot_up to at
 ff_hot, ss_cold and ss_hot, and acquire_200mv to 315 to 416 ns there (agc_step and acquire_200mv,
 extracted core). A threshold of 2 gave 0.30 dB but 440 ns at ss_cold, and a boost of 0.75 times
 gave 1.78 dB at ff_hot.
+
+23. Edge feedthrough at minimum gain
+------------------------------------
+
+At 200 mVpp, T2 carries 6 to 15 uA and a spike of the wrong sign leads each output crossing by
+about 0.2 UI. The output's largest excursion beyond its bit-centre level over the last 127 bits is
+13.1 mV at tt and 27.7 mV at ss_cold (acquire_200mv, schematic, after the tail headroom change).
+A first attempt neutralised T1's gate-drain capacitance with a MOS capacitor from each input to
+the drain of the other side's device (nfet W = 80, L = 0.15, nf = 8, drain and source on xp or
+xn). The excursion moved only to 12.3 mV at tt and 26.4 mV at ss_cold, so T1's Cgd is not the
+main path and the change was not kept. The spike has no row yet and stands in signoff/pending.
