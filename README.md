@@ -7,8 +7,8 @@ SKY130. It sits between the transimpedance amplifier and the clock-and-data reco
 pair at fixed tail current, a common-gate steering pair (vc1) into res_high_po loads and a shunt
 pair (vc2) that diverts signal current to vdd. Because the input pair's bias never moves, jitter and
 compression stay the same from the weakest input to the strongest. A preamplifier ahead of the peak
-detector, with a matched replica driven at vref, keeps the regulated amplitude within 192 to
-217 mVpp at 8, 20 and 200 mVpp input over the five corners.
+detector, with a matched replica driven at vref, keeps the regulated amplitude within 193.8 to
+223.9 mVpp at 8, 20 and 200 mVpp of PRBS-7 input over the five corners.
 
 This is the second cut on transistors. The VGA and the post amplifier are drawn, and every bench
 simulates their extraction. The other blocks are schematics, the Verilog-A model and the second
@@ -52,70 +52,77 @@ circuit fault are not built yet, and the open rows are listed in `signoff/pendin
 
 ## 3. Results
 
-All figures are from the schematic with junction areas and estimated wire loads, made by
-`signoff run signoff/minga.toml` on the committed design (five corners, Monte Carlo at tt with
-fixed seeds). The bandwidth row is the exception: it was rerun with `signoff sim` at each corner
-on the extracted VGA and post amplifiers. The corners are tt (1.8 V, 27 C), ss_hot and ss_cold (1.62 V, 85 C and -40 C, high
-resistors and capacitors) and ff_hot and ff_cold (1.98 V, low resistors and capacitors). CPU
-seconds are user plus system time of one tt run of the bench on this machine. The four rows read from
-gain_range (gain_range, gain_range_mc, pa1_margin and gain_headroom) are from `signoff sim
-signoff/minga.toml gain_range` at each corner and with 40 samples.
+The figures below come from `signoff run signoff/minga.toml`, run by `.ci/run` on a clean clone of
+the committed design. minga_vga and minga_post are simulated from their extraction (Magic, parallel
+fingers merged) and the other blocks from their schematics with junction areas and wire-load
+estimates. The corners are tt (1.8 V, 27 C), ss_hot and ss_cold (1.62 V, 85 C and -40 C, high
+resistors and capacitors) and ff_hot and ff_cold (1.98 V, low resistors and capacitors), and the
+Monte Carlo rows use fixed seeds at tt. The locked rows are listed first.
 
-| row | bench | limit | tt | worst (corner) | state | CPU s at tt |
-|---|---|---|---|---|---|---|
-| amplitude_8mv, _tt | acquire_8mv | 168.27 to 237.71 mVpp | 201.4 | 197.7 (ff_hot), 208.2 (ss_cold) | met | 90 |
-| amplitude_200mv, _tt | acquire_200mv | 168.27 to 237.71 mVpp | 205.7 | 199.8 (ff_hot), 216.7 (ss_hot) | met | 92 |
-| startup_8mv | acquire_8mv | ≤ 498.4 ns | 239 | 323 (ff_hot) | met | |
-| startup_200mv | acquire_200mv | ≤ 498.4 ns | 302 | 416 (ss_cold) | met | |
-| ddj_8mv | acquire_8mv | ≤ 0.15 UI | 0.0008 | 0.0015 (ss_cold) | met | |
-| ddj_200mv | acquire_200mv | ≤ 0.15 UI | 0.0015 | 0.0024 (ss_cold) | met | |
-| bandwidth, bandwidth_900 | ac_maxgain | ≥ 750 MHz (900 stretch) | 1218 | 992 (ss_hot) | met, VGA and PAs extracted | 3 |
-| gain_range | gain_range | ≥ 30 dB | 73.5 | 63.2 (ss_hot) | met | 3 |
-| gain_range_mc | gain_range | ≥ 30 dB, 40 samples at 1.62 V | | 65.4 | met | |
-| offset_mc | offset | ≤ 15 mV, 40 samples at 1.62 V | | 7.6 | met | 3 |
-| settle_up | agc_step | ≤ 400 ns | 68 | 95 (ff_hot) | met | 154 |
-| overshoot_up | agc_step | ≤ 2 dB | 1.49 | 1.93 (ff_hot) | met | |
-| settle_down | agc_step | ≤ 400 ns | 163 | 281 (ff_hot) | met | |
-| overshoot_down | agc_step | ≤ 2 dB | 0.17 | 0.27 (ff_cold) | met | |
-| supply_current | acquire_200mv | ≤ 25 mA | 16.1 | | met | |
-| agc_loop_8mv | agc_loop_8mv | ≥ 45 deg | 76.3 | 71.7 (ff_cold) | met | 220 |
-| agc_loop_200mv | agc_loop_200mv | ≥ 45 deg | 58.3 | 58.3 (ff_cold), three corners not rerun | met | 227 |
-| offset_loop | offset_loop | ≥ 45 deg | 91.1 | 90.0 (ss_cold) | met | 3 |
-| bias_startup | bias_startup | ≤ 500 ns | 102 | 179 (ss_hot) | met | 19 |
-| model_agreement | none | ≤ 0.8 dB | | | not built | |
-
-The agc_loop rows were remade with `signoff sim` after the loop measurement changed (design note
-15), agc_loop_8mv at all five corners and agc_loop_200mv at tt and ff_cold. agc_loop_200mv has not
-been rerun at ss_hot, ss_cold and ff_hot.
+| row | tt | least to greatest | state | worst, where |
+|---|---|---|---|---|
+| amplitude_8mv_tt | 202.9 | 202.9 to 202.9 | met | 202.904 mVpp (at least 168.27, at most 237.71) at tt |
+| amplitude_8mv | 202.9 | 200.4 to 209.7 | met | 209.701 mVpp (at least 168.27, at most 237.71) at ss_cold |
+| amplitude_200mv_tt | 205.5 | 205.5 to 205.5 | met | 205.513 mVpp (at least 168.27, at most 237.71) at tt |
+| amplitude_200mv | 205.5 | 199.6 to 223.6 | met | 223.599 mVpp (at least 168.27, at most 237.71) at ss_hot |
+| startup_8mv | 310.5 | 265.0 to 369.9 | met | 369.884 ns (at most 498.4) at ff_hot |
+| startup_200mv | 313.7 | 313.7 to 416.1 | met | 416.057 ns (at most 498.4) at ss_cold |
+| ddj_8mv | 0.0007 | 0.0004 to 0.0012 | met | 0.00115623 UI (at most 0.15) at ss_cold |
+| ddj_200mv | 0.0027 | 0.0018 to 0.0041 | met | 0.00413788 UI (at most 0.15) at ss_cold |
+| bandwidth | 1216.1 | 990.6 to 1541.4 | met | 990.647 MHz (at least 750) at ss_hot |
+| gain_range | 47.6 | 46.0 to 50.2 | met | 45.9608 dB (at least 30) at ss_cold |
+| gain_range_mc |  | 46.8 to 48.4 | met | 46.757 dB (at least 30) at tt vdd=1.62 sample 32 |
+| offset_mc |  | 0.197 to 8.168 | met | 8.16804 mV (at most 15) at tt vdd=1.62 sample 23 |
+| settle_up | 56.3 | 55.3 to 110.8 | met | 110.824 ns (at most 400) at ss_cold |
+| overshoot_up | 0.497 | 0.158 to 0.605 | met | 0.605198 dB (at most 2) at ff_hot |
+| settle_down | 167.4 | 116.3 to 281.2 | met | 281.154 ns (at most 400) at ff_hot |
+| overshoot_down | 0.191 | 0.0767 to 0.268 | met | 0.267694 dB (at most 2) at ff_cold |
+| supply_current | 16.2 | 16.2 to 16.2 | met | 16.1961 mA (at most 25) at tt |
+| agc_loop_8mv | 73.0 | 71.8 to 74.4 | met | 71.7751 deg (at least 45) at ss_hot |
+| agc_loop_200mv | 59.1 | 59.1 to 65.6 | met | 59.0897 deg (at least 45) at tt |
+| offset_loop | 91.1 | 90.0 to 94.1 | met | 90.0186 deg (at least 45) at ss_cold |
+| bias_startup | 32.5 | 23.8 to 46.9 | met | 46.8973 ns (at most 500) at ss_hot |
+| model_agreement |  |  | missed | there is no [[bench]] named model_agreement yet |
 
 The project's own rows are below.
 
-| row | bench | limit | tt | worst (corner) | state | CPU s at tt |
-|---|---|---|---|---|---|---|
-| offset_min_gain_mc | offset | ≤ 15 mV, 40 samples at 1.62 V | | 6.4 | met | |
-| outbuf_ceiling | outbuf_ceiling | ≥ 450 mVpp | 588 | 564 (ff_hot) | met | 1 |
-| pa1_margin | gain_range | ≥ 50 mV | 410 | 296 (ff_hot) | met | |
-| gain_headroom | gain_range | ≥ 6 dB | 12.8 | 7.1 (ff_hot) | met | |
-| amplitude_20mv | acquire_20mv | 168.27 to 237.71 mVpp | 203.1 | 192.5 (ff_hot) | met | 73 |
-| amplitude_8mv_mc | acquire_8mv | 168.27 to 237.71 mVpp, 10 samples | | 184.0 to 260.6 | open | |
-| ddj_8mv_mc | acquire_8mv | ≤ 0.15 UI, 10 samples | | 0.235 | open | |
-| ddj_20mv_mc | acquire_20mv | ≤ 0.15 UI, 10 samples | | 0.184 | open | |
-| offset_8mv_mc | acquire_8mv | ≤ 15 mV, 10 samples | | 81.7 | open | |
-| offset_20mv_mc | acquire_20mv | ≤ 15 mV, 10 samples | | 63.8 | open | |
+| row | tt | least to greatest | state | worst, where |
+|---|---|---|---|---|
+| offset_min_gain_mc |  | 0.201 to 6.350 | met | 6.35006 mV (at most 15) at tt vdd=1.62 sample 29 |
+| outbuf_ceiling | 586.7 | 565.1 to 594.6 | met | 565.114 mVpp (at least 450) at ff_hot |
+| pa1_margin | 411.5 | 294.9 to 531.9 | met | 294.901 mV (at least 50) at ff_hot |
+| gain_headroom | 13.8 | 8.841 to 16.2 | met | 8.8408 dB (at least 6) at ff_hot |
+| ddj_8mv_mc |  | 0.0143 to 0.362 | missed | 0.361509 UI (at most 0.15) at tt sample 5 |
+| ddj_20mv_mc |  | 0.0582 to 0.335 | missed | 0.335237 UI (at most 0.15) at tt sample 7 |
+| amplitude_8mv_mc |  | 203.8 to 248.9 | missed | 248.861 mVpp (at least 168.27, at most 237.71) at tt sample 5 |
+| offset_8mv_mc |  | 4.356 to 99.3 | missed | 99.3457 mV (at most 15) at tt sample 5 |
+| offset_20mv_mc |  | 18.7 to 83.3 | missed | 83.3061 mV (at most 15) at tt sample 4 |
+| amplitude_20mv | 204.0 | 193.8 to 209.5 | met | 193.816 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| reenable_amplitude | 202.4 | 199.4 to 208.6 | met | 208.617 mVpp (at least 168.27, at most 237.71) at ss_cold |
+| reenable_startup | 276.0 | 253.7 to 362.3 | met | 362.271 ns (at most 498.4) at ff_hot |
+| power_down_current | 54.1 | 45.3 to 66.2 | met | 66.2021 uA (at most 100) at ff_cold |
+| amplitude_8mv_cm |  | 200.4 to 209.7 | met | 209.722 mVpp (at least 168.27, at most 237.71) at ss_cold vcm_shift=-0.05 |
+| startup_8mv_cm |  | 264.9 to 370.3 | met | 370.27 ns (at most 498.4) at ff_hot vcm_shift=-0.05 |
+| amplitude_200mv_cm |  | 199.6 to 223.9 | met | 223.86 mVpp (at least 168.27, at most 237.71) at ss_hot vcm_shift=0.05 |
+| startup_200mv_cm |  | 313.3 to 416.2 | met | 416.2 ns (at most 498.4) at ss_cold vcm_shift=0.05 |
+| amplitude_toggle_8mv | 236.7 | 225.2 to 267.3 | missed | 267.273 mVpp (at least 168.27, at most 237.71) at ss_cold |
+| amplitude_runs_8mv | 200.3 | 199.6 to 204.3 | met | 199.569 mVpp (at least 168.27, at most 237.71) at ss_hot |
 
-The Monte Carlo rows after acquisition are the main weakness of this cut. Mismatch between the
-steering and shunt pairs leaves an offset at intermediate gain that the offset loops, with their
-corner under 100 kHz, cannot remove within the 0.6 us run. At 8 mVpp and ff_hot the AGC loop is
-slowest, 530 ns to settle after a 1 dB step of vref (agc_loop_8mv), because the VGA's gain slope is
-flattest there. `doc/design_notes.rst` gives the attempts made so far.
+The open rows are the Monte Carlo rows after acquisition and the toggling pattern. From power-down
+the offset loops start uncorrected, and mismatch between the steering and shunt pairs leaves an
+offset at intermediate gain that loops with a corner under 100 kHz cannot remove within 0.6 us.
+With 1010 toggling data the detector reads the peaks low and the output regulates high at ss_cold
+(design note 20). `doc/design_notes.rst` gives the attempts made so far.
 
 The figure below shows the typical acquisition at 8 and 200 mVpp and the eye at 8 mVpp (`make
-plots`, acquire_8mv and acquire_200mv at tt, schematic).
+plots`, acquire_8mv and acquire_200mv at tt). It was drawn before the repairs of this cut and has
+not been redrawn.
 
 ![Acquisition](doc/plots/acquisition.png)
 ![Eye at 8 mVpp](doc/plots/eye_8mv.png)
 
-Runs recorded outside CI are below (schematic).
+Runs recorded outside CI are below. They were made before the start-up, clamp and layout work of
+this cut and have not been rerun.
 
 | run | make target | result |
 |---|---|---|
@@ -163,16 +170,14 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages into build/venv and runs the typical acquisition at 8 and 200 mVpp, printing the figures |
-| `make test` | builds from source (stimulus check, device tables, sizing, layout), runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make test` | builds from source (stimulus check, device tables, sizing, layout, extraction), runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make layout` | writes build/gds/minga_vga.gds and build/gds/minga_post.gds |
+| `make extract` | extracts both cells with Magic through their own configurations and merges parallel fingers into build/merged, which the benches of minga.toml simulate |
 | `make layout-plots` | redraws the layout pictures in doc/plots from the GDS |
 | `make plots` | redraws the PNG files in doc/plots from the typical runs |
 | `make -k records` | the recorded runs outside CI (mc10, vref250, crossings), configured in mk/records.toml. A run with a missed figure exits non-zero, hence -k |
 
-`.ci/run` installs what it needs and calls `make test`. The whole CI run on a clean clone took
-5 min 1 s on this machine (8 cores, 34 CPU-minutes), of which the spec check of `signoff run` took
-268 s. The agc_loop benches were lengthened from 0.95 to 7.2 us after that run, which adds about
-18 CPU-minutes over the five corners (estimated from their tt runs), and the CI time has not been
-measured again. One tt run of every bench now costs about 890 CPU seconds, and agc_step, the
-agc_loop benches and the acquisitions take nine tenths of it. The five-corner CI with its Monte
-Carlo is expected to stay well inside 30 minutes on 8 cores.
+`.ci/run` installs what it needs and calls `make test`. The whole CI run on a clean clone with an
+empty HOME took 26 min 52 s on this machine (8 cores, 184 CPU-minutes), of which the spec check of
+`signoff run signoff/minga.toml` took 1523 s. The agc_loop benches (7.2 us each) and the Monte
+Carlo acquisitions take most of it.
