@@ -207,7 +207,7 @@ of the loop blocks with the VGA and post amplifiers extracted, unless a note say
      - high
      - The detector and the integrator stay in reset until a copy of their own bias current has
        charged a small capacitor. The reset cuts the followers' supply. The bias mirrors were made
-       four times faster (design notes 16).
+       four times faster (design note 16).
      - acquire_8mv, acquire_20mv, acquire_200mv, agc_step and the agc_loop benches start with en
        low at the operating point and raise it at 2 ns, with no ``.ic``.
    * - 2
@@ -251,12 +251,12 @@ of the loop blocks with the VGA and post amplifiers extracted, unless a note say
      - Fast toggling data regulated 1.6 to 1.9 dB high at ss_cold, because the followers reach a
        run's peak only over several bits.
      - medium
-     - See design note 20.
+     - Open. Pattern benches added, one attempt recorded (design note 20).
      - amplitude_toggle_8mv and amplitude_runs_8mv (project rows) at every corner.
    * - 8
      - At 200 mVpp a spike of the wrong sign came ahead of each crossing, and the minimum gain at
        625 MHz lay 25 to 35 dB above that at 10 MHz.
      - medium
      - gain_range reports the lower of the ranges at 10 and 625 MHz (section 3). The feedthrough
-       itself is treated in design note 21.
-     - edge_peak_200mv (project row) at every corner.
+       itself is open, with one attempt recorded in design note 23.
+     - listed as edge-feedthrough in signoff/pending, with no row yet.
