@@ -47,7 +47,7 @@ circuit fault are not built yet, and the open rows are listed in `signoff/pendin
 | outp, outn | out | regulated output into 100 ohm differential and 100 fF per side |
 | vref | in | amplitude reference, referred to vss. The regulated differential output in mVpp follows vref in mV (200 mV nominal). The range 150 to 250 mV is not yet met at the cold corners (records:vref250 in signoff/pending) |
 | ibias | in | 100 uA into the pin |
-| en | in | high to run. Low cuts every bias output and grounds it, resets vc to nhi (maximum gain) and empties the hold capacitors. After en rises the detector and the integrator stay in reset until their own bias is live, about 40 ns. Supply current with en low is 49 to 69 uA beyond the ibias pin (reenable_8mv, five corners) |
+| en | in | high to run. Low cuts every bias output and grounds it, resets vc to nhi (maximum gain) and empties the hold capacitors. After en rises the detector and the integrator stay in reset until their own bias is live, about 40 ns. Supply current with en low is 45 to 66 uA beyond the ibias pin (reenable_8mv, five corners, CI run) |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## 3. Results
