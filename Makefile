@@ -11,7 +11,7 @@ JOBS    ?= $(shell nproc)
 # as plain python3.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical test build check-stimulus layout extract layout-plots pytest signoff plots \
+.PHONY: all typical test build check-stimulus layout extract layout-plots pytest signoff plots results \
         records mc10 vref250 crossings clean
 
 all: typical
@@ -79,6 +79,10 @@ test: build layout extract pytest signoff
 # Reads the typical runs that the target typical leaves in build/typical.
 plots: typical
 	$(PYTHON) py/minga/plots.py --runs build/typical/spec --out doc/plots
+
+# README's results tables, rewritten from the last signoff run of minga.toml
+results: $(VENV)/.installed
+	$(PYTHON) py/minga/results.py --report build/signoff/minga --readme README.md
 
 # ---- Recorded runs outside CI -------------------------------------------------------
 RECORDS := mk/records.toml

@@ -390,4 +390,95 @@ about 0.2 UI. The output's largest excursion beyond its bit-centre level over th
 A first attempt neutralised T1's gate-drain capacitance with a MOS capacitor from each input to
 the drain of the other side's device (nfet W = 80, L = 0.15, nf = 8, drain and source on xp or
 xn). The excursion moved only to 12.3 mV at tt and 26.4 mV at ss_cold, so T1's Cgd is not the
-main path and the change was not kept. The spike has no row yet and stands in signoff/pending.
+main path and the change was not kept. Note 24 gives the path that matters.
+
+24. Feedthrough through T2's drain-source capacitance
+-----------------------------------------------------
+
+T3 sets the impedance at xp and xn, so they swing by 0.77 of the input (AC of the chain at
+vc = 0.26 V, ss_cold, schematic), while T2 carries only 1.8 uA a side with gm2 = 63 uS. T2's gate
+capacitances end on vc1, which carries common mode only, and pass no differential signal. The
+path is T2's intrinsic drain-source transcapacitance, which in saturation draws current of the
+opposite sign to a plain capacitor (BSIM4 cds, 9.8 fF for W = 120 at that bias). It cancels gm2
+near 1 GHz. In a transient of the chain at fixed vc, a1 first steps away from its new level by as
+much as the settled step and then follows the slower T2 current, and the post amplifiers pass both.
+
+In the drawn cell the metal-1 strips over each T2 finger's drain and sources run side by side and
+couple 18.6 fF a side between a1p and xp (and a1n and xn). This real capacitance has the sign of
+the main path and more than cancels cds. At fixed vc (0.26 V, ss_cold) the a1 peak is 6.3 mV with
+every block a schematic, 3.2 mV with only minga_vga extracted and 6.3 mV with only minga_post
+extracted. Capacitors of 10 fF and 18.6 fF from xp to a1p (and xn to a1n), added to the schematic
+chain, bring it to 2.95 and 3.37 mV, and the output peak from 134.6 to 103.5 and 104.6 mV against
+a settled level near 100 mV. layout/core.py keeps the strips adjacent for this reason. Every
+bench simulates the extraction, and schematic runs of acquire_200mv overstate the spike.
+
+The project row edge_peak_200mv holds the largest excursion past the bit-centre level to 20 mV,
+10 % of the target, because the slicer sees it as eye closure. The extracted figures are below
+(acquire_200mv, with the offset loops of note 26).
+
++----------+---------+---------+---------+---------+---------+
+| corner   | tt      | ss_cold | ss_hot  | ff_hot  | ff_cold |
++==========+=========+=========+=========+=========+=========+
+| peak_mv  | 1.55    | 1.94    | 1.93    | 1.17    | 4.12    |
++----------+---------+---------+---------+---------+---------+
+
+25. Offset loops from power-down
+--------------------------------
+
+Since the acquisition benches start from power-down, the filter capacitors of both offset loops
+start empty, and the loops (high-pass corner under 55 kHz, a time constant near 3 us) correct
+almost nothing within the 0.6 us run. Every offset of the chain, not only the T2 and T3 split of
+note 12, must then be removed during acquisition. The 10-sample Monte Carlo of acquire_8mv at tt
+read vos_mv 4.4 to 99.3 mV and DDJ up to 0.362 UI, and acquire_20mv 18.7 to 83.3 mV (the CI run
+before the change of note 26, extracted VGA and post amplifiers).
+
+26. Fast offset loops during acquisition
+----------------------------------------
+
+Each offset cell now shunts its filter resistors with a pfet (W = 2, L = 0.15, about 1 k) for
+about 300 ns after its own bias comes up. The filter time constant then falls from 5 M to the
+sense stage's 32 k load against the same capacitor, and both loops settle with a time constant
+near 40 ns. The cells have no enable, so the timer runs from ib:
+
+* a ramp on 1.8 pF, charged by 3 uA copied from ib through long mirrors (W = 4, L = 4), so that
+  mismatch moves the trip by a few nanoseconds;
+* two inverters, the first of which (XMC1) trips where the ramp reaches the bias diode's Vgs;
+* 0.2 pF on the switch gate, so the loop hands over to the slow filter over about 60 ns;
+* a dark detector (dk), a weak pull-up that XMDK overrides once ib is live, which holds the ramp
+  and the switch gate at vss while the bias is dark.
+
+At an operating point with en high the timer has run out, so the offset, offset_loop and AC
+benches see the slow loops as before. A first timer with 1.4 pF, 3 uA from a W = 1, L = 1 mirror
+and 0.1 pF on the switch gate tripped 400 to 470 ns after enable in three Monte Carlo samples and
+left 9.2 to 24.3 mV. With 1.25 pF the trip came at 300 ns, before the loops had followed the end
+of acquisition (16.1 mV in sample 3). Both were acquire_8mv at tt.
+
+While the switches conduct, the chain loop has less phase margin than the slow loop, because the
+chain loop's sense input (100 k into its large pair) becomes the second pole. With the gates of
+the switches tied to vss in a copy of the cells, offset_loop reads a chain-loop phase margin of
+40.4 degrees at ss_cold, 46.6 at ff_cold, 50.1 at tt and ss_hot and 69.3 at ff_hot, with a
+high-pass corner of 2.4 to 4.2 MHz (VGA loop 59.8 to 81.8 degrees). This lasts only for the
+fast phase, and the acquisition rows below hold with it.
+
+The loop stores the part of the data that it sees as it hands over, so the offset depends a
+little on the data's low-frequency content in that interval. The nominal offset at tt rose from
+0.2 to 3.8 mV and DDJ from 0.0008 to 0.012 UI (acquire_8mv). With runs of 15 equal bits between
+toggles the offset is 0.9 mV (acquire_runs_8mv, tt). The table below compares the 10-sample
+Monte Carlo at tt before and after (signoff sim, extracted VGA and post amplifiers).
+
++--------------------------------------+-------------------------+-------------------------+
+| figure                               | slow loops only         | with the timer          |
++======================================+=========================+=========================+
+| acquire_8mv vos_mv                   | 4.4 to 99.3             | 0.25 to 13.8            |
++--------------------------------------+-------------------------+-------------------------+
+| acquire_8mv ddj_ui                   | up to 0.362             | up to 0.046             |
++--------------------------------------+-------------------------+-------------------------+
+| acquire_8mv vout_mvpp                | 203.8 to 248.9          | 196.6 to 214.3          |
++--------------------------------------+-------------------------+-------------------------+
+| acquire_20mv vos_mv                  | 18.7 to 83.3            | 0.34 to 8.6             |
++--------------------------------------+-------------------------+-------------------------+
+| acquire_20mv ddj_ui                  | up to 0.335             | up to 0.027             |
++--------------------------------------+-------------------------+-------------------------+
+
+The added devices draw their own mismatch and shift every later draw, so the samples are not the
+same circuits before and after.

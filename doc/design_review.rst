@@ -122,10 +122,12 @@ Four further cases were worked from the plan without simulation. Each was then r
      - T2 and T3 mismatch steers an offset at intermediate gain that the offset loops cannot
        remove within the run, and that no check saw.
      - high
-     - Held and still open. The 10-sample Monte Carlo of acquire_8mv gives 67 mV of offset in one
-       sample and no zero crossing in another. Longer T2 and T3 reduced it but let edges feed
-       through at minimum gain (design notes).
-     - offset_8mv_mc, offset_20mv_mc, ddj_8mv_mc and ddj_20mv_mc (project rows), listed as pending.
+     - Held. Longer T2 and T3 reduced the offset but let edges feed through at minimum gain
+       (design note 12). From power-down the offset loops start uncorrected, so each offset cell
+       now runs its loop fast for about 300 ns after its bias comes up (design notes 25 and 26).
+       The 10-sample Monte Carlo at tt reads at most 13.8 mV and 0.046 UI at 8 mVpp and 8.6 mV
+       and 0.027 UI at 20 mVpp.
+     - offset_8mv_mc, offset_20mv_mc, ddj_8mv_mc, ddj_20mv_mc and amplitude_8mv_mc (project rows).
    * - 4
      - The detector's small-signal pole lies below the AGC crossover, so the phase margin cannot
        be met with a plain integrator.
@@ -257,6 +259,9 @@ of the loop blocks with the VGA and post amplifiers extracted, unless a note say
      - At 200 mVpp a spike of the wrong sign came ahead of each crossing, and the minimum gain at
        625 MHz lay 25 to 35 dB above that at 10 MHz.
      - medium
-     - gain_range reports the lower of the ranges at 10 and 625 MHz (section 3). The feedthrough
-       itself is open, with one attempt recorded in design note 23.
-     - listed as edge-feedthrough in signoff/pending, with no row yet.
+     - gain_range reports the lower of the ranges at 10 and 625 MHz (section 3). The spike passes
+       through T2's intrinsic drain-source transcapacitance, and in the drawn cell the coupling
+       of the a1 and x strips cancels it. layout/core.py keeps those strips adjacent (design
+       notes 23 and 24).
+     - edge_peak_200mv (project row, at most 20 mV) at every corner on the extracted core, 1.17
+       to 4.12 mV.

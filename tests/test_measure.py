@@ -244,6 +244,75 @@ def test_acquire_offset_zero_for_balanced_data():
     assert values["vos_mv"] == pytest.approx(0.0, abs=0.05)
 
 
+def spiked(height, lead=0.2 * UI, rising=True, falling=True, outward=True, offset=0.0):
+    """NRZ of 100 mV a side with a triangular spike 0.2 UI ahead of chosen crossings."""
+    coarse, level = cases.nrz(200 * NS, lambda t: np.full_like(t, 0.1), offset=offset)
+    time = np.arange(0.0, coarse[-1], 5e-12)
+    vout = np.interp(time, coarse, level)
+    for crossing in measure.zero_crossings(time, vout - offset):
+        up = np.interp(crossing + 1e-12, time, vout) > np.interp(crossing - 1e-12, time, vout)
+        if (up and not rising) or (not up and not falling):
+            continue
+        sign = -1.0 if up else 1.0
+        vout += (sign if outward else -sign) * height * np.clip(
+            1 - np.abs(time - (crossing - lead)) / 40e-12, 0.0, None)
+    return time, vout
+
+
+def peak(time, vout):
+    return by_name(measure.acquire(time, vout, np.zeros_like(time)))["peak_mv"].value
+
+
+@pytest.mark.parametrize("offset", [0.0, 8e-3])
+def test_acquire_peak_of_clean_data(offset):
+    time, vout = cases.nrz(200 * NS, lambda t: np.full_like(t, 0.1), offset=offset)
+    assert peak(time, vout) == pytest.approx(0.0, abs=1e-6)
+    values, _ = printed(run("acquire", case("acquire_200mv.txt")))
+    assert values["peak_mv"] == pytest.approx(0.0, abs=0.5)
+
+
+@pytest.mark.parametrize("height", [5e-3, 12.4e-3, 26.2e-3])
+def test_acquire_peak_reads_the_spike(height):
+    assert peak(*spiked(height)) == pytest.approx(height * 1e3, rel=0.03)
+
+
+@pytest.mark.parametrize("rising, falling", [(True, False), (False, True)])
+def test_acquire_peak_on_either_edge(rising, falling):
+    assert peak(*spiked(15e-3, rising=rising, falling=falling)) == pytest.approx(15.0, rel=0.03)
+
+
+def test_acquire_peak_same_for_inverted_data():
+    time, vout = spiked(15e-3, rising=True, falling=False, offset=6e-3)
+    assert peak(time, -vout) == pytest.approx(peak(time, vout), rel=1e-9)
+    assert peak(time, vout) == pytest.approx(15.0, rel=0.03)
+
+
+@pytest.mark.parametrize("ones, zeros", [(20e-3, 8e-3), (8e-3, 20e-3)])
+def test_acquire_peak_takes_the_larger_side(ones, zeros):
+    time, first = spiked(ones, rising=False)
+    _, second = spiked(zeros, falling=False)
+    vout = first + second - spiked(0.0)[1]
+    assert peak(time, vout) == pytest.approx(20.0, rel=0.03)
+
+
+def test_acquire_peak_ignores_inward_spikes():
+    assert peak(*spiked(30e-3, outward=False)) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_acquire_peak_ignores_spikes_before_the_window():
+    time, vout = cases.nrz(200 * NS, lambda t: np.full_like(t, 0.1))
+    early = time < 200 * NS - 130 * UI
+    vout = np.where(early, 3 * vout, vout)
+    assert peak(time, vout) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["garbled_nan.txt", "garbled_truncated.txt", "acquire_dead.txt"])
+def test_acquire_peak_refused_with_the_rest(name):
+    result = run("acquire", case(name))
+    assert_refused(result)
+    assert "peak_mv" not in result.stdout
+
+
 @pytest.mark.parametrize("low, high, parked", [
     (0.0, 1.0 / 0.96, True), (0.0, 1.0 / 0.94, False),
     (0.92 / 0.96, 2.0, True), (0.88 / 0.94, 2.0, False)])
@@ -263,7 +332,7 @@ def test_acquire_bias_threshold(nominal, low):
     if low:
         assert not values and set(withheld) == set(measure.ACQUIRE_FIGURES)
     else:
-        assert not withheld and len(values) == 5
+        assert not withheld and len(values) == len(measure.ACQUIRE_FIGURES)
 
 
 @pytest.mark.parametrize("row", [0, -1])

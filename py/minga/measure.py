@@ -312,6 +312,13 @@ def offset_mv(time, vout, grid):
     return 1e3 * abs(one + zero) / 2
 
 
+def peak_mv(time, vout, grid):
+    """Largest excursion of vout past the level of its own bits in the window, in mV."""
+    one, zero = bit_levels(time, vout, grid)
+    inside = (time >= grid.start) & (time <= grid.stop)
+    return 1e3 * max(float(vout[inside].max()) - one, zero - float(vout[inside].min()))
+
+
 def jitter_ui(grid):
     deviation = grid_deviation(grid.crossings, grid.phase, grid.ui)
     return float(deviation.max() - deviation.min()) / grid.ui
@@ -363,7 +370,7 @@ def check_steps(time, steps, t_end):
 
 # ---- Acquisition -------------------------------------------------------------
 
-ACQUIRE_FIGURES = ("vout_mvpp", "ddj_ui", "acquire_ns", "idd_ma", "vos_mv")
+ACQUIRE_FIGURES = ("vout_mvpp", "ddj_ui", "acquire_ns", "idd_ma", "vos_mv", "peak_mv")
 
 
 def acquire(time, vout, idd, t_end=None, ui=UI_PS * 1e-12,
@@ -388,7 +395,8 @@ def acquire(time, vout, idd, t_end=None, ui=UI_PS * 1e-12,
         acquire_figure = Figure("acquire_ns", 0.0 if last is None else last * 1e9)
 
     return [Figure("vout_mvpp", mvpp), Figure("ddj_ui", ddj), acquire_figure,
-            Figure("idd_ma", idd_ma), Figure("vos_mv", offset_mv(time, vout, grid))]
+            Figure("idd_ma", idd_ma), Figure("vos_mv", offset_mv(time, vout, grid)),
+            Figure("peak_mv", peak_mv(time, vout, grid))]
 
 
 # ---- Gain steps --------------------------------------------------------------

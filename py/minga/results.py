@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# results.py  README results tables from a sign-off run
+# ------------------------------------------------------------------------------
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+BEGIN = "<!-- results.py: begin -->"
+END = "<!-- results.py: end -->"
+STATE = {"pass": "met", "fail": "missed", "open": "missed"}
+
+
+# ---- Configuration -------------------------------------------------------------
+
+def rows_of(config):
+    """Spec rows of a configuration and its includes, each marked locked or not."""
+    data = tomllib.loads((ROOT / config).read_text())
+    rows = []
+    for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        rows += [dict(row, locked=True) for row in rows_of(include)]
+    locked = config.endswith(".limits.toml")
+    rows += [dict(row, locked=locked) for row in data.get("spec", [])]
+    return rows
+
+
+# ---- Run folders ---------------------------------------------------------------
+
+def bench_runs(spec):
+    """Run folders of each bench, and whether its runs simulate the drawn core."""
+    benches = {}
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        runs = [run for run in bench.iterdir() if (run / "run.sp").exists()]
+        if not runs:
+            raise SystemExit(f"results: {bench.name} has no run folders")
+        seconds = 0.0
+        for run in runs:
+            ends = [path.stat().st_mtime for path in run.iterdir() if path.name != "run.sp"]
+            seconds += max(ends) - (run / "run.sp").stat().st_mtime
+        cells = (runs[0] / "cells.spice").read_text()
+        netlist = "extracted core" if "extracted by the project" in cells else "schematic"
+        benches[bench.name] = dict(runs=len(runs), seconds=seconds, netlist=netlist)
+    return benches
+
+
+def values(spec):
+    table = {}
+    with open(spec / "values.csv", newline="") as handle:
+        for record in csv.DictReader(handle):
+            table.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+    return table
+
+
+# ---- Tables --------------------------------------------------------------------
+
+def number(value):
+    return f"{value:.3g}" if abs(value) < 1 else f"{value:.1f}"
+
+
+def worst(text):
+    """The report's text without its count of values, which the spread column gives."""
+    return re.sub(r"; \d+ values from \S+ to [-+.\deE]+", "", text)
+
+
+def row_table(rows, items, table, benches):
+    lines = ["| row | bench | netlist | tt | least to greatest | state | worst, where |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        item = items.get(row["name"])
+        if item is None:
+            raise SystemExit(f"results: row {row['name']} is not in the report")
+        bench = row["figure"].split(".")[0]
+        found = table.get(row["name"], [])
+        typical = [value for where, value in found if where == "tt"]
+        spread = (f"{number(min(v for _, v in found))} to {number(max(v for _, v in found))}"
+                  if found else "")
+        netlist = benches[bench]["netlist"] if bench in benches else "not run"
+        lines.append(f"| {row['name']} | {bench} | {netlist} | "
+                     f"{number(typical[0]) if typical else ''} | {spread} | "
+                     f"{STATE.get(item['status'], item['status'])} | {worst(item['text'])} |")
+    return lines
+
+
+def time_table(benches):
+    lines = ["| bench | netlist | runs | seconds |", "|---|---|---|---|"]
+    for name, bench in benches.items():
+        lines.append(f"| {name} | {bench['netlist']} | {bench['runs']} | {bench['seconds']:.0f} |")
+    total = sum(bench["seconds"] for bench in benches.values())
+    lines.append(f"| all | | {sum(b['runs'] for b in benches.values())} | {total:.0f} |")
+    return lines
+
+
+def tables(report_dir, config):
+    report = json.loads((report_dir / "report.json").read_text())
+    spec = report_dir / "spec"
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+
+    # Stretch rows are reported as notes, not items
+    for note in report["checks"]["spec"]["notes"]:
+        found = re.match(r"stretch row (\S+), (met|missed) on the \w+: (.*)", note)
+        if found:
+            items[found[1]] = {"status": "pass" if found[2] == "met" else "fail",
+                               "text": f"{found[3]} (stretch)"}
+    rows = rows_of(config)
+    table, benches = values(spec), bench_runs(spec)
+
+    text = ["The locked rows come first.", ""]
+    text += row_table([row for row in rows if row["locked"]], items, table, benches)
+    text += ["", "The project's own rows are below.", ""]
+    text += row_table([row for row in rows if not row["locked"]], items, table, benches)
+    text += ["", "Each bench's runs took the seconds below, one thread a run, read from the times "
+             "of the files in its run folders.", ""]
+    text += time_table(benches)
+    return text
+
+
+# ---- README ------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--report", default="build/signoff/minga")
+    parser.add_argument("--config", default="signoff/minga.toml")
+    parser.add_argument("--readme", default="README.md")
+    args = parser.parse_args()
+
+    readme = ROOT / args.readme
+    text = readme.read_text()
+    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.S)
+    if len(pattern.findall(text)) != 1:
+        raise SystemExit(f"results: {args.readme} must hold one block between {BEGIN} and {END}")
+    block = "\n".join([BEGIN, *tables(ROOT / args.report, args.config), END])
+    readme.write_text(pattern.sub(lambda _: block, text))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
