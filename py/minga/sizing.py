@@ -3,6 +3,7 @@
 # sizing.py  Device sizes of the Minga chain by gm/ID look-up
 # ------------------------------------------------------------------------------
 import math
+import re
 import subprocess
 import sys
 from dataclasses import dataclass, replace
@@ -12,6 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLES = ROOT / "build" / "tables"
+CELLS = ROOT / "cells"
 TECHSWEEP = Path(__file__).resolve().parent / "techsweep.py"
 
 # ---- Budgets -----------------------------------------------------------------
@@ -208,6 +210,99 @@ def resistor(name, target, current, reason, width=1.41):
                     f"{value:.0f} ohm, {reason}")
 
 
+# ---- Cells as built ------------------------------------------------------------
+
+# One side of each sized device, by stage
+BUILT_AS = {
+    "VGA":    ("minga_vga",    {"T1 input pair": "XT1p", "T2 steering pair": "XT2p",
+                                "T3 shunt pair": "XT3p", "RL": "XRLp", "tail": "XMT"}),
+    "PA":     ("minga_post",   {"M1/M2 pair": "XM1", "RL": "XRLp", "M3 tail": "XMT"}),
+    "OUTBUF": ("minga_outbuf", {"M1/M2 pair": "XM1", "RL": "XRLp1", "M3 tail": "XMT"}),
+}
+
+# Sizes within 1 % count as built, as in the LVS comparison.
+SIZE_TOLERANCE = 0.01
+
+
+@dataclass
+class Built:
+    name: str
+    model: str
+    nodes: list
+    width: float
+    length: float
+    fingers: int
+    reason: str
+
+
+def cards(text):
+    """Instance cards with continuations joined, each with the note above it and its $ remarks."""
+    found, note = [], []
+    for line in text.splitlines():
+        body, remark = [part.strip() for part in (re.split(r"\s\$\s*", line, maxsplit=1) + [""])[:2]]
+        if not body:
+            note = []
+        elif body.startswith("*"):
+            words = body.lstrip("*").strip()
+            note = [] if not words or words.startswith("--") else note + [words]
+        elif body.startswith("+") and found:
+            found[-1][0].append(body[1:])
+            found[-1][2].extend([remark] if remark else [])
+        else:
+            found.append(([body], " ".join(note), [remark] if remark else []))
+            note = []
+    return [(" ".join(parts).split(), above, " ".join(remarks)) for parts, above, remarks in found]
+
+
+def read_cell(text):
+    """Kit devices of a cell netlist by instance name.
+
+    A resistor's width comes from its model name (res_high_po_5p73 is 5.73 um)
+    and its fingers count the copies in parallel between the same two nodes.
+    The reason is the note above the device, or else the remark beside it.
+    """
+    devices = {}
+    for words, note, remark in cards(text):
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        names = [word for word in words if "=" not in word]
+        if not names[0].upper().startswith("X") or not names[-1].startswith("sky130_fd_pr__"):
+            continue
+        model = names[-1]
+        fixed = re.search(r"_(\d+)p(\d+)$", model)
+        width = float(f"{fixed[1]}.{fixed[2]}") if fixed else float(values["w"])
+        devices[names[0]] = Built(names[0], model, names[1:-1], width, float(values["l"]),
+                                  int(values.get("nf", 1)), (note or remark).rstrip("."))
+    for device in devices.values():
+        if "__res_" in device.model:
+            device.fingers = sum(other.model == device.model and other.length == device.length
+                                 and set(other.nodes[:2]) == set(device.nodes[:2])
+                                 for other in devices.values())
+    return devices
+
+
+def built_devices(stage):
+    """The built device beside each sized one of a stage, by the sized name."""
+    cell, instances = BUILT_AS[stage.name]
+    devices = read_cell((CELLS / f"{cell}.spice").read_text())
+    missing = [instance for instance in instances.values() if instance not in devices]
+    if missing:
+        raise SystemExit(f"sizing: {cell} has no {', '.join(missing)}")
+    return {device.name: devices[instances[device.name]] for device in stage.devices}
+
+
+def sizes(device):
+    count = device.copies if isinstance(device, Resistor) else device.fingers
+    return device.width, device.length, count
+
+
+def departures(device, built):
+    """Which of W, L and nf of the built device differ from the sized one."""
+    width, length, count = sizes(device)
+    return (abs(built.width - width) > SIZE_TOLERANCE * width,
+            abs(built.length - length) > SIZE_TOLERANCE * length,
+            built.fingers != count)
+
+
 # ---- Circuit relations ---------------------------------------------------------
 
 def parallel(*resistances):
@@ -361,19 +456,31 @@ def outbuf(nfet, gate):
 
 # ---- Report ------------------------------------------------------------------
 
-def device_rows(devices):
-    header = (f"  {'device':<18} {'W um':>7} {'L um':>6} {'nf':>3} {'ID mA':>6} {'gm/ID':>6} "
-              f"{'gm mS':>6} {'gds uS':>7} {'Cgg fF':>7}  reason")
-    lines = [header, "  " + "-" * 76]
+def built_columns(device, built):
+    """Built W, L and nf, each marked where it departs from the sized value."""
+    flags = departures(device, built)
+    marks = ["*" if departs else " " for departs in flags]
+    return (f"{built.width:>8.2f}{marks[0]} {built.length:>5.2f}{marks[1]} {built.fingers:>3}{marks[2]}",
+            any(flags))
+
+
+def device_rows(devices, built):
+    header = (f"  {'device':<18} {'W um':>7} {'L um':>6} {'nf':>3} {'built W':>9} {'L':>6} {'nf':>4} "
+              f"{'ID mA':>6} {'gm/ID':>6} {'gm mS':>6} {'gds uS':>7} {'Cgg fF':>7}  reason")
+    lines = [header, "  " + "-" * 98]
     for device in devices:
+        columns, departed = built_columns(device, built[device.name])
+        reason = device.reason
+        if departed:
+            reason += f"; built: {built[device.name].reason or 'no reason in the cell'}"
         if isinstance(device, Resistor):
             lines.append(f"  {device.name + ' _' + f'{device.width:.2f}'.replace('.', 'p'):<18} "
-                         f"{device.width:>7.2f} {device.length:>6.2f} {device.copies:>3} "
-                         f"{device.current * 1e3:>6.2f} {'-':>6} {'-':>6} {'-':>7} {'-':>7}  {device.reason}")
+                         f"{device.width:>7.2f} {device.length:>6.2f} {device.copies:>3} {columns} "
+                         f"{device.current * 1e3:>6.2f} {'-':>6} {'-':>6} {'-':>7} {'-':>7}  {reason}")
         else:
             lines.append(f"  {device.name:<18} {device.width:>7.2f} {device.length:>6.2f} {device.fingers:>3} "
-                         f"{device.current * 1e3:>6.2f} {device.gm_id:>6.1f} {device.gm * 1e3:>6.2f} "
-                         f"{device.gds * 1e6:>7.0f} {device.cgg * 1e15:>7.1f}  {device.reason}")
+                         f"{columns} {device.current * 1e3:>6.2f} {device.gm_id:>6.1f} {device.gm * 1e3:>6.2f} "
+                         f"{device.gds * 1e6:>7.0f} {device.cgg * 1e15:>7.1f}  {reason}")
     return lines
 
 
@@ -404,11 +511,14 @@ def main():
     print("Minga chain sizing from the nfet_01v8 tables (tt, 27 C), sizes per side")
     print("Resistor rows give one res_high_po body (W, L) and its parallel copies (nf), each its own")
     print("instance, because the kit's fixed-width resistors ignore m= and mult=.")
+    print(f"The built columns are read from cells/. A * marks a W or L more than {SIZE_TOLERANCE * 100:.0f} % from the")
+    print("script's, or another count of fingers or copies, and the reason after 'built:' is the cell's")
+    print("comment on that device. Gains and poles follow the script's sizes.")
     print()
     for title, stage in (("VGA", amplifier), ("PA1 to PA3 (identical, sized for PA3's load)", post),
                          ("OUTBUF", buffer)):
         print(f"---- {title} " + "-" * (74 - len(title)))
-        print("\n".join(device_rows(stage.devices)))
+        print("\n".join(device_rows(stage.devices, built_devices(stage))))
         for note in stage.notes:
             print(f"  {note}")
         print()
