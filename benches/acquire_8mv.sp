@@ -3,16 +3,9 @@ Minga acquisition from an empty hold capacitor, PRBS-7 at 8 mVpp
 * acquire_8mv.sp  Acquisition of PRBS-7 at 8 mVpp
 * ------------------------------------------------------------------------------
 
-.param vdd = 1.8
-.include ../netlist/minga_chain.spice
-.include ../netlist/minga_agc.spice
-
-* ---- Supply, references and enable -------------------------------------------
-Vdd    vdd    0      {vdd}
-Iref   vdd    ibias  100u
-Vref   vref   0      0.2
-* en low at the operating point, raised at 2 ns
-Ven    en     0      pwl(0 0 2n 0 2.1n {vdd})
+.param vdd  = 1.8
+.param vref = 0.2
+.include harness/chain_tran.inc
 
 * ---- Source, 100 ohm differential with 60 ps edges ---------------------------
 * vcm_shift moves the input common mode from 1.0 V
@@ -23,15 +16,7 @@ Vshn   snx    sn     {vcm_shift}
 Rsp    spx    inp    50
 Rsn    snx    inn    50
 
-* ---- Device ------------------------------------------------------------------
-Xdut   inp inn outp outn vref ibias en vdd 0  minga_agc
-
-* ---- Load, 100 ohm differential and 100 fF per side --------------------------
-Rterm  outp   outn   100
-Clp    outp   0      100f
-Cln    outn   0      100f
-
-.save outp outn xdut.vc xdut.xbias.nrs xdut.xea.nlo xdut.xea.nhi i(vdd)
+.save i(vdd)
 
 .control
 set wr_singlescale

@@ -4,33 +4,18 @@ Minga AGC loop response to 1 dB steps of vref, PRBS-7 at 8 mVpp
 * ------------------------------------------------------------------------------
 
 .param vdd = 1.8
-.include ../netlist/minga_chain.spice
-.include ../netlist/minga_agc.spice
+.include harness/chain_enable.inc
 
-* ---- Supply, references and enable -------------------------------------------
-Vdd    vdd    0      {vdd}
-Iref   vdd    ibias  100u
+* ---- Amplitude reference, stepped --------------------------------------------
 * 1 dB up at 1.2 us and back at 4.2 us. Acquisition at 8 mVpp and ff_hot ends
 * near 1 us, and each 3 us segment holds five times the slowest settling
 * (530 ns at 8 mVpp and ff_hot).
 Vref   vref   0      pwl(0 0.2 1200n 0.2 1201n 0.224404 4200n 0.224404 4201n 0.2)
-* en low at the operating point, raised at 2 ns
-Ven    en     0      pwl(0 0 2n 0 2.1n {vdd})
 
 * ---- Source, 100 ohm differential with 60 ps edges ---------------------------
 .include stim/prbs7_loop_8mv.inc
 Rsp    sp     inp    50
 Rsn    sn     inn    50
-
-* ---- Device ------------------------------------------------------------------
-Xdut   inp inn outp outn vref ibias en vdd 0  minga_agc
-
-* ---- Load, 100 ohm differential and 100 fF per side --------------------------
-Rterm  outp   outn   100
-Clp    outp   0      100f
-Cln    outn   0      100f
-
-.save outp outn xdut.vc xdut.xbias.nrs xdut.xea.nlo xdut.xea.nhi
 
 .control
 set wr_singlescale

@@ -294,19 +294,40 @@ def test_acquire_from_power_down_judges_the_end():
     assert all(figure.value is None for figure in figures)
 
 
+def write_run(folder):
+    """600 ns of data that settles at 300 ns, as run.dat with no supply current."""
+    time, vout = cases.nrz(600 * NS, lambda t: np.where(t < 300 * NS, 0.02, 0.1))
+    table = np.column_stack((time, vout, np.zeros_like(time)))
+    np.savetxt(folder / "run.dat", table, header="time vout idd", comments="")
+
+
 def test_acquire_counts_from_start_time(tmp_path):
     # Settles at 300 ns on an absolute clock, so 100 ns after a start at 200 ns
-    def amplitude(t):
-        return np.where(t < 300 * NS, 0.02, 0.1)
-    time, vout = cases.nrz(600 * NS, amplitude)
-    table = np.column_stack((time, vout, np.zeros_like(time)))
-    np.savetxt(tmp_path / "run.dat", table, header="time vout idd", comments="")
+    write_run(tmp_path)
     values, _ = printed(run("acquire", "run.dat", "--dir", tmp_path))
     late, _ = printed(run("acquire", "run.dat", "--dir", tmp_path, "--t-start-ns", 200))
     assert values["acquire_ns"] == pytest.approx(300, abs=8)
     assert late["acquire_ns"] == pytest.approx(values["acquire_ns"] - 200, abs=0.01)
     assert late["vout_mvpp"] == pytest.approx(values["vout_mvpp"], rel=1e-9)
     assert_refused(run("acquire", "run.dat", "--dir", tmp_path, "--t-start-ns", 700))
+
+
+def test_acquire_reads_start_time_from_file(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "start.dat").write_text("t_start_ns\n200\n")
+    given, _ = printed(run("acquire", "run.dat", "--dir", tmp_path, "--t-start-ns", 200))
+    read, _ = printed(run("acquire", "run.dat", "--dir", tmp_path, "--t-start-file", "start.dat"))
+    assert read == given
+    assert_refused(run("acquire", "run.dat", "--dir", tmp_path, "--t-start-file", "start.dat",
+                       "--t-start-ns", 200))
+    assert_refused(run("acquire", "run.dat", "--dir", tmp_path, "--t-start-file", "absent.dat"))
+
+
+@pytest.mark.parametrize("text", ["t_start_ns\n200\n300\n", "t_end_ns\n200\n", "t_start_ns\n"])
+def test_bad_start_file_is_refused(tmp_path, text):
+    write_run(tmp_path)
+    (tmp_path / "start.dat").write_text(text)
+    assert_refused(run("acquire", "run.dat", "--dir", tmp_path, "--t-start-file", "start.dat"))
 
 
 def test_dead_circuit_prints_nothing():

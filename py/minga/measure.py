@@ -143,6 +143,14 @@ def read_table(path, label=None, min_rows=2, timed=True):
     return table
 
 
+def read_row(path, label):
+    """The one row of an untimed wrdata table."""
+    table = read_table(path, label=label, min_rows=1, timed=False)
+    if len(table) != 1:
+        raise MeasureError(f"{label}: {len(table)} rows, one expected")
+    return table
+
+
 def _is_number(text):
     try:
         float(text)
@@ -725,6 +733,8 @@ def build_parser():
     common.add_argument("--t-end-ns", type=float, help="end of the measured run")
     common.add_argument("--t-start-ns", type=float,
                         help="measure from this time on, counting every time from it")
+    common.add_argument("--t-start-file",
+                        help="as --t-start-ns, from column t_start_ns of a one-row table that the deck wrote")
     common.add_argument("--dark-start", action="store_true",
                         help="the run starts from power-down, so judge the bias at its end only")
 
@@ -777,8 +787,13 @@ def run(args):
     if not args.ui_ps > 0:
         raise MeasureError("--ui-ps must be positive")
     table = read_table(where(args.file), label=args.file)
-    if args.t_start_ns is not None:
-        table = table.from_time(seconds(args.t_start_ns))
+    t_start_ns = args.t_start_ns
+    if args.t_start_file is not None:
+        if t_start_ns is not None:
+            raise MeasureError("--t-start-file replaces --t-start-ns")
+        t_start_ns = float(read_row(where(args.t_start_file), args.t_start_file).column("t_start_ns")[0])
+    if t_start_ns is not None:
+        table = table.from_time(seconds(t_start_ns))
     if args.vc_range_columns:
         if vc_range is not None:
             raise MeasureError("--vc-range-columns replaces --vc-lo and --vc-hi")
@@ -803,9 +818,7 @@ def run(args):
 
 
 def run_startup(args, where):
-    operating = read_table(where(args.live), label=args.live, min_rows=1, timed=False)
-    if len(operating) != 1:
-        raise MeasureError(f"{args.live}: {len(operating)} rows, one expected")
+    operating = read_row(where(args.live), args.live)
     live = {name: float(operating.column(name)[0])
             for name in operating.names if name.startswith("i_")}
     if not live:
