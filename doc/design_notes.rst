@@ -84,8 +84,9 @@ it agc_loop_200mv reads at least 50.3 degrees at every corner.
 -------------------------------------------
 
 At the 1.0 V input common mode, a gm/ID of 10 in T1 left the tail node under 0.15 V at ss_cold
-and the tail mirror in triode. T1 runs at gm/ID near 13 (W = 100), which the sizing script flags
-as a departure, and the tail mirror is wide (W = 200, L = 0.5).
+and the tail mirror in triode. T1 was widened to W = 100 (gm/ID near 13) and the tail mirror to
+W = 200, L = 0.5. Note 18 takes both further, and the sizing script flags every such departure
+from its own sizes.
 
 9. Control slope too steep
 --------------------------

@@ -33,7 +33,7 @@ circuit fault are not built yet, and the open rows are listed in `signoff/pendin
 |---|---|---|
 | Cells (hand-written SPICE) | `cells/minga_*.spice` | first cut, all blocks |
 | Chain and AGC netlists | `netlist/minga_chain.spice`, `netlist/minga_agc.spice` | first cut |
-| Benches (ngspice decks) | `benches/*.sp`, stimulus in `benches/stim/` | one for each locked bench except model_agreement |
+| Benches (ngspice decks) | `benches/*.sp`, shared harness in `benches/harness/`, stimulus in `benches/stim/` | one for each locked bench except model_agreement |
 | Measurement | `py/minga/measure.py`, tests in `tests/` | built |
 | Sizing tables and script | `py/minga/techsweep.py`, `py/minga/sizing.py` | built |
 | Layout of minga_vga and minga_post | `layout/core.py`, GDS in build/gds | DRC clean, LVS matched, extracted |
