@@ -12,7 +12,7 @@ XMB   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=5    l=1
 * so vpk moves several times more per mV of output. Most of the load drop is
 * taken in one resistor shared with the replica, so the drop that can differ
 * between the two stays small.
-XRT   vdd  vt   vss  sky130_fd_pr__res_high_po_5p73 l=5.41   $ 380 ohm, shared drop
+XRT   vdd  vt   vss  sky130_fd_pr__res_high_po_5p73 l=6.5    $ 440 ohm, shared drop
 XRLp  vt   qp   vss  sky130_fd_pr__res_high_po_2p85 l=11.9   $ 1.5 k
 XRLn  vt   qn   vss  sky130_fd_pr__res_high_po_2p85 l=11.9
 XRG   qp   qn   vss  sky130_fd_pr__res_high_po_0p69 l=17.6   $ 8.8 k, sets the gain
@@ -24,14 +24,20 @@ XMT1  ta   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=92   l=1   nf=4
 +     ad=17   as=17   pd=118  ps=118                      $ 460 uA
 
 * ---- Peak followers and hold capacitors ---------------------------------------
-XMDp  fd   qp   pkp  vss  sky130_fd_pr__nfet_01v8 w=4    l=2
-+     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ large area for matching, equal to XMR
-XMDn  fd   qn   pkn  vss  sky130_fd_pr__nfet_01v8 w=4    l=2
-+     ad=1.16 as=1.16 pd=8.6  ps=8.6
+* The followers are wide and short so that they stay near weak inversion at
+* the peak current. A follower in strong inversion reads the brief peaks of
+* 1010 data well below the flat tops of a run, and a large gate loads the
+* 1.5 k outputs at the peak. These need about 60 mV less Vgs at ss_cold, so
+* XRT takes 60 mV more of the load drop and vrp stays near 0.28 V, where the
+* integrator's input pair keeps its headroom.
+XMDp  fd   qp   pkp  vss  sky130_fd_pr__nfet_01v8 w=8    l=0.25
++     ad=2.32 as=2.32 pd=16.6 ps=16.6                     $ near weak inversion, small gate, equal to XMR
+XMDn  fd   qn   pkn  vss  sky130_fd_pr__nfet_01v8 w=8    l=0.25
++     ad=2.32 as=2.32 pd=16.6 ps=16.6
 XCHp  pkp  vss  sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5    $ 1.2 pF
 XCHn  pkn  vss  sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 XMBp  pkp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2.1  l=4.2
-+     ad=0.61 as=0.61 pd=4.8  ps=4.8                      $ 2.5 uA bleed, 2 V/us
++     ad=0.61 as=0.61 pd=4.8  ps=4.8                      $ 3.0 uA bleed at tt, 2.5 V/us
 XMBn  pkn  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2.1  l=4.2
 +     ad=0.61 as=0.61 pd=4.8  ps=4.8
 
@@ -52,9 +58,10 @@ XRHp  cm   hp   vss  sky130_fd_pr__res_high_po_0p35 l=9.08   $ 10 k, a quarter o
 XRHn  cm   hn   vss  sky130_fd_pr__res_high_po_0p35 l=9.08
 
 * ---- Replica preamplifier and follower ---------------------------------------
-* The follower sits on the high output, biased at about twice the bleed. A
-* 50 % duty signal holds each peak follower on for half the time, so this
-* cancels the log-mean-exp offset of the data.
+* The follower sits on the high output, biased at about three times the
+* bleed. Data holds each peak follower on for a fraction of the time, so it
+* conducts at a multiple of the bleed, and this cancels most of the
+* log-mean-exp offset of the data.
 XRLr  vt   rp   vss  sky130_fd_pr__res_high_po_2p85 l=11.9
 XRLs  vt   rn   vss  sky130_fd_pr__res_high_po_2p85 l=11.9
 XRGr  rp   rn   vss  sky130_fd_pr__res_high_po_0p69 l=17.6
@@ -64,10 +71,10 @@ XM4   rp   hn   tr   vss  sky130_fd_pr__nfet_01v8 w=50   l=0.25 nf=4
 +     ad=9    as=9    pd=64   ps=64
 XMT2  tr   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=92   l=1   nf=4
 +     ad=17   as=17   pd=118  ps=118
-XMR   vdd  rp   vrp  vss  sky130_fd_pr__nfet_01v8 w=4    l=2
-+     ad=1.16 as=1.16 pd=8.6  ps=8.6
-XMRB  vrp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=4.8  l=4.2
-+     ad=1.39 as=1.39 pd=10.2 ps=10.2                     $ 8.0 uA at tt, sets 200 mVpp
+XMR   vdd  rp   vrp  vss  sky130_fd_pr__nfet_01v8 w=8    l=0.25
++     ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMRB  vrp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=5.5  l=4.2
++     ad=1.6  as=1.6  pd=11.6 ps=11.6                     $ 9.0 uA at tt, sets the regulated level
 
 * ---- vref to current ---------------------------------------------------------
 XMN1  pd   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=1
