@@ -21,7 +21,7 @@ XM1   qn   outp ta   vss  sky130_fd_pr__nfet_01v8 w=50   l=0.25 nf=4
 XM2   qp   outn ta   vss  sky130_fd_pr__nfet_01v8 w=50   l=0.25 nf=4
 +     ad=9    as=9    pd=64   ps=64
 XMT1  ta   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=92   l=1   nf=4
-+     ad=17   as=17   pd=118  ps=118                      $ 460 uA
++     ad=17   as=17   pd=118  ps=118                      $ 450 uA at tt (simulated)
 
 * ---- Peak followers and hold capacitors ---------------------------------------
 * The followers are wide and short so that they stay near weak inversion at

@@ -349,8 +349,8 @@ the followers and the replica follower four times stronger (W = 16, L = 1 in pla
 L = 2) on the assumption that their attack was too slow. Toggling data then regulated at 308.0 mVpp
 at ss_cold and 260.2 mVpp at tt, and the runs at 221.2 and 217.7 mVpp, so the change was not kept.
 The larger follower gates load the preamplifier's 1.5 k outputs, which points at the
-preamplifier's own pole (near the 625 MHz of a toggle) as the cause. amplitude_toggle_8mv stays in
-signoff/pending.
+preamplifier's own pole (near the 625 MHz of a toggle) as the cause. Note 27 shows that the
+followers' own law is the larger part.
 
 21. Simulation cost of the drawn core
 -------------------------------------
@@ -415,7 +415,7 @@ bench simulates the extraction, and schematic runs of acquire_200mv overstate th
 
 The project row edge_peak_200mv holds the largest excursion past the bit-centre level to 20 mV,
 10 % of the target, because the slicer sees it as eye closure. The extracted figures are below
-(acquire_200mv, with the offset loops of note 26).
+(acquire_200mv, with the offset loops of note 26 and before the detector change of note 27).
 
 +----------+---------+---------+---------+---------+---------+
 | corner   | tt      | ss_cold | ss_hot  | ff_hot  | ff_cold |
@@ -465,7 +465,8 @@ The loop stores the part of the data that it sees as it hands over, so the offse
 little on the data's low-frequency content in that interval. The nominal offset at tt rose from
 0.2 to 3.8 mV and DDJ from 0.0008 to 0.012 UI (acquire_8mv). With runs of 15 equal bits between
 toggles the offset is 0.9 mV (acquire_runs_8mv, tt). The table below compares the 10-sample
-Monte Carlo at tt before and after (signoff sim, extracted VGA and post amplifiers).
+Monte Carlo at tt before and after (signoff sim, extracted VGA and post amplifiers, before the
+detector change of note 27).
 
 +--------------------------------------+-------------------------+-------------------------+
 | figure                               | slow loops only         | with the timer          |
@@ -483,3 +484,43 @@ Monte Carlo at tt before and after (signoff sim, extracted VGA and post amplifie
 
 The added devices draw their own mismatch and shift every later draw, so the samples are not the
 same circuits before and after.
+
+27. Regulated amplitude with toggling data, second attempt
+----------------------------------------------------------
+
+With 1010 data the detector read the peaks low for two reasons, and the preamplifier's pole was
+the smaller one. On the detector alone, driven with the chain's own output at ss_cold, a toggle
+regulated at 259.9 mVpp and a run at 205.0 mVpp. At equal amplitude the preamplifier peak of a
+toggle lay 5.6 mV below that of a run, and the follower drop was 20 mV larger. The followers
+(W = 4, L = 2) ran in strong inversion and needed 73 mV more Vgs at ss_cold to go from 5 to
+12.5 uA, so a short peak, which must deliver the bleed charge in a small part of the cycle, was
+read well below a flat top. Their gates were also most of the load on the 1.5 k outputs, and the
+preamplifier's bandwidth was 1.80 GHz at ss_cold (AC of the detector alone). Longer chain runs
+(1.6 us) settle at 257.6 mVpp at ss_cold for toggles, so the error is a steady-state one.
+
+The peak followers and the replica follower are now W = 8, L = 0.25. They stay near weak
+inversion (36 mV from 5 to 12.5 uA at ss_cold) with a quarter of the gate area, and the
+preamplifier's bandwidth rises to 3.0 GHz. They need about 60 mV less Vgs at ss_cold, so XRT
+was raised to 440 ohm to hold vrp near 0.28 V for the integrator's input pair, and the replica
+current was raised to 9.0 uA at tt to hold PRBS-7 near 200 mVpp. The table below gives the
+regulated amplitude in mVpp before and after (signoff sim, extracted VGA and post amplifiers,
+before the offset-loop change of note 26).
+
++--------------------------------+---------+---------+---------+---------+---------+
+| row                            | ss_cold | ss_hot  | tt      | ff_hot  | ff_cold |
++================================+=========+=========+=========+=========+=========+
+| amplitude_toggle_8mv, before   | 267.3   | 254.1   | 236.7   | 231.7   | 225.2   |
++--------------------------------+---------+---------+---------+---------+---------+
+| amplitude_toggle_8mv, after    | 225.6   | 223.4   | 213.6   | 207.6   | 205.4   |
++--------------------------------+---------+---------+---------+---------+---------+
+| amplitude_runs_8mv, after      | 200.6   | 196.8   | 197.7   | 197.9   | 199.8   |
++--------------------------------+---------+---------+---------+---------+---------+
+| amplitude_8mv, after           | 200.7   | 198.4   | 195.9   | 193.1   | 193.7   |
++--------------------------------+---------+---------+---------+---------+---------+
+
+A toggle still reads about 12 % above a run at the slow corners. The rest comes from the
+exponential law of the follower and was not sized away. Followers of W = 2, L = 1 and of W = 1,
+L = 0.5 raised the bandwidth as well but left the ratio at 1.19, and removing the preamplifier's
+shunt resistor raised the detector gain by 31 % but lost as much to bandwidth (detector alone,
+ss_cold). The regulated level now depends more on the match between the followers and XMR,
+whose gate area fell from 8 to 2 um2.

@@ -253,7 +253,9 @@ of the loop blocks with the VGA and post amplifiers extracted, unless a note say
      - Fast toggling data regulated 1.6 to 1.9 dB high at ss_cold, because the followers reach a
        run's peak only over several bits.
      - medium
-     - Open. Pattern benches added, one attempt recorded (design note 20).
+     - Pattern benches added. The followers ran in strong inversion and loaded the
+       preamplifier, so a short peak read low. They are now W = 8, L = 0.25, and toggling data
+       regulates at 205.4 to 225.6 mVpp (design notes 20 and 27).
      - amplitude_toggle_8mv and amplitude_runs_8mv (project rows) at every corner.
    * - 8
      - At 200 mVpp a spike of the wrong sign came ahead of each crossing, and the minimum gain at
