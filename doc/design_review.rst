@@ -122,11 +122,12 @@ Four further cases were worked from the plan without simulation. Each was then r
      - T2 and T3 mismatch steers an offset at intermediate gain that the offset loops cannot
        remove within the run, and that no check saw.
      - high
-     - Held. Longer T2 and T3 reduced the offset but let edges feed through at minimum gain
-       (design note 12). From power-down the offset loops start uncorrected, so each offset cell
-       now runs its loop fast for about 300 ns after its bias comes up (design notes 25 and 26).
-       The 10-sample Monte Carlo at tt reads at most 13.8 mV and 0.046 UI at 8 mVpp and 8.6 mV
-       and 0.027 UI at 20 mVpp.
+     - Held. Longer T2 and T3 reduced the offset but let edges feed through at minimum gain (design
+       note 12, "Output offset at intermediate gain"). From power-down the offset loops start
+       uncorrected, so each offset cell now runs its loop fast for about 300 ns after its bias comes
+       up (design notes 25, "Offset loops from power-down" and 26, "Fast offset loops during
+       acquisition"). The 10-sample Monte Carlo at tt reads at most 13.8 mV and 0.046 UI at 8 mVpp
+       and 8.6 mV and 0.027 UI at 20 mVpp.
      - offset_8mv_mc, offset_20mv_mc, ddj_8mv_mc, ddj_20mv_mc and amplitude_8mv_mc (project rows).
    * - 4
      - The detector's small-signal pole lies below the AGC crossover, so the phase margin cannot
@@ -209,7 +210,7 @@ of the loop blocks with the VGA and post amplifiers extracted, unless a note say
      - high
      - The detector and the integrator stay in reset until a copy of their own bias current has
        charged a small capacitor. The reset cuts the followers' supply. The bias mirrors were made
-       four times faster (design note 16).
+       four times faster (design note 16, "Start-up from enable").
      - acquire_8mv, acquire_20mv, acquire_200mv, agc_step and the agc_loop benches start with en
        low at the operating point and raise it at 2 ns, with no ``.ic``.
    * - 2
@@ -223,39 +224,41 @@ of the loop blocks with the VGA and post amplifiers extracted, unless a note say
      - en low drew 0.55 mA beyond the ibias pin, with the reset devices fighting live followers.
      - medium
      - Nothing fights the pull-downs (item 1), and minga_bias grounds its outputs while en is low,
-       so no block mirror holds its gate charge (design note 17).
+       so no block mirror holds its gate charge (design note 17, "Supply current with en low").
      - power_down_current (project row, at most 100 uA) from the transient of reenable_8mv.
    * - 4
      - pm_deg read the creep and the PRBS-7 ripple of the envelope, not the loop's overshoot.
      - medium
      - Segments of 3 us, the pattern's ripple divided out, reach judged against the expected 1 dB
-       (design note 15).
+       (design note 15, "AGC loop phase margin read from the pattern's ripple").
      - agc_loop_8mv and agc_loop_200mv at every corner, pytest cases with ripple and creep.
    * - 5
      - The top of the vc range was dead (gain within 0.5 dB of its maximum from vc = 0.50 V up at
        tt), and 8 mVpp regulated on the knee at ff_hot.
      - medium
      - nhi moved from 0.33 to 0.28 vdd, near the knee, and the wider input pair raised the maximum
-       gain by about 4 dB. vc still rests 50 to 75 mV above nhi (design note 19). At ff_hot the
-       loop at 8 mVpp still settles about three times slower than at 200 mVpp.
+       gain by about 4 dB. vc still rests 50 to 75 mV above nhi (design note 19, "Top of the vc
+       range"). At ff_hot the loop at 8 mVpp still settles about three times slower than at 200
+       mVpp.
      - gain_headroom (project row, at least 6 dB) and agc_loop_8mv at every corner.
    * - 6
      - The VGA tail had 13 to 17 mV of margin at 0.95 V input common mode and carried 1.78 mA in
        place of 2 mA. The control split's tails and several detector and integrator mirrors ran
        off their stated currents at ss_cold.
      - medium
-     - T1 and the tail widened, the tail diode's drain lowered by a resistor (design note 18). The
-       integrator's and the split's mirrors run at low current density. The comments now state
-       the currents as simulated where they still differ at ss_cold.
+     - T1 and the tail widened, the tail diode's drain lowered by a resistor (design note 18, "VGA
+       tail headroom"). The integrator's and the split's mirrors run at low current density. The
+       comments now state the currents as simulated where they still differ at ss_cold.
      - amplitude and startup rows at 0.95 and 1.05 V common mode (amplitude_8mv_cm and the three
        others) at every corner.
    * - 7
      - Fast toggling data regulated 1.6 to 1.9 dB high at ss_cold, because the followers reach a
        run's peak only over several bits.
      - medium
-     - Pattern benches added. The followers ran in strong inversion and loaded the
-       preamplifier, so a short peak read low. They are now W = 8, L = 0.25, and toggling data
-       regulates at 205.4 to 225.6 mVpp (design notes 20 and 27).
+     - Pattern benches added. The followers ran in strong inversion and loaded the preamplifier, so
+       a short peak read low. They are now W = 8, L = 0.25, and toggling data regulates at 205.4 to
+       225.6 mVpp (design notes 20, "Regulated amplitude with toggling data" and 27, "Regulated
+       amplitude with toggling data, second attempt").
      - amplitude_toggle_8mv and amplitude_runs_8mv (project rows) at every corner.
    * - 8
      - At 200 mVpp a spike of the wrong sign came ahead of each crossing, and the minimum gain at

@@ -481,7 +481,8 @@ def steering_row(steer):
     """T2 and T3 of both sides in units T3 T2 T2 T3 on shared vdd strips."""
     # Each T2 drain strip (a1) runs beside its source strips (x). Their coupling,
     # about 19 fF a side, cancels T2's own drain-source feed at deep attenuation,
-    # so the strips must stay adjacent (design note 24).
+    # so the strips must stay adjacent (design note 24, "Feedthrough through
+    # T2's drain-source capacitance").
     units = steer["nf"] // 2
     order = centroid_pattern(units).replace("A", "p").replace("B", "n")
     strips, gates = ["vdd", "vdd"], [None]
