@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------------
+# test_results.py  README results tables from a small report
+# ------------------------------------------------------------------------------
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from minga import results
+
+CASE = Path(__file__).resolve().parent / "cases" / "results"
+CONFIG = "tests/cases/results/config.toml"
+
+
+def run_folder(spec, bench, corner, seconds, extracted):
+    folder = spec / bench / corner
+    folder.mkdir(parents=True)
+    marker = "* minga_vga, extracted by the project\n" if extracted else "* minga_bias\n"
+    for name, text in (("run.sp", "title\n"), ("cells.spice", marker), ("run.log", "")):
+        (folder / name).write_text(text)
+    os.utime(folder / "run.sp", (1000.0, 1000.0))
+    for name in ("cells.spice", "run.log"):
+        os.utime(folder / name, (1000.0 + seconds, 1000.0 + seconds))
+
+
+@pytest.fixture
+def report(tmp_path):
+    shutil.copy(CASE / "report.json", tmp_path)
+    shutil.copytree(CASE / "spec", tmp_path / "spec")
+    run_folder(tmp_path / "spec", "bench_ac", "tt", 5, True)
+    run_folder(tmp_path / "spec", "bench_ac", "ss", 7, True)
+    run_folder(tmp_path / "spec", "bench_tran", "tt", 100, False)
+    return tmp_path
+
+
+def test_locked_rows_first_with_bench_and_netlist(report):
+    text = results.tables(report, CONFIG)
+    locked = text[text.index("The locked rows come first.") + 4:]
+    assert locked[0] == ("| gain | bench_ac | extracted core | 35.2 | 31.5 to 35.2 | met | "
+                         "31.5 dB (at least 30) at ss |")
+    assert locked[1].startswith("| gain_900 | bench_ac | extracted core |")
+    assert locked[1].endswith("| missed | 31.5 dB (at least 40) at ss (stretch) |")
+
+
+def test_project_rows_keep_the_count_outside(report):
+    text = results.tables(report, CONFIG)
+    row = next(line for line in text if line.startswith("| swing |"))
+    assert row == "| swing | bench_tran | schematic | 12.0 | 12.0 to 24.0 | missed | 24 mV (at most 20) at ss, 1 outside |"
+
+
+def test_bench_seconds_from_file_times(report):
+    text = results.tables(report, CONFIG)
+    assert "| bench_ac | extracted core | 2 | 12 |" in text
+    assert "| bench_tran | schematic | 1 | 100 |" in text
+    assert "| all | | 3 | 112 |" in text
+
+
+def test_row_missing_from_report_is_refused(report):
+    (report / "report.json").write_text('{"checks": {"spec": {"items": [], "notes": []}}}')
+    with pytest.raises(SystemExit, match="not in the report"):
+        results.tables(report, CONFIG)
+
+
+def test_bench_without_runs_is_refused(report):
+    (report / "spec" / "bench_empty").mkdir()
+    with pytest.raises(SystemExit, match="no run folders"):
+        results.tables(report, CONFIG)
