@@ -45,7 +45,7 @@ circuit fault are not built yet, and the open rows are listed in `signoff/pendin
 |---|---|---|
 | inp, inn | in | NRZ data, DC-coupled, 100 ohm differential source. The common mode may lie from 0.95 to 1.05 V, where acquisition at 8 and 200 mVpp holds its rows at every corner (rows amplitude_8mv_cm, amplitude_200mv_cm, startup_8mv_cm, startup_200mv_cm) |
 | outp, outn | out | regulated output into 100 ohm differential and 100 fF per side |
-| vref | in | amplitude reference, referred to vss. The regulated differential output in mVpp follows vref in mV (200 mV nominal). The range 150 to 250 mV is not yet met at the cold corners (records:vref250 in signoff/pending) |
+| vref | in | amplitude reference, referred to vss. The regulated differential output in mVpp follows vref in mV (200 mV nominal). At 250 mV the output regulates at every corner (243.9 to 289.0 mVpp), but acquisition at ss_cold takes 517.8 ns (records:vref250 in signoff/pending). The lower end of the range, 150 mV, has no bench yet |
 | ibias | in | 100 uA into the pin |
 | en | in | high to run. Low cuts every bias output and grounds it, resets vc to nhi (maximum gain) and empties the hold capacitors. After en rises the detector and the integrator stay in reset until their own bias is live, about 40 ns. Supply current with en low is 45 to 66 uA beyond the ibias pin (reenable_8mv, five corners, CI run) |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -75,14 +75,14 @@ not been redrawn.
 ![Acquisition](doc/plots/acquisition.png)
 ![Eye at 8 mVpp](doc/plots/eye_8mv.png)
 
-Runs recorded outside CI are below. They were made before the start-up, clamp and layout work of
-this cut and have not been rerun.
+Runs recorded outside CI are below. They were made with the design of the CI run above (`make -k
+records`, and acquire_vref250 at the other four corners through mk/records.toml).
 
 | run | make target | result |
 |---|---|---|
-| acquire_vref250 at ss_cold | `vref250` | parks at the OUTBUF ceiling, 599.9 mVpp. The same bench regulates at tt, ss_hot and ff_hot (248.6 to 275.2 mVpp) and reads 453.9 mVpp at ff_cold. Listed in signoff/pending |
-| crossings: ss_cold, ff at 85 C and 1.62 V, ss cold with low passives, ff hot with high passives | `crossings` | every row of bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and acquire_200mv met. Amplitude 197.9 to 219.1 mVpp, lowest ceiling 523 mVpp (ff at 1.62 V). gain_range was run again at the crossings once it read vc from the integrator: gain_headroom reads 4.85 dB at ff at 85 C and 1.62 V, under its 6 dB, and is listed in signoff/pending |
-| 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt | `mc10` | acquire_8mv 184.0 to 260.6 mVpp, acquire_200mv 185.0 to 237.7 mVpp. agc_step settle_up 60 to 494 ns, overshoot_up 1.28 to 5.47 dB, and in sample 8 the down step does not reach 90 %. Listed in signoff/pending |
+| acquire_vref250 at ss_cold | `vref250` | regulates at 289.0 mVpp, within 1.5 dB of 250 mVpp, but acquisition takes 517.8 ns, over the 498.4 ns of the start-up rows, and the edge peak is 26.4 mV. The same bench regulates at 243.9 to 269.4 mVpp at tt, ss_hot, ff_hot and ff_cold (at most 464.5 ns). Listed in signoff/pending |
+| crossings: ss_cold, ff at 85 C and 1.62 V, ss cold with low passives, ff hot with high passives | `crossings` | every row of bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and acquire_200mv met. Amplitude 193.8 to 209.9 mVpp, lowest ceiling 522 mVpp and least gain_headroom 6.33 dB (ff at 85 C and 1.62 V) |
+| 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt | `mc10` | acquire_8mv 188.0 to 211.9 mVpp with at most 9.6 mV of offset, acquire_200mv 191.4 to 213.0 mVpp. agc_step settle_up 71.8 to 493.2 ns and overshoot_up 0.09 to 2.08 dB, over their limits in four samples and one. The output then carries up to about 30 mV of offset after the step, because the T2 and T3 mismatch offset changes with the gain. Listed in signoff/pending |
 
 ## 4. Layout
 
