@@ -524,3 +524,20 @@ L = 0.5 raised the bandwidth as well but left the ratio at 1.19, and removing th
 shunt resistor raised the detector gain by 31 % but lost as much to bandwidth (detector alone,
 ss_cold). The regulated level now depends more on the match between the followers and XMR,
 whose gate area fell from 8 to 2 um2.
+
+28. Loop measurement with a decaying offset
+-------------------------------------------
+
+With the fast offset loops of note 26, agc_loop_8mv and agc_loop_200mv print no pm_deg at ff_cold,
+because the up step appears to settle in 637 and 1145 ns, more than a fifth of the 3 us segment.
+The loop itself is not slow there. Averaged over whole pattern periods, the envelope of
+agc_loop_200mv at ff_cold moves from 191.6 to 215.2 mVpp and lies within 0.1 % of its final
+value 200 ns after the step (loop.dat of the CI run). The offset loops hand over with a few mV
+of stored offset, which the slow loops remove with their time constant of about 3 us (5.9 mV at
+0.9 us and 2.8 mV at 4 us, agc_loop_8mv at ff_cold). The envelope is the running mean of 2|vout|
+at the bit centres, so an offset adds a ripple in step with the pattern's local balance of ones
+and zeros, and a decaying offset changes that ripple during the segment. The ripple template,
+taken before the step, then leaves a residual that the settling test reads as an incomplete
+response. The two rows stand in signoff/pending at ff_cold. An envelope taken about the output's
+own running mean, or a template from a run with the same pattern and no step, would remove the
+residual, and neither is built yet.
