@@ -337,7 +337,14 @@ gain_headroom holds the maximum gain at least 6 dB above the 28 dB that 8 mVpp n
 
 The loop at 8 mVpp is still slower than at 200 mVpp where the gain curve is flat. agc_loop_8mv
 settles in 191 ns at tt and 452 ns at ff_hot (extracted core), against about 150 ns for
-agc_loop_200mv. A loop gain that follows the slope of the gain curve is not built.
+agc_loop_200mv. At ff_hot the chain's maximum gain is 36.9 dB against 41.8 dB at tt (vc forced
+to 0.70 V, 10 MHz). The VGA gains 0.6 dB there, while each post amplifier loses 1.3 to 1.5 dB and
+the output buffer 1.2 dB. The constant-gm reference gives the post amplifiers 37 % more current
+at ff_hot, but the gm of their L = 0.15 pairs rises by only 7 % (gm/ID falls from 10.7 to 8.4)
+and their output conductance nearly doubles. 8 mVpp then regulates near a balanced split, where
+the chain's slope is 104 dB/V against 340 dB/V at the 200 mVpp level, and restoring the whole
+5 dB would raise it only to about 150 dB/V (chain with vc forced, ff_hot). A loop gain that
+follows the slope of the gain curve is not built.
 
 20. Regulated amplitude with toggling data
 ------------------------------------------
