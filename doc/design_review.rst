@@ -126,8 +126,8 @@ Four further cases were worked from the plan without simulation. Each was then r
        note 12, "Output offset at intermediate gain"). From power-down the offset loops start
        uncorrected, so each offset cell now runs its loop fast for about 300 ns after its bias comes
        up (design notes 25, "Offset loops from power-down" and 26, "Fast offset loops during
-       acquisition"). The 10-sample Monte Carlo at tt reads at most 13.8 mV and 0.046 UI at 8 mVpp
-       and 8.6 mV and 0.027 UI at 20 mVpp.
+       acquisition"). The 10-sample Monte Carlo at tt reads at most 9.6 mV and 0.032 UI at 8 mVpp
+       and 3.8 mV and 0.011 UI at 20 mVpp (CI run).
      - offset_8mv_mc, offset_20mv_mc, ddj_8mv_mc, ddj_20mv_mc and amplitude_8mv_mc (project rows).
    * - 4
      - The detector's small-signal pole lies below the AGC crossover, so the phase margin cannot
@@ -271,5 +271,5 @@ of the loop blocks with the VGA and post amplifiers extracted, unless a note say
        through T2's intrinsic drain-source transcapacitance, and in the drawn cell the coupling
        of the a1 and x strips cancels it. layout/core.py keeps those strips adjacent (design
        notes 23 and 24).
-     - edge_peak_200mv (project row, at most 20 mV) at every corner on the extracted core, 1.17
-       to 4.12 mV.
+     - edge_peak_200mv (project row, at most 20 mV) at every corner on the extracted core, 1.1
+       to 5.0 mV (CI run).

@@ -66,3 +66,11 @@ def test_bench_without_runs_is_refused(report):
     (report / "spec" / "bench_empty").mkdir()
     with pytest.raises(SystemExit, match="no run folders"):
         results.tables(report, CONFIG)
+
+
+def test_listed_miss_reads_open(report):
+    data = (report / "report.json").read_text().replace(
+        '"status": "fail", "text": "24 mV', '"status": "fail", "pending": "reason", "text": "24 mV')
+    (report / "report.json").write_text(data)
+    row = next(line for line in results.tables(report, CONFIG) if line.startswith("| swing |"))
+    assert "| open, listed |" in row

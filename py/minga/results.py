@@ -62,6 +62,11 @@ def number(value):
     return f"{value:.3g}" if abs(value) < 1 else f"{value:.1f}"
 
 
+def state(item):
+    """met or missed, and open where signoff/pending lists the miss."""
+    return "open, listed" if item.get("pending") else STATE.get(item["status"], item["status"])
+
+
 def worst(text):
     """The report's text without its count of values, which the spread column gives."""
     return re.sub(r"; \d+ values from \S+ to [-+.\deE]+", "", text)
@@ -82,7 +87,7 @@ def row_table(rows, items, table, benches):
         netlist = benches[bench]["netlist"] if bench in benches else "not run"
         lines.append(f"| {row['name']} | {bench} | {netlist} | "
                      f"{number(typical[0]) if typical else ''} | {spread} | "
-                     f"{STATE.get(item['status'], item['status'])} | {worst(item['text'])} |")
+                     f"{state(item)} | {worst(item['text'])} |")
     return lines
 
 

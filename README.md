@@ -7,11 +7,13 @@ SKY130. It sits between the transimpedance amplifier and the clock-and-data reco
 pair at fixed tail current, a common-gate steering pair (vc1) into res_high_po loads and a shunt
 pair (vc2) that diverts signal current to vdd. Because the input pair's bias never moves, jitter and
 compression stay the same from the weakest input to the strongest. A preamplifier ahead of the peak
-detector, with a matched replica driven at vref, keeps the regulated amplitude within 193.8 to
-223.9 mVpp at 8, 20 and 200 mVpp of PRBS-7 input over the five corners.
+detector, with a matched replica driven at vref, keeps the regulated amplitude within 188.9 to
+213.8 mVpp at 8, 20 and 200 mVpp of PRBS-7 input over the five corners, and within 205.3 to
+224.2 mVpp for 1010 toggling data at 8 mVpp (CI run). The offset loops run fast for about 300 ns
+after the bias comes up, so the output offset is removed within acquisition.
 
 This is the second cut on transistors. The VGA and the post amplifier are drawn, and every bench
-simulates their extraction. The other blocks are schematics, the Verilog-A model and the second
+of the chain simulates their extraction. The other blocks are schematics, the Verilog-A model and the second
 circuit fault are not built yet, and the open rows are listed in `signoff/pending`.
 
 ```
@@ -62,11 +64,88 @@ Monte Carlo rows use fixed seeds at tt. The tables between here and the figures 
 bench simulates the extracted core (minga_vga and minga_post from their layout) or schematics only.
 
 <!-- results.py: begin -->
+The locked rows come first.
+
+| row | bench | netlist | tt | least to greatest | state | worst, where |
+|---|---|---|---|---|---|---|
+| amplitude_8mv_tt | acquire_8mv | extracted core | 195.1 | 195.1 to 195.1 | met | 195.082 mVpp (at least 168.27, at most 237.71) at tt |
+| amplitude_8mv | acquire_8mv | extracted core | 195.1 | 192.5 to 199.4 | met | 192.456 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| amplitude_200mv_tt | acquire_200mv | extracted core | 197.7 | 197.7 to 197.7 | met | 197.663 mVpp (at least 168.27, at most 237.71) at tt |
+| amplitude_200mv | acquire_200mv | extracted core | 197.7 | 191.6 to 213.8 | met | 191.609 mVpp (at least 168.27, at most 237.71) at ff_cold |
+| startup_8mv | acquire_8mv | extracted core | 324.0 | 266.0 to 350.6 | met | 350.619 ns (at most 498.4) at ss_cold |
+| startup_200mv | acquire_200mv | extracted core | 316.9 | 287.6 to 355.2 | met | 355.176 ns (at most 498.4) at ss_cold |
+| ddj_8mv | acquire_8mv | extracted core | 0.00956 | 0.00232 to 0.0146 | met | 0.0145678 UI (at most 0.15) at ff_cold |
+| ddj_200mv | acquire_200mv | extracted core | 0.0061 | 0.00335 to 0.0106 | met | 0.0106074 UI (at most 0.15) at ff_cold |
+| bandwidth | ac_maxgain | extracted core | 1218.7 | 992.3 to 1545.4 | met | 992.293 MHz (at least 750) at ss_hot |
+| bandwidth_900 | ac_maxgain | extracted core | 1218.7 | 992.3 to 1545.4 | met | 992.293 MHz (at least 900) at ss_hot (stretch) |
+| gain_range | gain_range | extracted core | 47.6 | 46.0 to 50.2 | met | 45.9606 dB (at least 30) at ss_cold |
+| gain_range_mc | gain_range | extracted core |  | 46.8 to 48.4 | met | 46.7789 dB (at least 30) at tt vdd=1.62 sample 32 |
+| offset_mc | offset | extracted core |  | 0.021 to 8.6 | met | 8.5777 mV (at most 15) at tt vdd=1.62 sample 23 |
+| settle_up | agc_step | extracted core | 89.8 | 84.1 to 111.3 | met | 111.335 ns (at most 400) at ss_hot |
+| overshoot_up | agc_step | extracted core | 0.664 | 0.0443 to 1.2 | met | 1.21491 dB (at most 2) at ss_hot |
+| settle_down | agc_step | extracted core | 170.4 | 126.5 to 254.3 | met | 254.296 ns (at most 400) at ff_hot |
+| overshoot_down | agc_step | extracted core | 0.202 | 0.0557 to 0.366 | met | 0.366448 dB (at most 2) at ff_cold |
+| supply_current | acquire_200mv | extracted core | 16.2 | 16.2 to 16.2 | met | 16.2239 mA (at most 25) at tt |
+| agc_loop_8mv | agc_loop_8mv | extracted core |  |  | open, listed | 1 of 5 runs gave no value: at ff_cold, no line 'pm_deg = number' was printed (only: pm_down_deg, loop_settle_up_ns, loop_settle_down_ns); see build/signoff/minga/spec/agc_loop_8mv/ff_cold/run.log |
+| agc_loop_200mv | agc_loop_200mv | extracted core |  |  | open, listed | 1 of 5 runs gave no value: at ff_cold, no line 'pm_deg = number' was printed (only: pm_down_deg, loop_settle_up_ns, loop_settle_down_ns); see build/signoff/minga/spec/agc_loop_200mv/ff_cold/run.log |
+| offset_loop | offset_loop | extracted core | 91.1 | 90.0 to 94.1 | met | 90.0181 deg (at least 45) at ss_cold |
+| bias_startup | bias_startup | schematic | 32.5 | 23.8 to 46.9 | met | 46.8973 ns (at most 500) at ss_hot |
+| model_agreement | model_agreement | not run |  |  | open, listed | there is no [[bench]] named model_agreement yet |
+
+The project's own rows are below.
+
+| row | bench | netlist | tt | least to greatest | state | worst, where |
+|---|---|---|---|---|---|---|
+| offset_min_gain_mc | offset | extracted core |  | 0.00158 to 10.0 | met | 10.0297 mV (at most 15) at tt vdd=1.62 sample 29 |
+| outbuf_ceiling | outbuf_ceiling | extracted core | 586.7 | 565.1 to 594.6 | met | 565.114 mVpp (at least 450) at ff_hot |
+| pa1_margin | gain_range | extracted core | 411.5 | 294.9 to 531.9 | met | 294.901 mV (at least 50) at ff_hot |
+| gain_headroom | gain_range | extracted core | 13.8 | 8.8 to 16.2 | met | 8.8408 dB (at least 6) at ff_hot |
+| ddj_8mv_mc | acquire_8mv | extracted core |  | 0.00143 to 0.0319 | met | 0.0318564 UI (at most 0.15) at tt sample 4 |
+| ddj_20mv_mc | acquire_20mv | extracted core |  | 0.000873 to 0.0115 | met | 0.0114929 UI (at most 0.15) at tt sample 8 |
+| amplitude_8mv_mc | acquire_8mv | extracted core |  | 188.0 to 211.9 | met | 187.994 mVpp (at least 168.27, at most 237.71) at tt sample 3 |
+| offset_8mv_mc | acquire_8mv | extracted core |  | 0.443 to 9.6 | met | 9.61116 mV (at most 15) at tt sample 4 |
+| offset_20mv_mc | acquire_20mv | extracted core |  | 0.0883 to 3.8 | met | 3.7946 mV (at most 15) at tt sample 8 |
+| amplitude_20mv | acquire_20mv | extracted core | 195.9 | 188.9 to 199.8 | met | 188.888 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| edge_peak_200mv | acquire_200mv | extracted core | 1.4 | 1.1 to 5.0 | met | 4.98257 mV (at most 20) at ff_cold |
+| reenable_amplitude | reenable_8mv | extracted core | 194.8 | 191.3 to 198.9 | met | 191.265 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| reenable_startup | reenable_8mv | extracted core | 327.1 | 253.8 to 337.4 | met | 337.39 ns (at most 498.4) at ff_hot |
+| power_down_current | reenable_8mv | extracted core | 54.5 | 45.8 to 66.6 | met | 66.5579 uA (at most 100) at ff_cold |
+| amplitude_8mv_cm | acquire_8mv | extracted core |  | 192.4 to 199.4 | met | 192.419 mVpp (at least 168.27, at most 237.71) at ff_hot vcm_shift=-0.05 |
+| startup_8mv_cm | acquire_8mv | extracted core |  | 266.0 to 350.6 | met | 350.623 ns (at most 498.4) at ss_cold vcm_shift=-0.05 |
+| amplitude_200mv_cm | acquire_200mv | extracted core |  | 191.6 to 214.1 | met | 191.583 mVpp (at least 168.27, at most 237.71) at ff_cold vcm_shift=-0.05 |
+| startup_200mv_cm | acquire_200mv | extracted core |  | 287.6 to 355.2 | met | 355.201 ns (at most 498.4) at ss_cold vcm_shift=0.05 |
+| amplitude_toggle_8mv | acquire_toggle_8mv | extracted core | 212.8 | 205.3 to 224.2 | met | 224.245 mVpp (at least 168.27, at most 237.71) at ss_cold |
+| amplitude_runs_8mv | acquire_runs_8mv | extracted core | 196.5 | 194.8 to 199.7 | met | 194.779 mVpp (at least 168.27, at most 237.71) at ss_hot |
+
+Each bench's runs took the seconds below, one thread a run, read from the times of the files in its run folders.
+
+| bench | netlist | runs | seconds |
+|---|---|---|---|
+| ac_maxgain | extracted core | 5 | 20 |
+| acquire_200mv | extracted core | 15 | 1034 |
+| acquire_20mv | extracted core | 15 | 948 |
+| acquire_8mv | extracted core | 25 | 1508 |
+| acquire_runs_8mv | extracted core | 5 | 279 |
+| acquire_toggle_8mv | extracted core | 5 | 433 |
+| agc_loop_200mv | extracted core | 5 | 3712 |
+| agc_loop_8mv | extracted core | 5 | 3423 |
+| agc_step | extracted core | 5 | 678 |
+| bias_startup | schematic | 5 | 45 |
+| gain_range | extracted core | 45 | 203 |
+| offset | extracted core | 40 | 888 |
+| offset_loop | extracted core | 5 | 51 |
+| outbuf_ceiling | extracted core | 5 | 9 |
+| reenable_8mv | extracted core | 5 | 708 |
+| all | | 190 | 13940 |
 <!-- results.py: end -->
 
-The only open row is model_agreement, because the Verilog-A model is not built yet.
-`signoff/pending` lists it with the other unbuilt parts and with the recorded runs below that miss
-a figure. `doc/design_notes.rst` gives each design failure with its cause and fix.
+Three locked rows are open. model_agreement waits for the Verilog-A model. agc_loop_8mv and
+agc_loop_200mv print no phase margin at ff_cold, because a few mV of offset left by the fast offset
+loops decays over microseconds and changes the envelope's pattern ripple during the segment, while
+the envelope averaged over whole pattern periods settles within about 300 ns (design note 28,
+"Loop measurement with a decaying offset"). At the other four corners they read 73.0 to 74.3 and
+70.0 to 71.4 degrees. `signoff/pending` lists these with the other unbuilt parts and with the
+recorded runs below that miss a figure. `doc/design_notes.rst` gives each design failure with its cause and fix.
 
 The figure below shows the typical acquisition at 8 and 200 mVpp and the eye at 8 mVpp (`make
 plots`, acquire_8mv and acquire_200mv at tt). It was drawn before the repairs of this cut and has
@@ -132,6 +211,7 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `make -k records` | the recorded runs outside CI (mc10, vref250, crossings), configured in mk/records.toml. A run with a missed figure exits non-zero, hence -k |
 
 `.ci/run` installs what it needs and calls `make test`. The whole CI run on a clean clone with an
-empty HOME took 26 min 52 s on this machine (8 cores, 184 CPU-minutes), of which the spec check of
-`signoff run signoff/minga.toml` took 1523 s. The agc_loop benches (7.2 us each) and the Monte
-Carlo acquisitions take most of it.
+empty HOME took 31 min 14 s on this machine (8 cores, shared for part of the run with one other
+simulation), of which the spec check of `signoff run signoff/minga.toml` took 1772 s. Its runs
+took 13940 seconds in all, one thread a run (section 3). The agc_loop benches (7.2 us each) and
+the Monte Carlo acquisitions take most of it.
