@@ -148,8 +148,7 @@ the envelope averaged over whole pattern periods settles within about 300 ns (de
 recorded runs below that miss a figure. `doc/design_notes.rst` gives each design failure with its cause and fix.
 
 The figure below shows the typical acquisition at 8 and 200 mVpp and the eye at 8 mVpp (`make
-plots`, acquire_8mv and acquire_200mv at tt). It was drawn before the repairs of this cut and has
-not been redrawn.
+plots`, acquire_8mv and acquire_200mv at tt, with the design of the CI run).
 
 ![Acquisition](doc/plots/acquisition.png)
 ![Eye at 8 mVpp](doc/plots/eye_8mv.png)
