@@ -10,7 +10,10 @@ Minga AGC loop response to 1 dB steps of vref, PRBS-7 at 200 mVpp
 * 1 dB up at 1.2 us and back at 4.2 us. Acquisition at 8 mVpp and ff_hot ends
 * near 1 us, and each 3 us segment holds five times the slowest settling
 * (530 ns at 8 mVpp and ff_hot).
-Vref   vref   0      pwl(0 0.2 1200n 0.2 1201n 0.224404 4200n 0.224404 4201n 0.2)
+.param t_up = 1200n t_down = 4200n
+.csparam t_up = {t_up}
+.csparam t_down = {t_down}
+Vref   vref   0      pwl(0 0.2 {t_up} 0.2 {t_up + 1n} 0.224404 {t_down} 0.224404 {t_down + 1n} 0.2)
 
 * ---- Source, 100 ohm differential with 60 ps edges ---------------------------
 .include stim/prbs7_loop_200mv.inc
@@ -29,6 +32,12 @@ let ib   = v(xdut.xbias.nrs)
 let vclo = v(xdut.xea.nlo)
 let vchi = v(xdut.xea.nhi)
 wrdata loop.dat vout vc ib vclo vchi
+
+* The post command reads the step times from this file.
+let t_up_ns = t_up*1e9
+let t_down_ns = t_down*1e9
+echo "t_up_ns t_down_ns" > t_steps.dat
+echo "$&t_up_ns $&t_down_ns" >> t_steps.dat
 .endc
 
 .end

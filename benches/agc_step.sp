@@ -9,6 +9,8 @@ Minga response to 20 dB input steps, PRBS-7 at 20, 200 and 20 mVpp
 
 * ---- Source, 100 ohm differential with 60 ps edges ---------------------------
 .include stim/prbs7_step.inc
+.csparam t_level1 = {t_level1}
+.csparam t_level2 = {t_level2}
 Rsp    sp     inp    50
 Rsn    sn     inn    50
 
@@ -22,6 +24,12 @@ let ib   = v(xdut.xbias.nrs)
 let vclo = v(xdut.xea.nlo)
 let vchi = v(xdut.xea.nhi)
 wrdata step.dat vout vc ib vclo vchi
+
+* The post command reads the step times, set by the stimulus, from this file.
+let t_up_ns = t_level1*1e9
+let t_down_ns = t_level2*1e9
+echo "t_up_ns t_down_ns" > t_steps.dat
+echo "$&t_up_ns $&t_down_ns" >> t_steps.dat
 .endc
 
 .end

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -107,7 +108,8 @@ def test_garbled_file_is_refused(name):
     assert_refused(run("acquire", case(name)))
 
 
-@pytest.mark.parametrize("command", [["step"], ["loop", "--t-up-ns", "20", "--t-down-ns", "60"]])
+@pytest.mark.parametrize("command", [["step", "--t-up-ns", "20", "--t-down-ns", "60"],
+                                     ["loop", "--t-up-ns", "20", "--t-down-ns", "60"]])
 def test_garbled_file_is_refused_by_every_command(command):
     assert_refused(run(command[0], case("garbled_text.txt"), *command[1:]))
     assert_refused(run(command[0], case("garbled_truncated.txt"), *command[1:]))
@@ -411,9 +413,12 @@ def test_flat_output_is_refused():
 
 # ---- Gain steps --------------------------------------------------------------
 
+STEP_TIMES = ("--t-up-ns", cases.STEP["t_up"] / NS, "--t-down-ns", cases.STEP["t_down"] / NS)
+
+
 def test_step_settling_and_overshoot():
     values, withheld = printed(run("step", case("agc_step.txt"), "--ib-nominal", "100e-6",
-                                   "--vc-lo", "0.2", "--vc-hi", "1.8"))
+                                   "--vc-lo", "0.2", "--vc-hi", "1.8", *STEP_TIMES))
     assert not withheld
     step = cases.STEP
     for direction, start, stop in (("up", step["t_up"], step["t_down"]),
@@ -427,7 +432,8 @@ def test_step_settling_and_overshoot():
 
 @pytest.mark.parametrize("low, high, railed", [(0.58, 1.8, "up"), (0.2, 1.25, "down")])
 def test_step_vc_rail(low, high, railed):
-    values, withheld = printed(run("step", case("agc_step.txt"), "--vc-lo", low, "--vc-hi", high))
+    values, withheld = printed(run("step", case("agc_step.txt"), "--vc-lo", low, "--vc-hi", high,
+                                   *STEP_TIMES))
     other = "down" if railed == "up" else "up"
     assert withheld == {f"settle_{railed}_ns": "vc parked at a rail",
                         f"overshoot_{railed}_db": "vc parked at a rail"}
@@ -444,8 +450,25 @@ def test_step_not_reached():
 
 
 def test_step_bias_guard():
-    values, withheld = printed(run("step", case("agc_step.txt"), "--ib-nominal", "300e-6"))
+    values, withheld = printed(run("step", case("agc_step.txt"), "--ib-nominal", "300e-6", *STEP_TIMES))
     assert not values and len(withheld) == 4
+
+
+def test_step_times_from_the_deck_file(tmp_path):
+    shutil.copy(case("agc_step.txt"), tmp_path / "step.dat")
+    (tmp_path / "times.dat").write_text(f"t_up_ns t_down_ns\n{STEP_TIMES[1]} {STEP_TIMES[3]}\n")
+    from_file, _ = printed(run("step", "step.dat", "--dir", tmp_path, "--t-steps-file", "times.dat"))
+    given, _ = printed(run("step", "step.dat", "--dir", tmp_path, *STEP_TIMES))
+    assert from_file == given
+
+
+@pytest.mark.parametrize("extra", [[], ["--t-up-ns", "450"], ["--t-steps-file", "absent.dat"],
+                                   ["--t-steps-file", "times.dat", "--t-up-ns", "450"]])
+def test_step_times_missing_or_doubled_are_refused(tmp_path, extra):
+    shutil.copy(case("agc_step.txt"), tmp_path / "step.dat")
+    (tmp_path / "times.dat").write_text("t_up_ns t_down_ns\n450 950\n")
+    assert_refused(run("step", "step.dat", "--dir", tmp_path, *extra))
+    assert_refused(run("loop", "step.dat", "--dir", tmp_path, *extra))
 
 
 def test_step_without_departure_reads_zero():

@@ -752,15 +752,18 @@ def build_parser():
     command = commands.add_parser("acquire", parents=[common])
     command.add_argument("file")
 
-    command = commands.add_parser("step", parents=[common])
-    command.add_argument("file")
-    command.add_argument("--t-up-ns", type=float, default=450.0)
-    command.add_argument("--t-down-ns", type=float, default=950.0)
+    steps = Parser(add_help=False)
+    steps.add_argument("--t-up-ns", type=float)
+    steps.add_argument("--t-down-ns", type=float)
+    steps.add_argument("--t-steps-file",
+                       help="as --t-up-ns and --t-down-ns, from columns t_up_ns and t_down_ns "
+                            "of a one-row table that the deck wrote")
 
-    command = commands.add_parser("loop", parents=[common])
+    command = commands.add_parser("step", parents=[common, steps])
     command.add_argument("file")
-    command.add_argument("--t-up-ns", type=float, required=True)
-    command.add_argument("--t-down-ns", type=float, required=True)
+
+    command = commands.add_parser("loop", parents=[common, steps])
+    command.add_argument("file")
     command.add_argument("--smooth-bits", type=int, default=SMOOTH_BITS)
 
     command = commands.add_parser("startup")
@@ -815,12 +818,20 @@ def run(args):
         columns = _columns(table, ("time", "vout", "idd"), optional)
         return acquire(**columns, **shared, dark_start=args.dark_start)
     columns = _columns(table, ("time", "vout"), optional)
+    t_up_ns, t_down_ns = args.t_up_ns, args.t_down_ns
+    if args.t_steps_file is not None:
+        if t_up_ns is not None or t_down_ns is not None:
+            raise MeasureError("--t-steps-file replaces --t-up-ns and --t-down-ns")
+        times = read_row(where(args.t_steps_file), args.t_steps_file)
+        t_up_ns, t_down_ns = float(times.column("t_up_ns")[0]), float(times.column("t_down_ns")[0])
+    if t_up_ns is None or t_down_ns is None:
+        raise MeasureError("the step times need --t-steps-file or both --t-up-ns and --t-down-ns")
     if args.command == "step":
-        return step(**columns, t_up=seconds(args.t_up_ns), t_down=seconds(args.t_down_ns),
+        return step(**columns, t_up=seconds(t_up_ns), t_down=seconds(t_down_ns),
                     dark_start=args.dark_start, **shared)
     if args.smooth_bits < 1:
         raise MeasureError("--smooth-bits must be at least 1")
-    return loop(**columns, t_up=seconds(args.t_up_ns), t_down=seconds(args.t_down_ns),
+    return loop(**columns, t_up=seconds(t_up_ns), t_down=seconds(t_down_ns),
                 dark_start=args.dark_start,
                 smooth_bits=args.smooth_bits, **shared)
 
