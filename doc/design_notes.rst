@@ -535,16 +535,34 @@ whose gate area fell from 8 to 2 um2.
 28. Loop measurement with a decaying offset
 -------------------------------------------
 
-With the fast offset loops of note 26, agc_loop_8mv and agc_loop_200mv print no pm_deg at ff_cold,
-because the up step appears to settle in 637 and 1145 ns, more than a fifth of the 3 us segment.
-The loop itself is not slow there. Averaged over whole pattern periods, the envelope of
+With the fast offset loops of note 26, agc_loop_8mv and agc_loop_200mv printed no pm_deg at ff_cold,
+because the up step appeared to settle in 637 and 1145 ns, more than a fifth of the 3 us segment.
+The loop itself was not slow there. Averaged over whole pattern periods, the envelope of
 agc_loop_200mv at ff_cold moves from 191.6 to 215.2 mVpp and lies within 0.1 % of its final
 value 200 ns after the step (loop.dat of the CI run). The offset loops hand over with a few mV
 of stored offset, which the slow loops remove with their time constant of about 3 us (5.9 mV at
-0.9 us and 2.8 mV at 4 us, agc_loop_8mv at ff_cold). The envelope is the running mean of 2|vout|
+0.9 us and 2.8 mV at 4 us, agc_loop_8mv at ff_cold). The envelope was the running mean of 2|vout|
 at the bit centres, so an offset adds a ripple in step with the pattern's local balance of ones
 and zeros, and a decaying offset changes that ripple during the segment. The ripple template,
-taken before the step, then leaves a residual that the settling test reads as an incomplete
-response. The two rows stand in signoff/pending at ff_cold. An envelope taken about the output's
-own running mean, or a template from a run with the same pattern and no step, would remove the
-residual, and neither is built yet.
+taken before the step, then left a residual that the settling test read as an incomplete
+response.
+
+The fix is in the envelope and not in the template. measure.py now fits each run of eight bit
+centres by least squares as v = s (a + b t) + c, with s the sign of each bit, t its place from the
+run's middle and c the offset, and takes 2a as the amplitude. An offset, constant or decaying,
+then adds nothing however the run balances ones and zeros, and an amplitude that changes
+linearly across the run is read at its middle as before. A first attempt took the mean of the
+ones less the mean of the zeros in each run: it removes the offset, but reads the amplitude at the
+mean place of the ones and the zeros, up to about one bit from the run's middle, and the known
+steps of the pytest cases then settled 0.6 to 0.9 ns off. A second attempt took the offset off
+each bit as the mid-level of ones and zeros over a whole pattern period, and the same cases
+missed by up to 12 ns, because a 20 dB step within the period moves that mid-level. Neither was
+kept. pytest cases with a decaying offset (6 mV over 1 us on a loop step, 30 mV over 3 us
+appearing with a 20 dB step) read the same figures as without it, and fail with the envelope of
+2|vout|. The same post command rerun on the CI run's waveforms reads pm_deg 72.5 deg (8 mVpp) and
+71.2 deg (200 mVpp) at ff_cold, with the up step settling in 149 and 89 ns; at the other corners
+the figures moved by at most 1.8 deg and 12 ns.
+
+The same envelope serves the acquisition and step rows. The acquisition times of the CI run moved
+by -68 to +3 ns with it (acquire_8mv sample 5 at tt from 416.5 to 348.5 ns, where the old envelope
+read the offset's ripple as amplitude), and agc_step moved by less than 2.5 ns at every corner.

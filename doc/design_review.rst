@@ -230,11 +230,12 @@ of the loop blocks with the VGA and post amplifiers extracted, unless a note say
      - pm_deg read the creep and the PRBS-7 ripple of the envelope, not the loop's overshoot.
      - medium
      - Segments of 3 us, the pattern's ripple divided out, reach judged against the expected 1 dB
-       (design note 15, "AGC loop phase margin read from the pattern's ripple"). With the fast
-       offset loops a decaying offset changes the ripple, and at ff_cold no pm_deg is printed
-       (design note 28, "Loop measurement with a decaying offset").
-     - agc_loop_8mv and agc_loop_200mv at every corner, pytest cases with ripple and creep. Both
-       rows are listed in signoff/pending at ff_cold.
+       (design note 15, "AGC loop phase margin read from the pattern's ripple"). The envelope is
+       fitted per eight bits with the output offset as a free term, so that the decaying offset
+       the fast offset loops hand over leaves no ripple (design note 28, "Loop measurement with a
+       decaying offset").
+     - agc_loop_8mv and agc_loop_200mv at every corner, pytest cases with ripple, creep and a
+       decaying offset.
    * - 5
      - The top of the vc range was dead (gain within 0.5 dB of its maximum from vc = 0.50 V up at
        tt), and 8 mVpp regulated on the knee at ff_hot.

@@ -411,6 +411,46 @@ def test_flat_output_is_refused():
     assert_refused(run("acquire", case("acquire_dead.txt")))
 
 
+# ---- Envelope ----------------------------------------------------------------
+
+def decaying_offset(time, start, t0=0.0, tau=1000 * NS):
+    """Output offset that appears at t0 with start volts and decays with tau."""
+    return np.where(time >= t0, start * np.exp(-np.maximum(time - t0, 0.0) / tau), 0.0)
+
+
+def envelope_of(time, vout, bits=measure.ENVELOPE_BITS):
+    grid = measure.fit_grid(time, vout, time[-1], UI)
+    return measure.envelope(time, vout, grid, bits)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.012, -0.03])
+def test_envelope_reads_amplitude_not_offset(offset):
+    time, vout = cases.nrz(400 * NS, lambda t: np.full_like(t, 0.1), offset=offset)
+    _, env = envelope_of(time, vout)
+    assert np.allclose(env, 200.0, atol=1e-6)
+
+
+def test_envelope_follows_a_decaying_offset_without_ripple():
+    time, vout = cases.nrz(1600 * NS, lambda t: np.full_like(t, 0.1))
+    _, env = envelope_of(time, vout + decaying_offset(time, 0.008, tau=500 * NS))
+    # what is left is the offset's change across one window of eight bits
+    assert np.allclose(env, 200.0, atol=0.1)
+    # Twice the mean magnitude, the envelope of a single-sided run, moves with
+    # the pattern's balance of ones and zeros over eight bits.
+    centres = measure.bit_centres(0.0, UI, time[0], time[-1])
+    magnitude = measure.running_mean(2e3 * np.abs(np.interp(centres, time, vout + 0.008)), 8)
+    assert magnitude.max() - magnitude.min() > 10.0
+
+
+def test_envelope_of_a_one_sided_run_is_twice_its_mean_magnitude():
+    time, vout = cases.nrz(400 * NS, lambda t: np.full_like(t, 0.01), offset=0.05)
+    grid = measure.Grid(0.0, UI, time[-1] - 127 * UI, time[-1], np.array([]))
+    centres, env = measure.envelope(time, vout, grid)
+    levels = np.interp(measure.bit_centres(0.0, UI, time[0], time[-1]), time, vout)
+    assert np.allclose(env, 2e3 * measure.running_mean(levels, 8))
+    assert np.allclose(centres, measure.running_mean(measure.bit_centres(0.0, UI, time[0], time[-1]), 8))
+
+
 # ---- Gain steps --------------------------------------------------------------
 
 STEP_TIMES = ("--t-up-ns", cases.STEP["t_up"] / NS, "--t-down-ns", cases.STEP["t_down"] / NS)
@@ -476,6 +516,20 @@ def test_step_without_departure_reads_zero():
     figures = by_name(measure.step(time, vout, 450 * NS, 950 * NS))
     assert [figures[name].value for name in ("settle_up_ns", "overshoot_up_db",
                                              "settle_down_ns", "overshoot_down_db")] == [0, 0, 0, 0]
+
+
+def test_step_offset_after_the_step_leaves_the_reading():
+    # An offset of 30 mV appears with the step up and decays over microseconds,
+    # as the T2 and T3 mismatch does at intermediate gain (design note 12).
+    step = cases.STEP
+    time, vout = cases.nrz(step["t_end"], lambda t: step["mvpp"] / 2e3 * 10 ** (cases.step_level_db(t) / 20))
+    clean = by_name(measure.step(time, vout, step["t_up"], step["t_down"]))
+    shifted = by_name(measure.step(time, vout + decaying_offset(time, 0.03, step["t_up"], 3000 * NS),
+                                   step["t_up"], step["t_down"]))
+    for name in ("settle_up_ns", "settle_down_ns"):
+        assert shifted[name].value == pytest.approx(clean[name].value, abs=0.5), name
+    for name in ("overshoot_up_db", "overshoot_down_db"):
+        assert shifted[name].value == pytest.approx(clean[name].value, abs=0.02), name
 
 
 # ---- AGC loop ----------------------------------------------------------------
@@ -612,6 +666,22 @@ def test_loop_envelope_moving_before_the_step():
     assert figures["pm_up_deg"].value is None
     assert "still moving" in figures["pm_up_deg"].reason
     assert figures["pm_down_deg"].value == pytest.approx(76.345, abs=0.3)
+
+
+@pytest.mark.parametrize("start", [0.006, -0.006])
+def test_loop_decaying_offset_leaves_the_reading(start):
+    # The fast offset loops hand over with a few mV stored, which the slow loops
+    # remove over microseconds (design note 28).
+    level = stepped_level(second_order(0.5))
+    time, vout = cases.loop_run(level)
+    loop = cases.LOOP
+    clean = by_name(measure.loop(time, vout, loop["t_up"], loop["t_down"]))
+    shifted = by_name(measure.loop(time, vout + decaying_offset(time, start), loop["t_up"], loop["t_down"]))
+    for name in ("pm_up_deg", "pm_down_deg"):
+        assert shifted[name].value == pytest.approx(clean[name].value, abs=1.0), name
+        assert clean[name].value == pytest.approx(pm_from_zeta(0.5), abs=1.5), name
+    for name in ("loop_settle_up_ns", "loop_settle_down_ns"):
+        assert shifted[name].value == pytest.approx(clean[name].value, abs=10.0), name
 
 
 def test_loop_vc_rail_and_bias():

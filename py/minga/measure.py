@@ -290,12 +290,33 @@ def fit_grid(time, vout, t_end, ui):
 
 
 def envelope(time, vout, grid, bits=ENVELOPE_BITS):
-    """Running mean of 2|vout| at the bit centres up to the grid's end, in mVpp."""
+    """Amplitude of every run of bits bit centres up to the grid's end, in mVpp.
+
+    Each run is fitted by least squares as v = s (a + b t) + c, where s is the
+    sign of each bit, t its place from the run's middle, and c the output
+    offset; the amplitude is 2a, the peak-to-peak level at the middle. A
+    constant or slowly moving offset then adds nothing, however the run
+    balances ones and zeros, and an amplitude that changes linearly across the
+    run is read at its middle, as the running mean of 2|vout| reads it without
+    offset. A run of ones only or zeros only has no offset of its own to fit,
+    and reads twice its mean magnitude. The time of each value is the mean of
+    its bit centres.
+    """
     centres = bit_centres(grid.phase, grid.ui, time[0], grid.stop)
     if len(centres) < bits:
         raise MeasureError("run shorter than the envelope's running mean")
-    peaks = 2e3 * np.abs(np.interp(centres, time, vout))
-    return running_mean(centres, bits), running_mean(peaks, bits)
+    levels = 1e3 * np.interp(centres, time, vout)
+    runs = np.lib.stride_tricks.sliding_window_view(levels, bits)
+    signs = np.where(runs > 0, 1.0, -1.0)
+    place = np.arange(bits) - (bits - 1) / 2
+    basis = np.stack([signs, signs * place, np.ones_like(signs)], axis=-1)
+    ones = (signs > 0).sum(axis=1)
+    mixed = (ones > 0) & (ones < bits)
+    normal = np.einsum("nki,nkj->nij", basis[mixed], basis[mixed])
+    right = np.einsum("nki,nk->ni", basis[mixed], runs[mixed])
+    amplitude = 2 * np.abs(runs).mean(axis=1)
+    amplitude[mixed] = 2 * np.linalg.solve(normal, right[..., None])[:, 0, 0]
+    return running_mean(centres, bits), amplitude
 
 
 def bit_levels(time, vout, grid):
