@@ -12,7 +12,7 @@ JOBS    ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all typical test build check-stimulus layout extract layout-plots pytest signoff plots results \
-        records mc10 vref250 crossings clean
+        records mc10 vref250 vref150 crossings clean
 
 all: typical
 
@@ -91,9 +91,15 @@ mc10: $(VENV)/.installed $(MERGED)
 	$(SIGNOFF) sim signoff/minga.toml acquire_8mv acquire_200mv agc_step --corner tt \
 	    --samples 10 -j $(JOBS) --out build/records/mc10
 
+# Both ends of the vref range at every corner
+VREF_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
 vref250: $(VENV)/.installed $(MERGED)
-	$(SIGNOFF) sim $(RECORDS) acquire_vref250 --corner ss_cold --samples 0 \
-	    --out build/records/vref250
+	$(SIGNOFF) sim $(RECORDS) acquire_vref250 --corner $(VREF_CORNERS) --samples 0 \
+	    -j $(JOBS) --out build/records/vref250
+
+vref150: $(VENV)/.installed $(MERGED)
+	$(SIGNOFF) sim $(RECORDS) acquire_vref150 --corner $(VREF_CORNERS) --samples 0 \
+	    -j $(JOBS) --out build/records/vref150
 
 # Each block's shortest bench at the crossings of the specified ranges
 CROSSING_BENCHES := bias_startup ac_maxgain gain_range offset_loop outbuf_ceiling \
@@ -103,7 +109,7 @@ crossings: $(VENV)/.installed $(MERGED)
 	    --corner ss_cold,ff_hot_low,ss_cold_rlow,ff_hot_rhigh --samples 0 -j $(JOBS) \
 	    --out build/records/crossings
 
-records: mc10 vref250 crossings
+records: mc10 vref250 vref150 crossings
 
 clean:
 	rm -rf build

@@ -7,9 +7,10 @@ Minga AGC loop response to 1 dB steps of vref, PRBS-7 at 200 mVpp
 .include harness/chain_enable.inc
 
 * ---- Amplitude reference, stepped --------------------------------------------
-* 1 dB up at 1.2 us and back at 4.2 us. Acquisition at 8 mVpp and ff_hot ends
-* near 1 us, and each 3 us segment holds five times the slowest settling
-* (530 ns at 8 mVpp and ff_hot).
+* 1 dB up at 1.2 us and back at 4.2 us. Acquisition ends within 0.4 us at
+* every corner, so the envelope has settled well before the first step, and
+* each 3 us segment holds over five times the slowest settling (466 ns at
+* 8 mVpp and ff_hot, design note 29).
 .param t_up = 1200n t_down = 4200n
 .csparam t_up = {t_up}
 .csparam t_down = {t_down}

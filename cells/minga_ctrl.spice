@@ -43,26 +43,6 @@ XMF4  vc2  d2   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 XR1   vdd  vc1  vss  sky130_fd_pr__res_high_po_0p35 l=11.1   $ 12 k, 0.6 V full swing
 XR2   vdd  vc2  vss  sky130_fd_pr__res_high_po_0p35 l=11.1
 
-* ---- Cross-coupled pair on the loads -----------------------------------------
-* 8 mVpp regulates near a balanced split, where the VGA's dB slope is a third of
-* that at 200 mVpp (ff_hot). The pair raises the split's slope by up to 2.1
-* times from about 80 mV below balance to 0.2 V above it, and is fully steered
-* further out.
-* XMC2 is four times XMC1, which puts the peak 30 to 90 mV above balance. The
-* ff_hot level keeps most of the boost, and the lower 8 mVpp levels of the
-* other corners take less of it.
-* The pair's own loop gain peaks near 0.5. A shorter XRX or a larger tail
-* current would take it towards one, where the split latches.
-XMC1  vc2  vc1  sc1  vss  sky130_fd_pr__nfet_01v8 w=8   l=0.5
-+     ad=2.32 as=2.32 pd=16.6 ps=16.6                     $ weak inversion
-XMC2  vc1  vc2  sc2  vss  sky130_fd_pr__nfet_01v8 w=32  l=0.5 nf=4
-+     ad=5.8  as=8.7  pd=41  ps=62                        $ four times XMC1, offset of the peak
-XRX   sc1  sc2  vss  sky130_fd_pr__res_high_po_0p35 l=12.3   $ 13 k, sets the boost
-XMT3  sc1  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=0.6 l=2.5
-+     ad=0.17 as=0.17 pd=1.8  ps=1.8                      $ 3.1 uA at tt, sets the window
-XMT4  sc2  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=0.6 l=2.5
-+     ad=0.17 as=0.17 pd=1.8  ps=1.8
-
 * ---- Reference midpoint of vc ------------------------------------------------
 XRV1  vdd  vcr  vss  sky130_fd_pr__res_high_po_0p35 l=155.8  $ 0.22 vdd
 XRV2  vcr  vss  vss  sky130_fd_pr__res_high_po_0p35 l=43.3
