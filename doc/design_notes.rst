@@ -566,6 +566,10 @@ the figures moved by at most 1.8 deg and 12 ns.
 The same envelope serves the acquisition and step rows. The acquisition times of the CI run moved
 by -68 to +3 ns with it (acquire_8mv sample 5 at tt from 416.5 to 348.5 ns, where the old envelope
 read the offset's ripple as amplitude), and agc_step moved by less than 2.5 ns at every corner.
+The 10-sample Monte Carlo of agc_step at tt (make mc10), which read settle_up up to 493 ns and
+overshoot_up up to 2.08 dB with the old envelope, now reads at most 105.9 ns and 1.42 dB. In its
+worst sample the output carries about 30 mV of offset after the step (note 12), which the old
+envelope read as a slow amplitude change.
 
 29. AGC loop gain at 8 mVpp at the fast hot corner
 --------------------------------------------------

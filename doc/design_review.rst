@@ -181,10 +181,12 @@ Two benches could pass a faulty circuit, and one recorded failure was missing fr
        (5.47 dB), and the down step of sample 8 never reaches 90 %, but signoff/pending did not
        list it.
      - medium
-     - Listed as records:mc10 with its figures. The cause is not traced beyond the T2 and T3
-       mismatch offset at intermediate gain seen in the acquisitions of the same run (design
-       note 12).
-     - make mc10, recorded outside CI.
+     - Listed as records:mc10 until the cause was found: the T2 and T3 mismatch offset changes
+       with the gain after the step, and the envelope of 2|vout| read that offset with the
+       pattern's local balance of ones and zeros. The envelope now fits the offset as a free term
+       per eight bits (design note 28, "Loop measurement with a decaying offset"), and the rerun
+       meets every row: settle_up at most 105.9 ns, overshoot_up at most 1.42 dB.
+     - make mc10, recorded outside CI (README, recorded runs).
 
 4. Review of the first cut
 --------------------------

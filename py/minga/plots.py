@@ -49,16 +49,18 @@ def acquisition(runs, out):
 
 
 def eye(runs, out):
+    """Traces of two UI each, one starting at every bit centre of the last 127 bits."""
     time, vout, _ = load(runs, "acquire_8mv")
     ui = measure.UI_PS * 1e-12
     grid = measure.fit_grid(time, vout, time[-1], ui)
-    keep = time >= grid.start
-    phase = ((time[keep] - grid.phase - ui / 2) % (2 * ui)) / ui
-    folded = vout[keep] * 1e3
-    order = np.argsort(phase)
+    span = np.linspace(0.0, 2 * ui, 161)
+    starts = measure.bit_centres(grid.phase, ui, grid.start, grid.stop - 2 * ui)
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    axes.plot(phase[order], folded[order], ",", color="C0")
-    axes.set_xlabel("time (UI)")
+    for start in starts:
+        axes.plot(span / ui, np.interp(start + span, time, vout) * 1e3, color="C0",
+                  linewidth=0.6, alpha=0.3)
+    axes.set_xlim(0, 2)
+    axes.set_xlabel("time from a bit centre (UI)")
     axes.set_ylabel("vout (mV)")
     axes.set_title("Eye after acquisition, 8 mVpp PRBS-7, last 127 bits")
     save(figure, out / "eye_8mv.png", "acquire_8mv", 0.2)

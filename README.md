@@ -12,7 +12,7 @@ detector, with a matched replica driven at vref, keeps the regulated amplitude w
 224.2 mVpp for 1010 toggling data at 8 mVpp (CI run). The offset loops run fast for about 300 ns
 after the bias comes up, so the output offset is removed within acquisition.
 
-This is the second cut on transistors. The VGA and the post amplifier are drawn, and every bench
+This is the third cut on transistors. The VGA and the post amplifier are drawn, and every bench
 of the chain simulates their extraction. The other blocks are schematics, the Verilog-A model and the second
 circuit fault are not built yet, and the open rows are listed in `signoff/pending`.
 
@@ -33,7 +33,7 @@ circuit fault are not built yet, and the open rows are listed in `signoff/pendin
 
 | view | where | state |
 |---|---|---|
-| Cells (hand-written SPICE) | `cells/minga_*.spice` | first cut, all blocks |
+| Cells (hand-written SPICE) | `cells/minga_*.spice` | all blocks, third cut |
 | Chain and AGC netlists | `netlist/minga_chain.spice`, `netlist/minga_agc.spice` | first cut |
 | Benches (ngspice decks) | `benches/*.sp`, shared harness in `benches/harness/`, stimulus in `benches/stim/` | one for each locked bench except model_agreement |
 | Measurement | `py/minga/measure.py`, tests in `tests/` | built |
@@ -47,7 +47,7 @@ circuit fault are not built yet, and the open rows are listed in `signoff/pendin
 |---|---|---|
 | inp, inn | in | NRZ data, DC-coupled, 100 ohm differential source. The common mode may lie from 0.95 to 1.05 V, where acquisition at 8 and 200 mVpp holds its rows at every corner (rows amplitude_8mv_cm, amplitude_200mv_cm, startup_8mv_cm, startup_200mv_cm) |
 | outp, outn | out | regulated output into 100 ohm differential and 100 fF per side |
-| vref | in | amplitude reference, referred to vss. The regulated differential output in mVpp follows vref in mV (200 mV nominal). At 250 mV the output regulates at every corner (243.9 to 289.0 mVpp), but acquisition at ss_cold takes 517.8 ns (records:vref250 in signoff/pending). The lower end of the range, 150 mV, has no bench yet |
+| vref | in | amplitude reference, referred to vss. The regulated differential output in mVpp follows vref in mV (200 mV nominal) from 150 to 250 mV. At 150 mV the output regulates at 140.7 to 162.3 mVpp and acquires within 320.6 ns at every corner (make vref150). At 250 mV it regulates at 243.9 to 289.0 mVpp at every corner, but acquisition at ss_cold takes 513.6 ns (make vref250, records:vref250 in signoff/pending) |
 | ibias | in | 100 uA into the pin |
 | en | in | high to run. Low cuts every bias output and grounds it, resets vc to nhi (maximum gain) and empties the hold capacitors. After en rises the detector and the integrator stay in reset until their own bias is live, about 40 ns. Supply current with en low is 45 to 66 uA beyond the ibias pin (reenable_8mv, five corners, CI run) |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -139,13 +139,11 @@ Each bench's runs took the seconds below, one thread a run, read from the times 
 | all | | 190 | 13940 |
 <!-- results.py: end -->
 
-Three locked rows are open. model_agreement waits for the Verilog-A model. agc_loop_8mv and
-agc_loop_200mv print no phase margin at ff_cold, because a few mV of offset left by the fast offset
-loops decays over microseconds and changes the envelope's pattern ripple during the segment, while
-the envelope averaged over whole pattern periods settles within about 300 ns (design note 28,
-"Loop measurement with a decaying offset"). At the other four corners they read 73.0 to 74.3 and
-70.0 to 71.4 degrees. `signoff/pending` lists these with the other unbuilt parts and with the
-recorded runs below that miss a figure. `doc/design_notes.rst` gives each design failure with its cause and fix.
+One locked row is open: model_agreement waits for the Verilog-A model. `signoff/pending` lists it
+with the other unbuilt parts, with the spread of loop speed at ff_hot (review:loop_speed: the AGC
+loop at 8 mVpp settles 3.8 times slower than at 200 mVpp there, both rows met; design note 29,
+"AGC loop gain at 8 mVpp at the fast hot corner") and with the recorded runs below that miss a
+figure. `doc/design_notes.rst` gives each design failure with its cause and fix.
 
 The figure below shows the typical acquisition at 8 and 200 mVpp and the eye at 8 mVpp (`make
 plots`, acquire_8mv and acquire_200mv at tt, with the design of the CI run).
@@ -154,13 +152,14 @@ plots`, acquire_8mv and acquire_200mv at tt, with the design of the CI run).
 ![Eye at 8 mVpp](doc/plots/eye_8mv.png)
 
 Runs recorded outside CI are below. They were made with the design of the CI run above (`make -k
-records`, and acquire_vref250 at the other four corners through mk/records.toml).
+records`).
 
 | run | make target | result |
 |---|---|---|
-| acquire_vref250 at ss_cold | `vref250` | regulates at 289.0 mVpp, within 1.5 dB of 250 mVpp, but acquisition takes 517.8 ns, over the 498.4 ns of the start-up rows, and the edge peak is 26.4 mV. The same bench regulates at 243.9 to 269.4 mVpp at tt, ss_hot, ff_hot and ff_cold (at most 464.5 ns). Listed in signoff/pending |
+| acquire_vref250 at every corner | `vref250` | regulates at 243.9 to 289.0 mVpp, within 1.5 dB of 250 mVpp, with acquisition in 382.2 to 456.7 ns, except at ss_cold, where it takes 513.6 ns, over the 498.4 ns of the start-up rows, and the edge peak is 26.4 mV. Listed in signoff/pending |
+| acquire_vref150 at every corner | `vref150` | regulates at 140.7 to 162.3 mVpp, within 1.5 dB of 150 mVpp, with acquisition in 199.8 to 320.6 ns and at most 12.8 mV of edge peak |
 | crossings: ss_cold, ff at 85 C and 1.62 V, ss cold with low passives, ff hot with high passives | `crossings` | every row of bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and acquire_200mv met. Amplitude 193.8 to 209.9 mVpp, lowest ceiling 522 mVpp and least gain_headroom 6.33 dB (ff at 85 C and 1.62 V) |
-| 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt | `mc10` | acquire_8mv 188.0 to 211.9 mVpp with at most 9.6 mV of offset, acquire_200mv 191.4 to 213.0 mVpp. agc_step settle_up 71.8 to 493.2 ns and overshoot_up 0.09 to 2.08 dB, over their limits in four samples and one. The output then carries up to about 30 mV of offset after the step, because the T2 and T3 mismatch offset changes with the gain. Listed in signoff/pending |
+| 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt | `mc10` | every row met: acquire_8mv 188.0 to 211.9 mVpp with at most 9.6 mV of offset and acquisition in at most 363.9 ns, acquire_200mv 191.4 to 213.0 mVpp, agc_step settle_up 71.0 to 105.9 ns, overshoot_up 0.05 to 1.42 dB, settle_down 156.6 to 187.6 ns |
 
 ## 4. Layout
 
@@ -207,7 +206,7 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `make extract` | extracts both cells with Magic through their own configurations and merges parallel fingers into build/merged, which the benches of minga.toml simulate |
 | `make layout-plots` | redraws the layout pictures in doc/plots from the GDS |
 | `make plots` | redraws the PNG files in doc/plots from the typical runs |
-| `make -k records` | the recorded runs outside CI (mc10, vref250, crossings), configured in mk/records.toml. A run with a missed figure exits non-zero, hence -k |
+| `make -k records` | the recorded runs outside CI (mc10, vref250, vref150, crossings), configured in mk/records.toml. A run with a missed figure exits non-zero, hence -k |
 
 `.ci/run` installs what it needs and calls `make test`. The whole CI run on a clean clone with an
 empty HOME took 31 min 14 s on this machine (8 cores, shared for part of the run with one other
