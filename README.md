@@ -72,8 +72,8 @@ The locked rows come first.
 | amplitude_8mv | acquire_8mv | extracted core | 195.1 | 192.5 to 199.4 | met | 192.456 mVpp (at least 168.27, at most 237.71) at ff_hot |
 | amplitude_200mv_tt | acquire_200mv | extracted core | 197.7 | 197.7 to 197.7 | met | 197.663 mVpp (at least 168.27, at most 237.71) at tt |
 | amplitude_200mv | acquire_200mv | extracted core | 197.7 | 191.6 to 213.8 | met | 191.609 mVpp (at least 168.27, at most 237.71) at ff_cold |
-| startup_8mv | acquire_8mv | extracted core | 324.0 | 266.0 to 350.6 | met | 350.619 ns (at most 498.4) at ss_cold |
-| startup_200mv | acquire_200mv | extracted core | 316.9 | 287.6 to 355.2 | met | 355.176 ns (at most 498.4) at ss_cold |
+| startup_8mv | acquire_8mv | extracted core | 310.3 | 266.4 to 348.9 | met | 348.95 ns (at most 498.4) at ff_hot |
+| startup_200mv | acquire_200mv | extracted core | 311.9 | 288.1 to 355.7 | met | 355.67 ns (at most 498.4) at ss_cold |
 | ddj_8mv | acquire_8mv | extracted core | 0.00956 | 0.00232 to 0.0146 | met | 0.0145678 UI (at most 0.15) at ff_cold |
 | ddj_200mv | acquire_200mv | extracted core | 0.0061 | 0.00335 to 0.0106 | met | 0.0106074 UI (at most 0.15) at ff_cold |
 | bandwidth | ac_maxgain | extracted core | 1218.7 | 992.3 to 1545.4 | met | 992.293 MHz (at least 750) at ss_hot |
@@ -81,13 +81,13 @@ The locked rows come first.
 | gain_range | gain_range | extracted core | 47.6 | 46.0 to 50.2 | met | 45.9606 dB (at least 30) at ss_cold |
 | gain_range_mc | gain_range | extracted core |  | 46.8 to 48.4 | met | 46.7789 dB (at least 30) at tt vdd=1.62 sample 32 |
 | offset_mc | offset | extracted core |  | 0.021 to 8.6 | met | 8.5777 mV (at most 15) at tt vdd=1.62 sample 23 |
-| settle_up | agc_step | extracted core | 89.8 | 84.1 to 111.3 | met | 111.335 ns (at most 400) at ss_hot |
-| overshoot_up | agc_step | extracted core | 0.664 | 0.0443 to 1.2 | met | 1.21491 dB (at most 2) at ss_hot |
-| settle_down | agc_step | extracted core | 170.4 | 126.5 to 254.3 | met | 254.296 ns (at most 400) at ff_hot |
-| overshoot_down | agc_step | extracted core | 0.202 | 0.0557 to 0.366 | met | 0.366448 dB (at most 2) at ff_cold |
+| settle_up | agc_step | extracted core | 87.7 | 83.6 to 111.4 | met | 111.409 ns (at most 400) at ss_hot |
+| overshoot_up | agc_step | extracted core | 0.662 | 0.0384 to 1.2 | met | 1.22009 dB (at most 2) at ss_hot |
+| settle_down | agc_step | extracted core | 170.1 | 125.4 to 254.8 | met | 254.85 ns (at most 400) at ff_hot |
+| overshoot_down | agc_step | extracted core | 0.123 | 0.0376 to 0.253 | met | 0.25263 dB (at most 2) at ss_hot |
 | supply_current | acquire_200mv | extracted core | 16.2 | 16.2 to 16.2 | met | 16.2239 mA (at most 25) at tt |
-| agc_loop_8mv | agc_loop_8mv | extracted core |  |  | open, listed | 1 of 5 runs gave no value: at ff_cold, no line 'pm_deg = number' was printed (only: pm_down_deg, loop_settle_up_ns, loop_settle_down_ns); see build/signoff/minga/spec/agc_loop_8mv/ff_cold/run.log |
-| agc_loop_200mv | agc_loop_200mv | extracted core |  |  | open, listed | 1 of 5 runs gave no value: at ff_cold, no line 'pm_deg = number' was printed (only: pm_down_deg, loop_settle_up_ns, loop_settle_down_ns); see build/signoff/minga/spec/agc_loop_200mv/ff_cold/run.log |
+| agc_loop_8mv | agc_loop_8mv | extracted core | 73.6 | 72.5 to 74.7 | met | 72.4901 deg (at least 45) at ff_cold |
+| agc_loop_200mv | agc_loop_200mv | extracted core | 71.4 | 70.1 to 73.0 | met | 70.1366 deg (at least 45) at ss_cold |
 | offset_loop | offset_loop | extracted core | 91.1 | 90.0 to 94.1 | met | 90.0181 deg (at least 45) at ss_cold |
 | bias_startup | bias_startup | schematic | 32.5 | 23.8 to 46.9 | met | 46.8973 ns (at most 500) at ss_hot |
 | model_agreement | model_agreement | not run |  |  | open, listed | there is no [[bench]] named model_agreement yet |
@@ -108,12 +108,12 @@ The project's own rows are below.
 | amplitude_20mv | acquire_20mv | extracted core | 195.9 | 188.9 to 199.8 | met | 188.888 mVpp (at least 168.27, at most 237.71) at ff_hot |
 | edge_peak_200mv | acquire_200mv | extracted core | 1.4 | 1.1 to 5.0 | met | 4.98257 mV (at most 20) at ff_cold |
 | reenable_amplitude | reenable_8mv | extracted core | 194.8 | 191.3 to 198.9 | met | 191.265 mVpp (at least 168.27, at most 237.71) at ff_hot |
-| reenable_startup | reenable_8mv | extracted core | 327.1 | 253.8 to 337.4 | met | 337.39 ns (at most 498.4) at ff_hot |
+| reenable_startup | reenable_8mv | extracted core | 275.3 | 254.1 to 333.2 | met | 333.171 ns (at most 498.4) at ff_hot |
 | power_down_current | reenable_8mv | extracted core | 54.5 | 45.8 to 66.6 | met | 66.5579 uA (at most 100) at ff_cold |
 | amplitude_8mv_cm | acquire_8mv | extracted core |  | 192.4 to 199.4 | met | 192.419 mVpp (at least 168.27, at most 237.71) at ff_hot vcm_shift=-0.05 |
-| startup_8mv_cm | acquire_8mv | extracted core |  | 266.0 to 350.6 | met | 350.623 ns (at most 498.4) at ss_cold vcm_shift=-0.05 |
+| startup_8mv_cm | acquire_8mv | extracted core |  | 266.5 to 349.1 | met | 349.051 ns (at most 498.4) at ff_hot vcm_shift=0.05 |
 | amplitude_200mv_cm | acquire_200mv | extracted core |  | 191.6 to 214.1 | met | 191.583 mVpp (at least 168.27, at most 237.71) at ff_cold vcm_shift=-0.05 |
-| startup_200mv_cm | acquire_200mv | extracted core |  | 287.6 to 355.2 | met | 355.201 ns (at most 498.4) at ss_cold vcm_shift=0.05 |
+| startup_200mv_cm | acquire_200mv | extracted core |  | 287.9 to 355.8 | met | 355.777 ns (at most 498.4) at ss_cold vcm_shift=0.05 |
 | amplitude_toggle_8mv | acquire_toggle_8mv | extracted core | 212.8 | 205.3 to 224.2 | met | 224.245 mVpp (at least 168.27, at most 237.71) at ss_cold |
 | amplitude_runs_8mv | acquire_runs_8mv | extracted core | 196.5 | 194.8 to 199.7 | met | 194.779 mVpp (at least 168.27, at most 237.71) at ss_hot |
 
@@ -121,22 +121,22 @@ Each bench's runs took the seconds below, one thread a run, read from the times 
 
 | bench | netlist | runs | seconds |
 |---|---|---|---|
-| ac_maxgain | extracted core | 5 | 20 |
-| acquire_200mv | extracted core | 15 | 1034 |
-| acquire_20mv | extracted core | 15 | 948 |
-| acquire_8mv | extracted core | 25 | 1508 |
-| acquire_runs_8mv | extracted core | 5 | 279 |
-| acquire_toggle_8mv | extracted core | 5 | 433 |
-| agc_loop_200mv | extracted core | 5 | 3712 |
-| agc_loop_8mv | extracted core | 5 | 3423 |
-| agc_step | extracted core | 5 | 678 |
-| bias_startup | schematic | 5 | 45 |
-| gain_range | extracted core | 45 | 203 |
-| offset | extracted core | 40 | 888 |
-| offset_loop | extracted core | 5 | 51 |
-| outbuf_ceiling | extracted core | 5 | 9 |
-| reenable_8mv | extracted core | 5 | 708 |
-| all | | 190 | 13940 |
+| ac_maxgain | extracted core | 5 | 23 |
+| acquire_200mv | extracted core | 15 | 852 |
+| acquire_20mv | extracted core | 15 | 861 |
+| acquire_8mv | extracted core | 25 | 1393 |
+| acquire_runs_8mv | extracted core | 5 | 183 |
+| acquire_toggle_8mv | extracted core | 5 | 277 |
+| agc_loop_200mv | extracted core | 5 | 3105 |
+| agc_loop_8mv | extracted core | 5 | 3371 |
+| agc_step | extracted core | 5 | 775 |
+| bias_startup | schematic | 5 | 35 |
+| gain_range | extracted core | 45 | 269 |
+| offset | extracted core | 40 | 850 |
+| offset_loop | extracted core | 5 | 52 |
+| outbuf_ceiling | extracted core | 5 | 7 |
+| reenable_8mv | extracted core | 5 | 619 |
+| all | | 190 | 12671 |
 <!-- results.py: end -->
 
 One locked row is open: model_agreement waits for the Verilog-A model. `signoff/pending` lists it
@@ -209,7 +209,7 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `make -k records` | the recorded runs outside CI (mc10, vref250, vref150, crossings), configured in mk/records.toml. A run with a missed figure exits non-zero, hence -k |
 
 `.ci/run` installs what it needs and calls `make test`. The whole CI run on a clean clone with an
-empty HOME took 31 min 14 s on this machine (8 cores, shared for part of the run with one other
-simulation), of which the spec check of `signoff run signoff/minga.toml` took 1772 s. Its runs
-took 13940 seconds in all, one thread a run (section 3). The agc_loop benches (7.2 us each) and
+empty HOME took 28 min 18 s on this machine (8 cores), of which the spec check of `signoff run
+signoff/minga.toml` took 1605 s. Its runs took 12671 seconds in all, one thread a run (section
+3). The agc_loop benches (7.2 us each) and
 the Monte Carlo acquisitions take most of it.
