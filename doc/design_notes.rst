@@ -602,8 +602,18 @@ balance. The figures are signoff sim runs of the named benches with the extracte
   ss_hot 1.81 and 1.67 dB (ss_cold 1.53 and 1.39 dB, tt 1.11 and 1.04 dB), but agc_loop_8mv at
   ff_hot then settled in 316 and 363 ns, 2.75 and 3.2 times the 200 mVpp loop.
 
-The overshoot of the 20 dB step grows with the pair's current in every attempt, and the spread of
-loop speed at ff_hot shrinks with it, so no size met both. The pair is not built. A loop gain that
+* The first pair with a stronger fast bleed in the detector (its threshold sink at 10 uA in place
+  of 13 uA, its mirror onto the hold capacitors two or four times wider, or its tails 1.25 or 1.5
+  times wider): overshoot_up at ss_hot 0.09 to 2.42 dB, but 1.88 to 1.95 dB at ss_cold in every
+  case, where the fast bleed does not act, and with the strongest bleed settle_up at ss_hot rose
+  to 267 ns.
+* A faster split, its loads halved to 6 k and its fold mirrors doubled: without the pair
+  overshoot_up at ss_hot rose from 1.22 to 1.94 dB, and with the pair scaled to the new loads to
+  3.28 dB. The split's own pole is part of what damps the 20 dB step.
+
+The overshoot of the 20 dB step grows with how fast the gain can fall after it, through the pair's
+current or the split's speed, and the spread of loop speed at ff_hot shrinks with the same, so no
+size met both. The pair is not built. A loop gain that
 follows the gain curve's slope would need the split shaped to the VGA's law over the whole swing,
 or the post amplifiers' gain restored at the fast hot corner, and neither is built; the spread is
 listed in signoff/pending as loop-speed.

@@ -245,10 +245,11 @@ of the loop blocks with the VGA and post amplifiers extracted, unless a note say
      - nhi moved from 0.33 to 0.28 vdd, near the knee, and the wider input pair raised the maximum
        gain by about 4 dB. vc still rests 50 to 75 mV above nhi (design note 19, "Top of the vc
        range"). The 8 mVpp loop settles 1.7 to 2.4 times slower than the 200 mVpp loop at four
-       corners and 3.8 times slower at ff_hot (466 against 124 ns). Three recorded attempts with
-       a cross-coupled pair on the control split's loads brought ff_hot to 2.1 to 3.2 times, but
-       each raised agc_step overshoot_up, to 2.14 dB at ss_hot for the strongest, so the pair is
-       not built (design note 29, "AGC loop gain at 8 mVpp at the fast hot corner"). The spread
+       corners and 3.8 times slower at ff_hot (466 against 124 ns). Recorded attempts with a
+       cross-coupled pair on the control split's loads brought ff_hot to 2.1 to 3.2 times, but
+       each raised agc_step overshoot_up, to 2.14 dB at ss_hot for the strongest; with a
+       stronger detector fast bleed or a faster split the overshoot stayed near 1.9 dB at
+       ss_cold or grew. The pair is not built (design note 29, "AGC loop gain at 8 mVpp at the fast hot corner"). The spread
        is listed in signoff/pending as review:loop_speed.
      - gain_headroom (project row, at least 6 dB), agc_loop_8mv and agc_loop_200mv at every
        corner.
