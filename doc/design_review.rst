@@ -173,9 +173,9 @@ Two benches could pass a faulty circuit, and one recorded failure was missing fr
      - The bench drives minga_erramp into each clamp with vpk and vrp 0.2 V apart, and its vc
        drives the chain. range_db is the lower of the ranges at 10 MHz and 625 MHz. The maximum
        gain less the 28 dB needed at 8 mVpp is held to at least 6 dB (project row gain_headroom).
-     - gain_range at every corner. range_db is 73.5 dB at tt and 63.2 dB at ss_hot, and
-       gain_headroom 7.1 dB at ff_hot. At the crossing ff at 85 C and 1.62 V gain_headroom reads
-       4.85 dB, listed in signoff/pending (records:crossings).
+     - gain_range at every corner: range_db 46.0 to 50.2 dB and gain_headroom 8.8 to 16.2 dB
+       (CI run). At the crossing ff at 85 C and 1.62 V gain_headroom reads 6.33 dB (make
+       crossings).
    * - 3
      - The 10-sample Monte Carlo of agc_step at tt misses settle_up (494 ns) and overshoot_up
        (5.47 dB), and the down step of sample 8 never reaches 90 %, but signoff/pending did not
