@@ -1,0 +1,32 @@
+Minga detector attack and decay on a square wave of stepped level
+* ------------------------------------------------------------------------------
+* detector_step.sp  Detector attack and decay, for the model
+* ------------------------------------------------------------------------------
+.include detector_dut.inc
+
+* ---- Enable from power-down ----------------------------------------------------
+Ven    en     0      pwl(0 0 2n 0 2.1n {vdd})
+
+* ---- Square wave of two ones and two zeros, 60 ps edges --------------------------
+* The level steps at bit centres: 200 mVpp from 61.6 ns, 100 mVpp from 199.2 ns
+* and 300 mVpp from 336.8 ns.
+Vpol   pol    0      pulse(-1 1 0 60p 60p 1.54n 3.2n)
+Vamp   amp    0      pwl(0 0 61.6n 0 61.7n 0.1 199.2n 0.1 199.3n 0.05 336.8n 0.05 336.9n 0.15)
+Bdif   vdif   0      V = v(pol)*v(amp)
+
+.control
+tran 20p 420n
+let vd  = v(outp) - v(outn)
+let qp  = v(xpk.qp)
+let qn  = v(xpk.qn)
+let pkp = v(xpk.pkp)
+let pkn = v(xpk.pkn)
+let rst = v(xpk.rst)
+let vpk = v(vpk)
+let vrp = v(vrp)
+set wr_singlescale
+wrdata detector_step.dat vd qp qn pkp pkn vpk vrp rst
+.endc
+
+.include header.spice
+.end
