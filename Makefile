@@ -11,7 +11,7 @@ JOBS    ?= $(shell nproc)
 # as plain python3.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical test build check-stimulus layout extract layout-plots pytest signoff plots results \
+.PHONY: all typical test build model check-stimulus layout extract layout-plots pytest signoff plots results \
         records mc10 vref250 vref150 crossings clean
 
 all: typical
@@ -38,7 +38,16 @@ check-stimulus: $(VENV)/.installed
 	$(PYTHON) py/minga/stimulus.py --out build/stim
 	diff -r build/stim benches/stim
 
-build: check-stimulus tables sizing
+build: check-stimulus tables sizing model
+
+# ---- Behavioural model --------------------------------------------------------------
+MODEL := build/model/minga_agc.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/minga_agc.va
+	mkdir -p build/model
+	openvaf model/minga_agc.va -o $@
 
 # ---- Layout -----------------------------------------------------------------------
 LAYOUT_GDS := build/gds/minga_vga.gds build/gds/minga_post.gds

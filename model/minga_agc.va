@@ -55,7 +55,8 @@ module minga_agc(inp, inn, outp, outn, vref, en, vc, vss);
     parameter real sink_knee      = 0.05;                // V
     parameter real source_boost   = 1e-5  from [0:inf);  // A, recovery boost
     parameter real source_knee    = 0.1;                 // V
-    parameter real boost_width    = 0.015 from (0:inf);  // V
+    parameter real sink_width     = 0.05  from (0:inf);  // V
+    parameter real source_width   = 0.05  from (0:inf);  // V
     parameter real int_cap        = 11e-12 from (0:inf); // F
     parameter real zero_res       = 1.65e3 from [0:inf); // ohm
     parameter real clamp_lo       = 0.15;                // V, vz bottom
@@ -131,8 +132,8 @@ module minga_agc(inp, inn, outp, outn, vref, en, vc, vss);
         // ---- Integrator with its zero, boosts and clamps --------------------------
         // i_int charges vz, so vc rises while vpk lies below vrp.
         i_int = -int_gm * int_linear * tanh((error - int_offset) / int_linear)
-                - sink_boost * 0.5 * (1.0 + tanh((error - sink_knee) / boost_width))
-                + source_boost * 0.5 * (1.0 + tanh((-error - source_knee) / boost_width));
+                - sink_boost * pow(tanh(max(error - sink_knee, 0.0) / sink_width), 2)
+                + source_boost * pow(tanh(max(-error - source_knee, 0.0) / source_width), 2);
         i_int = (1.0 - reset) * i_int;
 
         // The top limit stops the charging current before the zero resistor,

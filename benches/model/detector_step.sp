@@ -15,7 +15,7 @@ Vamp   amp    0      pwl(0 0 61.6n 0 61.7n 0.1 199.2n 0.1 199.3n 0.05 336.8n 0.0
 Bdif   vdif   0      V = v(pol)*v(amp)
 
 .control
-tran 20p 420n
+tran 20p 600n
 let vd  = v(outp) - v(outn)
 let qp  = v(xpk.qp)
 let qn  = v(xpk.qn)

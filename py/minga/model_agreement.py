@@ -27,6 +27,7 @@ LEVELS = (("8mv", "acquire_8mv"), ("200mv", "acquire_200mv"))
 POLES = 5
 UI = measure.UI_PS * 1e-12
 T_STOP = 600e-9
+T_PRBS = 420e-9
 
 
 class FitError(Exception):
@@ -117,7 +118,7 @@ def fit_split_and_vga(stdout):
     return {"split_swing": abs(swing), "split_centre": centre,
             "split_width": width if swing > 0 else -width, "split_offset": offset,
             "vga_gain_max": gmax, "vga_balance": balance, "vga_slope": slope,
-            "vga_gain_floor": floor, "post_gain": post}, (vc, chain)
+            "vga_gain_floor": floor, "post_gain": post}
 
 
 def fit_chain_ac(stdout, path):
@@ -135,8 +136,7 @@ def fit_chain_ac(stdout, path):
     f3 = float(freq[below[0]])
     fhp = float(freq[low[-1]])
     return {"pole_hz": f3 / math.sqrt(2 ** (1 / POLES) - 1), "highpass_hz": fhp,
-            "out_cm": float(rest[0][2])}, {"vc_rest": float(rest[0][1]), "gain": passband,
-                                            "f3db_hz": f3}
+            "out_cm": float(rest[0][2])}
 
 
 def fit_outbuf(path):
@@ -221,22 +221,37 @@ def fit_detector_step(path, params, t_en):
     bleed = -float(slope)
 
     # Follower drop and slope, from the whole run of both hold capacitors
-    drops = params["follower_drop"] + np.linspace(-0.04, 0.04, 17)
-    slopes = np.linspace(0.02, 0.12, 21)
+    # The PRBS part, where the loop will hold the detector, counts as much as
+    # the rest of the run.
+    drops = params["follower_drop"] + np.linspace(-0.06, 0.06, 25)
+    slopes = np.linspace(0.02, 0.16, 29)
     drop, ut = np.meshgrid(drops, slopes)
     drop, ut = drop.ravel(), ut.ravel()
     holds = [np.full(drop.shape, at["pkp"][0]), np.full(drop.shape, at["pkn"][0])]
-    error = np.zeros(drop.shape)
+    whole, prbs = np.zeros(drop.shape), np.zeros(drop.shape)
+    counts = [0, 0]
     for index in range(len(grid)):
         for side, q in ((0, at["qp"][index]), (1, at["qn"][index])):
             # Exact over one step for the exponential attack, then the bleed
             argument = np.minimum((q - holds[side] - drop) / ut, 60.0)
             holds[side] = holds[side] + ut * np.log1p(dt * bleed * np.exp(argument) / ut) - dt * bleed
         if index % 20 == 0:
-            error += (0.5 * (holds[0] + holds[1]) - mean[index]) ** 2
-    best = int(np.argmin(error))
+            square = (0.5 * (holds[0] + holds[1]) - mean[index]) ** 2
+            whole += square
+            counts[0] += 1
+            if grid[index] > T_PRBS + 30e-9:
+                prbs += square
+                counts[1] += 1
+    if counts[1] == 0:
+        raise FitError("the detector run holds no settled PRBS part")
+    best = int(np.argmin(whole / counts[0] + prbs / counts[1]))
     return {"live_s": live, "pre_hz": pre_hz, "bleed_slew": bleed,
             "follower_drop": float(drop[best]), "follower_slope": float(ut[best])}
+
+
+def boost_shape(excess, knee, width):
+    """Zero up to the knee, then rising smoothly to one, as minga_agc.va has it."""
+    return np.tanh(np.maximum(excess - knee, 0.0) / width) ** 2
 
 
 def fit_integrator(folder):
@@ -259,9 +274,9 @@ def fit_integrator(folder):
         for side, sign in (("sink", 1.0), ("source", -1.0)):
             part = sign * error > 0
             best_side = None
-            for knee in np.linspace(0.0, 0.25, 51):
-                for width in (0.005, 0.01, 0.015, 0.02, 0.03, 0.04):
-                    shape = 0.5 * (1.0 + np.tanh((sign * error[part] - knee) / width))
+            for knee in np.linspace(0.0, 0.2, 41):
+                for width in np.linspace(0.01, 0.3, 30):
+                    shape = boost_shape(sign * error[part], knee, width)
                     amount = float(np.dot(shape, -sign * rest[part]) / max(np.dot(shape, shape), 1e-30))
                     amount = max(amount, 0.0)
                     residual = float(np.sum((-sign * amount * shape - rest[part]) ** 2))
@@ -287,7 +302,7 @@ def fit_integrator(folder):
     return {"int_gm": gm, "int_linear": linear, "int_offset": offset,
             "sink_boost": fit["sink"][3], "sink_knee": fit["sink"][1],
             "source_boost": fit["source"][3], "source_knee": fit["source"][1],
-            "boost_width": 0.5 * (fit["sink"][2] + fit["source"][2]),
+            "sink_width": fit["sink"][2], "source_width": fit["source"][2],
             "int_cap": cap, "zero_res": zero,
             "clamp_lo": vc_low + zero * sink_at_low, "clamp_hi": vc_high}
 
@@ -353,26 +368,29 @@ def acquire_figures(folder, name, options):
 
 # ---- Main -----------------------------------------------------------------------
 
-def fit_blocks(folder, header, netlist):
-    cpu = 0.0
-    stdout, spent = ngspice(block_deck("chain_gain.sp", folder, header, netlist), folder)
-    params, _ = fit_split_and_vga(stdout)
-    cpu += spent
-    stdout, spent = ngspice(block_deck("chain_ac.sp", folder, header, netlist), folder)
-    chain, rest = fit_chain_ac(stdout, Path(folder) / "chain_ac.dat")
-    params |= chain
-    cpu += spent
-    cpu += ngspice(block_deck("outbuf_limit.sp", folder, header, netlist), folder)[1]
-    params |= fit_outbuf(Path(folder) / "outbuf_limit.dat")
+def fit_detector(folder, header, netlist):
+    """Output common mode from the chain at rest, then the detector alone."""
+    stdout, cpu = ngspice(block_deck("chain_ac.sp", folder, header, netlist), folder)
+    params = fit_chain_ac(stdout, Path(folder) / "chain_ac.dat")
     detector = {"out_cm": params["out_cm"]}
     cpu += ngspice(block_deck("detector_dc.sp", folder, header, netlist, detector), folder)[1]
     params |= fit_preamp(Path(folder) / "detector_dc.dat", 0.2)
     cpu += ngspice(block_deck("detector_step.sp", folder, header, netlist, detector), folder)[1]
     params |= fit_detector_step(Path(folder) / "detector_step.dat", params, 2.05e-9)
+    return params, cpu
+
+
+def fit_blocks(folder, header, netlist):
+    params, cpu = fit_detector(folder, header, netlist)
+    stdout, spent = ngspice(block_deck("chain_gain.sp", folder, header, netlist), folder)
+    params |= fit_split_and_vga(stdout)
+    cpu += spent
+    cpu += ngspice(block_deck("outbuf_limit.sp", folder, header, netlist), folder)[1]
+    params |= fit_outbuf(Path(folder) / "outbuf_limit.dat")
     vrp = params["pre_cm"] + params["pre_swing"] * math.tanh(0.1 / params["pre_linear"]) - params["replica_drop"]
     cpu += ngspice(block_deck("integrator.sp", folder, header, netlist, {"vrp_level": vrp}), folder)[1]
     params |= fit_integrator(folder)
-    return params, rest, cpu
+    return params, cpu
 
 
 def main(argv=None):
@@ -383,6 +401,8 @@ def main(argv=None):
     parser.add_argument("--blocks-only", action="store_true",
                         help="fit and print the parameters, without the acquisition runs")
     parser.add_argument("--params-out", help="also write the fitted parameters, one 'name = value' a line")
+    parser.add_argument("--detector-only", action="store_true",
+                        help="fit the detector alone and print its decay and follower figures")
     args = parser.parse_args(argv)
     if not (args.dir and args.header and args.netlist):
         print("model_agreement: needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST", file=sys.stderr)
@@ -393,7 +413,13 @@ def main(argv=None):
     folder = Path(args.dir).resolve()
     header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
     try:
-        params, rest, cpu_blocks = fit_blocks(folder, header, netlist)
+        if args.detector_only:
+            params, _ = fit_detector(folder, header, netlist)
+            print(f"decay_v_us = {params['bleed_slew'] * 1e-6:.4g}")
+            print(f"follower_slope_mv = {params['follower_slope'] * 1e3:.4g}")
+            print(f"release_ns = {params['live_s'] * math.log(2) * 1e9:.4g}")
+            return 0
+        params, cpu_blocks = fit_blocks(folder, header, netlist)
         for key in sorted(params):
             print(f"# {key} = {params[key]:.6g}")
         print(f"fit_cpu_s = {cpu_blocks:.2f}")
