@@ -37,7 +37,7 @@ XMDn  fd   qn   pkn  vss  sky130_fd_pr__nfet_01v8 w=8    l=0.25
 XCHp  pkp  vss  sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5    $ 1.2 pF
 XCHn  pkn  vss  sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 XMBp  pkp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2.1  l=4.2
-+     ad=0.61 as=0.61 pd=4.8  ps=4.8                      $ 3.0 uA bleed at tt, 2.5 V/us
++     ad=0.61 as=0.61 pd=4.8  ps=4.8                      $ 3.0 uA bleed at tt, 2.2 V/us
 XMBn  pkn  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2.1  l=4.2
 +     ad=0.61 as=0.61 pd=4.8  ps=4.8
 

@@ -91,19 +91,21 @@ module minga_agc(inp, inn, outp, outn, vref, en, vc, vss);
         vga_gain = vga_gain_max / (1.0 + limexp((vdiff - vga_balance) / vga_slope)) + vga_gain_floor;
         chain_gain = gain_on * vga_gain * post_gain;
 
+        // ---- Soft limit of the output buffer ----------------------------------------
+        // The limit comes ahead of the offset loop and the poles, so that no
+        // state of the model swings further than the chain itself can.
+        y = out_limit * tanh(chain_gain * V(inp, inn) / out_limit);
+
+        // ---- Offset loop, a high-pass about the chain ---------------------------------
+        I(hp) <+ V(hp) - y + tau_hp * ddt(V(hp));
+
         // ---- Chain poles --------------------------------------------------------
-        I(x1) <+ V(x1) - chain_gain * V(inp, inn) + tau_pole * ddt(V(x1));
+        I(x1) <+ V(x1) - (y - V(hp)) + tau_pole * ddt(V(x1));
         I(x2) <+ V(x2) - V(x1) + tau_pole * ddt(V(x2));
         I(x3) <+ V(x3) - V(x2) + tau_pole * ddt(V(x3));
         I(x4) <+ V(x4) - V(x3) + tau_pole * ddt(V(x4));
         I(x5) <+ V(x5) - V(x4) + tau_pole * ddt(V(x5));
-
-        // ---- Offset loop, a high-pass about the chain ---------------------------------
-        I(hp) <+ V(hp) - V(x5) + tau_hp * ddt(V(hp));
-        y = V(x5) - V(hp);
-
-        // ---- Output buffer soft limit ---------------------------------------------
-        vout = out_limit * tanh(y / out_limit);
+        vout = V(x5);
         V(outp, vss) <+ out_cm + 0.5 * vout;
         V(outn, vss) <+ out_cm - 0.5 * vout;
 

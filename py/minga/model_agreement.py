@@ -60,9 +60,10 @@ def ngspice(deck, folder):
 def block_deck(name, folder, header, netlist, params=None):
     """A deck of benches/model with the run's cells, header and parameters."""
     text = (BLOCK_DECKS / name).read_text()
-    for include in re.findall(r"(?m)^\.include (\S+\.inc)$", text):
+    for include in re.findall(r"(?m)^\.include ([^/\s]+\.inc)$", text):
         body = (BLOCK_DECKS / include).read_text().replace(".include cells.spice", f'.include "{netlist}"')
         (Path(folder) / include).write_text(body)
+    text = re.sub(r"(?m)^\.include (\S+/\S+)$", lambda match: f'.include "{ROOT / match[1]}"', text)
     text = text.replace(".include cells.spice", f'.include "{netlist}"')
     lines = [f".param {key} = {value:.6g}" for key, value in (params or {}).items()]
     text = text.replace(".include header.spice", "\n".join(lines + [f'.include "{header}"']))
@@ -121,6 +122,13 @@ def fit_split_and_vga(stdout):
             "vga_gain_floor": floor, "post_gain": post}
 
 
+def crossing(freq, gain, index, level):
+    """Frequency where gain crosses level between index and index + 1, on log axes."""
+    x = np.log(freq[index:index + 2])
+    y = np.log(gain[index:index + 2])
+    return float(math.exp(x[0] + (math.log(level) - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
+
+
 def fit_chain_ac(stdout, path):
     rest = [line.split() for line in stdout.splitlines() if line.startswith("rest ")]
     if len(rest) != 1:
@@ -128,13 +136,13 @@ def fit_chain_ac(stdout, path):
     data = columns(path, 2)
     freq, gain = data[:, 0], data[:, 1]
     passband = float(np.interp(10e6, freq, gain))
-    high = freq > 10e6
-    below = np.nonzero(high & (gain < passband / math.sqrt(2)))[0]
-    low = np.nonzero((freq < 10e6) & (gain < passband / math.sqrt(2)))[0]
-    if len(below) == 0 or len(low) == 0:
+    level = passband / math.sqrt(2)
+    above = np.nonzero((freq > 10e6) & (gain < level))[0]
+    below = np.nonzero((freq < 10e6) & (gain < level))[0]
+    if len(above) == 0 or len(below) == 0 or above[0] == 0 or below[-1] + 1 >= len(freq):
         raise FitError("chain_ac.sp shows no -3 dB point above or below its passband")
-    f3 = float(freq[below[0]])
-    fhp = float(freq[low[-1]])
+    f3 = crossing(freq, gain, above[0] - 1, level)
+    fhp = crossing(freq, gain, below[-1], level)
     return {"pole_hz": f3 / math.sqrt(2 ** (1 / POLES) - 1), "highpass_hz": fhp,
             "out_cm": float(rest[0][2])}
 
@@ -171,8 +179,9 @@ def fit_preamp(path, vref):
 
 
 def lowpass(signal, dt, hertz):
-    alpha = 1.0 - math.exp(-2 * math.pi * hertz * dt)
-    out = np.empty_like(signal)
+    """signal through one pole at each of the frequencies, one column a frequency."""
+    alpha = 1.0 - np.exp(-2 * math.pi * np.asarray(hertz) * dt)
+    out = np.empty((len(signal), len(alpha)))
     out[0] = signal[0]
     for index in range(1, len(signal)):
         out[index] = out[index - 1] + alpha * (signal[index] - out[index - 1])
@@ -199,22 +208,19 @@ def fit_detector_step(path, params, t_en):
     # Preamplifier pole, from qp against its static transfer
     static = params["pre_cm"] + params["pre_swing"] * np.tanh(at["vd"] / params["pre_linear"])
     settled = grid > grid[0] + 30e-9
-    best = None
-    for hertz in np.geomspace(2e8, 2e10, 41):
-        error = float(np.mean((lowpass(static, dt, hertz)[settled] - at["qp"][settled]) ** 2))
-        if best is None or error < best[0]:
-            best = (error, hertz)
-    pre_hz = best[1]
+    candidates = np.geomspace(2e8, 2e10, 41)
+    error = np.mean((lowpass(static, dt, candidates)[settled] - at["qp"][settled, None]) ** 2, axis=0)
+    pre_hz = float(candidates[int(np.argmin(error))])
 
     # Bleed slew, from the fall after the step down of level
     mean = 0.5 * (at["pkp"] + at["pkn"])
     centres = np.arange(0.8e-9, time[-1], 1.6e-9)
     level = np.abs(np.interp(centres, time, vd))
-    falls = np.nonzero((centres[1:] > t_release) & (level[1:] < 0.75 * level[:-1]))[0]
+    falls = np.nonzero((centres[1:] > t_release) & (level[1:] < 0.25 * level[:-1]))[0]
     if len(falls) == 0:
         raise FitError("the detector run shows no step down of level")
     t_down = centres[falls[0]]
-    fall = (grid > t_down + 2e-9) & (grid < t_down + 12e-9)
+    fall = (grid > t_down + 2e-9) & (grid < t_down + 20e-9)
     slope = np.polyfit(grid[fall], mean[fall], 1)[0]
     if not slope < 0:
         raise FitError("the hold capacitors do not fall after the step down of level")
@@ -361,6 +367,16 @@ wrdata model_{level}.dat vout vc idd
     return f"model_{level}.sp", text
 
 
+def amplitude_error_db(pairs):
+    """The larger magnitude of model over transistor amplitude, in dB, over (model, transistor) pairs."""
+    if not pairs:
+        raise FitError("no amplitudes to compare")
+    for model, circuit in pairs:
+        if model is None or circuit is None or not (model > 0 and circuit > 0):
+            raise FitError("an amplitude is missing or not positive")
+    return max(abs(20 * math.log10(model / circuit)) for model, circuit in pairs)
+
+
 def acquire_figures(folder, name, options):
     args = measure.build_parser().parse_args(["acquire", name, "--dir", str(folder), *options])
     return {figure.name: figure.value for figure in measure.run(args)}
@@ -427,7 +443,7 @@ def main(argv=None):
             Path(args.params_out).write_text("".join(f"{key} = {params[key]:.8g}\n" for key in sorted(params)))
         if args.blocks_only:
             return 0
-        errors, cpu = [], {"model": 0.0, "transistor": 0.0}
+        pairs, cpu = [], {"model": 0.0, "transistor": 0.0}
         for level, bench in LEVELS:
             options = bench_post(bench)
             run_folder = folder / f"transistor_{level}"
@@ -441,10 +457,10 @@ def main(argv=None):
                 print(f"# {level} {name}: transistor {circuit[name]}, model {model[name]}")
             if circuit["vout_mvpp"] is None or model["vout_mvpp"] is None:
                 raise FitError(f"no regulated amplitude at {level}")
-            errors.append(abs(20 * math.log10(model["vout_mvpp"] / circuit["vout_mvpp"])))
+            pairs.append((model["vout_mvpp"], circuit["vout_mvpp"]))
             print(f"amp_model_{level}_mvpp = {model['vout_mvpp']:.4g}")
             print(f"amp_transistor_{level}_mvpp = {circuit['vout_mvpp']:.4g}")
-        print(f"amp_err_db = {max(errors):.4g}")
+        print(f"amp_err_db = {amplitude_error_db(pairs):.4g}")
         print(f"cpu_model_s = {cpu['model']:.3g}")
         print(f"cpu_transistor_s = {cpu['transistor']:.4g}")
         print(f"speed_ratio = {cpu['transistor'] / max(cpu['model'], 1e-3):.4g}")
