@@ -12,7 +12,7 @@ JOBS    ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all typical test build check-stimulus layout extract layout-plots pytest signoff plots results \
-        records mc10 vref250 vref150 crossings clean
+        records mc10 vref250 vref150 crossings model model-params eyes sweep clean
 
 all: typical
 
@@ -109,7 +109,41 @@ crossings: $(VENV)/.installed $(MERGED)
 	    --corner ss_cold,ff_hot_low,ss_cold_rlow,ff_hot_rhigh --samples 0 -j $(JOBS) \
 	    --out build/records/crossings
 
-records: mc10 vref250 vref150 crossings
+# ---- Records on the Verilog-A model -------------------------------------------------
+# The model's parameters are fitted from block runs at each corner (bench
+# model_params), and the long runs then go on the model alone. Both steps keep
+# to three ngspice runs at once, one thread each.
+MODEL_OSDI    := build/model/minga_agc.osdi
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_FIT     := build/records/model_params
+MODEL_PARAMS  := $(foreach corner,$(MODEL_CORNERS),$(MODEL_FIT)/spec/model_params/$(corner)/model.params)
+MODEL_JOBS    := 3
+comma         := ,
+empty         :=
+space         := $(empty) $(empty)
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/minga_agc.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model-params: $(MODEL_PARAMS)
+
+$(MODEL_PARAMS) &: $(VENV)/.installed $(MERGED) $(MODEL_OSDI) $(RECORDS) py/minga/model_agreement.py \
+                   $(wildcard benches/model/*) $(wildcard cells/*.spice)
+	$(SIGNOFF) sim $(RECORDS) model_params --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) \
+	    --samples 0 -j $(MODEL_JOBS) --out $(MODEL_FIT)
+
+# PRBS-15 eyes at 8 and 200 mVpp at tt, ss_cold and ff_hot
+eyes: $(MODEL_PARAMS)
+	$(PYTHON) py/minga/model_records.py eyes --params $(MODEL_FIT) --out build/records/eyes
+
+# Acquisition from 8 to 200 mVpp in 2 dB steps at tt
+sweep: $(MODEL_PARAMS)
+	$(PYTHON) py/minga/model_records.py sweep --params $(MODEL_FIT) --out build/records/sweep
+
+records: mc10 vref250 vref150 crossings eyes sweep
 
 clean:
 	rm -rf build
