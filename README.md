@@ -13,8 +13,9 @@ detector, with a matched replica driven at vref, keeps the regulated amplitude w
 after the bias comes up, so the output offset is removed within acquisition.
 
 This is the third cut on transistors. The VGA and the post amplifier are drawn, and every bench
-of the chain simulates their extraction. The other blocks are schematics, the Verilog-A model and the second
-circuit fault are not built yet, and the open rows are listed in `signoff/pending`.
+of the chain simulates their extraction. The other blocks are schematics. The Verilog-A model is a
+first cut whose agreement row is not yet a bench, the second circuit fault is not built yet, and the
+open rows are listed in `signoff/pending`.
 
 ```
  inp/inn  +-----+ a1 +-----+ a2 +-----+ a3 +-----+ a4 +--------+ outp/outn
@@ -39,7 +40,7 @@ circuit fault are not built yet, and the open rows are listed in `signoff/pendin
 | Measurement | `py/minga/measure.py`, tests in `tests/` | built |
 | Sizing tables and script | `py/minga/techsweep.py`, `py/minga/sizing.py` | built |
 | Layout of minga_vga and minga_post | `layout/core.py`, GDS in build/gds | DRC clean, LVS matched, extracted |
-| Verilog-A model | none yet | not built |
+| Verilog-A model | `model/minga_agc.va`, fitted by `py/minga/model_agreement.py` | first cut, records in doc/model_records.md |
 
 ## 2. Pins
 
@@ -160,6 +161,8 @@ records`).
 | acquire_vref150 at every corner | `vref150` | regulates at 140.7 to 162.3 mVpp, within 1.5 dB of 150 mVpp, with acquisition in 199.8 to 320.6 ns and at most 12.8 mV of edge peak |
 | crossings: ss_cold, ff at 85 C and 1.62 V, ss cold with low passives, ff hot with high passives | `crossings` | every row of bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and acquire_200mv met. Amplitude 193.8 to 209.9 mVpp, lowest ceiling 522 mVpp and least gain_headroom 6.33 dB (ff at 85 C and 1.62 V) |
 | 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt | `mc10` | every row met: acquire_8mv 188.0 to 211.9 mVpp with at most 9.6 mV of offset and acquisition in at most 363.9 ns, acquire_200mv 191.4 to 213.0 mVpp, agc_step settle_up 71.0 to 105.9 ns, overshoot_up 0.05 to 1.42 dB, settle_down 156.6 to 187.6 ns |
+| PRBS-15 eyes on the model at 8 and 200 mVpp, tt, ss_cold and ff_hot, one whole period from 1.0 us (model) | `eyes` | no bit errors. At 8 mVpp the eye height is 171.7 to 180.0 mV, the width 766 to 776 ps and DDJ 0.030 to 0.042 UI. At 200 mVpp DDJ is 0.188 UI at tt and 0.254 UI at ss_cold, over the 0.15 UI of the DDJ rows, and 0.061 UI at ff_hot, with heights of 137.6 to 161.5 mV. An output offset of 16 to 65 mV taken up by the model's offset high-pass at start-up decays through the window (doc/model_records.md) |
+| Acquisition sweep on the model at tt, PRBS-7 from 8 to 200 mVpp in 2 dB steps (model) | `sweep` | every level met: 179.3 mVpp at every level, with acquisition in 183.4 to 218.0 ns (doc/model_records.md) |
 
 ## 4. Layout
 
@@ -206,7 +209,9 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `make extract` | extracts both cells with Magic through their own configurations and merges parallel fingers into build/merged, which the benches of minga.toml simulate |
 | `make layout-plots` | redraws the layout pictures in doc/plots from the GDS |
 | `make plots` | redraws the PNG files in doc/plots from the typical runs |
-| `make -k records` | the recorded runs outside CI (mc10, vref250, vref150, crossings), configured in mk/records.toml. A run with a missed figure exits non-zero, hence -k |
+| `make -k records` | the recorded runs outside CI (mc10, vref250, vref150, crossings, eyes, sweep), configured in mk/records.toml. A run with a missed figure exits non-zero, hence -k |
+| `make model-params` | compiles the Verilog-A model and fits its parameters from block runs at tt, ss_cold and ff_hot (bench model_params), for `make eyes` and `make sweep` |
+| `make eyes`, `make sweep` | the PRBS-15 eyes and the acquisition sweep on the model, written to doc/model_records.md and doc/plots |
 
 `.ci/run` installs what it needs and calls `make test`. The whole CI run on a clean clone with an
 empty HOME took 28 min 18 s on this machine (8 cores), of which the spec check of `signoff run
