@@ -617,3 +617,33 @@ size met both. The pair is not built. A loop gain that
 follows the gain curve's slope would need the split shaped to the VGA's law over the whole swing,
 or the post amplifiers' gain restored at the fast hot corner, and neither is built; the spread is
 listed in signoff/pending as loop-speed.
+
+30. Regulated level of the model's detector
+-------------------------------------------
+
+The first model regulated at 179.3 mVpp at tt against 195.1 mVpp for the circuit (acquire_8mv,
+extracted core), 0.74 dB apart. Two faults of the fit caused it. The integrator's overload and
+recovery boosts were fitted as tanh steps, whose tails reached the balance point and sank 0.49 uA
+there, about 9 mV of offset through the integrator's 52 uS. The boosts are now zero up to a fitted
+knee and rise as the square of a tanh beyond it. Then the model read 201.3 mVpp, and 0.27 to
+0.52 dB from the circuit over the five corners (model_agreement).
+
+Run on the circuit's own regulated output, the model's detector read 4.4 mV above its replica where
+the circuit balances 3.2 mV above, so the follower law mattered next. The followers sit near weak
+inversion, and a pure exponential law charges harder on brief peaks than the real devices do. The
+bleed was also read from a step of 200 to 100 mVpp, during which the followers still conducted, so
+it read 1.74 V/us at tt in place of 2.16 V/us. The detector run now steps to no signal for the
+bleed and ends with 180 ns of PRBS-7 at 200 mVpp, and the follower's drop and slope are fitted
+with that part weighted as much as the rest of the run. model_agreement then reads 0.06 to
+0.58 dB over the five corners, worst at ss_hot, where the circuit regulates 200 mVpp input at
+213.8 mVpp and 8 mVpp at 197.1 mVpp, a dependence on level that the model does not carry.
+
+31. Start-up swing inside the model
+-----------------------------------
+
+The first model limited only its output. At maximum gain after en rises, its chain poles swung
+about 10 V, and the offset loop's high-pass took in the imbalance of the first bits. PRBS-15 from
+its all-ones seed starts with 15 ones, so the 200 mVpp eyes carried 16 to 65 mV of offset that
+decayed through the whole window, and DDJ read 0.188 UI at tt and 0.254 UI at ss_cold (make eyes).
+The transistor chain clips in every stage. The model's soft limit now stands ahead of the
+high-pass and the poles, so no state of the model swings further than the chain's own ceiling.

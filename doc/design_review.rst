@@ -282,3 +282,69 @@ of the loop blocks with the VGA and post amplifiers extracted, unless a note say
        notes 23 and 24).
      - edge_peak_200mv (project row, at most 20 mV) at every corner on the extracted core, 1.1
        to 5.0 mV (CI run).
+
+5. Model, records and datasheet
+-------------------------------
+
+The parts that bring the behavioural model were read against the specification before they were
+built. The table gives each case that could make the model or its records wrong, with the part as
+built and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 34 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 1
+     - A model whose parameters are typed in agrees with the circuit it was typed from, and goes on
+       agreeing after the circuit changes.
+     - high
+     - model_agreement fits every parameter of model/minga_agc.va from block runs of the cells at
+       the same corner (the split and VGA gain against vc, the chain's AC response at maximum gain,
+       the PA3 and OUTBUF transfer, the detector's DC transfer and a stepped run of the detector
+       alone with the integrator on it, and the integrator's current, impedance and clamps), then
+       runs the model and the whole circuit on the same PRBS-7 from en rising.
+     - model_agreement (locked row, at most 0.8 dB) at every corner. pytest cases recover known
+       parameters from synthetic block runs and fail on missing or reversed ones.
+   * - 2
+     - A pure exponential follower law and a bleed read while the followers still conduct put the
+       model's regulated level 0.74 dB under the circuit's at tt.
+     - high
+     - The detector run steps to no signal for the bleed and ends with PRBS-7, on which the
+       follower is fitted, and the integrator's boosts are zero at balance (design note 30,
+       "Regulated level of the model's detector").
+     - model_agreement at every corner.
+   * - 3
+     - The model's chain swings about 10 V at start-up, and its offset high-pass stores the first
+       bits of PRBS-15 as offset, so the 200 mVpp eyes fail DDJ for a reason the chain does not
+       have.
+     - medium
+     - The soft limit stands ahead of the high-pass and the poles (design note 31, "Start-up swing
+       inside the model").
+     - make eyes (README, recorded runs).
+   * - 4
+     - A slip in the detector that moves a fitted figure of the model is caught by no row, because
+       the model follows the slip and still agrees.
+     - medium
+     - detector_fit prints the decay of the hold capacitors as the model fits it, with a row of at
+       least 0.3 V/us, the rate that empties a 20 dB fall's 45 mV within 150 ns. The planted fault
+       hold_cap_decade_large draws both hold capacitors ten times too large.
+     - detector_decay (project row) at every corner, and the fault, which CI plants.
+   * - 5
+     - Records too long for CI run on the model with parameters that nobody refits, so they drift
+       from the circuit.
+     - medium
+     - make eyes and make sweep read the parameters that the bench model_params fits at tt, ss_cold
+       and ff_hot from the current cells, and refit whenever the cells, the model or the fit
+       change.
+     - make eyes, make sweep (README, recorded runs).
+   * - 6
+     - A datasheet figure that does not say where it comes from cannot be checked against the runs.
+     - low
+     - doc/datasheet.rst marks every figure model, schematic or extracted and names its bench and
+       corner or make target.
+     - The datasheet's tables, written by make results from the CI report.

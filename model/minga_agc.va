@@ -35,7 +35,8 @@ module minga_agc(inp, inn, outp, outn, vref, en, vc, vss);
     parameter real out_cm         = 1.2;                 // V
 
     // ---- Bias start-up ---------------------------------------------------------
-    parameter real live_s         = 30e-9 from (0:inf);  // s, en to live bias
+    parameter real live_s         = 100e-9 from (0:inf); // s, lag from en
+    parameter real bias_level     = 0.4   from (0:1);    // lag level where the chain's bias is live
 
     // ---- Detector preamplifier and replica -------------------------------------
     parameter real pre_cm         = 1.07;                // V, qp at zero input
@@ -80,10 +81,11 @@ module minga_agc(inp, inn, outp, outn, vref, en, vc, vss);
         tau_pre  = 1.0 / (`M_TWO_PI * pre_hz);
 
         // ---- Enable and bias -----------------------------------------------------
-        // The detector and integrator stay in reset until the bias is half up.
+        // The chain's bias comes up first. The detector and integrator stay in
+        // reset until the lag from en reaches half.
         enabled = 0.5 * (1.0 + tanh((V(en, vss) - 0.9) / 0.05));
         I(live) <+ V(live) - enabled + live_s * ddt(V(live));
-        gain_on = V(live);
+        gain_on = 0.5 * (1.0 + tanh((V(live) - bias_level) / 0.02));
         reset   = 0.5 * (1.0 - tanh((V(live) - 0.5) / 0.02));
 
         // ---- Control split and VGA gain ----------------------------------------

@@ -111,7 +111,7 @@ def test_preamp_and_replica(tmp_path):
     assert replica == pytest.approx(0.47, abs=1e-3)
 
 
-def detector_run(tmp_path, bleed=2e6, drop=0.7, slope=0.04, release=75e-9):
+def detector_run(tmp_path, bleed=2e6, drop=0.7, slope=0.04, release=75e-9, bias_time=40e-9):
     """A square wave stopped at 199.2 ns, followed by the detector equations."""
     dt = 5e-12
     time = np.arange(0, 260e-9, dt)
@@ -129,9 +129,10 @@ def detector_run(tmp_path, bleed=2e6, drop=0.7, slope=0.04, release=75e-9):
             argument = min((q - previous - drop) / slope, 60.0)
             holds[side, index] = previous + slope * math.log1p(dt * bleed * math.exp(argument) / slope) - dt * bleed
     rst = np.where(time < release, 1.8, 0.0)
+    bias = np.where(time < bias_time, 0.0, 0.117)
     path = tmp_path / "detector_step.dat"
     mean = holds.mean(axis=0)
-    write_single(path, time, vd, qp, qn, holds[0], holds[1], mean, mean, rst)
+    write_single(path, time, vd, qp, qn, holds[0], holds[1], mean, mean, rst, bias)
     return path
 
 
@@ -143,6 +144,7 @@ def test_detector_step_recovered(tmp_path, monkeypatch):
     assert result["follower_slope"] == pytest.approx(0.04, abs=0.006)
     assert result["follower_drop"] == pytest.approx(0.7, abs=0.006)
     assert result["live_s"] * math.log(2) == pytest.approx(75e-9 - 2.05e-9, rel=0.01)
+    assert result["bias_level"] == pytest.approx(1 - math.exp(-(40e-9 - 2.05e-9) / result["live_s"]), rel=0.01)
 
 
 def test_detector_step_bleed_tenfold(tmp_path, monkeypatch):
@@ -150,6 +152,13 @@ def test_detector_step_bleed_tenfold(tmp_path, monkeypatch):
     params = {"pre_cm": 1.05, "pre_swing": 0.25, "pre_linear": 0.12, "follower_drop": 0.7}
     result = fit.fit_detector_step(detector_run(tmp_path, bleed=0.2e6), params, 2.05e-9)
     assert result["bleed_slew"] == pytest.approx(0.2e6, rel=0.1)
+
+
+def test_detector_bias_after_release_fails(tmp_path):
+    path = detector_run(tmp_path, bias_time=100e-9)
+    with pytest.raises(fit.FitError):
+        fit.fit_detector_step(path, {"pre_cm": 1.05, "pre_swing": 0.25, "pre_linear": 0.12,
+                                     "follower_drop": 0.7}, 2.05e-9)
 
 
 def test_detector_never_released_fails(tmp_path):

@@ -27,8 +27,9 @@ let pkn = v(xpk.pkn)
 let rst = v(xpk.rst)
 let vpk = v(vpk)
 let vrp = v(vrp)
+let ib  = v(xbias.nrs)
 set wr_singlescale
-wrdata detector_step.dat vd qp qn pkp pkn vpk vrp rst
+wrdata detector_step.dat vd qp qn pkp pkn vpk vrp rst ib
 .endc
 
 .include header.spice

@@ -189,15 +189,21 @@ def lowpass(signal, dt, hertz):
 
 
 def fit_detector_step(path, params, t_en):
-    data = columns(path, 9)
+    data = columns(path, 10)
     time = data[:, 0]
-    vd, qp, qn, pkp, pkn, rst = (data[:, k] for k in (1, 2, 3, 4, 5, 8))
+    vd, qp, qn, pkp, pkn, rst, bias = (data[:, k] for k in (1, 2, 3, 4, 5, 8, 9))
     vdd = float(rst.max())
     released = np.nonzero((time > t_en) & (rst < vdd / 2))[0]
     if len(released) == 0:
         raise FitError("the detector's reset never released")
     t_release = float(time[released[0]])
     live = (t_release - t_en) / math.log(2)
+
+    # Bias live at half its final monitor voltage, read on the same lag
+    risen = np.nonzero((time > t_en) & (bias > 0.5 * bias[-1]))[0]
+    if len(risen) == 0 or not bias[-1] > 0 or time[risen[0]] >= t_release:
+        raise FitError("the bias monitor does not come up before the detector's release")
+    bias_level = 1.0 - math.exp(-(float(time[risen[0]]) - t_en) / live)
 
     # Uniform grid from the release on
     dt = 5e-12
@@ -251,7 +257,7 @@ def fit_detector_step(path, params, t_en):
     if counts[1] == 0:
         raise FitError("the detector run holds no settled PRBS part")
     best = int(np.argmin(whole / counts[0] + prbs / counts[1]))
-    return {"live_s": live, "pre_hz": pre_hz, "bleed_slew": bleed,
+    return {"live_s": live, "bias_level": bias_level, "pre_hz": pre_hz, "bleed_slew": bleed,
             "follower_drop": float(drop[best]), "follower_slope": float(ut[best])}
 
 
@@ -453,13 +459,15 @@ def main(argv=None):
             cpu["model"] += ngspice(model_deck(level, params, header), folder)[1]
             clamps = ["--vc-lo", f"{params['clamp_lo']:.6g}", "--vc-hi", f"{params['clamp_hi']:.6g}"]
             model = acquire_figures(folder, f"model_{level}.dat", ["--t-end-ns", f"{T_STOP * 1e9:g}"] + clamps)
-            for name in ("vout_mvpp", "acquire_ns", "ddj_ui"):
-                print(f"# {level} {name}: transistor {circuit[name]}, model {model[name]}")
+            print(f"# {level} ddj_ui: transistor {circuit['ddj_ui']}, model {model['ddj_ui']}")
             if circuit["vout_mvpp"] is None or model["vout_mvpp"] is None:
                 raise FitError(f"no regulated amplitude at {level}")
             pairs.append((model["vout_mvpp"], circuit["vout_mvpp"]))
             print(f"amp_model_{level}_mvpp = {model['vout_mvpp']:.4g}")
             print(f"amp_transistor_{level}_mvpp = {circuit['vout_mvpp']:.4g}")
+            for source, figures in (("model", model), ("transistor", circuit)):
+                if figures["acquire_ns"] is not None:
+                    print(f"acquire_{source}_{level}_ns = {figures['acquire_ns']:.4g}")
         print(f"amp_err_db = {amplitude_error_db(pairs):.4g}")
         print(f"cpu_model_s = {cpu['model']:.3g}")
         print(f"cpu_transistor_s = {cpu['transistor']:.4g}")

@@ -39,26 +39,22 @@ The table below gives the figures of every eye run.
 
 | corner | input (mVpp) | eye height (mV) | eye width (ps) | DDJ (UI) | amplitude (mVpp) | acquisition (ns) | offset at 1.0 us (mV) | bit errors | state |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8 | 171.7 | 770 | 0.0372 | 179.4 | 215.9 | 3.6 | 0 of 32767 | met |
-| ss_cold | 8 | 180.0 | 766 | 0.0421 | 192.2 | 273.0 | 5.2 | 0 of 32767 | met |
-| ff_hot | 8 | 174.6 | 776 | 0.0304 | 178.6 | 413.5 | 1.8 | 0 of 32767 | met |
-| tt | 200 | 137.6 | 649 | 0.1882 | 181.4 | 861.3 | 48.9 | 0 of 32767 | **missed**: DDJ 0.1882 UI, over 0.15 |
-| ss_cold | 200 | 145.1 | 597 | 0.2543 | 195.8 | 861.4 | 64.8 | 0 of 32767 | **missed**: DDJ 0.2543 UI, over 0.15 |
-| ff_hot | 200 | 161.5 | 751 | 0.0609 | 178.9 | 860.9 | 16.4 | 0 of 32767 | met |
+| tt | 8 | 189.8 | 771 | 0.0362 | 197.1 | 251.9 | 3.7 | 0 of 32767 | met |
+| ss_cold | 8 | 197.1 | 766 | 0.0420 | 208.5 | 284.0 | 5.5 | 0 of 32767 | met |
+| ff_hot | 8 | 191.0 | 776 | 0.0305 | 195.4 | 431.5 | 2.0 | 0 of 32767 | met |
+| tt | 200 | 187.5 | 768 | 0.0396 | 197.1 | 198.0 | 5.7 | 0 of 32767 | met |
+| ss_cold | 200 | 193.1 | 762 | 0.0478 | 208.5 | 381.0 | 8.9 | 0 of 32767 | met |
+| ff_hot | 200 | 189.1 | 774 | 0.0325 | 195.4 | 210.9 | 3.3 | 0 of 32767 | met |
 <!-- model_records.py eyes: end -->
 
 ![PRBS-15 eyes on the model](plots/model_eyes.png)
 
-At 200 mVpp the eye runs carry an output offset at the start of the window (16 to 65 mV in the
-table), and its decay through the window sets their DDJ. The model's chain is linear up to the
-output limit, so in the first nanoseconds after en rises, at maximum gain, its last pole swings
-about 10 V, and the offset high-pass (highpass_hz, 20 to 50 kHz in these fits) takes up the
-imbalance of the first bits. PRBS-15 from its all-ones seed begins with 15 ones. The offset then
-decays with the high-pass time constant of 3.2 to 8 us. The transistor chain limits in every stage
-and runs its offset loops fast for about 300 ns after the bias comes up, but PRBS-15 has not been
-run on the transistors, so the DDJ misses at 200 mVpp stand as model figures. The same offset makes
-measure.py's 8-bit envelope read the long runs of equal bits as out of band, which is why
-acquisition at 200 mVpp reads about 861 ns at every corner.
+The model holds no device offsets, so the output offset at 1.0 us comes from the offset loop's
+high-pass (highpass_hz, 20 to 50 kHz in these fits), which takes up the imbalance of the first bits.
+PRBS-15 from its all-ones seed begins with 15 ones. The model's soft limit stands ahead of the
+high-pass, so the chain's swing at maximum gain after en rises stays within the output ceiling.
+Before that, the 200 mVpp eyes carried 16 to 65 mV of offset and missed DDJ (design note 31).
+PRBS-15 has not been run on the transistors, so these eyes are model figures only.
 
 ## 2. Acquisition sweep
 
@@ -73,21 +69,21 @@ The table below gives the figures at every input level.
 
 | input (mVpp) | vout_mvpp | acquire_ns | ddj_ui | state |
 |---|---|---|---|---|
-| 8.00 | 179.3 | 218.0 | 0.0008 | met |
-| 10.07 | 179.3 | 207.9 | 0.0007 | met |
-| 12.68 | 179.3 | 198.7 | 0.0006 | met |
-| 15.96 | 179.3 | 190.6 | 0.0005 | met |
-| 20.10 | 179.3 | 186.1 | 0.0005 | met |
-| 25.30 | 179.3 | 183.8 | 0.0005 | met |
-| 31.85 | 179.3 | 183.4 | 0.0007 | met |
-| 40.09 | 179.3 | 183.9 | 0.0009 | met |
-| 50.48 | 179.3 | 185.9 | 0.0011 | met |
-| 63.55 | 179.3 | 188.0 | 0.0014 | met |
-| 80.00 | 179.3 | 189.2 | 0.0018 | met |
-| 100.71 | 179.3 | 189.7 | 0.0023 | met |
-| 126.79 | 179.3 | 190.6 | 0.0030 | met |
-| 159.62 | 179.3 | 192.2 | 0.0038 | met |
-| 200.00 | 179.3 | 193.8 | 0.0048 | met |
+| 8.00 | 197.3 | 211.3 | 0.0009 | met |
+| 10.07 | 197.2 | 208.0 | 0.0008 | met |
+| 12.68 | 197.2 | 206.4 | 0.0008 | met |
+| 15.96 | 197.2 | 182.6 | 0.0007 | met |
+| 20.10 | 197.1 | 181.8 | 0.0007 | met |
+| 25.30 | 197.1 | 182.7 | 0.0006 | met |
+| 31.85 | 197.1 | 183.7 | 0.0006 | met |
+| 40.09 | 197.1 | 185.4 | 0.0005 | met |
+| 50.48 | 197.1 | 187.2 | 0.0005 | met |
+| 63.55 | 197.1 | 189.4 | 0.0011 | met |
+| 80.00 | 197.1 | 191.2 | 0.0006 | met |
+| 100.71 | 197.1 | 193.3 | 0.0006 | met |
+| 126.79 | 197.1 | 195.2 | 0.0007 | met |
+| 159.62 | 197.1 | 197.4 | 0.0008 | met |
+| 200.00 | 197.1 | 199.9 | 0.0008 | met |
 <!-- model_records.py sweep: end -->
 
 ![Acquisition sweep on the model](plots/model_sweep.png)
