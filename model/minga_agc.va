@@ -42,7 +42,7 @@ module minga_agc(inp, inn, outp, outn, vref, en, vc, vss);
     parameter real pre_cm         = 1.07;                // V, qp at zero input
     parameter real pre_swing      = 0.25  from (0:inf);  // V, qp above pre_cm at full steer
     parameter real pre_linear     = 0.1   from (0:inf);  // V, input scale of the steer
-    parameter real pre_hz         = 1e9   from (0:inf);
+    parameter real pre_hz         = 1e9   from (0:inf);  // Hz
     parameter real follower_drop  = 0.69;                // V, qp - pkp at the bleed current
     parameter real follower_slope = 0.05  from (0:inf);  // V, n Ut of the follower
     parameter real bleed_slew     = 2.5e6 from (0:inf);  // V/s, bleed on the hold capacitor
@@ -71,7 +71,7 @@ module minga_agc(inp, inn, outp, outn, vref, en, vc, vss);
     real tau_pole, tau_hp, tau_pre;
     real enabled, reset, gain_on;
     real vdiff, vga_gain, chain_gain, y, vout;
-    real steer_p, steer_n, steer_r, rp, vpk, vrp, error;
+    real steer_p, steer_n, steer_r, vpk, vrp, error;
     real attack_p, attack_n, bleed_p, bleed_n;
     real i_int, i_up, i_down, i_clamp;
 

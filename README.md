@@ -13,9 +13,10 @@ detector, with a matched replica driven at vref, keeps the regulated amplitude w
 after the bias comes up, so the output offset is removed within acquisition.
 
 This is the third cut on transistors. The VGA and the post amplifier are drawn, and every bench
-of the chain simulates their extraction. The other blocks are schematics. The Verilog-A model is a
-first cut whose agreement row is not yet a bench, the second circuit fault is not built yet, and the
-open rows are listed in `signoff/pending`.
+of the chain simulates their extraction. The other blocks are schematics. A Verilog-A model, whose
+parameters are fitted at each corner from block runs of the cells, regulates within 0.6 dB of the
+transistors and runs about 80 times faster (model_agreement, CI run). It carries the PRBS-15 eyes and
+the acquisition sweep. The open items are listed in `signoff/pending`.
 
 ```
  inp/inn  +-----+ a1 +-----+ a2 +-----+ a3 +-----+ a4 +--------+ outp/outn
@@ -40,7 +41,7 @@ open rows are listed in `signoff/pending`.
 | Measurement | `py/minga/measure.py`, tests in `tests/` | built |
 | Sizing tables and script | `py/minga/techsweep.py`, `py/minga/sizing.py` | built |
 | Layout of minga_vga and minga_post | `layout/core.py`, GDS in build/gds | DRC clean, LVS matched, extracted |
-| Verilog-A model | `model/minga_agc.va`, fitted by `py/minga/model_agreement.py` | first cut, records in doc/model_records.md |
+| Verilog-A model | `model/minga_agc.va`, fitted from block runs (`benches/model/`) by `py/minga/model_agreement.py` | built, agreement met at every corner, records in doc/model_records.md |
 
 ## 2. Pins
 
@@ -140,11 +141,10 @@ Each bench's runs took the seconds below, one thread a run, read from the times 
 | all | | 190 | 12671 |
 <!-- results.py: end -->
 
-One locked row is open: model_agreement waits for the Verilog-A model. `signoff/pending` lists it
-with the other unbuilt parts, with the spread of loop speed at ff_hot (review:loop_speed: the AGC
-loop at 8 mVpp settles 3.8 times slower than at 200 mVpp there, both rows met; design note 29,
-"AGC loop gain at 8 mVpp at the fast hot corner") and with the recorded runs below that miss a
-figure. `doc/design_notes.rst` gives each design failure with its cause and fix.
+Every locked row is met at every corner. `signoff/pending` lists the spread of loop speed at ff_hot
+(review:loop_speed: the AGC loop at 8 mVpp settles 3.8 times slower than at 200 mVpp there, both rows
+met; design note 29, "AGC loop gain at 8 mVpp at the fast hot corner") and the recorded runs below
+that miss a figure. `doc/design_notes.rst` gives each design failure with its cause and fix.
 
 The figure below shows the typical acquisition at 8 and 200 mVpp and the eye at 8 mVpp (`make
 plots`, acquire_8mv and acquire_200mv at tt, with the design of the CI run).
