@@ -161,8 +161,8 @@ records`).
 | acquire_vref150 at every corner | `vref150` | regulates at 140.7 to 162.3 mVpp, within 1.5 dB of 150 mVpp, with acquisition in 199.8 to 320.6 ns and at most 12.8 mV of edge peak |
 | crossings: ss_cold, ff at 85 C and 1.62 V, ss cold with low passives, ff hot with high passives | `crossings` | every row of bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and acquire_200mv met. Amplitude 193.8 to 209.9 mVpp, lowest ceiling 522 mVpp and least gain_headroom 6.33 dB (ff at 85 C and 1.62 V) |
 | 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt | `mc10` | every row met: acquire_8mv 188.0 to 211.9 mVpp with at most 9.6 mV of offset and acquisition in at most 363.9 ns, acquire_200mv 191.4 to 213.0 mVpp, agc_step settle_up 71.0 to 105.9 ns, overshoot_up 0.05 to 1.42 dB, settle_down 156.6 to 187.6 ns |
-| PRBS-15 eyes on the model at 8 and 200 mVpp, tt, ss_cold and ff_hot, one whole period from 1.0 us (model) | `eyes` | no bit errors. At 8 mVpp the eye height is 171.7 to 180.0 mV, the width 766 to 776 ps and DDJ 0.030 to 0.042 UI. At 200 mVpp DDJ is 0.188 UI at tt and 0.254 UI at ss_cold, over the 0.15 UI of the DDJ rows, and 0.061 UI at ff_hot, with heights of 137.6 to 161.5 mV. An output offset of 16 to 65 mV taken up by the model's offset high-pass at start-up decays through the window (doc/model_records.md) |
-| Acquisition sweep on the model at tt, PRBS-7 from 8 to 200 mVpp in 2 dB steps (model) | `sweep` | every level met: 179.3 mVpp at every level, with acquisition in 183.4 to 218.0 ns (doc/model_records.md) |
+| PRBS-15 eyes on the model at 8 and 200 mVpp, tt, ss_cold and ff_hot, one whole period from 1.0 us (model) | `eyes` | every figure met, no bit errors. Eye height 188.3 to 196.7 mV, width 764 to 775 ps, DDJ 0.031 to 0.045 UI, amplitude 195.4 to 208.5 mVpp, acquisition 188.5 to 334.2 ns (doc/model_records.md) |
+| Acquisition sweep on the model at tt, PRBS-7 from 8 to 200 mVpp in 2 dB steps (model) | `sweep` | every level met: 196.5 mVpp at every level, with acquisition in 179.7 to 204.9 ns. The transistors acquire more slowly, 310.3 and 311.9 ns at 8 and 200 mVpp at tt (model_agreement) (doc/model_records.md) |
 
 ## 4. Layout
 
