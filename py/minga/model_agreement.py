@@ -339,18 +339,18 @@ def transistor_deck(bench, netlist, header):
     return f"{bench}.sp", f'{title}\n.include "{netlist}"\n{body}'
 
 
-def model_deck(level, params, header):
+def model_deck(title, source, params, header, stop, output, vref=0.2):
+    """A deck of the model on a stimulus file, from en rising, into the bench load."""
     values = " ".join(f"{key}={value:.8g}" for key, value in sorted(params.items()))
     values = "\n+ ".join(re.findall(r"(?:\S+\s*){1,4}", values))
-    stimulus = (BENCHES / "stim" / f"prbs7_{level}.inc").resolve()
-    text = f"""Minga model, acquisition of PRBS-7 at {level}
+    return f"""Minga model, {title}
 .control
 pre_osdi {OSDI}
 .endc
-.include "{stimulus}"
+.include "{source}"
 Rsp    sp     inp    50
 Rsn    sn     inn    50
-Vref   vref   0      0.2
+Vref   vref   0      {vref}
 Ven    en     0      pwl(0 0 2n 0 2.1n {{vdd}})
 Nagc   inp inn outp outn vref en vctl 0  minga_model
 .model minga_model minga_agc
@@ -359,18 +359,17 @@ Rterm  outp   outn   100
 Clp    outp   0      100f
 Cln    outn   0      100f
 .control
-tran 50p {T_STOP * 1e9:g}n
+tran 50p {stop * 1e9:g}n
 let vout = v(outp) - v(outn)
 let vc   = v(vctl)
 let idd  = 0*vout
 set wr_singlescale
 set wr_vecnames
-wrdata model_{level}.dat vout vc idd
+wrdata {output} vout vc idd
 .endc
 .include "{header}"
 .end
 """
-    return f"model_{level}.sp", text
 
 
 def amplitude_error_db(pairs):
@@ -456,7 +455,10 @@ def main(argv=None):
             run_folder.mkdir(exist_ok=True)
             cpu["transistor"] += ngspice(transistor_deck(bench, netlist, header), run_folder)[1]
             circuit = acquire_figures(run_folder, "acquire.dat", options)
-            cpu["model"] += ngspice(model_deck(level, params, header), folder)[1]
+            stimulus = (BENCHES / "stim" / f"prbs7_{level}.inc").resolve()
+            deck = model_deck(f"acquisition of PRBS-7 at {level}", stimulus, params, header, T_STOP,
+                              f"model_{level}.dat")
+            cpu["model"] += ngspice((f"model_{level}.sp", deck), folder)[1]
             clamps = ["--vc-lo", f"{params['clamp_lo']:.6g}", "--vc-hi", f"{params['clamp_hi']:.6g}"]
             model = acquire_figures(folder, f"model_{level}.dat", ["--t-end-ns", f"{T_STOP * 1e9:g}"] + clamps)
             print(f"# {level} ddj_ui: transistor {circuit['ddj_ui']}, model {model['ddj_ui']}")

@@ -28,7 +28,6 @@ PLOTS = ROOT / "doc" / "plots"
 UI = measure.UI_PS * 1e-12
 JOBS = 3
 VREF = 0.2
-TRAN_STEP = 50e-12
 
 # ---- Eyes ---------------------------------------------------------------------
 EYE_CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -102,39 +101,6 @@ def sweep_levels():
 
 # ---- Model runs -------------------------------------------------------------------
 
-def model_deck(title, source, params, header, stop, output):
-    """A model deck loaded and instantiated as model_agreement.py does."""
-    values = " ".join(f"{key}={value:.8g}" for key, value in sorted(params.items()))
-    values = "\n+ ".join(re.findall(r"(?:\S+\s*){1,4}", values))
-    return f"""Minga model, {title}
-.control
-set num_threads=1
-pre_osdi {model_agreement.OSDI}
-.endc
-.include "{source}"
-Rsp    sp     inp    50
-Rsn    sn     inn    50
-Vref   vref   0      {VREF}
-Ven    en     0      pwl(0 0 2n 0 2.1n {{vdd}})
-Nagc   inp inn outp outn vref en vctl 0  minga_model
-.model minga_model minga_agc
-+ {values}
-Rterm  outp   outn   100
-Clp    outp   0      100f
-Cln    outn   0      100f
-.control
-tran {TRAN_STEP * 1e12:g}p {stop * 1e9:g}n
-let vout = v(outp) - v(outn)
-let vc   = v(vctl)
-set wr_singlescale
-set wr_vecnames
-wrdata {output} vout vc
-.endc
-.include "{header}"
-.end
-"""
-
-
 def simulate(folder, title, kind, level_mvpp, stop, params, header):
     """Write the source and deck into folder, run ngspice and read the waveform."""
     folder = Path(folder)
@@ -142,7 +108,7 @@ def simulate(folder, title, kind, level_mvpp, stop, params, header):
     for old in folder.glob("*.dat"):
         old.unlink()
     source = stimulus.write_source(folder / f"{kind}.inc", stop, [(0.0, level_mvpp * 1e-3)], kind)
-    deck = model_deck(title, source.resolve(), params, header, stop, "vout.dat")
+    deck = model_agreement.model_deck(title, source.resolve(), params, header, stop, "vout.dat", VREF)
     model_agreement.ngspice(("model.sp", deck), folder)
     table = measure.read_table(folder / "vout.dat", label=str(folder / "vout.dat"))
     return table.column("time"), table.column("vout"), table.column("vc")
