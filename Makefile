@@ -76,9 +76,23 @@ signoff: $(VENV)/.installed
 test: build layout extract pytest signoff
 
 # ---- Datasheet plots ----------------------------------------------------------------
-# Reads the typical runs that the target typical leaves in build/typical.
-plots: typical
-	$(PYTHON) py/minga/plots.py --runs build/typical/spec --out doc/plots
+# Reads the typical runs that the target typical leaves in build/typical and the
+# curve runs of the records configuration in build/curves.
+plots: typical curves
+	$(PYTHON) py/minga/plots.py --runs build/typical/spec --curves build/curves --out doc/plots
+
+.PHONY: curves datasheet-plots
+
+# Gain against vc at three corners, and the response at maximum gain on both netlists
+curves: $(VENV)/.installed $(MERGED)
+	$(SIGNOFF) sim $(RECORDS) gain_curve --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	    --out build/curves/gain_curve
+	$(SIGNOFF) sim $(RECORDS) ac_curve --corner tt,ss_hot --samples 0 -j 2 \
+	    --out build/curves/ac_extracted
+	$(SIGNOFF) sim $(RECORDS) ac_curve --corner tt,ss_hot --samples 0 -j 2 --schematic \
+	    --out build/curves/ac_schematic
+
+datasheet-plots: plots layout-plots
 
 # README's results tables, rewritten from the last signoff run of minga.toml
 results: $(VENV)/.installed
