@@ -52,7 +52,9 @@ def main():
     ax.set_title(f"{cell.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
     ax.legend(handles=[Patch(facecolor=c, alpha=a, label=n) for _, n, c, a in LAYERS],
               loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
-    fig.tight_layout()
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.text(0.01, 0.01, f"layout/plot.py from {args.gds} (make layout-plots), as drawn",
+             fontsize=6)
     args.png.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(args.png, dpi=110)
 
