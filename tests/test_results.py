@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_results.py  README results tables from a small report
+# test_results.py  README and datasheet tables from a small report
 # ------------------------------------------------------------------------------
 import os
 import shutil
@@ -74,3 +74,56 @@ def test_listed_miss_reads_open(report):
     (report / "report.json").write_text(data)
     row = next(line for line in results.tables(report, CONFIG) if line.startswith("| swing |"))
     assert "| open, listed |" in row
+
+
+# ---- Datasheet table ---------------------------------------------------------
+
+SHEET = """\
+The rows of the specification are listed below.
+
+========  ====  ====  ====  =====  ====  ============  ========  ==============  ===============
+Row       Min   Typ   Max   Limit  Unit  Conditions    Bench     Netlist         State
+========  ====  ====  ====  =====  ====  ============  ========  ==============  ===============
+gain      31.5  35.2  35.2  ≥ 30   dB    every corner  bench_ac  extracted core  met
+gain_900                    ≥ 40   dB    every corner  bench_ac  extracted core  missed, stretch
+========  ====  ====  ====  =====  ====  ============  ========  ==============  ===============
+
+The project holds the further rows below.
+
+========  ====  ====  ====  =====  ====  =========================  ==========  =========  ======
+Row       Min   Typ   Max   Limit  Unit  Conditions                 Bench       Netlist    State
+========  ====  ====  ====  =====  ====  =========================  ==========  =========  ======
+swing     12.0  12.0  24.0  ≤ 20   mV    every corner               bench_tran  schematic  missed
+swing_mc  9.5         17.0  ≤ 20   mV    3 samples at tt, vdd 1.62  bench_tran  schematic  met
+========  ====  ====  ====  =====  ====  =========================  ==========  =========  ======"""
+
+
+def test_datasheet_table(report):
+    assert "\n".join(results.characteristics(report, CONFIG)) == SHEET
+
+
+def test_datasheet_without_spec_check_is_refused(report):
+    (report / "report.json").write_text('{"checks": {"drc": {"items": []}}}')
+    with pytest.raises(SystemExit, match="no spec check"):
+        results.characteristics(report, CONFIG)
+
+
+def test_datasheet_without_report_is_refused(report):
+    (report / "report.json").unlink()
+    with pytest.raises(SystemExit, match="no report"):
+        results.characteristics(report, CONFIG)
+
+
+def test_datasheet_block_is_replaced_between_markers(tmp_path):
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text("Title\n\n.. results.py: begin\nold\n.. results.py: end\n\nAfter\n")
+    results.rewrite(sheet, results.SHEET_BEGIN, results.SHEET_END, ["", "new", ""])
+    assert sheet.read_text() == ("Title\n\n.. results.py: begin\n\nnew\n\n"
+                                 ".. results.py: end\n\nAfter\n")
+
+
+def test_datasheet_without_markers_is_refused(tmp_path):
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text("Title\n")
+    with pytest.raises(SystemExit, match="one block"):
+        results.rewrite(sheet, results.SHEET_BEGIN, results.SHEET_END, ["new"])

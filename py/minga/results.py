@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# results.py  README results tables from a sign-off run
+# results.py  README and datasheet tables from a sign-off run
 # ------------------------------------------------------------------------------
 import argparse
 import csv
@@ -13,6 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 BEGIN = "<!-- results.py: begin -->"
 END = "<!-- results.py: end -->"
+SHEET_BEGIN = ".. results.py: begin"
+SHEET_END = ".. results.py: end"
 STATE = {"pass": "met", "fail": "missed", "open": "missed"}
 
 
@@ -100,20 +102,34 @@ def time_table(benches):
     return lines
 
 
-def tables(report_dir, config):
-    report = json.loads((report_dir / "report.json").read_text())
-    spec = report_dir / "spec"
-    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+def spec_check(report):
+    try:
+        check = report["checks"]["spec"]
+        return check["items"], check["notes"]
+    except (KeyError, TypeError):
+        raise SystemExit("results: report.json has no spec check with items and notes") from None
+
+
+def collect(report_dir, config):
+    """Rows, report items, values and bench runs of one sign-off run."""
+    path = report_dir / "report.json"
+    if not path.exists():
+        raise SystemExit(f"results: no report at {path}")
+    found, notes = spec_check(json.loads(path.read_text()))
+    items = {item["name"]: item for item in found}
 
     # Stretch rows are reported as notes, not items
-    for note in report["checks"]["spec"]["notes"]:
+    for note in notes:
         found = re.match(r"stretch row (\S+), (met|missed) on the \w+: (.*)", note)
         if found:
             items[found[1]] = {"status": "pass" if found[2] == "met" else "fail",
-                               "text": f"{found[3]} (stretch)"}
-    rows = rows_of(config)
-    table, benches = values(spec), bench_runs(spec)
+                               "text": f"{found[3]} (stretch)", "stretch": True}
+    spec = report_dir / "spec"
+    return rows_of(config), items, values(spec), bench_runs(spec)
 
+
+def tables(report_dir, config):
+    rows, items, table, benches = collect(report_dir, config)
     text = ["The locked rows come first.", ""]
     text += row_table([row for row in rows if row["locked"]], items, table, benches)
     text += ["", "The project's own rows are below.", ""]
@@ -124,22 +140,103 @@ def tables(report_dir, config):
     return text
 
 
-# ---- README ------------------------------------------------------------------
+# ---- Datasheet -----------------------------------------------------------------
+
+def limit(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    return f"≥ {row['min']:g}" if "min" in row else f"≤ {row['max']:g}"
+
+
+def conditions(row):
+    if "samples" in row:
+        where = [f"{row['samples']} samples at tt"]
+    else:
+        where = [", ".join(row.get("corners", ["every corner"]))]
+    for name, setting in row.get("at", {}).items():
+        settings = setting if isinstance(setting, list) else [setting]
+        where.append(f"{name} {', '.join(f'{value:g}' for value in settings)}")
+    return ", ".join(where)
+
+
+def sheet_line(row, item, found, benches):
+    """Columns of one row: min, typ and max over its corners and samples."""
+    bench = row["figure"].split(".")[0]
+    typical = [value for where, value in found if where == "tt"]
+    spread = [value for _, value in found]
+    single = len(found) == 1 and typical
+    state_text = state(item)
+    if item.get("stretch"):
+        state_text += ", stretch"
+    return [row["name"],
+            number(min(spread)) if spread and not single else "",
+            number(typical[0]) if typical else "",
+            number(max(spread)) if spread and not single else "",
+            limit(row), row.get("unit", ""), conditions(row), bench,
+            benches[bench]["netlist"] if bench in benches else "not run", state_text]
+
+
+def simple_table(header, lines):
+    """reStructuredText simple table, every column as wide as its widest cell."""
+    widths = [max(len(cells[index]) for cells in [header, *lines]) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def text(cells):
+        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return [rule, text(header), rule, *[text(cells) for cells in lines], rule]
+
+
+def sheet_table(rows, items, table, benches):
+    header = ["Row", "Min", "Typ", "Max", "Limit", "Unit", "Conditions", "Bench", "Netlist",
+              "State"]
+    lines = []
+    for row in rows:
+        item = items.get(row["name"])
+        if item is None:
+            raise SystemExit(f"results: row {row['name']} is not in the report")
+        lines.append(sheet_line(row, item, table.get(row["name"], []), benches))
+    return simple_table(header, lines)
+
+
+def characteristics(report_dir, config):
+    rows, items, table, benches = collect(report_dir, config)
+    text = ["The rows of the specification are listed below.", ""]
+    text += sheet_table([row for row in rows if row["locked"]], items, table, benches)
+    text += ["", "The project holds the further rows below.", ""]
+    text += sheet_table([row for row in rows if not row["locked"]], items, table, benches)
+    return text
+
+
+# ---- Documents -----------------------------------------------------------------
+
+def rewrite(path, begin, end, lines):
+    """Replace the one block between the markers of a document."""
+    text = path.read_text()
+    pattern = re.compile(re.escape(begin) + r".*?" + re.escape(end), re.S)
+    if len(pattern.findall(text)) != 1:
+        raise SystemExit(f"results: {path.name} must hold one block between {begin} and {end}")
+    block = "\n".join([begin, *lines, end])
+    path.write_text(pattern.sub(lambda _: block, text))
+
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--report", default="build/signoff/minga")
     parser.add_argument("--config", default="signoff/minga.toml")
-    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--readme")
+    parser.add_argument("--datasheet")
     args = parser.parse_args()
+    if not args.readme and not args.datasheet:
+        parser.error("give --readme, --datasheet or both")
 
-    readme = ROOT / args.readme
-    text = readme.read_text()
-    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.S)
-    if len(pattern.findall(text)) != 1:
-        raise SystemExit(f"results: {args.readme} must hold one block between {BEGIN} and {END}")
-    block = "\n".join([BEGIN, *tables(ROOT / args.report, args.config), END])
-    readme.write_text(pattern.sub(lambda _: block, text))
+    report = ROOT / args.report
+    if args.readme:
+        rewrite(ROOT / args.readme, BEGIN, END, tables(report, args.config))
+
+    # The reST comment needs a blank line after it, or the table joins it.
+    if args.datasheet:
+        lines = ["", *characteristics(report, args.config), ""]
+        rewrite(ROOT / args.datasheet, SHEET_BEGIN, SHEET_END, lines)
     return 0
 
 

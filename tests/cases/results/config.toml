@@ -6,3 +6,11 @@ name   = "swing"
 figure = "bench_tran.swing_mv"
 max    = 20
 unit   = "mV"
+
+[[spec]]
+name    = "swing_mc"
+figure  = "bench_tran.swing_mv"
+max     = 20
+unit    = "mV"
+samples = 3
+at      = { vdd = 1.62 }
