@@ -94,9 +94,11 @@ curves: $(VENV)/.installed $(MERGED)
 
 datasheet-plots: plots layout-plots
 
-# README's results tables, rewritten from the last signoff run of minga.toml
+# README's results tables and the datasheet's characteristics, rewritten from the
+# last signoff run of minga.toml
 results: $(VENV)/.installed
-	$(PYTHON) py/minga/results.py --report build/signoff/minga --readme README.md
+	$(PYTHON) py/minga/results.py --report build/signoff/minga --readme README.md \
+	    --datasheet doc/datasheet.rst
 
 # ---- Recorded runs outside CI -------------------------------------------------------
 RECORDS := mk/records.toml

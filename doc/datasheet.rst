@@ -1,0 +1,435 @@
+=============================
+Minga AGC amplifier datasheet
+=============================
+
+1. Description
+--------------
+
+Minga is an automatic gain control amplifier for the receive path of a 1.25 Gb/s serial link in
+SKY130, built with nfet_01v8 and pfet_01v8 only. It is placed between the transimpedance amplifier
+and the clock-and-data recovery, and it regulates its differential output at 200 mVpp for 8 to
+200 mVpp of NRZ input, a span of 28 dB.
+
+The gain is set by a push-pull variable gain amplifier (VGA). A common-source input pair (T1) runs
+at a fixed tail current, a common-gate steering pair (T2, driven by vc1) passes its current into
+res_high_po loads, and a shunt pair (T3, driven by vc2) diverts part of it to vdd. The VGA gain is
+gm1·RL/(1 + gm3/gm2). Because the bias of the input pair does not move with gain, jitter and
+compression are the same for the weakest and the strongest input. Three identical post amplifiers
+(PA1 to PA3) and an output buffer (OUTBUF) follow the VGA. The tails of the VGA and the post
+amplifiers come from a constant-gm reference, so each stage gain is set by a resistor ratio.
+
+A preamplifier on the output pins drives two peak detectors, whose peaks are summed on hold
+capacitors (vpk) and compared with a matched replica driven at vref (vrp). A transconductance
+integrator (ERRAMP) turns the difference into the control voltage vc, which is clamped at both
+ends of its swing. The control block (CTRL) splits vc into vc1 and vc2 about a midpoint taken from
+a replica of the VGA stack, and a higher vc gives more gain. Two low-pass offset loops remove DC
+offset. The VGA loop senses the VGA output (a1) and corrects at the input-pair drains (xp, xn),
+and the chain loop senses the output pins and corrects at the PA1 output (a2).
+
+The blocks and their signals are shown below.
+
+::
+
+     inp/inn  +-----+ a1 +-----+ a2 +-----+ a3 +-----+ a4 +--------+ outp/outn
+     -------->| VGA |--+->| PA1 |--+->| PA2 |--->| PA3 |--->| OUTBUF |---+---+----> 100 ohm diff
+     100 ohm  +-----+  |  +-----+  |  +-----+    +-----+    +--------+   |   |      + 100 fF/side
+     source    ^ ^ ^   |           +--- OFFSET (chain loop) <-----------+   |
+               | | +---+--- OFFSET (VGA loop, a1 to xp/xn)                  |
+           vc1 | | vc2                                                      |
+            +------+   vc   +--------+  vpk, vrp  +---------+               |
+            | CTRL |<-------| ERRAMP |<-----------| PEAKDET |<--------------+
+            +------+        +--------+            +---------+<---- vref
+     ibias, en --> BIAS: constant-gm tails for VGA and PAs, ibias copies for OUTBUF and the loops
+
+Every block is a hand-written SPICE cell in ``cells/``, and the IP is the subcircuit minga_agc in
+``netlist/minga_agc.spice``. minga_vga and minga_post (PA1 to PA3) are drawn, and every testbench
+of the chain simulates their extraction. The other blocks are simulated from their schematics
+with junction areas and wire-load estimates.
+
+2. Pins
+-------
+
+The pins of minga_agc are listed below in port order.
+
+==========  =========  ========================================================
+Pin         Direction  Description
+==========  =========  ========================================================
+inp, inn    input      NRZ data, DC-coupled, from a 100 ohm differential source
+outp, outn  output     Regulated differential output
+vref        input      Amplitude reference, referred to vss
+ibias       input      Bias current into the pin
+en          input      Enable, active high
+vdd         supply     Supply
+vss         supply     Ground
+==========  =========  ========================================================
+
+The regulated differential output in mVpp follows vref in mV. While en is low the bias is cut
+and the AGC loop is held in reset (section 6).
+
+3. Operating conditions
+-----------------------
+
+Minga is characterized over the conditions below. The rows of section 4 are held at the corners
+of section 4.1, which combine the ends of the supply and temperature ranges with the process and
+passive corners, at 8, 20 and 200 mVpp of input.
+
+==========================  ====  ====  ====  ====  ======================
+Parameter                   Min   Typ   Max   Unit  Note
+==========================  ====  ====  ====  ====  ======================
+Supply voltage (vdd)        1.62  1.8   1.98  V
+Temperature                 -40   27    85    C
+Data rate                         1.25        Gb/s  NRZ with 60 ps edges
+Input amplitude             8           200   mVpp  differential
+Input common mode           0.95  1.0   1.05  V
+Amplitude reference (vref)  150   200   250   mV    see below
+Bias current (ibias)              100         uA    into the pin
+Source impedance                  100         ohm   differential
+Load resistance                   100         ohm   differential
+Load capacitance                  100         fF    each output pin to vss
+==========================  ====  ====  ====  ====  ======================
+
+The input common mode range is held by the rows amplitude_8mv_cm, startup_8mv_cm,
+amplitude_200mv_cm and startup_200mv_cm at 0.95 and 1.05 V. Both ends of the vref range were run
+at every corner outside CI (section 9). At vref = 250 mV the acquisition at ss_cold misses the
+start-up limit, so the top of the vref range is listed in ``signoff/pending`` (records:vref250).
+
+4. Electrical characteristics
+-----------------------------
+
+4.1 Corners
+~~~~~~~~~~~
+
+The five corners are listed below. The Monte Carlo rows use fixed seeds at tt, with the sample
+count and the supply given in the conditions of each row.
+
+=======  =======  =======  ===============  ========================
+Corner   Process  vdd (V)  Temperature (C)  Resistors and capacitors
+=======  =======  =======  ===============  ========================
+tt       tt       1.8      27               typical
+ss_hot   ss       1.62     85               high
+ss_cold  ss       1.62     -40              high
+ff_hot   ff       1.98     85               low
+ff_cold  ff       1.98     -40              low
+=======  =======  =======  ===============  ========================
+
+4.2 Characteristics
+~~~~~~~~~~~~~~~~~~~
+
+Min and Max span every corner, sample and condition of a row, and Typ is its value at tt. A row
+held at tt alone gives Typ only, and a Monte Carlo row gives no Typ. The limit of the first table
+is the specification's and that of the second table is the project's own. In the netlist column,
+extracted core means that minga_vga and minga_post are simulated from their Magic extraction,
+with parallel fingers merged, and the other blocks from their schematics. vcm_shift moves the
+input common mode from 1.0 V. A row in the state open, listed is not met yet and stands in
+``signoff/pending``.
+
+The two tables are written by ``make results`` (``py/minga/results.py``) from the report of the
+last ``signoff run signoff/minga.toml``. The tables below hold the clean-clone CI run of the
+design at commit 22542e0.
+
+.. results.py: begin
+
+The rows of the specification are listed below.
+
+==================  =======  =======  ======  ================  ====  ==========================  ===============  ==============  ============
+Row                 Min      Typ      Max     Limit             Unit  Conditions                  Bench            Netlist         State
+==================  =======  =======  ======  ================  ====  ==========================  ===============  ==============  ============
+amplitude_8mv_tt             195.1            168.27 to 237.71  mVpp  tt                          acquire_8mv      extracted core  met
+amplitude_8mv       192.5    195.1    199.4   168.27 to 237.71  mVpp  every corner                acquire_8mv      extracted core  met
+amplitude_200mv_tt           197.7            168.27 to 237.71  mVpp  tt                          acquire_200mv    extracted core  met
+amplitude_200mv     191.6    197.7    213.8   168.27 to 237.71  mVpp  every corner                acquire_200mv    extracted core  met
+startup_8mv         266.4    310.3    348.9   ≤ 498.4           ns    every corner                acquire_8mv      extracted core  met
+startup_200mv       288.1    311.9    355.7   ≤ 498.4           ns    every corner                acquire_200mv    extracted core  met
+ddj_8mv             0.00232  0.00956  0.0146  ≤ 0.15            UI    every corner                acquire_8mv      extracted core  met
+ddj_200mv           0.00335  0.0061   0.0106  ≤ 0.15            UI    every corner                acquire_200mv    extracted core  met
+bandwidth           992.3    1218.7   1545.4  ≥ 750             MHz   every corner                ac_maxgain       extracted core  met
+bandwidth_900       992.3    1218.7   1545.4  ≥ 900             MHz   every corner                ac_maxgain       extracted core  met, stretch
+gain_range          46.0     47.6     50.2    ≥ 30              dB    every corner                gain_range       extracted core  met
+gain_range_mc       46.8              48.4    ≥ 30              dB    40 samples at tt, vdd 1.62  gain_range       extracted core  met
+offset_mc           0.021             8.6     ≤ 15              mV    40 samples at tt, vdd 1.62  offset           extracted core  met
+settle_up           83.6     87.7     111.4   ≤ 400             ns    every corner                agc_step         extracted core  met
+overshoot_up        0.0384   0.662    1.2     ≤ 2               dB    every corner                agc_step         extracted core  met
+settle_down         125.4    170.1    254.8   ≤ 400             ns    every corner                agc_step         extracted core  met
+overshoot_down      0.0376   0.123    0.253   ≤ 2               dB    every corner                agc_step         extracted core  met
+supply_current               16.2             ≤ 25              mA    tt                          acquire_200mv    extracted core  met
+agc_loop_8mv        72.5     73.6     74.7    ≥ 45              deg   every corner                agc_loop_8mv     extracted core  met
+agc_loop_200mv      70.1     71.4     73.0    ≥ 45              deg   every corner                agc_loop_200mv   extracted core  met
+offset_loop         90.0     91.1     94.1    ≥ 45              deg   every corner                offset_loop      extracted core  met
+bias_startup        23.8     32.5     46.9    ≤ 500             ns    every corner                bias_startup     schematic       met
+model_agreement                               ≤ 0.8             dB    every corner                model_agreement  not run         open, listed
+==================  =======  =======  ======  ================  ====  ==========================  ===============  ==============  ============
+
+The project holds the further rows below.
+
+====================  ========  =====  ======  ================  ====  ===================================  ==================  ==============  =====
+Row                   Min       Typ    Max     Limit             Unit  Conditions                           Bench               Netlist         State
+====================  ========  =====  ======  ================  ====  ===================================  ==================  ==============  =====
+offset_min_gain_mc    0.00158          10.0    ≤ 15              mV    40 samples at tt, vdd 1.62           offset              extracted core  met
+outbuf_ceiling        565.1     586.7  594.6   ≥ 450             mVpp  every corner                         outbuf_ceiling      extracted core  met
+pa1_margin            294.9     411.5  531.9   ≥ 50              mV    every corner                         gain_range          extracted core  met
+gain_headroom         8.8       13.8   16.2    ≥ 6               dB    every corner                         gain_range          extracted core  met
+ddj_8mv_mc            0.00143          0.0319  ≤ 0.15            UI    10 samples at tt                     acquire_8mv         extracted core  met
+ddj_20mv_mc           0.000873         0.0115  ≤ 0.15            UI    10 samples at tt                     acquire_20mv        extracted core  met
+amplitude_8mv_mc      188.0            211.9   168.27 to 237.71  mVpp  10 samples at tt                     acquire_8mv         extracted core  met
+offset_8mv_mc         0.443            9.6     ≤ 15              mV    10 samples at tt                     acquire_8mv         extracted core  met
+offset_20mv_mc        0.0883           3.8     ≤ 15              mV    10 samples at tt                     acquire_20mv        extracted core  met
+amplitude_20mv        188.9     195.9  199.8   168.27 to 237.71  mVpp  every corner                         acquire_20mv        extracted core  met
+edge_peak_200mv       1.1       1.4    5.0     ≤ 20              mV    every corner                         acquire_200mv       extracted core  met
+reenable_amplitude    191.3     194.8  198.9   168.27 to 237.71  mVpp  every corner                         reenable_8mv        extracted core  met
+reenable_startup      254.1     275.3  333.2   ≤ 498.4           ns    every corner                         reenable_8mv        extracted core  met
+power_down_current    45.8      54.5   66.6    ≤ 100             uA    every corner                         reenable_8mv        extracted core  met
+amplitude_8mv_cm      192.4            199.4   168.27 to 237.71  mVpp  every corner, vcm_shift -0.05, 0.05  acquire_8mv         extracted core  met
+startup_8mv_cm        266.5            349.1   ≤ 498.4           ns    every corner, vcm_shift -0.05, 0.05  acquire_8mv         extracted core  met
+amplitude_200mv_cm    191.6            214.1   168.27 to 237.71  mVpp  every corner, vcm_shift -0.05, 0.05  acquire_200mv       extracted core  met
+startup_200mv_cm      287.9            355.8   ≤ 498.4           ns    every corner, vcm_shift -0.05, 0.05  acquire_200mv       extracted core  met
+amplitude_toggle_8mv  205.3     212.8  224.2   168.27 to 237.71  mVpp  every corner                         acquire_toggle_8mv  extracted core  met
+amplitude_runs_8mv    194.8     196.5  199.7   168.27 to 237.71  mVpp  every corner                         acquire_runs_8mv    extracted core  met
+====================  ========  =====  ======  ================  ====  ===================================  ==================  ==============  =====
+
+.. results.py: end
+
+model_agreement has no testbench yet, because the Verilog-A model is not built, so it was not run
+and stays open. bandwidth_900 is the specification's stretch row and gates nothing.
+
+4.3 Typical curves
+~~~~~~~~~~~~~~~~~~
+
+Figure 1 shows acquisition from power-down at tt. The envelope first rises to the output buffer's
+ceiling while vc sits at the top of its swing, and the integrator then cuts the gain until the
+detector balances against the replica. The grey band is the 1.5 dB window of the amplitude rows.
+
+.. figure:: plots/acquisition.png
+
+   Figure 1. Envelope and vc during acquisition at 8 and 200 mVpp, PRBS-7, en rising at 2 ns.
+   acquire_8mv and acquire_200mv at tt, extracted core (make typical).
+
+Figure 2 shows the eye over the last 127 bits at 8 mVpp, the input at which the chain runs at its
+highest gain.
+
+.. figure:: plots/eye_8mv.png
+
+   Figure 2. Eye after acquisition at 8 mVpp, PRBS-7. acquire_8mv at tt, extracted core
+   (make typical).
+
+Figure 3 shows the chain gain against vc, with vc forced on minga_chain and the offset loops
+closed. The dots mark the ends of the integrator's clamped swing, read from minga_erramp driven
+into each clamp. At the bottom of the swing the gain at 625 MHz lies far above that at 10 MHz,
+because the edges feed through T2, and the gain range is the lower of the two ranges. The
+figures read from the curves are listed below, with the 625 MHz gain at the bottom in
+parentheses. They agree with the gain_range rows of section 4.2.
+
+=======  ==============  ================  ===================  ==========  ===============
+Corner   vc swing (V)    Gain at top (dB)  Gain at bottom (dB)  Range (dB)  vc at 28 dB (V)
+=======  ==============  ================  ===================  ==========  ===============
+tt       0.045 to 0.599  41.8              -41.8 (-6.7)         47.6        0.358
+ss_cold  0.038 to 0.567  43.2              -38.7 (-3.9)         46.0        0.322
+ff_hot   0.052 to 0.641  36.8              -49.1 (-13.9)        50.2        0.434
+=======  ==============  ================  ===================  ==========  ===============
+
+.. figure:: plots/gain_curve.png
+
+   Figure 3. Chain gain at 10 and 625 MHz and the control split against vc. gain_curve at tt,
+   ss_cold and ff_hot, extracted core (make curves).
+
+Figure 4 shows the small-signal response at maximum gain with zero input, where the loop rests
+at the top of the vc swing. The extraction lowers the bandwidth by about 12 %, through the
+wiring capacitance of the drawn cells. The -3 dB points are listed below.
+
+======  ===================  ====================  ===============
+Corner  Gain at 10 MHz (dB)  Extracted core (MHz)  Schematic (MHz)
+======  ===================  ====================  ===============
+tt      41.8                 1218.6                1385.2
+ss_hot  44.2                 992.2                 1124.1
+======  ===================  ====================  ===============
+
+.. figure:: plots/ac_maxgain.png
+
+   Figure 4. Differential gain from the source to the output pins at maximum gain. ac_curve at tt
+   and ss_hot, extracted core (solid) and schematic (dashed) (make curves).
+
+5. Loop dynamics
+----------------
+
+5.1 AGC loop
+~~~~~~~~~~~~
+
+The AGC loop is linear in amplitude near balance. The integrator has a 1.65 k zero resistor in
+series with its 11 pF capacitor, and each hold capacitor is 1.2 pF. After a large rise of the
+input the output sits at the output buffer's ceiling, so two paths act only on large errors. A
+fast bleed mirrors the excess of vpk over vrp beyond about 30 mV onto both hold capacitors, and
+an overload boost adds current to the integrator once the vrp side exceeds 1.75 times the vpk
+side. Neither adds anything near balance.
+
+agc_step applies 20 mVpp, steps it to 200 mVpp at 0.45 us and back to 20 mVpp at 0.95 us. The
+settling time is the last time that the envelope lies outside 1 dB of its final value, and the
+overshoot is its largest excursion past the final value once it has first reached it. Both are
+held by the rows settle_up, overshoot_up, settle_down and overshoot_down. The 10-sample Monte
+Carlo of agc_step at tt is recorded in section 9 (make mc10).
+
+agc_loop_8mv and agc_loop_200mv let the loop settle and then step vref up by 1 dB at 1.2 us and
+down at 4.2 us. The phase margin is read from the overshoot of both responses by the
+second-order relation, and a response with no overshoot reads 76.3 degrees. The ripple that
+PRBS-7 leaves on the envelope is divided out first.
+
+The 8 mVpp loop is slower than the 200 mVpp loop, because 8 mVpp regulates near the knee of the
+gain curve (figure 3), where the chain's slope is lower. At ff_hot the envelope settles within
+5 % of the step in 466 ns at 8 mVpp against 124 ns at 200 mVpp, a ratio of 3.8 against 1.7 to
+2.4 at the other corners. Both rows are met there, and the spread is listed in
+``signoff/pending`` as review:loop_speed.
+
+5.2 Offset loops
+~~~~~~~~~~~~~~~~
+
+Each offset loop has a resistively loaded sense stage (gain about 9) ahead of a low-pass filter
+and a correction transconductor. offset_loop breaks both loops by double injection and prints
+the worse phase margin (row offset_loop) and the high-pass corner of the chain from input to
+output. It prints no phase margin when either loop has positive feedback or fails to cross unity
+gain.
+
+The loops start from power-down with empty filter capacitors, so each offset cell shunts its
+filter resistors with a pfet for about 300 ns after its own bias comes up. The loops then settle
+with a time constant near 40 ns during acquisition and hand over to the slow filter (time
+constant near 3 us) over about 60 ns. The fast phase is not held by the offset_loop row. With
+the switches held on in a copy of the cells, the chain loop's phase margin was 40.4 degrees at
+ss_cold and at least 46.6 degrees at the other corners (design note 26, "Fast offset loops
+during acquisition"). The acquisition rows of section 4.2 hold with it. The output offset after
+acquisition is held by offset_8mv_mc and offset_20mv_mc, and at the ends of the gain range by
+offset_mc and offset_min_gain_mc.
+
+6. Start-up and enable
+----------------------
+
+6.1 Power-down
+~~~~~~~~~~~~~~
+
+With en low, minga_bias cuts every bias output and grounds it, so no block mirror holds its gate
+charge. The detector cuts the supply of its followers and empties both hold capacitors, and the
+integrator resets vz to nhi through an NMOS switch, which puts vc at the top of its swing
+(maximum gain). No reset device fights a live follower. The integrator's clamp divider (about
+30 uA at tt), the control split's midpoint divider (about 9 uA) and the vref converter stay on,
+so that vc is held at nhi. power_down_current is the supply current over the last 50 ns of
+200 ns with en low, without the 100 uA of the ibias pin (reenable_8mv).
+
+6.2 Enable
+~~~~~~~~~~
+
+The constant-gm reference is self-biased and carries a start-up circuit. bias_startup ramps vdd
+with en low, raises and lowers en twice at steady vdd, and also ramps vdd with en high. The bias
+is ready when every block current is within 10 % of its value in a live operating point at the
+same corner, and the row bias_startup holds the longest such time. This testbench runs on the
+schematic only.
+
+After en rises the detector and the integrator stay in reset until a copy of their own bias
+current has charged a small capacitor, about 40 ns after en. The acquisition testbenches start
+with en low at the operating point and raise it at 2 ns, with no initial conditions. The
+start-up rows hold the time after which the envelope stays within 1 dB of its final value, which
+must come before the last 127 bits begin at 498.4 ns.
+
+6.3 Re-enable
+~~~~~~~~~~~~~
+
+reenable_8mv regulates 200 mVpp, lowers en from 600 to 800 ns, changes the input to 8 mVpp at
+700 ns and raises en again with the new input applied. The
+rows reenable_amplitude and reenable_startup hold the regulated amplitude and the acquisition
+time from the second rise of en.
+
+7. Layout
+---------
+
+``layout/core.py`` draws minga_vga and minga_post with gdstk. Its device table holds the widths,
+lengths and finger counts of the schematics, so a resize is an edit of that table. Every matched
+row is common-centroid (ABBA units of two fingers) or, for an odd unit count, interdigitated, and
+ends in a dummy finger tied to the strip that it shares. The steering row of the VGA interleaves
+T2 and T3 of both sides on shared vdd strips. The loads are res_high_po rows with a dummy at each
+end, strapped to vdd. A contacted p tap rings each cell, and tap strips between the transistor
+rows keep every n diffusion within 15 um of a tap. The ports are met1 pins in the top cell.
+
+The drawn cells are listed below, with the area taken from the size.
+
+==========  ==========  ===========  ==========  ========================================================================
+Cell        Width (um)  Height (um)  Area (um2)  Rows
+==========  ==========  ===========  ==========  ========================================================================
+minga_vga   34.0        73.7         2506        T2 and T3 row, T1 row, tail mirror in four rows, XMB and XRB, four loads
+minga_post  29.6        32.4         959         input pair ABBAAB, 24-finger tail row with XMB, four loads
+==========  ==========  ===========  ==========  ========================================================================
+
+The chain holds one minga_vga and three minga_post, 5383 um2 of drawn cells. The other blocks
+are not drawn, so the area of the whole IP is not known yet.
+
+Both cells are clean in Magic and KLayout DRC and match in netgen LVS (``signoff/minga_vga.toml``
+and ``signoff/minga_post.toml``, CI run). Each configuration has one row on the block alone,
+driven through a resistance and loaded by the schematic of the next stage. The VGA must give at
+least 10 dB at maximum gain and PA3, with the output buffer on it, at least 9.5 dB. Both rows were
+met in the CI run. The testbenches also print the stage pole, which misses its 2.5 GHz budget at
+ss_hot (VGA 2.30 GHz, PA3 2.18 GHz, extracted), while the chain meets its bandwidth row.
+
+Each of a1p and a1n carries 30 fF of extracted wiring, 19 fF of it to xp or xn along the
+interleaved strips of the steering row. This coupling cancels the feedthrough of T2's
+drain-source capacitance, so the strips are kept adjacent (design note 24, "Feedthrough through
+T2's drain-source capacitance"). ``make extract`` merges the parallel fingers of Magic's
+extraction into one device each for the testbenches of ``signoff/minga.toml``, which is
+equivalent and several times faster to simulate (design note 21, "Simulation cost of the drawn
+core"). A planted fault in
+``signoff/minga_vga.toml`` leaves out the strap that joins the gate track of the two lower tail
+rows to ib, and LVS reports it.
+
+.. figure:: plots/layout_minga_vga.png
+
+   Figure 5. minga_vga as drawn, from build/gds/minga_vga.gds (make layout-plots).
+
+.. figure:: plots/layout_minga_post.png
+
+   Figure 6. minga_post as drawn, from build/gds/minga_post.gds (make layout-plots).
+
+8. Behavioural model
+--------------------
+
+.. model: begin
+
+The Verilog-A model (``model/minga_agc.va``, compiled with OpenVAF) and its model_agreement run
+are described here once they are built. Until then the model_agreement row is open and no
+figure of this datasheet comes from the model.
+
+.. model: end
+
+9. Recorded runs
+----------------
+
+The runs below are recorded outside CI. They are configured in ``mk/records.toml`` and were made
+with the design of the CI run at commit 22542e0. A run with a missed figure makes its target exit
+non-zero, so the records are made with ``make -k records``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 60
+
+   * - Run
+     - Make target
+     - Result
+   * - acquire_vref250 at every corner
+     - vref250
+     - Regulates at 243.9 to 289.0 mVpp, within 1.5 dB of 250 mVpp, and acquires in 382.2 to
+       456.7 ns, except at ss_cold, where acquisition takes 513.6 ns, over the 498.4 ns of the
+       start-up rows, and the edge peak is 26.4 mV. Listed in ``signoff/pending``.
+   * - acquire_vref150 at every corner
+     - vref150
+     - Regulates at 140.7 to 162.3 mVpp, within 1.5 dB of 150 mVpp, and acquires in 199.8 to
+       320.6 ns with at most 12.8 mV of edge peak.
+   * - bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and
+       acquire_200mv at the crossings
+     - crossings
+     - Every row met. Amplitude 193.8 to 209.9 mVpp. The lowest ceiling (522 mVpp) and the
+       least gain_headroom (6.33 dB) are at ff_hot_low.
+   * - 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt
+     - mc10
+     - Every row met. acquire_8mv regulates at 188.0 to 211.9 mVpp with at most 9.6 mV of offset
+       and acquires in at most 363.9 ns, and acquire_200mv at 191.4 to 213.0 mVpp. agc_step
+       gives settle_up 71.0 to 105.9 ns, overshoot_up 0.05 to 1.42 dB and settle_down 156.6 to
+       187.6 ns.
+   * - gain_curve at tt, ss_cold and ff_hot, ac_curve at tt and ss_hot on both netlists
+     - curves
+     - Figures 3 and 4 and the tables of section 4.3.
+
+The crossings are ss_cold, ff_hot_low (ff at 85 C and 1.62 V with low passives), ss_cold_rlow
+(ss at -40 C and 1.62 V with low passives) and ff_hot_rhigh (ff at 85 C and 1.98 V with high
+passives).

@@ -14,7 +14,9 @@ after the bias comes up, so the output offset is removed within acquisition.
 
 This is the third cut on transistors. The VGA and the post amplifier are drawn, and every bench
 of the chain simulates their extraction. The other blocks are schematics, the Verilog-A model and the second
-circuit fault are not built yet, and the open rows are listed in `signoff/pending`.
+circuit fault are not built yet, and the open rows are listed in `signoff/pending`. The datasheet,
+`doc/datasheet.rst`, gives the pins, operating conditions, characteristics over corners and Monte
+Carlo, typical curves and layout.
 
 ```
  inp/inn  +-----+ a1 +-----+ a2 +-----+ a3 +-----+ a4 +--------+ outp/outn
