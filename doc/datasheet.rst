@@ -124,8 +124,9 @@ input common mode from 1.0 V. A row in the state open, listed is not met yet and
 ``signoff/pending``.
 
 The two tables are written by ``make results`` (``py/minga/results.py``) from the report of the
-last ``signoff run signoff/minga.toml``. The tables below hold the clean-clone CI run of the
-design at commit 22542e0.
+last ``signoff run signoff/minga.toml``. The tables below come from ``signoff run
+signoff/minga.toml --only spec -j 3`` on the design of commit 22542e0, and every figure in them
+equals that of the clean-clone CI run of the same commit.
 
 .. results.py: begin
 
@@ -269,12 +270,23 @@ Carlo of agc_step at tt is recorded in section 9 (make mc10).
 agc_loop_8mv and agc_loop_200mv let the loop settle and then step vref up by 1 dB at 1.2 us and
 down at 4.2 us. The phase margin is read from the overshoot of both responses by the
 second-order relation, and a response with no overshoot reads 76.3 degrees. The ripple that
-PRBS-7 leaves on the envelope is divided out first.
+PRBS-7 leaves on the envelope is divided out first. The settling time is the time after which the
+envelope stays within 5 % of the step. It is listed below for both steps from the run of
+section 4.2, extracted core.
+
+=======  ===============  =================  =================  ===================
+Corner   8 mVpp, up (ns)  8 mVpp, down (ns)  200 mVpp, up (ns)  200 mVpp, down (ns)
+=======  ===============  =================  =================  ===================
+tt       249              235                104                100
+ss_hot   281              277                161                152
+ss_cold  220              196                118                110
+ff_hot   466              453                124                122
+ff_cold  149              139                89                 72
+=======  ===============  =================  =================  ===================
 
 The 8 mVpp loop is slower than the 200 mVpp loop, because 8 mVpp regulates near the knee of the
-gain curve (figure 3), where the chain's slope is lower. At ff_hot the envelope settles within
-5 % of the step in 466 ns at 8 mVpp against 124 ns at 200 mVpp, a ratio of 3.8 against 1.7 to
-2.4 at the other corners. Both rows are met there, and the spread is listed in
+gain curve (figure 3), where the chain's slope is lower. The ratio is 3.8 at ff_hot against 1.7
+to 2.4 at the other corners. Both rows are met there, and the spread is listed in
 ``signoff/pending`` as review:loop_speed.
 
 5.2 Offset loops
@@ -284,7 +296,17 @@ Each offset loop has a resistively loaded sense stage (gain about 9) ahead of a 
 and a correction transconductor. offset_loop breaks both loops by double injection and prints
 the worse phase margin (row offset_loop) and the high-pass corner of the chain from input to
 output. It prints no phase margin when either loop has positive feedback or fails to cross unity
-gain.
+gain. Both loops are listed below from the run of section 4.2, extracted core.
+
+=======  ======================  =========================  =====================  ===========================  =======================
+Corner   High-pass corner (kHz)  VGA loop unity gain (kHz)  VGA loop margin (deg)  Chain loop unity gain (kHz)  Chain loop margin (deg)
+=======  ======================  =========================  =====================  ===========================  =======================
+tt       36.7                    14.5                       93.6                   29.4                         91.1
+ss_hot   31.5                    11.3                       93.7                   26.3                         90.9
+ss_cold  53.8                    21.4                       91.9                   43.9                         90.0
+ff_hot   20.8                    9.9                        96.8                   14.3                         94.1
+ff_cold  49.2                    20.4                       93.3                   38.8                         91.1
+=======  ======================  =========================  =====================  ===========================  =======================
 
 The loops start from power-down with empty filter capacitors, so each offset cell shunts its
 filter resistors with a pfet for about 300 ns after its own bias comes up. The loops then settle
@@ -329,9 +351,9 @@ must come before the last 127 bits begin at 498.4 ns.
 ~~~~~~~~~~~~~
 
 reenable_8mv regulates 200 mVpp, lowers en from 600 to 800 ns, changes the input to 8 mVpp at
-700 ns and raises en again with the new input applied. The
-rows reenable_amplitude and reenable_startup hold the regulated amplitude and the acquisition
-time from the second rise of en.
+700 ns and raises en again with the new input applied. The rows reenable_amplitude and
+reenable_startup hold the regulated amplitude and the acquisition time from the second rise of
+en.
 
 7. Layout
 ---------
@@ -344,24 +366,36 @@ T2 and T3 of both sides on shared vdd strips. The loads are res_high_po rows wit
 end, strapped to vdd. A contacted p tap rings each cell, and tap strips between the transistor
 rows keep every n diffusion within 15 um of a tap. The ports are met1 pins in the top cell.
 
-The drawn cells are listed below, with the area taken from the size.
+The drawn cells are listed below, with the area taken from the size of the GDS bounding box,
+which equals the area figure of each cell's sign-off run.
 
 ==========  ==========  ===========  ==========  ========================================================================
 Cell        Width (um)  Height (um)  Area (um2)  Rows
 ==========  ==========  ===========  ==========  ========================================================================
-minga_vga   34.0        73.7         2506        T2 and T3 row, T1 row, tail mirror in four rows, XMB and XRB, four loads
-minga_post  29.6        32.4         959         input pair ABBAAB, 24-finger tail row with XMB, four loads
+minga_vga   33.985      73.74        2506.1      T2 and T3 row, T1 row, tail mirror in four rows, XMB and XRB, four loads
+minga_post  29.65       32.38        960.1       input pair ABBAAB, 24-finger tail row with XMB, four loads
 ==========  ==========  ===========  ==========  ========================================================================
 
-The chain holds one minga_vga and three minga_post, 5383 um2 of drawn cells. The other blocks
+The chain holds one minga_vga and three minga_post, 5386 um2 of drawn cells. The other blocks
 are not drawn, so the area of the whole IP is not known yet.
 
-Both cells are clean in Magic and KLayout DRC and match in netgen LVS (``signoff/minga_vga.toml``
-and ``signoff/minga_post.toml``, CI run). Each configuration has one row on the block alone,
-driven through a resistance and loaded by the schematic of the next stage. The VGA must give at
-least 10 dB at maximum gain and PA3, with the output buffer on it, at least 9.5 dB. Both rows were
-met in the CI run. The testbenches also print the stage pole, which misses its 2.5 GHz budget at
-ss_hot (VGA 2.30 GHz, PA3 2.18 GHz, extracted), while the chain meets its bandwidth row.
+Each cell has its own configuration (``signoff/minga_vga.toml``, ``signoff/minga_post.toml``),
+in which it is clean in DRC, matches its schematic in LVS and holds one row on the block alone.
+The block is driven through a resistance and loaded by the schematic of the next stage, and the
+row holds its gain at maximum gain against the chain's budget. Both configurations end in
+SIGNOFF PASS on this design (``signoff run``, extracted). The stage figures are listed below.
+
+==============  ==========  ====  ======  =======  ==========
+Figure          Limit       tt    ss_hot  ff_cold  Testbench
+==============  ==========  ====  ======  =======  ==========
+vga_gain (dB)   ≥ 10        12.5  13.7    13.3     vga_stage
+VGA pole (GHz)  2.5 budget  2.71  2.30    3.36     vga_stage
+pa3_gain (dB)   ≥ 9.5       9.90  10.71   9.94     post_stage
+PA3 pole (GHz)  2.5 budget  2.69  2.18    3.45     post_stage
+==============  ==========  ====  ======  =======  ==========
+
+Both stage poles miss their 2.5 GHz budget at ss_hot, while the chain meets its bandwidth row
+(section 4.2).
 
 Each of a1p and a1n carries 30 fF of extracted wiring, 19 fF of it to xp or xn along the
 interleaved strips of the steering row. This coupling cancels the feedthrough of T2's
@@ -369,9 +403,8 @@ drain-source capacitance, so the strips are kept adjacent (design note 24, "Feed
 T2's drain-source capacitance"). ``make extract`` merges the parallel fingers of Magic's
 extraction into one device each for the testbenches of ``signoff/minga.toml``, which is
 equivalent and several times faster to simulate (design note 21, "Simulation cost of the drawn
-core"). A planted fault in
-``signoff/minga_vga.toml`` leaves out the strap that joins the gate track of the two lower tail
-rows to ib, and LVS reports it.
+core"). A planted fault in ``signoff/minga_vga.toml`` leaves out the strap that joins the gate
+track of the two lower tail rows to ib, and LVS reports it.
 
 .. figure:: plots/layout_minga_vga.png
 
@@ -395,9 +428,10 @@ figure of this datasheet comes from the model.
 9. Recorded runs
 ----------------
 
-The runs below are recorded outside CI. They are configured in ``mk/records.toml`` and were made
-with the design of the CI run at commit 22542e0. A run with a missed figure makes its target exit
-non-zero, so the records are made with ``make -k records``.
+The runs below are recorded outside CI, with the design of the CI run at commit 22542e0. The
+testbenches and corners that CI does not run are configured in ``mk/records.toml``. A run with a
+missed figure makes its target exit non-zero, so the records are made with ``make -k records``.
+The curves are made with ``make curves``, which ``make plots`` calls.
 
 .. list-table::
    :header-rows: 1
@@ -428,7 +462,9 @@ non-zero, so the records are made with ``make -k records``.
        187.6 ns.
    * - gain_curve at tt, ss_cold and ff_hot, ac_curve at tt and ss_hot on both netlists
      - curves
-     - Figures 3 and 4 and the tables of section 4.3.
+     - Figures 3 and 4 and the tables of section 4.3. The gain range read from the curves equals
+       the gain_range rows, and the extracted bandwidth agrees with the bandwidth row within
+       0.1 MHz.
 
 The crossings are ss_cold, ff_hot_low (ff at 85 C and 1.62 V with low passives), ss_cold_rlow
 (ss at -40 C and 1.62 V with low passives) and ff_hot_rhigh (ff at 85 C and 1.98 V with high

@@ -115,8 +115,8 @@ def collect(report_dir, config):
     path = report_dir / "report.json"
     if not path.exists():
         raise SystemExit(f"results: no report at {path}")
-    found, notes = spec_check(json.loads(path.read_text()))
-    items = {item["name"]: item for item in found}
+    listed, notes = spec_check(json.loads(path.read_text()))
+    items = {item["name"]: item for item in listed}
 
     # Stretch rows are reported as notes, not items
     for note in notes:
