@@ -16,7 +16,9 @@ This is the third cut on transistors. The VGA and the post amplifier are drawn, 
 of the chain simulates their extraction. The other blocks are schematics. A Verilog-A model, whose
 parameters are fitted at each corner from block runs of the cells, regulates within 0.6 dB of the
 transistors and runs about 80 times faster (model_agreement, CI run). It carries the PRBS-15 eyes and
-the acquisition sweep. The open items are listed in `signoff/pending`.
+the acquisition sweep. The open items are listed in `signoff/pending`. The datasheet,
+`doc/datasheet.rst`, gives the pins, operating conditions, characteristics over corners and Monte
+Carlo, typical curves, layout and the model.
 
 ```
  inp/inn  +-----+ a1 +-----+ a2 +-----+ a3 +-----+ a4 +--------+ outp/outn
