@@ -417,13 +417,92 @@ track of the two lower tail rows to ib, and LVS reports it.
 8. Behavioural model
 --------------------
 
-.. model: begin
+The behavioural model ``model/minga_agc.va`` is written in Verilog-A, compiled with OpenVAF
+(``make model``) and continuous in time. It is meant for link simulations where the transistor
+netlist is too slow. Its pins are those of the IP less the supply and ibias, plus a monitor of the
+loop voltage, as listed below.
 
-The Verilog-A model (``model/minga_agc.va``, compiled with OpenVAF) and its model_agreement run
-are described here once they are built. Until then the model_agreement row is open and no
-figure of this datasheet comes from the model.
+======  =========  ===========================================================================
+Pin     Direction  Function
+======  =========  ===========================================================================
+inp     in         Data input, high impedance, differential with inn
+inn     in
+outp    out        Output, an ideal source at out_cm ± vout/2. The fitted poles already hold the
+outn    out        rated load (100 ohm differential, 100 fF per side), so other loads are not modelled
+vref    in         Amplitude reference, as on the IP
+en      in         Enable, high above 0.9 V
+vc      out        Loop voltage, for monitoring only; leave it open
+vss     supply     Reference of every pin voltage
+======  =========  ===========================================================================
 
-.. model: end
+8.1 Equations
+~~~~~~~~~~~~~
+
+The chain gain is the VGA's gm1·RL/(1 + gm3/gm2) with gm3/gm2 exponential in vc2 − vc1, times a
+fixed post-amplifier gain. The control split is vc2 − vc1 = split_offset + split_swing·tanh((split_centre − vc)/split_width),
+and the VGA gain is vga_gain_max/(1 + exp((vc2 − vc1 − vga_balance)/vga_slope)) + vga_gain_floor.
+The product, times the input, passes a soft limit out_limit·tanh(x/out_limit), a first-order
+high-pass at highpass_hz (the offset loops) and five equal poles at pole_hz. The detector's
+preamplifier gives pre_cm ± pre_swing·tanh(vout/pre_linear) through a pole at pre_hz, and each
+hold capacitor obeys dv/dt = bleed_slew·(exp((q − v − follower_drop)/follower_slope) − 1). The
+replica takes the same preamplifier at vref/2 less replica_drop. The integrator's current is a
+tanh of the error with gm int_gm, offset int_offset and range int_linear, plus an overload and a
+recovery boost that are zero up to their knees. It charges int_cap through zero_res, with vz held
+between clamp_lo and clamp_hi. After en rises, a lag of live_s brings the chain's bias up at
+bias_level and releases the detector and the integrator at one half.
+
+8.2 Parameters from block runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every parameter is fitted with numpy from block runs of the cells at the corner in question, in
+the same run that compares the model with the transistors (bench model_agreement,
+``py/minga/model_agreement.py``). No value is typed in. The block runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Testbench
+     - Circuit and stimulus
+     - Parameters
+   * - benches/model/chain_gain
+     - minga_chain, vc forced from 0.1 to 0.7 V, AC at 10 MHz
+     - split_*, vga_*, post_gain
+   * - benches/model/chain_ac
+     - minga_agc at rest, AC from 10 Hz to 20 GHz
+     - pole_hz, highpass_hz, out_cm
+   * - benches/model/outbuf_limit
+     - PA3 and OUTBUF, DC sweep into the rated load
+     - out_limit
+   * - benches/model/detector_dc
+     - detector with its bias and the integrator on it, DC sweep of the pins
+     - pre_*, follower_drop, replica_drop
+   * - benches/model/detector_step
+     - the same from en rising: 200 mVpp square wave, no signal, 300 mVpp, then PRBS-7 at 200 mVpp
+     - bleed_slew, follower_drop, follower_slope, pre_hz, live_s, bias_level
+   * - benches/model/integrator
+     - minga_erramp with the control split on vc: DC sweep of vpk − vrp, impedance of vc, clamped rest levels
+     - int_*, the boosts, int_cap, zero_res, clamp_lo, clamp_hi
+
+8.3 Agreement
+~~~~~~~~~~~~~
+
+The model and the whole circuit acquire the same PRBS-7 at 8 and 200 mVpp from en rising, and
+amp_err_db is the larger difference of regulated amplitude (row model_agreement, at most 0.8 dB).
+The table is written by ``make results`` from the model_agreement runs of the last ``signoff run``,
+and its CPU seconds are those of the two transistor runs and the two model runs at each corner.
+
+.. model_agreement: begin
+
+.. model_agreement: end
+
+The model does not carry device offsets or mismatch, the detector's fast bleed, the fast phase of
+the offset loops, or a dependence of the regulated amplitude on the input level. At ss_hot the
+circuit regulates 200 mVpp input about 0.6 dB higher than 8 mVpp input, which sets the worst
+agreement there. The model acquires faster than the circuit, so acquisition times on the model
+read short by 30 to 140 ns, and the sweep of section 9 is a model figure only. detector_fit fits
+the hold capacitors' decay alone (row detector_decay, at least 0.3 V/us), and the planted fault
+hold_cap_decade_large, with both hold capacitors ten times too large, fails that row.
 
 9. Recorded runs
 ----------------

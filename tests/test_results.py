@@ -127,3 +127,53 @@ def test_datasheet_without_markers_is_refused(tmp_path):
     sheet.write_text("Title\n")
     with pytest.raises(SystemExit, match="one block"):
         results.rewrite(sheet, results.SHEET_BEGIN, results.SHEET_END, ["new"])
+
+
+# ---- Model agreement ---------------------------------------------------------
+
+MODEL_FIGURES = {"amp_model_8mv_mvpp": 196.5, "amp_transistor_8mv_mvpp": 195.1,
+                 "amp_model_200mv_mvpp": 196.5, "amp_transistor_200mv_mvpp": 197.7,
+                 "amp_err_db": 0.0629, "acquire_model_8mv_ns": 204.9,
+                 "acquire_transistor_8mv_ns": 310.3, "cpu_model_s": 1.86, "cpu_transistor_s": 136.8}
+
+
+def command_folder(spec, corner, figures, seconds=300):
+    folder = spec / "model_agreement" / corner
+    (folder / "transistor_8mv").mkdir(parents=True)
+    (folder / "header.spice").write_text("* header\n")
+    (folder / "cells.spice").write_text("* minga_vga, extracted by the project\n")
+    (folder / "command.log").write_text("# vga_slope = 0.041\n" + "".join(
+        f"{name} = {value}\n" for name, value in figures.items()))
+    (folder / "transistor_8mv" / "acquire.dat").write_text("")
+    os.utime(folder / "header.spice", (1000.0, 1000.0))
+    for path in (folder / "cells.spice", folder / "command.log"):
+        os.utime(path, (1000.0 + 10, 1000.0 + 10))
+    os.utime(folder / "transistor_8mv" / "acquire.dat", (1000.0 + seconds, 1000.0 + seconds))
+
+
+def test_model_table_in_corner_order(report):
+    command_folder(report / "spec", "ss_hot", dict(MODEL_FIGURES, amp_err_db=0.593))
+    command_folder(report / "spec", "tt", MODEL_FIGURES)
+    text = results.model_agreement(report)
+    rows = [line for line in text if line.startswith(("tt ", "ss_hot "))]
+    assert rows[0].startswith("tt ") and rows[1].startswith("ss_hot ")
+    assert rows[0].split()[1:6] == ["196.5", "195.1", "196.5", "197.7", "0.0629"]
+    assert rows[1].split()[5] == "0.593"
+
+
+def test_command_bench_seconds_reach_its_subfolders(report):
+    command_folder(report / "spec", "tt", MODEL_FIGURES, seconds=300)
+    assert results.bench_runs(report / "spec")["model_agreement"]["seconds"] == pytest.approx(300)
+
+
+def test_model_table_missing_figure_is_refused(report):
+    figures = dict(MODEL_FIGURES)
+    del figures["amp_err_db"]
+    command_folder(report / "spec", "tt", figures)
+    with pytest.raises(SystemExit):
+        results.model_agreement(report)
+
+
+def test_model_table_without_runs_is_refused(report):
+    with pytest.raises(SystemExit):
+        results.model_agreement(report)

@@ -33,17 +33,26 @@ def rows_of(config):
 
 # ---- Run folders ---------------------------------------------------------------
 
+def start_file(run):
+    """The file that signoff writes first in a run folder: a deck's run.sp or a command's header."""
+    for name in ("run.sp", "header.spice"):
+        if (run / name).exists():
+            return run / name
+    return None
+
+
 def bench_runs(spec):
     """Run folders of each bench, and whether its runs simulate the drawn core."""
     benches = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        runs = [run for run in bench.iterdir() if (run / "run.sp").exists()]
+        runs = [run for run in bench.iterdir() if start_file(run)]
         if not runs:
             raise SystemExit(f"results: {bench.name} has no run folders")
         seconds = 0.0
         for run in runs:
-            ends = [path.stat().st_mtime for path in run.iterdir() if path.name != "run.sp"]
-            seconds += max(ends) - (run / "run.sp").stat().st_mtime
+            start = start_file(run)
+            ends = [path.stat().st_mtime for path in run.rglob("*") if path.is_file() and path != start]
+            seconds += max(ends) - start.stat().st_mtime
         cells = (runs[0] / "cells.spice").read_text()
         netlist = "extracted core" if "extracted by the project" in cells else "schematic"
         benches[bench.name] = dict(runs=len(runs), seconds=seconds, netlist=netlist)
@@ -207,6 +216,49 @@ def characteristics(report_dir, config):
     return text
 
 
+# ---- Model agreement -----------------------------------------------------------
+
+MODEL_BEGIN = ".. model_agreement: begin"
+MODEL_END = ".. model_agreement: end"
+MODEL_COLUMNS = (("amp_model_8mv_mvpp", "Model 8 mVpp (mVpp)"),
+                 ("amp_transistor_8mv_mvpp", "Transistors 8 mVpp (mVpp)"),
+                 ("amp_model_200mv_mvpp", "Model 200 mVpp (mVpp)"),
+                 ("amp_transistor_200mv_mvpp", "Transistors 200 mVpp (mVpp)"),
+                 ("amp_err_db", "Error (dB)"),
+                 ("acquire_model_8mv_ns", "Model acq. 8 mVpp (ns)"),
+                 ("acquire_transistor_8mv_ns", "Transistor acq. 8 mVpp (ns)"),
+                 ("cpu_model_s", "Model CPU (s)"),
+                 ("cpu_transistor_s", "Transistor CPU (s)"))
+CORNER_ORDER = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+
+
+def printed(path):
+    """The figures that a command printed as 'name = number'."""
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"([A-Za-z_]\w*) = (\S+)", line.strip())
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def model_agreement(report_dir):
+    """Per-corner figures of the model_agreement runs, as a reST table."""
+    bench = report_dir / "spec" / "model_agreement"
+    corners = [corner for corner in CORNER_ORDER if (bench / corner / "command.log").exists()]
+    if not corners:
+        raise SystemExit(f"results: no model_agreement runs in {bench}")
+    lines = []
+    for corner in corners:
+        found = printed(bench / corner / "command.log")
+        missing = [name for name, _ in MODEL_COLUMNS if name not in found]
+        if missing:
+            raise SystemExit(f"results: model_agreement at {corner} printed no {missing[0]}")
+        lines.append([corner, *(number(found[name]) for name, _ in MODEL_COLUMNS)])
+    return ["", "The model and the transistors at each corner are listed below.", "",
+            *simple_table(["Corner", *(title for _, title in MODEL_COLUMNS)], lines), ""]
+
+
 # ---- Documents -----------------------------------------------------------------
 
 def rewrite(path, begin, end, lines):
@@ -237,6 +289,7 @@ def main():
     if args.datasheet:
         lines = ["", *characteristics(report, args.config), ""]
         rewrite(ROOT / args.datasheet, SHEET_BEGIN, SHEET_END, lines)
+        rewrite(ROOT / args.datasheet, MODEL_BEGIN, MODEL_END, model_agreement(report))
     return 0
 
 
