@@ -647,3 +647,86 @@ its all-ones seed starts with 15 ones, so the 200 mVpp eyes carried 16 to 65 mV 
 decayed through the whole window, and DDJ read 0.188 UI at tt and 0.254 UI at ss_cold (make eyes).
 The transistor chain clips in every stage. The model's soft limit now stands ahead of the
 high-pass and the poles, so no state of the model swings further than the chain's own ceiling.
+
+32. Acquisition at the top of the vref range
+--------------------------------------------
+
+At vref = 250 mV acquisition took 513.6 ns at ss_cold (acquire_vref250, extracted core), over the
+498.4 ns of the start-up rows. The envelope of that run shows three phases:
+
+* The output reaches the OUTBUF ceiling (597 mVpp) at about 90 ns. vpk rises past vrp near 100 ns
+  but approaches its final level slowly, so vc first climbs from 0.455 to 0.477 V and turns only
+  at 145 ns.
+* The output stays at the ceiling until 415 ns while vc falls at 0.65 V/us. vpk stands only 42 mV
+  above vrp there (0.326 against 0.284 V), because the preamplifier is compressed and the replica
+  sits high at this vref, so the overload boost is weakly driven. After the 20 dB step of
+  agc_step at the same corner (vref = 200 mV) vc falls at 3.2 V/us.
+* Once the output leaves the ceiling the error falls below the boost threshold, and the envelope
+  creeps from 336 mVpp at 470 ns to 264 mVpp at 600 ns on the degenerated pair alone.
+
+The 600 ns run ends inside the creep. The bench reads the final amplitude as the mean of the last
+127 bits, 289.0 mVpp, while a copy of the run extended to 1.2 us settles at 252.0 mVpp. The
+513.6 ns is the last exit from the band about 289.0 mVpp, and the 289.0 mVpp, the 7.0 mV of offset
+and the 26.4 mV edge peak of that run are figures of the creep and not of the regulated state. Both
+the slew at the ceiling (about 270 ns) and the creep after it are set by the overload boost.
+
+Three changes to minga_erramp were run. Each was run on acquire_vref250 at ss_cold first and then
+on the benches named at the five corners. The figures of the list are ``signoff sim`` runs with
+the extracted core.
+
+1. Overload boost doubled (XMBo W = 4 in place of 2). acquire_vref250 read 418.2 ns at ss_cold
+   and 312.7 to 352.7 ns at the other corners, at 240.7 to 265.9 mVpp. acquire_200mv read 230.7 to
+   309.6 ns and acquire_8mv 234.3 to 316.6 ns. After the step of agc_step, vc fell from 0.300 to
+   0.237 V within 10 ns at ss_cold and the envelope dipped to 54 mVpp, so overshoot_up read
+   12.54 dB at ss_cold, 10.66 dB at ss_hot, 8.47 dB at tt, 4.04 dB at ff_cold and 2.51 dB at
+   ff_hot. Not kept.
+2. Integrator capacitor 8 pF in place of 11 pF (XCI W = L = 63). acquire_vref250 read 435.1 ns at
+   ss_cold and 281.6 to 372.7 ns at the other corners, at 240.0 to 264.9 mVpp. overshoot_up read
+   4.04 dB at ss_hot, 3.22 dB at tt and 2.83 dB at ss_cold. Not kept, and the acquisition benches
+   at 8 and 200 mVpp were not run.
+3. Boost threshold at 1.5 times the vpk side (XMBs W = 3) with the boost scaled to 0.75 of the
+   excess (XMBo W = 1.5). At the ceiling vc falls at 0.68 V/us, nearly as before, but the boost
+   stays on down to a smaller error, so the creep after the ceiling is shorter (307.8 mVpp at
+   460 ns against 383.3 mVpp). After the step of agc_step at ss_cold vc falls at 3.0 V/us. Every
+   row below is met at every corner, and this change is kept in minga_erramp.
+
+Two further variants were run on copies of the cells with the same ss_cold decks. The threshold
+at 1.5 alone gave 417.6 ns on acquire_vref250 but 2.96 dB of overshoot_up on agc_step, where the
+unchanged cells give 0.94 dB. A recovery boost at one half, one quarter and about one twentieth of
+its current gave 513.6 to 514.5 ns, because the input pair alone winds vo up to 1.3 to 1.5 V
+before the detector has charged.
+
+The table below gives the figures of the kept change (third attempt) at the five corners, with
+acquire_vref250 before the change for comparison.
+
++--------------------------------------+---------+---------+---------+---------+---------+
+| figure                               | ss_cold | ss_hot  | tt      | ff_hot  | ff_cold |
++======================================+=========+=========+=========+=========+=========+
+| acquire_vref250 acquire_ns, before   | 513.6   | 429.2   | 411.8   | 382.2   | 456.7   |
++--------------------------------------+---------+---------+---------+---------+---------+
+| acquire_vref250 acquire_ns, after    | 486.5   | 365.1   | 408.3   | 324.4   | 428.7   |
++--------------------------------------+---------+---------+---------+---------+---------+
+| acquire_vref250 vout_mvpp, after     | 270.8   | 267.6   | 248.8   | 243.6   | 243.2   |
++--------------------------------------+---------+---------+---------+---------+---------+
+| acquire_8mv vout_mvpp                | 199.2   | 196.3   | 194.8   | 189.8   | 193.8   |
++--------------------------------------+---------+---------+---------+---------+---------+
+| acquire_8mv acquire_ns               | 320.0   | 310.4   | 286.7   | 310.2   | 266.2   |
++--------------------------------------+---------+---------+---------+---------+---------+
+| acquire_200mv vout_mvpp              | 200.4   | 213.6   | 197.6   | 194.5   | 191.7   |
++--------------------------------------+---------+---------+---------+---------+---------+
+| acquire_200mv acquire_ns             | 358.6   | 328.4   | 314.5   | 270.8   | 301.7   |
++--------------------------------------+---------+---------+---------+---------+---------+
+| agc_step settle_up_ns                | 95.5    | 39.0    | 83.7    | 47.8    | 76.5    |
++--------------------------------------+---------+---------+---------+---------+---------+
+| agc_step overshoot_up_db             | 0.09    | 0.92    | 1.00    | 0.64    | 0.42    |
++--------------------------------------+---------+---------+---------+---------+---------+
+| agc_step settle_down_ns              | 149.1   | 249.6   | 170.0   | 254.8   | 125.2   |
++--------------------------------------+---------+---------+---------+---------+---------+
+| agc_step overshoot_down_db           | 0.24    | 0.25    | 0.12    | 0.06    | 0.04    |
++--------------------------------------+---------+---------+---------+---------+---------+
+
+The input common-mode runs of acquire_8mv and acquire_200mv (0.95 and 1.05 V) moved by at most
+0.4 mVpp and 1.1 ns from these. acquire_vref250 at ss_cold clears the 498.4 ns by only 11.9 ns,
+and its 600 ns run still ends in the creep (270.8 mVpp in the window), so the margin depends on
+where the window falls. The loop benches (agc_loop_8mv, agc_loop_200mv) and the Monte Carlo rows
+have not been rerun with the change.
