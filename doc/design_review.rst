@@ -53,14 +53,14 @@ Runs are ``signoff run signoff/minga.toml`` (CI) unless a make target is named.
      - medium
      - Peaks of both pins summed through 10 k resistors, behind a preamplifier with a matched
        replica.
-     - amplitude_8mv_mc (project row, 10 samples), listed as pending. One sample carries 82 mV of
-       output offset, which compresses one side of the preamplifier.
+     - amplitude_8mv_mc (project row, 10 samples), met at 188.0 to 211.9 mVpp since the fast
+       offset loops (CI run).
    * - 6
      - PA3 drives OUTBUF's input capacitance, missing from the pole budget.
      - high
      - PA1 to PA3 identical and sized for PA3's load. The sizing script prints the OUTBUF input
        capacitance.
-     - ac_maxgain at every corner (schematic). The extracted core is not built yet.
+     - ac_maxgain at every corner on the extracted core (CI run), 992.3 MHz at ss_hot.
    * - 7
      - Loop and step benches could pass a dead circuit, and start-up ramped vdd and en together.
      - medium
@@ -348,3 +348,12 @@ built and the run that covers it.
      - doc/datasheet.rst marks every figure model, schematic or extracted and names its bench and
        corner or make target.
      - The datasheet's tables, written by make results from the CI report.
+   * - 7
+     - At vref = 250 mV acquisition took 513.6 ns at ss_cold, over the 498.4 ns of the start-up
+       rows, because the overload boost was weakly driven with the preamplifier compressed.
+     - medium
+     - Boost threshold at 1.5 times the vpk side with the boost mirror at 0.75, after two
+       attempts that broke overshoot_up (design note 32, "Acquisition at the top of the vref
+       range").
+     - make vref250 (README, recorded runs), and agc_step, acquire_8mv, acquire_200mv and the
+       loop rows at every corner (CI run).

@@ -186,7 +186,7 @@ Each cell has its own configuration of kind analog with one row on the block alo
 a resistance and loaded by the next stage's schematic: the stage gain at maximum gain against the
 chain's budget (VGA at least 10 dB, PA3 with the output buffer on it at least 9.5 dB). The benches
 also print the stage pole, which misses its 2.5 GHz budget at ss_hot (VGA 2.30 GHz, PA3 2.18 GHz,
-extracted), while the whole chain keeps its bandwidth row (990.6 MHz at ss_hot, ac_maxgain). Each
+extracted), while the whole chain keeps its bandwidth row (992.3 MHz at ss_hot, ac_maxgain, CI run). Each
 of a1p and a1n carries 30 fF of extracted wiring, 19 fF of it to xp or xn along the interleaved
 strips of the steering row. `make extract` takes Magic's extraction of both cells through their
 own configurations and merges parallel fingers for the benches of minga.toml (design note 21, "Simulation cost of the drawn core"). A
@@ -210,7 +210,7 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `make layout` | writes build/gds/minga_vga.gds and build/gds/minga_post.gds |
 | `make extract` | extracts both cells with Magic through their own configurations and merges parallel fingers into build/merged, which the benches of minga.toml simulate |
 | `make layout-plots` | redraws the layout pictures in doc/plots from the GDS |
-| `make plots` | redraws the PNG files in doc/plots from the typical runs |
+| `make plots` | redraws the curves in doc/plots from the typical runs and the curve benches (`make curves`); `make datasheet-plots` adds the layout pictures |
 | `make -k records` | the recorded runs outside CI (mc10, vref250, vref150, crossings, eyes, sweep), configured in mk/records.toml. A run with a missed figure exits non-zero, hence -k |
 | `make model-params` | compiles the Verilog-A model and fits its parameters from block runs at tt, ss_cold and ff_hot (bench model_params), for `make eyes` and `make sweep` |
 | `make eyes`, `make sweep` | the PRBS-15 eyes and the acquisition sweep on the model, written to doc/model_records.md and doc/plots |
