@@ -136,10 +136,9 @@ def detector_run(tmp_path, bleed=2e6, drop=0.7, slope=0.04, release=75e-9, bias_
     return path
 
 
-def test_detector_step_recovered(tmp_path, monkeypatch):
-    monkeypatch.setattr(fit, "T_PRBS", 150e-9)
+def test_detector_step_recovered(tmp_path):
     params = {"pre_cm": 1.05, "pre_swing": 0.25, "pre_linear": 0.12, "follower_drop": 0.7}
-    result = fit.fit_detector_step(detector_run(tmp_path), params, 2.05e-9)
+    result = fit.fit_detector_step(detector_run(tmp_path), params, 2.05e-9, 150e-9)
     assert result["bleed_slew"] == pytest.approx(2e6, rel=0.05)
     assert result["follower_slope"] == pytest.approx(0.04, abs=0.006)
     assert result["follower_drop"] == pytest.approx(0.7, abs=0.006)
@@ -147,10 +146,9 @@ def test_detector_step_recovered(tmp_path, monkeypatch):
     assert result["bias_level"] == pytest.approx(1 - math.exp(-(40e-9 - 2.05e-9) / result["live_s"]), rel=0.01)
 
 
-def test_detector_step_bleed_tenfold(tmp_path, monkeypatch):
-    monkeypatch.setattr(fit, "T_PRBS", 150e-9)
+def test_detector_step_bleed_tenfold(tmp_path):
     params = {"pre_cm": 1.05, "pre_swing": 0.25, "pre_linear": 0.12, "follower_drop": 0.7}
-    result = fit.fit_detector_step(detector_run(tmp_path, bleed=0.2e6), params, 2.05e-9)
+    result = fit.fit_detector_step(detector_run(tmp_path, bleed=0.2e6), params, 2.05e-9, 150e-9)
     assert result["bleed_slew"] == pytest.approx(0.2e6, rel=0.1)
 
 
@@ -158,14 +156,14 @@ def test_detector_bias_after_release_fails(tmp_path):
     path = detector_run(tmp_path, bias_time=100e-9)
     with pytest.raises(fit.FitError):
         fit.fit_detector_step(path, {"pre_cm": 1.05, "pre_swing": 0.25, "pre_linear": 0.12,
-                                     "follower_drop": 0.7}, 2.05e-9)
+                                     "follower_drop": 0.7}, 2.05e-9, 150e-9)
 
 
 def test_detector_never_released_fails(tmp_path):
     path = detector_run(tmp_path, release=1.0)
     with pytest.raises(fit.FitError):
         fit.fit_detector_step(path, {"pre_cm": 1.05, "pre_swing": 0.25, "pre_linear": 0.12,
-                                     "follower_drop": 0.7}, 2.05e-9)
+                                     "follower_drop": 0.7}, 2.05e-9, 150e-9)
 
 
 # ---- Integrator --------------------------------------------------------------
@@ -202,6 +200,10 @@ def test_integrator_reversed_fails(tmp_path):
 
 
 # ---- Agreement ---------------------------------------------------------------
+
+def test_detector_settings_from_the_decks():
+    assert fit.detector_settings() == pytest.approx((2.05e-9, 420e-9, 0.2))
+
 
 def test_amplitude_error_takes_the_larger_in_either_order():
     small, large = (201.0, 200.0), (180.0, 200.0)

@@ -27,7 +27,6 @@ LEVELS = (("8mv", "acquire_8mv"), ("200mv", "acquire_200mv"))
 POLES = 5
 UI = measure.UI_PS * 1e-12
 T_STOP = 600e-9
-T_PRBS = 420e-9
 
 
 class FitError(Exception):
@@ -188,7 +187,7 @@ def lowpass(signal, dt, hertz):
     return out
 
 
-def fit_detector_step(path, params, t_en):
+def fit_detector_step(path, params, t_en, t_prbs):
     data = columns(path, 10)
     time = data[:, 0]
     vd, qp, qn, pkp, pkn, rst, bias = (data[:, k] for k in (1, 2, 3, 4, 5, 8, 9))
@@ -251,7 +250,7 @@ def fit_detector_step(path, params, t_en):
             square = (0.5 * (holds[0] + holds[1]) - mean[index]) ** 2
             whole += square
             counts[0] += 1
-            if grid[index] > T_PRBS + 30e-9:
+            if grid[index] > t_prbs + 30e-9:
                 prbs += square
                 counts[1] += 1
     if counts[1] == 0:
@@ -389,15 +388,29 @@ def acquire_figures(folder, name, options):
 
 # ---- Main -----------------------------------------------------------------------
 
+def detector_settings():
+    """en's rising edge, the start of PRBS-7 and vref, as the detector decks set them."""
+    step = (BLOCK_DECKS / "detector_step.sp").read_text()
+    dut = (BLOCK_DECKS / "detector_dut.inc").read_text()
+    enable = re.search(r"(?m)^Ven\s+en\s+0\s+pwl\(0 0 ([\d.]+)n 0 ([\d.]+)n", step)
+    prbs = re.search(r"time < ([\d.]+)n", step)
+    vref = re.search(r"(?m)^Vref\s+vref\s+0\s+([\d.]+)$", dut)
+    if not (enable and prbs and vref):
+        raise FitError("the detector decks no longer give en's edge, the PRBS start or vref")
+    t_en = 0.5 * (float(enable[1]) + float(enable[2])) * 1e-9
+    return t_en, float(prbs[1]) * 1e-9, float(vref[1])
+
+
 def fit_detector(folder, header, netlist):
     """Output common mode from the chain at rest, then the detector alone."""
     stdout, cpu = ngspice(block_deck("chain_ac.sp", folder, header, netlist), folder)
     params = fit_chain_ac(stdout, Path(folder) / "chain_ac.dat")
     detector = {"out_cm": params["out_cm"]}
     cpu += ngspice(block_deck("detector_dc.sp", folder, header, netlist, detector), folder)[1]
-    params |= fit_preamp(Path(folder) / "detector_dc.dat", 0.2)
+    t_en, t_prbs, vref = detector_settings()
+    params |= fit_preamp(Path(folder) / "detector_dc.dat", vref)
     cpu += ngspice(block_deck("detector_step.sp", folder, header, netlist, detector), folder)[1]
-    params |= fit_detector_step(Path(folder) / "detector_step.dat", params, 2.05e-9)
+    params |= fit_detector_step(Path(folder) / "detector_step.dat", params, t_en, t_prbs)
     return params, cpu
 
 
