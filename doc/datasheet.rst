@@ -90,8 +90,8 @@ Load capacitance                  100         fF    each output pin to vss
 
 The input common mode range is held by the rows amplitude_8mv_cm, startup_8mv_cm,
 amplitude_200mv_cm and startup_200mv_cm at 0.95 and 1.05 V. Both ends of the vref range were run
-at every corner outside CI (section 9), and both meet the amplitude band and the start-up limit.
-At vref = 250 mV and ss_cold the margin to the start-up limit is 11.9 ns (design note 32).
+at every corner outside CI (section 9). At vref = 250 mV the acquisition at ss_cold misses the
+start-up limit, so the top of the vref range is listed in ``signoff/pending`` (records:vref250).
 
 4. Electrical characteristics
 -----------------------------
@@ -198,9 +198,8 @@ and stays open. bandwidth_900 is the specification's stretch row and gates nothi
 Figure 1 shows acquisition from power-down at tt. The envelope first rises to the output buffer's
 ceiling while vc sits at the top of its swing, and the integrator then cuts the gain until the
 detector balances against the replica. The grey band is the 1.5 dB window of the amplitude rows.
-Figures 1 and 2 were drawn from the design of commit 22542e0. The overload boost has changed
-since (design note 32), which moves the acquisition at tt by under 30 ns (make mc10, nominal
-runs) and leaves the regulated state unchanged.
+Figures 1 and 2 were drawn from the design of commit 22542e0, whose cells are those of this
+datasheet.
 
 .. figure:: plots/acquisition.png
 
@@ -523,7 +522,9 @@ hold_cap_decade_large, with both hold capacitors ten times too large, fails that
 9. Recorded runs
 ----------------
 
-The runs below are recorded outside CI, with the design of the CI run at commit ff4b3cb. The
+The runs below are recorded outside CI. mc10, vref250, vref150, crossings and the curves were made
+on the cells of commit 22542e0, which are the cells of the CI run of section 4.2, and eyes and sweep
+on the model fitted from them. The
 testbenches and corners that CI does not run are configured in ``mk/records.toml``. A run with a
 missed figure makes its target exit non-zero, so the records are made with ``make -k records``.
 The curves are made with ``make curves``, which ``make plots`` calls.
@@ -537,32 +538,33 @@ The curves are made with ``make curves``, which ``make plots`` calls.
      - Result
    * - acquire_vref250 at every corner
      - vref250
-     - Regulates at 243.2 to 270.8 mVpp, within 1.5 dB of 250 mVpp, and acquires in 324.4 to
-       486.5 ns with at most 15.5 mV of edge peak. At ss_cold the 600 ns run ends in a slow creep
-       that settles at 252.0 mVpp in a run of 1.2 us (design note 32).
+     - Regulates at 243.9 to 289.0 mVpp, within 1.5 dB of 250 mVpp, and acquires in 382.2 to
+       456.7 ns, except at ss_cold, where acquisition takes 513.6 ns, over the 498.4 ns of the
+       start-up rows, and the edge peak is 26.4 mV. Listed in ``signoff/pending`` with three
+       recorded attempts (design note 32).
    * - acquire_vref150 at every corner
      - vref150
-     - Regulates at 140.7 to 162.0 mVpp, within 1.5 dB of 150 mVpp, and acquires in 227.5 to
-       348.1 ns with at most 12.8 mV of edge peak.
+     - Regulates at 140.7 to 162.3 mVpp, within 1.5 dB of 150 mVpp, and acquires in 199.8 to
+       320.6 ns with at most 12.8 mV of edge peak.
    * - bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and
        acquire_200mv at the crossings
      - crossings
-     - Every row met. Amplitude 193.2 to 209.7 mVpp. The lowest ceiling (522 mVpp) and the
+     - Every row met. Amplitude 193.8 to 209.9 mVpp. The lowest ceiling (522 mVpp) and the
        least gain_headroom (6.33 dB) are at ff_hot_low.
    * - 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt
      - mc10
-     - Every row met. acquire_8mv regulates at 187.8 to 211.0 mVpp with at most 9.4 mV of offset
-       and acquires in at most 342.1 ns, and acquire_200mv at 191.4 to 213.0 mVpp. agc_step
-       gives settle_up 52.5 to 96.1 ns, overshoot_up 0.04 to 1.52 dB and settle_down 156.6 to
-       187.7 ns.
+     - Every row met. acquire_8mv regulates at 188.0 to 211.9 mVpp with at most 9.6 mV of offset
+       and acquires in at most 363.9 ns, and acquire_200mv at 191.4 to 213.0 mVpp. agc_step
+       gives settle_up 71.0 to 105.9 ns, overshoot_up 0.05 to 1.42 dB and settle_down 156.6 to
+       187.6 ns.
    * - PRBS-15 eyes on the model at 8 and 200 mVpp, tt, ss_cold and ff_hot (model)
      - eyes
-     - Every figure met, no bit errors over one whole period from 1.0 us. Eye height 187.4 to
-       193.8 mV, width 763 to 775 ps, DDJ 0.031 to 0.046 UI (doc/model_records.md).
+     - Every figure met, no bit errors over one whole period from 1.0 us. Eye height 188.3 to
+       196.7 mV, width 764 to 775 ps, DDJ 0.031 to 0.045 UI (doc/model_records.md).
    * - Acquisition sweep on the model at tt, PRBS-7 from 8 to 200 mVpp in 2 dB steps (model)
      - sweep
-     - Every level met at 196.5 mVpp, acquisition in 188.9 to 240.0 ns. The transistors take
-       286.7 and 314.5 ns at 8 and 200 mVpp at tt (Figure 7).
+     - Every level met at 196.5 mVpp, acquisition in 179.7 to 204.9 ns. The transistors take
+       310.3 and 311.9 ns at 8 and 200 mVpp at tt (Figure 7, CI run).
    * - gain_curve at tt, ss_cold and ff_hot, ac_curve at tt and ss_hot on both netlists
      - curves
      - Figures 3 and 4 and the tables of section 4.3. The gain range read from the curves equals

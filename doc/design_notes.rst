@@ -688,7 +688,13 @@ the extracted core.
    excess (XMBo W = 1.5). At the ceiling vc falls at 0.68 V/us, nearly as before, but the boost
    stays on down to a smaller error, so the creep after the ceiling is shorter (307.8 mVpp at
    460 ns against 383.3 mVpp). After the step of agc_step at ss_cold vc falls at 3.0 V/us. Every
-   row below is met at every corner, and this change is kept in minga_erramp.
+   PRBS-7 row below is met at every corner. But a copy of acquire_200mv with PRBS-15 in place of
+   PRBS-7 read 0.156 UI of DDJ and 38.7 mV of output offset at ss_cold (over the 0.15 UI and 15 mV
+   of those rows), against 0.024 UI and 3.2 mV with the unchanged cells. The faster fall of the
+   gain lets the offset loops' fast phase (note 26) take up more of PRBS-15's running disparity.
+   The change is not kept. Runs of acquire_200mv and of PRBS-7 at 20 mVpp that start after 1 us of
+   idle line met every figure with and without it (200.3 and 199.7 mVpp, 0.004 and 0.0006 UI at
+   ss_cold).
 
 Two further variants were run on copies of the cells with the same ss_cold decks. The threshold
 at 1.5 alone gave 417.6 ns on acquire_vref250 but 2.96 dB of overshoot_up on agc_step, where the
@@ -696,8 +702,8 @@ unchanged cells give 0.94 dB. A recovery boost at one half, one quarter and abou
 its current gave 513.6 to 514.5 ns, because the input pair alone winds vo up to 1.3 to 1.5 V
 before the detector has charged.
 
-The table below gives the figures of the kept change (third attempt) at the five corners, with
-acquire_vref250 before the change for comparison.
+The table below gives the figures of the third attempt at the five corners, with acquire_vref250
+before the change for comparison.
 
 +--------------------------------------+---------+---------+---------+---------+---------+
 | figure                               | ss_cold | ss_hot  | tt      | ff_hot  | ff_cold |
@@ -726,7 +732,10 @@ acquire_vref250 before the change for comparison.
 +--------------------------------------+---------+---------+---------+---------+---------+
 
 The input common-mode runs of acquire_8mv and acquire_200mv (0.95 and 1.05 V) moved by at most
-0.4 mVpp and 1.1 ns from these. acquire_vref250 at ss_cold clears the 498.4 ns by only 11.9 ns,
-and its 600 ns run still ends in the creep (270.8 mVpp in the window), so the margin depends on
-where the window falls. With the change, agc_loop_8mv reads 72.4 to 74.8 deg and agc_loop_200mv
-70.2 to 73.0 deg over the five corners (signoff sim), as before it.
+0.4 mVpp and 1.1 ns from these, and agc_loop_8mv and agc_loop_200mv read 72.4 to 74.8 deg and
+70.2 to 73.0 deg over the five corners (signoff sim). acquire_vref250 at ss_cold cleared the
+498.4 ns by only 11.9 ns, and its 600 ns run still ended in the creep. The boost therefore stays
+as it was, and acquisition at vref = 250 mV and ss_cold stays listed in signoff/pending with these
+three attempts. The disparity taken up by the fast offset phase is the same fault that the offset
+cancellation must remove for PRBS-15 at every level, and a boost change is worth trying again
+only once it is gone.

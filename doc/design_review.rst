@@ -352,8 +352,7 @@ built and the run that covers it.
      - At vref = 250 mV acquisition took 513.6 ns at ss_cold, over the 498.4 ns of the start-up
        rows, because the overload boost was weakly driven with the preamplifier compressed.
      - medium
-     - Boost threshold at 1.5 times the vpk side with the boost mirror at 0.75, after two
-       attempts that broke overshoot_up (design note 32, "Acquisition at the top of the vref
-       range").
-     - make vref250 (README, recorded runs), and agc_step, acquire_8mv, acquire_200mv and the
-       loop rows at every corner (CI run).
+     - None kept. Three attempts on the integrator's overload boost are recorded: two broke
+       overshoot_up, and the third met every PRBS-7 row but raised DDJ with PRBS-15 at 200 mVpp
+       and ss_cold to 0.156 UI (design note 32, "Acquisition at the top of the vref range").
+     - make vref250 (README, recorded runs), listed in signoff/pending as records:vref250.

@@ -51,7 +51,7 @@ Carlo, typical curves, layout and the model.
 |---|---|---|
 | inp, inn | in | NRZ data, DC-coupled, 100 ohm differential source. The common mode may lie from 0.95 to 1.05 V, where acquisition at 8 and 200 mVpp holds its rows at every corner (rows amplitude_8mv_cm, amplitude_200mv_cm, startup_8mv_cm, startup_200mv_cm) |
 | outp, outn | out | regulated output into 100 ohm differential and 100 fF per side |
-| vref | in | amplitude reference, referred to vss. The regulated differential output in mVpp follows vref in mV (200 mV nominal) from 150 to 250 mV. At 150 mV the output regulates at 140.7 to 162.0 mVpp and acquires within 348.1 ns at every corner (make vref150). At 250 mV it regulates at 243.2 to 270.8 mVpp and acquires within 486.5 ns at every corner (make vref250) |
+| vref | in | amplitude reference, referred to vss. The regulated differential output in mVpp follows vref in mV (200 mV nominal) from 150 to 250 mV. At 150 mV the output regulates at 140.7 to 162.3 mVpp and acquires within 320.6 ns at every corner (make vref150). At 250 mV it regulates at 243.9 to 289.0 mVpp at every corner, but acquisition at ss_cold takes 513.6 ns (make vref250, records:vref250 in signoff/pending) |
 | ibias | in | 100 uA into the pin |
 | en | in | high to run. Low cuts every bias output and grounds it, resets vc to nhi (maximum gain) and empties the hold capacitors. After en rises the detector and the integrator stay in reset until their own bias is live, about 40 ns. Supply current with en low is 45 to 66 uA beyond the ibias pin (reenable_8mv, five corners, CI run) |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -157,17 +157,18 @@ plots`, acquire_8mv and acquire_200mv at tt, with the design of the CI run).
 ![Acquisition](doc/plots/acquisition.png)
 ![Eye at 8 mVpp](doc/plots/eye_8mv.png)
 
-Runs recorded outside CI are below. They were made with the design of the CI run above (`make -k
-records`).
+Runs recorded outside CI are below (`make -k records`). mc10, vref250, vref150 and crossings were
+made on the cells of commit 22542e0, which are the cells of the CI run above, and eyes and sweep on
+the model fitted from those cells.
 
 | run | make target | result |
 |---|---|---|
-| acquire_vref250 at every corner | `vref250` | regulates at 243.2 to 270.8 mVpp, within 1.5 dB of 250 mVpp, with acquisition in 324.4 to 486.5 ns and at most 15.5 mV of edge peak. At ss_cold the 600 ns run still ends in a slow creep, which settles at 252.0 mVpp in a run of 1.2 us, so the 11.9 ns margin depends on the window (design note 32) |
-| acquire_vref150 at every corner | `vref150` | regulates at 140.7 to 162.0 mVpp, within 1.5 dB of 150 mVpp, with acquisition in 227.5 to 348.1 ns and at most 12.8 mV of edge peak |
-| crossings: ss_cold, ff at 85 C and 1.62 V, ss cold with low passives, ff hot with high passives | `crossings` | every row of bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and acquire_200mv met. Amplitude 193.2 to 209.7 mVpp, lowest ceiling 522 mVpp and least gain_headroom 6.33 dB (ff at 85 C and 1.62 V) |
-| 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt | `mc10` | every row met: acquire_8mv 187.8 to 211.0 mVpp with at most 9.4 mV of offset and acquisition in at most 342.1 ns, acquire_200mv 191.4 to 213.0 mVpp, agc_step settle_up 52.5 to 96.1 ns, overshoot_up 0.04 to 1.52 dB, settle_down 156.6 to 187.7 ns |
-| PRBS-15 eyes on the model at 8 and 200 mVpp, tt, ss_cold and ff_hot, one whole period from 1.0 us (model) | `eyes` | every figure met, no bit errors. Eye height 187.4 to 193.8 mV, width 763 to 775 ps, DDJ 0.031 to 0.046 UI, amplitude 195.4 to 207.9 mVpp, acquisition 190.9 to 380.8 ns (doc/model_records.md) |
-| Acquisition sweep on the model at tt, PRBS-7 from 8 to 200 mVpp in 2 dB steps (model) | `sweep` | every level met: 196.5 mVpp at every level. The model acquires in 188.9 to 240.0 ns, faster than the transistors, which take 286.7 and 314.5 ns at 8 and 200 mVpp at tt (doc/model_records.md) |
+| acquire_vref250 at every corner | `vref250` | regulates at 243.9 to 289.0 mVpp, within 1.5 dB of 250 mVpp, with acquisition in 382.2 to 456.7 ns, except at ss_cold, where it takes 513.6 ns, over the 498.4 ns of the start-up rows, and the edge peak is 26.4 mV. Listed in signoff/pending |
+| acquire_vref150 at every corner | `vref150` | regulates at 140.7 to 162.3 mVpp, within 1.5 dB of 150 mVpp, with acquisition in 199.8 to 320.6 ns and at most 12.8 mV of edge peak |
+| crossings: ss_cold, ff at 85 C and 1.62 V, ss cold with low passives, ff hot with high passives | `crossings` | every row of bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and acquire_200mv met. Amplitude 193.8 to 209.9 mVpp, lowest ceiling 522 mVpp and least gain_headroom 6.33 dB (ff at 85 C and 1.62 V) |
+| 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt | `mc10` | every row met: acquire_8mv 188.0 to 211.9 mVpp with at most 9.6 mV of offset and acquisition in at most 363.9 ns, acquire_200mv 191.4 to 213.0 mVpp, agc_step settle_up 71.0 to 105.9 ns, overshoot_up 0.05 to 1.42 dB, settle_down 156.6 to 187.6 ns |
+| PRBS-15 eyes on the model at 8 and 200 mVpp, tt, ss_cold and ff_hot, one whole period from 1.0 us (model) | `eyes` | every figure met, no bit errors. Eye height 188.3 to 196.7 mV, width 764 to 775 ps, DDJ 0.031 to 0.045 UI, amplitude 195.4 to 208.5 mVpp, acquisition 188.5 to 334.2 ns (doc/model_records.md) |
+| Acquisition sweep on the model at tt, PRBS-7 from 8 to 200 mVpp in 2 dB steps (model) | `sweep` | every level met: 196.5 mVpp at every level, with acquisition in 179.7 to 204.9 ns. The transistors acquire more slowly, 310.3 and 311.9 ns at 8 and 200 mVpp at tt (CI run) (doc/model_records.md) |
 
 ## 4. Layout
 
