@@ -125,7 +125,7 @@ input common mode from 1.0 V. A row in the state open, listed is not met yet and
 
 The two tables are written by ``make results`` (``py/minga/results.py``) from the report of the
 last ``signoff run signoff/minga.toml``. The tables below come from the clean-clone CI run of
-commit ff4b3cb.
+commit 7dc2a82.
 
 .. results.py: begin
 
@@ -134,29 +134,29 @@ The rows of the specification are listed below.
 ==================  =======  =======  ======  ================  ====  ==========================  ===============  ==============  ============
 Row                 Min      Typ      Max     Limit             Unit  Conditions                  Bench            Netlist         State
 ==================  =======  =======  ======  ================  ====  ==========================  ===============  ==============  ============
-amplitude_8mv_tt             194.8            168.27 to 237.71  mVpp  tt                          acquire_8mv      extracted core  met
-amplitude_8mv       189.8    194.8    199.2   168.27 to 237.71  mVpp  every corner                acquire_8mv      extracted core  met
-amplitude_200mv_tt           197.6            168.27 to 237.71  mVpp  tt                          acquire_200mv    extracted core  met
-amplitude_200mv     191.7    197.6    213.6   168.27 to 237.71  mVpp  every corner                acquire_200mv    extracted core  met
-startup_8mv         266.2    286.7    320.0   ≤ 498.4           ns    every corner                acquire_8mv      extracted core  met
-startup_200mv       270.8    314.5    358.6   ≤ 498.4           ns    every corner                acquire_200mv    extracted core  met
-ddj_8mv             0.00224  0.00985  0.015   ≤ 0.15            UI    every corner                acquire_8mv      extracted core  met
-ddj_200mv           0.0036   0.00399  0.0127  ≤ 0.15            UI    every corner                acquire_200mv    extracted core  met
+amplitude_8mv_tt             195.1            168.27 to 237.71  mVpp  tt                          acquire_8mv      extracted core  met
+amplitude_8mv       192.5    195.1    199.4   168.27 to 237.71  mVpp  every corner                acquire_8mv      extracted core  met
+amplitude_200mv_tt           197.7            168.27 to 237.71  mVpp  tt                          acquire_200mv    extracted core  met
+amplitude_200mv     191.6    197.7    213.8   168.27 to 237.71  mVpp  every corner                acquire_200mv    extracted core  met
+startup_8mv         266.4    310.3    348.9   ≤ 498.4           ns    every corner                acquire_8mv      extracted core  met
+startup_200mv       288.1    311.9    355.7   ≤ 498.4           ns    every corner                acquire_200mv    extracted core  met
+ddj_8mv             0.00232  0.00956  0.0146  ≤ 0.15            UI    every corner                acquire_8mv      extracted core  met
+ddj_200mv           0.00335  0.0061   0.0106  ≤ 0.15            UI    every corner                acquire_200mv    extracted core  met
 bandwidth           992.3    1218.7   1545.4  ≥ 750             MHz   every corner                ac_maxgain       extracted core  met
 bandwidth_900       992.3    1218.7   1545.4  ≥ 900             MHz   every corner                ac_maxgain       extracted core  met, stretch
 gain_range          46.0     47.6     50.2    ≥ 30              dB    every corner                gain_range       extracted core  met
 gain_range_mc       46.8              48.4    ≥ 30              dB    40 samples at tt, vdd 1.62  gain_range       extracted core  met
 offset_mc           0.021             8.6     ≤ 15              mV    40 samples at tt, vdd 1.62  offset           extracted core  met
-settle_up           39.0     83.7     95.5    ≤ 400             ns    every corner                agc_step         extracted core  met
-overshoot_up        0.0872   1.0      1.0     ≤ 2               dB    every corner                agc_step         extracted core  met
-settle_down         125.2    170.0    254.8   ≤ 400             ns    every corner                agc_step         extracted core  met
-overshoot_down      0.0417   0.125    0.254   ≤ 2               dB    every corner                agc_step         extracted core  met
+settle_up           83.6     87.7     111.4   ≤ 400             ns    every corner                agc_step         extracted core  met
+overshoot_up        0.0384   0.662    1.2     ≤ 2               dB    every corner                agc_step         extracted core  met
+settle_down         125.4    170.1    254.8   ≤ 400             ns    every corner                agc_step         extracted core  met
+overshoot_down      0.0376   0.123    0.253   ≤ 2               dB    every corner                agc_step         extracted core  met
 supply_current               16.2             ≤ 25              mA    tt                          acquire_200mv    extracted core  met
-agc_loop_8mv        72.4     73.6     74.8    ≥ 45              deg   every corner                agc_loop_8mv     extracted core  met
-agc_loop_200mv      70.2     71.5     73.0    ≥ 45              deg   every corner                agc_loop_200mv   extracted core  met
+agc_loop_8mv        72.5     73.6     74.7    ≥ 45              deg   every corner                agc_loop_8mv     extracted core  met
+agc_loop_200mv      70.1     71.4     73.0    ≥ 45              deg   every corner                agc_loop_200mv   extracted core  met
 offset_loop         90.0     91.1     94.1    ≥ 45              deg   every corner                offset_loop      extracted core  met
 bias_startup        23.8     32.5     46.9    ≤ 500             ns    every corner                bias_startup     schematic       met
-model_agreement     0.0717   0.0717   0.59    ≤ 0.8             dB    every corner                model_agreement  extracted core  met
+model_agreement     0.0629   0.0629   0.593   ≤ 0.8             dB    every corner                model_agreement  extracted core  met
 ==================  =======  =======  ======  ================  ====  ==========================  ===============  ==============  ============
 
 The project holds the further rows below.
@@ -168,23 +168,23 @@ offset_min_gain_mc    0.00158          10.0    ≤ 15              mV    40 samp
 outbuf_ceiling        565.1     586.7  594.6   ≥ 450             mVpp  every corner                         outbuf_ceiling      extracted core  met
 pa1_margin            294.9     411.5  531.9   ≥ 50              mV    every corner                         gain_range          extracted core  met
 gain_headroom         8.8       13.8   16.2    ≥ 6               dB    every corner                         gain_range          extracted core  met
-ddj_8mv_mc            0.00102          0.0313  ≤ 0.15            UI    10 samples at tt                     acquire_8mv         extracted core  met
-ddj_20mv_mc           0.000655         0.0111  ≤ 0.15            UI    10 samples at tt                     acquire_20mv        extracted core  met
-amplitude_8mv_mc      187.8            211.0   168.27 to 237.71  mVpp  10 samples at tt                     acquire_8mv         extracted core  met
-offset_8mv_mc         0.189            9.4     ≤ 15              mV    10 samples at tt                     acquire_8mv         extracted core  met
-offset_20mv_mc        0.236            3.5     ≤ 15              mV    10 samples at tt                     acquire_20mv        extracted core  met
-amplitude_20mv        188.5     195.9  199.8   168.27 to 237.71  mVpp  every corner                         acquire_20mv        extracted core  met
+ddj_8mv_mc            0.00143          0.0319  ≤ 0.15            UI    10 samples at tt                     acquire_8mv         extracted core  met
+ddj_20mv_mc           0.000873         0.0115  ≤ 0.15            UI    10 samples at tt                     acquire_20mv        extracted core  met
+amplitude_8mv_mc      188.0            211.9   168.27 to 237.71  mVpp  10 samples at tt                     acquire_8mv         extracted core  met
+offset_8mv_mc         0.443            9.6     ≤ 15              mV    10 samples at tt                     acquire_8mv         extracted core  met
+offset_20mv_mc        0.0883           3.8     ≤ 15              mV    10 samples at tt                     acquire_20mv        extracted core  met
+amplitude_20mv        188.9     195.9  199.8   168.27 to 237.71  mVpp  every corner                         acquire_20mv        extracted core  met
 edge_peak_200mv       1.1       1.4    5.0     ≤ 20              mV    every corner                         acquire_200mv       extracted core  met
 detector_decay        1.7       2.2    2.7     ≥ 0.3             V/us  every corner                         detector_fit        extracted core  met
-reenable_amplitude    189.0     194.6  198.8   168.27 to 237.71  mVpp  every corner                         reenable_8mv        extracted core  met
-reenable_startup      245.7     250.8  290.8   ≤ 498.4           ns    every corner                         reenable_8mv        extracted core  met
+reenable_amplitude    191.3     194.8  198.9   168.27 to 237.71  mVpp  every corner                         reenable_8mv        extracted core  met
+reenable_startup      254.1     275.3  333.2   ≤ 498.4           ns    every corner                         reenable_8mv        extracted core  met
 power_down_current    45.8      54.5   66.6    ≤ 100             uA    every corner                         reenable_8mv        extracted core  met
-amplitude_8mv_cm      189.8            199.2   168.27 to 237.71  mVpp  every corner, vcm_shift -0.05, 0.05  acquire_8mv         extracted core  met
-startup_8mv_cm        266.2            320.0   ≤ 498.4           ns    every corner, vcm_shift -0.05, 0.05  acquire_8mv         extracted core  met
-amplitude_200mv_cm    191.6            213.8   168.27 to 237.71  mVpp  every corner, vcm_shift -0.05, 0.05  acquire_200mv       extracted core  met
-startup_200mv_cm      270.5            358.5   ≤ 498.4           ns    every corner, vcm_shift -0.05, 0.05  acquire_200mv       extracted core  met
-amplitude_toggle_8mv  203.2     212.2  223.7   168.27 to 237.71  mVpp  every corner                         acquire_toggle_8mv  extracted core  met
-amplitude_runs_8mv    193.9     196.2  199.6   168.27 to 237.71  mVpp  every corner                         acquire_runs_8mv    extracted core  met
+amplitude_8mv_cm      192.4            199.4   168.27 to 237.71  mVpp  every corner, vcm_shift -0.05, 0.05  acquire_8mv         extracted core  met
+startup_8mv_cm        266.5            349.1   ≤ 498.4           ns    every corner, vcm_shift -0.05, 0.05  acquire_8mv         extracted core  met
+amplitude_200mv_cm    191.6            214.1   168.27 to 237.71  mVpp  every corner, vcm_shift -0.05, 0.05  acquire_200mv       extracted core  met
+startup_200mv_cm      287.9            355.8   ≤ 498.4           ns    every corner, vcm_shift -0.05, 0.05  acquire_200mv       extracted core  met
+amplitude_toggle_8mv  205.3     212.8  224.2   168.27 to 237.71  mVpp  every corner                         acquire_toggle_8mv  extracted core  met
+amplitude_runs_8mv    194.8     196.5  199.7   168.27 to 237.71  mVpp  every corner                         acquire_runs_8mv    extracted core  met
 ====================  ========  =====  ======  ================  ====  ===================================  ==================  ==============  =====
 
 .. results.py: end
@@ -502,11 +502,11 @@ The model and the transistors at each corner are listed below.
 =======  ===================  =========================  =====================  ===========================  ==========  ======================  ===========================  =============  ==================
 Corner   Model 8 mVpp (mVpp)  Transistors 8 mVpp (mVpp)  Model 200 mVpp (mVpp)  Transistors 200 mVpp (mVpp)  Error (dB)  Model acq. 8 mVpp (ns)  Transistor acq. 8 mVpp (ns)  Model CPU (s)  Transistor CPU (s)
 =======  ===================  =========================  =====================  ===========================  ==========  ======================  ===========================  =============  ==================
-tt       196.5                194.8                      196.5                  197.6                        0.0717      190.8                   286.7                        1.2            77.6
-ss_hot   199.7                196.3                      199.5                  213.6                        0.59        197.1                   310.4                        1.4            80.2
-ss_cold  207.3                199.2                      207.3                  200.4                        0.347       242.3                   320.0                        1.1            78.0
-ff_hot   195.2                189.8                      194.6                  194.5                        0.243       292.3                   310.2                        1.1            78.6
-ff_cold  195.2                193.8                      195.3                  191.7                        0.161       209.6                   266.2                        1.1            79.0
+tt       196.5                195.1                      196.5                  197.7                        0.0629      204.9                   310.3                        1.1            68.8
+ss_hot   199.8                197.1                      199.7                  213.8                        0.593       189.9                   332.6                        1.1            72.5
+ss_cold  207.9                199.4                      207.9                  200.3                        0.359       222.8                   340.8                        1.1            73.5
+ff_hot   196.1                192.5                      194.7                  194.6                        0.165       321.9                   349.0                        1.1            67.9
+ff_cold  197.2                193.8                      197.2                  191.6                        0.25        206.9                   266.4                        1.2            75.1
 =======  ===================  =========================  =====================  ===========================  ==========  ======================  ===========================  =============  ==================
 
 .. model_agreement: end
@@ -515,7 +515,7 @@ The model does not carry device offsets or mismatch, the detector's fast bleed, 
 the offset loops, or a dependence of the regulated amplitude on the input level. At ss_hot the
 circuit regulates 200 mVpp input about 0.6 dB higher than 8 mVpp input, which sets the worst
 agreement there. The model acquires faster than the circuit, so acquisition times on the model
-read 18 to 113 ns short at 8 mVpp (section 8.3), and the sweep of section 9 is a model figure only. detector_fit fits
+read 27 to 143 ns short at 8 mVpp (section 8.3), and the sweep of section 9 is a model figure only. detector_fit fits
 the hold capacitors' decay alone (row detector_decay, at least 0.3 V/us), and the planted fault
 hold_cap_decade_large, with both hold capacitors ten times too large, fails that row.
 

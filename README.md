@@ -72,29 +72,29 @@ The locked rows come first.
 
 | row | bench | netlist | tt | least to greatest | state | worst, where |
 |---|---|---|---|---|---|---|
-| amplitude_8mv_tt | acquire_8mv | extracted core | 194.8 | 194.8 to 194.8 | met | 194.84 mVpp (at least 168.27, at most 237.71) at tt |
-| amplitude_8mv | acquire_8mv | extracted core | 194.8 | 189.8 to 199.2 | met | 189.812 mVpp (at least 168.27, at most 237.71) at ff_hot |
-| amplitude_200mv_tt | acquire_200mv | extracted core | 197.6 | 197.6 to 197.6 | met | 197.648 mVpp (at least 168.27, at most 237.71) at tt |
-| amplitude_200mv | acquire_200mv | extracted core | 197.6 | 191.7 to 213.6 | met | 191.665 mVpp (at least 168.27, at most 237.71) at ff_cold |
-| startup_8mv | acquire_8mv | extracted core | 286.7 | 266.2 to 320.0 | met | 320.016 ns (at most 498.4) at ss_cold |
-| startup_200mv | acquire_200mv | extracted core | 314.5 | 270.8 to 358.6 | met | 358.563 ns (at most 498.4) at ss_cold |
-| ddj_8mv | acquire_8mv | extracted core | 0.00985 | 0.00224 to 0.015 | met | 0.0150151 UI (at most 0.15) at ff_cold |
-| ddj_200mv | acquire_200mv | extracted core | 0.00399 | 0.0036 to 0.0127 | met | 0.0126606 UI (at most 0.15) at ff_cold |
+| amplitude_8mv_tt | acquire_8mv | extracted core | 195.1 | 195.1 to 195.1 | met | 195.082 mVpp (at least 168.27, at most 237.71) at tt |
+| amplitude_8mv | acquire_8mv | extracted core | 195.1 | 192.5 to 199.4 | met | 192.456 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| amplitude_200mv_tt | acquire_200mv | extracted core | 197.7 | 197.7 to 197.7 | met | 197.663 mVpp (at least 168.27, at most 237.71) at tt |
+| amplitude_200mv | acquire_200mv | extracted core | 197.7 | 191.6 to 213.8 | met | 191.609 mVpp (at least 168.27, at most 237.71) at ff_cold |
+| startup_8mv | acquire_8mv | extracted core | 310.3 | 266.4 to 348.9 | met | 348.95 ns (at most 498.4) at ff_hot |
+| startup_200mv | acquire_200mv | extracted core | 311.9 | 288.1 to 355.7 | met | 355.67 ns (at most 498.4) at ss_cold |
+| ddj_8mv | acquire_8mv | extracted core | 0.00956 | 0.00232 to 0.0146 | met | 0.0145678 UI (at most 0.15) at ff_cold |
+| ddj_200mv | acquire_200mv | extracted core | 0.0061 | 0.00335 to 0.0106 | met | 0.0106074 UI (at most 0.15) at ff_cold |
 | bandwidth | ac_maxgain | extracted core | 1218.7 | 992.3 to 1545.4 | met | 992.293 MHz (at least 750) at ss_hot |
 | bandwidth_900 | ac_maxgain | extracted core | 1218.7 | 992.3 to 1545.4 | met | 992.293 MHz (at least 900) at ss_hot (stretch) |
-| gain_range | gain_range | extracted core | 47.6 | 46.0 to 50.2 | met | 45.9669 dB (at least 30) at ss_cold |
-| gain_range_mc | gain_range | extracted core |  | 46.8 to 48.4 | met | 46.7919 dB (at least 30) at tt vdd=1.62 sample 32 |
+| gain_range | gain_range | extracted core | 47.6 | 46.0 to 50.2 | met | 45.9606 dB (at least 30) at ss_cold |
+| gain_range_mc | gain_range | extracted core |  | 46.8 to 48.4 | met | 46.7789 dB (at least 30) at tt vdd=1.62 sample 32 |
 | offset_mc | offset | extracted core |  | 0.021 to 8.6 | met | 8.5777 mV (at most 15) at tt vdd=1.62 sample 23 |
-| settle_up | agc_step | extracted core | 83.7 | 39.0 to 95.5 | met | 95.4772 ns (at most 400) at ss_cold |
-| overshoot_up | agc_step | extracted core | 1.0 | 0.0872 to 1.0 | met | 1.00042 dB (at most 2) at tt |
-| settle_down | agc_step | extracted core | 170.0 | 125.2 to 254.8 | met | 254.844 ns (at most 400) at ff_hot |
-| overshoot_down | agc_step | extracted core | 0.125 | 0.0417 to 0.254 | met | 0.253613 dB (at most 2) at ss_hot |
+| settle_up | agc_step | extracted core | 87.7 | 83.6 to 111.4 | met | 111.409 ns (at most 400) at ss_hot |
+| overshoot_up | agc_step | extracted core | 0.662 | 0.0384 to 1.2 | met | 1.22009 dB (at most 2) at ss_hot |
+| settle_down | agc_step | extracted core | 170.1 | 125.4 to 254.8 | met | 254.85 ns (at most 400) at ff_hot |
+| overshoot_down | agc_step | extracted core | 0.123 | 0.0376 to 0.253 | met | 0.25263 dB (at most 2) at ss_hot |
 | supply_current | acquire_200mv | extracted core | 16.2 | 16.2 to 16.2 | met | 16.2239 mA (at most 25) at tt |
-| agc_loop_8mv | agc_loop_8mv | extracted core | 73.6 | 72.4 to 74.8 | met | 72.4237 deg (at least 45) at ff_cold |
-| agc_loop_200mv | agc_loop_200mv | extracted core | 71.5 | 70.2 to 73.0 | met | 70.1946 deg (at least 45) at ss_cold |
+| agc_loop_8mv | agc_loop_8mv | extracted core | 73.6 | 72.5 to 74.7 | met | 72.4901 deg (at least 45) at ff_cold |
+| agc_loop_200mv | agc_loop_200mv | extracted core | 71.4 | 70.1 to 73.0 | met | 70.1366 deg (at least 45) at ss_cold |
 | offset_loop | offset_loop | extracted core | 91.1 | 90.0 to 94.1 | met | 90.0181 deg (at least 45) at ss_cold |
 | bias_startup | bias_startup | schematic | 32.5 | 23.8 to 46.9 | met | 46.8973 ns (at most 500) at ss_hot |
-| model_agreement | model_agreement | extracted core | 0.0717 | 0.0717 to 0.59 | met | 0.5903 dB (at most 0.8) at ss_hot |
+| model_agreement | model_agreement | extracted core | 0.0629 | 0.0629 to 0.593 | met | 0.5932 dB (at most 0.8) at ss_hot |
 
 The project's own rows are below.
 
@@ -104,46 +104,46 @@ The project's own rows are below.
 | outbuf_ceiling | outbuf_ceiling | extracted core | 586.7 | 565.1 to 594.6 | met | 565.114 mVpp (at least 450) at ff_hot |
 | pa1_margin | gain_range | extracted core | 411.5 | 294.9 to 531.9 | met | 294.901 mV (at least 50) at ff_hot |
 | gain_headroom | gain_range | extracted core | 13.8 | 8.8 to 16.2 | met | 8.8408 dB (at least 6) at ff_hot |
-| ddj_8mv_mc | acquire_8mv | extracted core |  | 0.00102 to 0.0313 | met | 0.0312838 UI (at most 0.15) at tt sample 4 |
-| ddj_20mv_mc | acquire_20mv | extracted core |  | 0.000655 to 0.0111 | met | 0.0110916 UI (at most 0.15) at tt sample 10 |
-| amplitude_8mv_mc | acquire_8mv | extracted core |  | 187.8 to 211.0 | met | 187.751 mVpp (at least 168.27, at most 237.71) at tt sample 3 |
-| offset_8mv_mc | acquire_8mv | extracted core |  | 0.189 to 9.4 | met | 9.42235 mV (at most 15) at tt sample 4 |
-| offset_20mv_mc | acquire_20mv | extracted core |  | 0.236 to 3.5 | met | 3.52107 mV (at most 15) at tt sample 8 |
-| amplitude_20mv | acquire_20mv | extracted core | 195.9 | 188.5 to 199.8 | met | 188.481 mVpp (at least 168.27, at most 237.71) at ff_hot |
-| edge_peak_200mv | acquire_200mv | extracted core | 1.4 | 1.1 to 5.0 | met | 4.96153 mV (at most 20) at ff_cold |
-| detector_decay | detector_fit | extracted core | 2.2 | 1.7 to 2.7 | met | 1.676 V/us (at least 0.3) at ss_hot |
-| reenable_amplitude | reenable_8mv | extracted core | 194.6 | 189.0 to 198.8 | met | 188.969 mVpp (at least 168.27, at most 237.71) at ff_hot |
-| reenable_startup | reenable_8mv | extracted core | 250.8 | 245.7 to 290.8 | met | 290.82 ns (at most 498.4) at ff_hot |
+| ddj_8mv_mc | acquire_8mv | extracted core |  | 0.00143 to 0.0319 | met | 0.0318564 UI (at most 0.15) at tt sample 4 |
+| ddj_20mv_mc | acquire_20mv | extracted core |  | 0.000873 to 0.0115 | met | 0.0114929 UI (at most 0.15) at tt sample 8 |
+| amplitude_8mv_mc | acquire_8mv | extracted core |  | 188.0 to 211.9 | met | 187.994 mVpp (at least 168.27, at most 237.71) at tt sample 3 |
+| offset_8mv_mc | acquire_8mv | extracted core |  | 0.443 to 9.6 | met | 9.61116 mV (at most 15) at tt sample 4 |
+| offset_20mv_mc | acquire_20mv | extracted core |  | 0.0883 to 3.8 | met | 3.7946 mV (at most 15) at tt sample 8 |
+| amplitude_20mv | acquire_20mv | extracted core | 195.9 | 188.9 to 199.8 | met | 188.888 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| edge_peak_200mv | acquire_200mv | extracted core | 1.4 | 1.1 to 5.0 | met | 4.98257 mV (at most 20) at ff_cold |
+| detector_decay | detector_fit | extracted core | 2.2 | 1.7 to 2.7 | met | 1.675 V/us (at least 0.3) at ss_hot |
+| reenable_amplitude | reenable_8mv | extracted core | 194.8 | 191.3 to 198.9 | met | 191.265 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| reenable_startup | reenable_8mv | extracted core | 275.3 | 254.1 to 333.2 | met | 333.171 ns (at most 498.4) at ff_hot |
 | power_down_current | reenable_8mv | extracted core | 54.5 | 45.8 to 66.6 | met | 66.5579 uA (at most 100) at ff_cold |
-| amplitude_8mv_cm | acquire_8mv | extracted core |  | 189.8 to 199.2 | met | 189.776 mVpp (at least 168.27, at most 237.71) at ff_hot vcm_shift=-0.05 |
-| startup_8mv_cm | acquire_8mv | extracted core |  | 266.2 to 320.0 | met | 320.027 ns (at most 498.4) at ss_cold vcm_shift=-0.05 |
-| amplitude_200mv_cm | acquire_200mv | extracted core |  | 191.6 to 213.8 | met | 191.639 mVpp (at least 168.27, at most 237.71) at ff_cold vcm_shift=-0.05 |
-| startup_200mv_cm | acquire_200mv | extracted core |  | 270.5 to 358.5 | met | 358.544 ns (at most 498.4) at ss_cold vcm_shift=-0.05 |
-| amplitude_toggle_8mv | acquire_toggle_8mv | extracted core | 212.2 | 203.2 to 223.7 | met | 223.712 mVpp (at least 168.27, at most 237.71) at ss_cold |
-| amplitude_runs_8mv | acquire_runs_8mv | extracted core | 196.2 | 193.9 to 199.6 | met | 193.877 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| amplitude_8mv_cm | acquire_8mv | extracted core |  | 192.4 to 199.4 | met | 192.419 mVpp (at least 168.27, at most 237.71) at ff_hot vcm_shift=-0.05 |
+| startup_8mv_cm | acquire_8mv | extracted core |  | 266.5 to 349.1 | met | 349.051 ns (at most 498.4) at ff_hot vcm_shift=0.05 |
+| amplitude_200mv_cm | acquire_200mv | extracted core |  | 191.6 to 214.1 | met | 191.583 mVpp (at least 168.27, at most 237.71) at ff_cold vcm_shift=-0.05 |
+| startup_200mv_cm | acquire_200mv | extracted core |  | 287.9 to 355.8 | met | 355.777 ns (at most 498.4) at ss_cold vcm_shift=0.05 |
+| amplitude_toggle_8mv | acquire_toggle_8mv | extracted core | 212.8 | 205.3 to 224.2 | met | 224.245 mVpp (at least 168.27, at most 237.71) at ss_cold |
+| amplitude_runs_8mv | acquire_runs_8mv | extracted core | 196.5 | 194.8 to 199.7 | met | 194.779 mVpp (at least 168.27, at most 237.71) at ss_hot |
 
 Each bench's runs took the seconds below, one thread a run, read from the times of the files in its run folders.
 
 | bench | netlist | runs | seconds |
 |---|---|---|---|
-| ac_maxgain | extracted core | 5 | 13 |
-| acquire_200mv | extracted core | 15 | 655 |
-| acquire_20mv | extracted core | 15 | 564 |
-| acquire_8mv | extracted core | 25 | 1011 |
-| acquire_runs_8mv | extracted core | 5 | 179 |
-| acquire_toggle_8mv | extracted core | 5 | 238 |
-| agc_loop_200mv | extracted core | 5 | 2280 |
-| agc_loop_8mv | extracted core | 5 | 2269 |
-| agc_step | extracted core | 5 | 467 |
-| bias_startup | schematic | 5 | 32 |
-| detector_fit | extracted core | 5 | 333 |
-| gain_range | extracted core | 45 | 151 |
-| model_agreement | extracted core | 5 | 950 |
-| offset | extracted core | 40 | 592 |
-| offset_loop | extracted core | 5 | 30 |
+| ac_maxgain | extracted core | 5 | 15 |
+| acquire_200mv | extracted core | 15 | 691 |
+| acquire_20mv | extracted core | 15 | 518 |
+| acquire_8mv | extracted core | 25 | 982 |
+| acquire_runs_8mv | extracted core | 5 | 171 |
+| acquire_toggle_8mv | extracted core | 5 | 277 |
+| agc_loop_200mv | extracted core | 5 | 2163 |
+| agc_loop_8mv | extracted core | 5 | 2050 |
+| agc_step | extracted core | 5 | 396 |
+| bias_startup | schematic | 5 | 35 |
+| detector_fit | extracted core | 5 | 329 |
+| gain_range | extracted core | 45 | 173 |
+| model_agreement | extracted core | 5 | 913 |
+| offset | extracted core | 40 | 491 |
+| offset_loop | extracted core | 5 | 34 |
 | outbuf_ceiling | extracted core | 5 | 5 |
-| reenable_8mv | extracted core | 5 | 434 |
-| all | | 200 | 10201 |
+| reenable_8mv | extracted core | 5 | 451 |
+| all | | 200 | 9695 |
 <!-- results.py: end -->
 
 Every locked row is met at every corner. `signoff/pending` lists the spread of loop speed at ff_hot
@@ -220,7 +220,7 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `make eyes`, `make sweep` | the PRBS-15 eyes and the acquisition sweep on the model, written to doc/model_records.md and doc/plots |
 
 `.ci/run` installs what it needs and calls `make test`. The whole CI run on a clean clone with an
-empty HOME took 25 min 57 s on this machine (8 cores), of which the spec check of `signoff run
-signoff/minga.toml` took 1298 s. Its runs took 10201 seconds in all, one thread a run (section
+empty HOME took 24 min 20 s on this machine (8 cores), of which the spec check of `signoff run
+signoff/minga.toml` took 1233 s. Its runs took 9695 seconds in all, one thread a run (section
 3). The agc_loop benches (7.2 us each) and
 the Monte Carlo acquisitions take most of it.
