@@ -401,6 +401,25 @@ def test_bad_start_file_is_refused(tmp_path, text):
     assert_refused(run("acquire", "run.dat", "--dir", tmp_path, "--t-start-file", "start.dat"))
 
 
+def test_acquire_window_length_in_bits():
+    default, _ = printed(run("acquire", case("acquire_window.txt")))
+    short, _ = printed(run("acquire", case("acquire_window.txt"), "--window-bits", 127))
+    long, withheld = printed(run("acquire", case("acquire_window.txt"), "--window-bits", 250))
+    assert short == default
+    assert default["ddj_ui"] == pytest.approx(0.0, abs=1e-4)
+    assert not withheld
+    assert long["ddj_ui"] == pytest.approx(cases.WINDOW["ddj_ui"], abs=0.002)
+    assert long["vout_mvpp"] == pytest.approx(cases.WINDOW["mvpp"], abs=0.1)
+
+
+def test_acquire_window_longer_than_the_run_is_refused():
+    assert printed(run("acquire", case("acquire_short.txt"), "--window-bits", 127))[0]
+    result = run("acquire", case("acquire_short.txt"), "--window-bits", 250)
+    assert_refused(result)
+    assert "250 bits" in result.stderr
+    assert_refused(run("acquire", case("acquire_short.txt"), "--window-bits", 0))
+
+
 def test_dead_circuit_prints_nothing():
     values, withheld = printed(run("acquire", case("acquire_dead.txt"), "--ib-nominal", "100e-6"))
     assert not values

@@ -275,17 +275,17 @@ class Grid(NamedTuple):
     crossings: np.ndarray
 
 
-def fit_grid(time, vout, t_end, ui):
-    """Bit grid fitted to the crossings of the last 127 bits before t_end."""
-    start = t_end - WINDOW_BITS * ui
+def fit_grid(time, vout, t_end, ui, bits=WINDOW_BITS):
+    """Bit grid fitted to the crossings of the last bits (127 unless given) before t_end."""
+    start = t_end - bits * ui
     if start < time[0]:
         raise MeasureError(f"run starts {(time[0] - start) * 1e9:.3f} ns too late"
-                           f" for {WINDOW_BITS} bits before {t_end * 1e9:.3f} ns")
+                           f" for {bits} bits before {t_end * 1e9:.3f} ns")
     crossings = zero_crossings(time, vout)
     crossings = crossings[(crossings > start) & (crossings <= t_end)]
     if len(crossings) < MIN_CROSSINGS:
         raise MeasureError(f"{len(crossings)} zero crossings of vout in the last"
-                           f" {WINDOW_BITS} bits, at least {MIN_CROSSINGS} needed")
+                           f" {bits} bits, at least {MIN_CROSSINGS} needed")
     return Grid(grid_phase(crossings, ui), ui, start, t_end, crossings)
 
 
@@ -403,12 +403,13 @@ ACQUIRE_FIGURES = ("vout_mvpp", "ddj_ui", "acquire_ns", "idd_ma", "vos_mv", "pea
 
 
 def acquire(time, vout, idd, t_end=None, ui=UI_PS * 1e-12,
-            vc=None, vc_range=None, ib=None, ib_nominal=None, dark_start=False):
+            vc=None, vc_range=None, ib=None, ib_nominal=None, dark_start=False,
+            window_bits=WINDOW_BITS):
     """Amplitude, jitter, acquisition time and supply current of a PRBS run."""
     if bias_low(ib, ib_nominal, dark_start):
         return withheld(ACQUIRE_FIGURES, "bias below half nominal")
     t_end = check_span(time, t_end)
-    grid = fit_grid(time, vout, t_end, ui)
+    grid = fit_grid(time, vout, t_end, ui, window_bits)
 
     mvpp = amplitude_mvpp(time, vout, grid)
     ddj = jitter_ui(grid)
@@ -772,6 +773,8 @@ def build_parser():
 
     command = commands.add_parser("acquire", parents=[common])
     command.add_argument("file")
+    command.add_argument("--window-bits", type=int, default=WINDOW_BITS,
+                         help="bits before the end of the run that the figures are taken over")
 
     steps = Parser(add_help=False)
     steps.add_argument("--t-up-ns", type=float)
@@ -836,8 +839,11 @@ def run(args):
     shared = dict(t_end=seconds(args.t_end_ns), ui=args.ui_ps * 1e-12,
                   vc_range=vc_range, ib_nominal=args.ib_nominal)
     if args.command == "acquire":
+        if args.window_bits < 1:
+            raise MeasureError("--window-bits must be at least 1")
         columns = _columns(table, ("time", "vout", "idd"), optional)
-        return acquire(**columns, **shared, dark_start=args.dark_start)
+        return acquire(**columns, **shared, dark_start=args.dark_start,
+                       window_bits=args.window_bits)
     columns = _columns(table, ("time", "vout"), optional)
     t_up_ns, t_down_ns = args.t_up_ns, args.t_down_ns
     if args.t_steps_file is not None:

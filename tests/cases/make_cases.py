@@ -19,6 +19,7 @@ NS = 1e-9
 
 ACQUIRE_200 = dict(mvpp=200.0, tau=40 * NS, ddj_ui=0.10)
 ACQUIRE_150 = dict(mvpp=150.0, tau=60 * NS, start_ratio=3.0, ddj_ui=0.05)
+WINDOW = dict(mvpp=200.0, ddj_ui=0.10, late_until=450 * NS, t_stop=600 * NS)
 
 STEP = dict(t_up=450 * NS, t_down=950 * NS, t_end=1450 * NS, mvpp=200.0, jump_db=20.0,
             up_overshoot=0.075, down_overshoot=0.04, frequency=4e6)
@@ -263,6 +264,15 @@ def cases():
         "vc": 1.4 - 0.9 * (1 - np.exp(-time / ACQUIRE_150["tau"])),
         "idd": -(6e-3 + 4e-3 * time / (600 * NS)),
         "ib": np.full_like(time, 100e-6)}
+
+    # Late edges that stop 150 ns before the end, inside the last 250 bits but not the last 127
+    count = int(round(WINDOW["t_stop"] / UI))
+    shift = late_edges(2 * prbs7(count) - 1, 3, WINDOW["ddj_ui"] * UI)
+    shift[int(round(WINDOW["late_until"] / UI)):] = 0.0
+    time, vout = nrz(WINDOW["t_stop"], lambda t: np.full_like(t, WINDOW["mvpp"] / 2e3), shift)
+    files["acquire_window.txt"] = {
+        "time": time, "vout": vout, "vc": np.full_like(time, 0.9),
+        "idd": np.full_like(time, -12e-3), "ib": np.full_like(time, 100e-6)}
 
     # Short clean run, the base of the garbled files
     time, vout = nrz(120 * NS, lambda t: np.full_like(t, 0.1))
