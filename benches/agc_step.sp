@@ -17,7 +17,8 @@ Rsn    sn     inn    50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50p 1450n
+* The stop time is the end of the stimulus, 0.7 us after the step down.
+tran 50p 2050n
 let vout = v(outp) - v(outn)
 let vc   = v(xdut.vc)
 let ib   = v(xdut.xbias.nrs)

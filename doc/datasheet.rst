@@ -263,11 +263,15 @@ fast bleed mirrors the excess of vpk over vrp beyond about 30 mV onto both hold 
 an overload boost adds current to the integrator once the vrp side exceeds 1.75 times the vpk
 side. Neither adds anything near balance.
 
-agc_step applies 20 mVpp, steps it to 200 mVpp at 0.45 us and back to 20 mVpp at 0.95 us. The
-settling time is the last time that the envelope lies outside 1 dB of its final value, and the
-overshoot is its largest excursion past the final value once it has first reached it. Both are
-held by the rows settle_up, overshoot_up, settle_down and overshoot_down. The 10-sample Monte
-Carlo of agc_step at tt is recorded in section 9 (make mc10).
+agc_step applies 20 mVpp, steps it to 200 mVpp at 0.85 us and back to 20 mVpp at 1.35 us, and ends
+at 2.05 us. The settling time is the last time that the envelope lies outside 1 dB of its final
+value, and the overshoot is its largest excursion past the final value once it has first reached
+it. Both are held by the rows settle_up, overshoot_up, settle_down and overshoot_down, and are
+given only if the segment's final value lies within 1 dB of the level held before the step up. The
+20 mVpp segments are long enough that this level and the final one are both regulated, so
+settle_down reads the same against either, within 1 ns at every corner. The output offset over the
+last 127 bits of each segment is held by the project rows offset_step_up and offset_step_down. The
+10-sample Monte Carlo of agc_step at tt is recorded in section 9 (make mc10).
 
 agc_loop_8mv and agc_loop_200mv let the loop settle and then step vref up by 1 dB at 1.2 us and
 down at 4.2 us. The phase margin is read from the overshoot of both responses by the

@@ -78,7 +78,7 @@ Runs are ``signoff run signoff/minga.toml`` (CI) unless a make target is named.
    * - 9
      - The CPU budget counted only the longest run.
      - low
-     - agc_step at 1.45 us. agc_loop runs 7.2 us with 3 us after each vref step, five times the
+     - agc_step at 2.05 us. agc_loop runs 7.2 us with 3 us after each vref step, five times the
        slowest settling (agc_loop_8mv at ff_hot). CPU seconds are measured per bench.
      - The README's results table and the recorded CI time.
    * - 10

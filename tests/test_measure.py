@@ -187,6 +187,46 @@ def test_bit_centres_lie_half_a_ui_from_edges():
     assert np.diff(centres) == pytest.approx(np.full(9, UI))
 
 
+def test_ddj_ignores_a_disturbance_just_before_the_window():
+    # Edges of the 18 bits that end 2 bits before the window come 0.3 UI late.
+    count = int(round(600 * NS / UI))
+    first = count - measure.WINDOW_BITS
+    shift = np.zeros(count)
+    shift[first - 20:first - 2] = 0.3 * UI
+    time, vout = cases.nrz(600 * NS, lambda t: np.full_like(t, 0.1), shift)
+    crossings = measure.zero_crossings(time, vout)
+    start = time[-1] - measure.WINDOW_BITS * UI
+    assert ((crossings > start - 20 * UI) & (crossings <= start)).sum() > 5
+    figures = by_name(measure.acquire(time, vout, np.zeros_like(time)))
+    assert figures["ddj_ui"].value == pytest.approx(0.0, abs=1e-6)
+
+
+def sparse_nrz(bits, run):
+    """Differential NRZ of 100 mV a side that toggles every run bits, as (time, vout)."""
+    level = np.where((np.arange(bits) // run) % 2 == 0, 1.0, -1.0)
+    edges = np.flatnonzero(level[1:] != level[:-1]) + 1
+    time = np.concatenate(([0.0], (np.arange(bits) + 0.5) * UI, edges * UI - cases.EDGE / 2,
+                           edges * UI + cases.EDGE / 2, [bits * UI]))
+    signs = np.concatenate(([level[0]], level, level[edges - 1], level[edges], [level[-1]]))
+    order = np.argsort(time, kind="stable")
+    return time[order], 0.1 * signs[order]
+
+
+def test_too_few_crossings_in_the_window_are_refused(tmp_path):
+    # A short record that toggles every 12 bits has 10 crossings in its last 127 bits.
+    time, vout = sparse_nrz(140, 12)
+    window = measure.zero_crossings(time, vout) > time[-1] - measure.WINDOW_BITS * UI
+    assert 3 <= window.sum() < measure.MIN_CROSSINGS
+    with pytest.raises(measure.MeasureError, match="zero crossings"):
+        measure.acquire(time, vout, np.zeros_like(time))
+    table = np.column_stack((time, vout, np.zeros_like(time)))
+    np.savetxt(tmp_path / "sparse.dat", table, header="time vout idd", comments="")
+    result = run("acquire", tmp_path / "sparse.dat")
+    assert_refused(result)
+    assert "zero crossings" in result.stderr
+    assert printed(run("acquire", case("acquire_short.txt")))[0]
+
+
 # ---- Acquisition -------------------------------------------------------------
 
 def test_acquire_rising_amplitude():
@@ -214,6 +254,44 @@ def test_acquire_window_ends_at_t_end():
     values, _ = printed(run("acquire", case("acquire_200mv.txt"), "--t-end-ns", "400"))
     assert values["vout_mvpp"] == pytest.approx(200.0, abs=0.1)
     assert values["idd_ma"] == pytest.approx(10 + 5 * (400 - 127 * 0.4) / 600, abs=0.005)
+
+
+def last_envelope_time(time, vout):
+    return envelope_of(time, vout)[0][-1] / NS
+
+
+def test_acquire_still_rising_reads_the_last_sample():
+    # 2 dB across the window, faster towards its end: the envelope ends
+    # outside the 1 dB band about the window's amplitude.
+    window = measure.WINDOW_BITS * UI
+    start = 600 * NS - window
+    rise_db = lambda t: 2 * np.expm1(3 * (t - start) / window) / math.expm1(3)
+    time, vout = cases.nrz(600 * NS, lambda t: 0.1 * 10 ** (rise_db(t) / 20))
+    figures = by_name(measure.acquire(time, vout, np.zeros_like(time)))
+    _, env = envelope_of(time, vout)
+    assert 20 * math.log10(env[-1] / figures["vout_mvpp"].value) > 1.0
+    assert figures["acquire_ns"].value == pytest.approx(last_envelope_time(time, vout), abs=1e-6)
+    assert figures["acquire_ns"].value > 590
+
+
+def test_acquire_that_never_settles_reads_the_last_sample():
+    # 3 dB for every window length, from the start of the run to its end
+    window = measure.WINDOW_BITS * UI
+    time, vout = cases.nrz(600 * NS, lambda t: 0.1 * 10 ** (3 * (t - 600 * NS) / window / 20))
+    figures = by_name(measure.acquire(time, vout, np.zeros_like(time)))
+    assert figures["acquire_ns"].value == pytest.approx(last_envelope_time(time, vout), abs=1e-6)
+
+
+def test_acquire_after_498_ns_reads_its_true_time():
+    # A 900 ns run whose amplitude starts to rise at 450 ns with a 60 ns time constant
+    start, tau = 450 * NS, 60 * NS
+    rise = lambda t: 0.1 * (1 - 0.9 * np.exp(-np.maximum(t - start, 0.0) / tau))
+    time, vout = cases.nrz(900 * NS, rise)
+    figures = by_name(measure.acquire(time, vout, np.zeros_like(time)))
+    low = figures["vout_mvpp"].value * 10 ** (-1 / 20)
+    expected = (start + tau * math.log(0.9 * 200 / (200 - low))) / NS
+    assert expected > 570
+    assert figures["acquire_ns"].value == pytest.approx(expected, abs=0.5)
 
 
 def test_acquire_polarity_of_supply_and_data():
@@ -468,6 +546,8 @@ def test_step_settling_and_overshoot():
         assert values[f"overshoot_{direction}_db"] == pytest.approx(overshoot, abs=0.02)
     assert values["overshoot_up_db"] == pytest.approx(20 * step["up_overshoot"], abs=0.03)
     assert values["overshoot_down_db"] == pytest.approx(20 * step["down_overshoot"], abs=0.03)
+    assert values["vos_up_mv"] == pytest.approx(0.0, abs=0.05)
+    assert values["vos_down_mv"] == pytest.approx(0.0, abs=0.05)
 
 
 @pytest.mark.parametrize("low, high, railed", [(0.58, 1.8, "up"), (0.2, 1.25, "down")])
@@ -477,7 +557,7 @@ def test_step_vc_rail(low, high, railed):
     other = "down" if railed == "up" else "up"
     assert withheld == {f"settle_{railed}_ns": "vc parked at a rail",
                         f"overshoot_{railed}_db": "vc parked at a rail"}
-    assert set(values) == {f"settle_{other}_ns", f"overshoot_{other}_db"}
+    assert set(values) == {f"settle_{other}_ns", f"overshoot_{other}_db", "vos_up_mv", "vos_down_mv"}
 
 
 def test_step_not_reached():
@@ -491,7 +571,7 @@ def test_step_not_reached():
 
 def test_step_bias_guard():
     values, withheld = printed(run("step", case("agc_step.txt"), "--ib-nominal", "300e-6", *STEP_TIMES))
-    assert not values and len(withheld) == 4
+    assert not values and len(withheld) == 6
 
 
 def test_step_times_from_the_deck_file(tmp_path):
@@ -530,6 +610,90 @@ def test_step_offset_after_the_step_leaves_the_reading():
         assert shifted[name].value == pytest.approx(clean[name].value, abs=0.5), name
     for name in ("overshoot_up_db", "overshoot_down_db"):
         assert shifted[name].value == pytest.approx(clean[name].value, abs=0.02), name
+
+
+def step_figures(level_mvpp, step=cases.STEP):
+    time, vout = cases.nrz(step["t_end"], lambda t: level_mvpp(t) / 2e3)
+    return by_name(measure.step(time, vout, step["t_up"], step["t_down"]))
+
+
+def ceiling_level(tau, ceiling=586.0, regulated=200.0, step=cases.STEP):
+    """Envelope that jumps to the ceiling at the step up and returns to the
+    regulated level with tau, then falls 20 dB and recovers with tau."""
+    t_up, t_down = step["t_up"], step["t_down"]
+    at_down = regulated + (ceiling - regulated) * math.exp(-(t_down - t_up) / tau)
+
+    def level(t):
+        up = regulated + (ceiling - regulated) * np.exp(-(t - t_up) / tau)
+        down = regulated - (regulated - at_down / 10) * np.exp(-(t - t_down) / tau)
+        return np.where(t <= t_up, regulated, np.where(t <= t_down, up, down))
+    return level
+
+
+STEP_FIGURES = ("settle_up_ns", "overshoot_up_db", "settle_down_ns", "overshoot_down_db")
+
+
+@pytest.mark.parametrize("tau", [2000 * NS, 5000 * NS], ids=["2us", "5us"])
+def test_step_withholds_a_loop_that_does_not_regulate(tau):
+    # Without the check the 2 us case reads settle_up 80.9 ns, overshoot_up
+    # 1.22 dB and settle_down 306.4 ns, while the output is 501 mVpp at the
+    # step down and 83 mVpp at the end.
+    figures = step_figures(ceiling_level(tau))
+    for name in STEP_FIGURES:
+        assert figures[name].value is None, name
+        assert figures[name].reason.startswith("not regulated"), name
+        assert "from the 200.0 mVpp held before the step up" in figures[name].reason
+    assert figures["vos_up_mv"].value == pytest.approx(0.0, abs=0.5)
+    assert figures["vos_down_mv"].value == pytest.approx(0.0, abs=0.5)
+
+
+def test_step_withheld_reason_is_printed(tmp_path):
+    time, vout = cases.nrz(cases.STEP["t_end"], lambda t: ceiling_level(2000 * NS)(t) / 2e3)
+    np.savetxt(tmp_path / "step.dat", np.column_stack((time, vout)), header="time vout", comments="")
+    values, withheld = printed(run("step", tmp_path / "step.dat", *STEP_TIMES))
+    assert set(values) == {"vos_up_mv", "vos_down_mv"}
+    assert set(withheld) == set(STEP_FIGURES)
+    assert "ends at 80.1 mVpp, -7.95 dB from the 200.0 mVpp" in withheld["settle_down_ns"]
+
+
+def test_step_ceiling_with_a_fast_return_gives_figures():
+    # The same ceiling, left with a 40 ns time constant, regulates.
+    tau = 40 * NS
+    figures = step_figures(ceiling_level(tau))
+    assert all(figures[name].value is not None for name in STEP_FIGURES)
+    band = 200 * (10 ** (1 / 20) - 1)
+    assert figures["settle_up_ns"].value == pytest.approx(tau * math.log(386 / band) / NS, abs=4)
+    band = 200 * (1 - 10 ** (-1 / 20))
+    assert figures["settle_down_ns"].value == pytest.approx(tau * math.log(180 / band) / NS, abs=4)
+
+
+@pytest.mark.parametrize("shift_db, given", [(-1.1, False), (-0.9, True), (0.9, True), (1.1, False)])
+def test_step_final_within_one_db_of_the_level_before(shift_db, given):
+    # The regulating case of agc_step.txt, with its last segment moved by shift_db
+    step = cases.STEP
+    shifted = lambda t: cases.step_level_db(t) + np.where(t > step["t_down"], shift_db, 0.0)
+    figures = step_figures(lambda t: step["mvpp"] * 10 ** (shifted(t) / 20))
+    assert figures["settle_up_ns"].value is not None
+    assert figures["overshoot_up_db"].value is not None
+    for name in ("settle_down_ns", "overshoot_down_db"):
+        if given:
+            assert figures[name].value is not None, name
+        else:
+            assert figures[name].value is None, name
+            reason = figures[name].reason
+            assert reason.startswith("not regulated") and "dB from the 200.0 mVpp" in reason
+            assert float(reason.split(" dB from")[0].split()[-1]) == pytest.approx(shift_db, abs=0.03)
+
+
+@pytest.mark.parametrize("up_mv, down_mv", [(6.0, -9.0), (-11.0, 3.0)])
+def test_step_offset_of_each_segment(up_mv, down_mv):
+    # An offset of 14 mV before the step up must not count.
+    step = cases.STEP
+    time, vout = cases.nrz(step["t_end"], lambda t: step["mvpp"] / 2e3 * 10 ** (cases.step_level_db(t) / 20))
+    offset = np.where(time <= step["t_up"], 0.014, np.where(time <= step["t_down"], up_mv, down_mv) * 1e-3)
+    figures = by_name(measure.step(time, vout + offset, step["t_up"], step["t_down"]))
+    assert figures["vos_up_mv"].value == pytest.approx(abs(up_mv), abs=0.01)
+    assert figures["vos_down_mv"].value == pytest.approx(abs(down_mv), abs=0.01)
 
 
 # ---- AGC loop ----------------------------------------------------------------
@@ -620,6 +784,16 @@ def test_loop_monotonic_response_reads_the_bound(part, depth, smooth_bits):
     figures = loop_figures(stepped_level(part), depth, smooth_bits=smooth_bits)
     for name in ("pm_deg", "pm_up_deg", "pm_down_deg"):
         assert figures[name].value == pytest.approx(76.345, abs=0.3), name
+
+
+def test_loop_settling_reads_the_5_percent_band():
+    # A first-order response is within 10 % of the step after tau ln 10 and
+    # within 5 % after tau ln 20; the reading must be the second.
+    tau = 30 * NS
+    figures = loop_figures(stepped_level(first_order(tau)))
+    for name in ("loop_settle_up_ns", "loop_settle_down_ns"):
+        assert figures[name].value == pytest.approx(tau * math.log(20) / NS, abs=1.5), name
+        assert figures[name].value > tau * math.log(10) / NS + 15, name
 
 
 def test_loop_creep_enters_the_reading():

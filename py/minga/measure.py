@@ -431,12 +431,12 @@ def acquire(time, vout, idd, t_end=None, ui=UI_PS * 1e-12,
 # ---- Gain steps --------------------------------------------------------------
 
 def step_response(env_time, env, t_step, t_stop, reach=0.0, final_span=STEP_FINAL_NS * 1e-9):
-    """Settling time and overshoot of the envelope after one step.
+    """Settling time, overshoot and final value of the envelope after one step.
 
     reach is how far each envelope sample's running mean looks ahead, so that
     no sample of the segment sees the next step. Returns (settle_s,
-    overshoot_db), or None when the envelope is still outside the 1 dB band
-    of its final value at the end of the segment.
+    overshoot_db, final_mvpp), or None when the envelope is still outside the
+    1 dB band of its final value at the end of the segment.
     """
     inside = (env_time > t_step) & (env_time + reach <= t_stop)
     times, values = env_time[inside], env[inside]
@@ -451,7 +451,17 @@ def step_response(env_time, env, t_step, t_stop, reach=0.0, final_span=STEP_FINA
     if not settled:
         return None
     settle = 0.0 if last is None else last - t_step
-    return settle, overshoot_db(values, final, low, high)
+    return settle, overshoot_db(values, final, low, high), final
+
+
+def held_level(env_time, env, t_step, reach=0.0, span=STEP_FINAL_NS * 1e-9):
+    """Mean envelope over the span before a step, from samples that do not see it."""
+    last_bit = env_time + reach
+    chosen = (last_bit <= t_step) & (last_bit >= t_step - span)
+    if not chosen.any():
+        raise MeasureError(f"no envelope samples in the {span * 1e9:.0f} ns before the step"
+                           f" at {t_step * 1e9:.3f} ns")
+    return float(env[chosen].mean())
 
 
 def stepped_envelope(time, vout, t_up, t_down, t_end, ui):
@@ -464,14 +474,23 @@ def stepped_envelope(time, vout, t_up, t_down, t_end, ui):
 
 def step(time, vout, t_up, t_down, t_end=None, ui=UI_PS * 1e-12,
          vc=None, vc_range=None, ib=None, ib_nominal=None, dark_start=False):
-    """Settling and overshoot of the envelope after a gain step up and down."""
-    names = ("settle_up_ns", "overshoot_up_db", "settle_down_ns", "overshoot_down_db")
+    """Settling and overshoot of the envelope after a gain step up and down,
+    and the output offset at the end of each segment.
+
+    A segment's figures are given only if its final value lies within 1 dB of
+    the level regulated before the step up, so that a response that settles
+    somewhere else, such as a loop that does not regulate, gives none.
+    """
+    names = ("settle_up_ns", "overshoot_up_db", "settle_down_ns", "overshoot_down_db",
+             "vos_up_mv", "vos_down_mv")
     if bias_low(ib, ib_nominal, dark_start):
         return withheld(names, "bias below half nominal")
     t_end, env_time, env = stepped_envelope(time, vout, t_up, t_down, t_end, ui)
     reach = (ENVELOPE_BITS - 1) / 2 * ui
+    regulated = held_level(env_time, env, t_up, reach)
+    low, high = band(regulated)
 
-    figures = []
+    figures, offsets = [], []
     for direction, t_step, t_stop in (("up", t_up, t_down), ("down", t_down, t_end)):
         pair = (f"settle_{direction}_ns", f"overshoot_{direction}_db")
         response = step_response(env_time, env, t_step, t_stop, reach)
@@ -480,8 +499,16 @@ def step(time, vout, t_up, t_down, t_end=None, ui=UI_PS * 1e-12,
         elif response is None:
             figures += withheld(pair, "step not reached")
         else:
-            figures += [Figure(pair[0], response[0] * 1e9), Figure(pair[1], response[1])]
-    return figures
+            settle, overshoot, final = response
+            if low <= final <= high:
+                figures += [Figure(pair[0], settle * 1e9), Figure(pair[1], overshoot)]
+            else:
+                figures += withheld(pair, f"not regulated: the segment ends at {final:.1f} mVpp,"
+                                          f" {20 * math.log10(final / regulated):+.2f} dB from the"
+                                          f" {regulated:.1f} mVpp held before the step up")
+        grid = fit_grid(time, vout, t_stop, ui)
+        offsets.append(Figure(f"vos_{direction}_mv", offset_mv(time, vout, grid)))
+    return figures + offsets
 
 
 # ---- AGC loop ----------------------------------------------------------------
