@@ -7,6 +7,11 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := signoff/minga.toml signoff/minga_vga.toml signoff/minga_post.toml
 JOBS    ?= $(shell nproc)
 
+# Drawn cells and their merged extraction, which every chain bench simulates.
+# They are set here because prerequisites are expanded as the rules are read.
+LAYOUT_GDS := build/gds/minga_vga.gds build/gds/minga_post.gds
+MERGED     := build/merged/minga_vga.spice build/merged/minga_post.spice
+
 # The venv goes first on PATH, because signoff runs each bench's post command
 # as plain python3.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -50,8 +55,6 @@ $(MODEL): model/minga_agc.va
 	openvaf model/minga_agc.va -o $@
 
 # ---- Layout -----------------------------------------------------------------------
-LAYOUT_GDS := build/gds/minga_vga.gds build/gds/minga_post.gds
-
 layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS) &: layout/core.py $(VENV)/.installed
@@ -59,8 +62,6 @@ $(LAYOUT_GDS) &: layout/core.py $(VENV)/.installed
 
 # Magic's extraction of the drawn cells, taken through their own configurations,
 # with parallel fingers merged for the benches of minga.toml
-MERGED := build/merged/minga_vga.spice build/merged/minga_post.spice
-
 extract: $(MERGED)
 
 $(MERGED) &: $(LAYOUT_GDS) layout/merge_fingers.py

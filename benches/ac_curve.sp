@@ -6,6 +6,7 @@ Minga small-signal response at maximum gain, written out
 .param vdd = 1.8
 .include ../netlist/minga_chain.spice
 .include ../netlist/minga_agc.spice
+.include harness/agc_forward.inc
 
 * ---- Supply, references and enable -------------------------------------------
 Vdd    vdd    0      {vdd}
@@ -20,7 +21,7 @@ Rsp    sp     inp    50
 Rsn    sn     inn    50
 
 * ---- Device ------------------------------------------------------------------
-Xdut   inp inn outp outn vref ibias en vdd 0  minga_agc
+Xdut   inp inn outp outn vref ibias en vdd 0  minga_agc_forward
 
 * ---- Load, 100 ohm differential and 100 fF per side --------------------------
 Rterm  outp   outn   100

@@ -17,6 +17,8 @@ Xbias  ibias en ib_vga ib_pa1 ib_pa2 ib_pa3 ib_buf ib_ctl ib_osv ib_osc
 
 * Detector input
 XLDET  ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* The chain offset loop senses the detector and is not part of this bench.
+Vuse   ib_osc vdd    0
 
 * ---- Integrator, for its clamp levels only ----------------------------------
 * Its output drives nothing but a wire load, so the ends of its swing can be
@@ -36,8 +38,8 @@ Rsp    sp     inp    50
 Rsn    sn     inn    50
 
 * ---- Device ------------------------------------------------------------------
-Xchain inp inn outp outn vc ib_vga ib_pa1 ib_pa2 ib_pa3 ib_buf ib_ctl
-+      ib_osv ib_osc vdd 0                             minga_chain
+Xchain inp inn outp outn vc a2p a2n ib_vga ib_pa1 ib_pa2 ib_pa3 ib_buf
++      ib_ctl ib_osv vdd 0                             minga_chain
 
 * ---- Load, 100 ohm differential and 100 fF per side --------------------------
 Rterm  outp   outn   100

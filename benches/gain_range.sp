@@ -15,8 +15,16 @@ Ven    en     0      {vdd}
 Xbias  ibias en ib_vga ib_pa1 ib_pa2 ib_pa3 ib_buf ib_ctl ib_osv ib_osc
 +      ib_det ib_ea vdd 0                              minga_bias
 
-* Detector input
-XLDET  ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* ---- Detector and chain offset loop ------------------------------------------
+* The chain offset loop senses the detector's hold capacitors, so the
+* detector is placed on the output, and its amplitude outputs go unused. The
+* loop sets the operating point and is open at AC, as in agc_forward.inc.
+Vref   vref   0      0.2
+Xpk    outp outn vref dvpk dvrp pkp pkn ib_det en vdd 0  minga_peakdet
+Lbp    pkp  hp   1e6
+Lbn    pkn  hn   1e6
+Cbh    hp   hn   1
+Xosc   hp   hn   a2p  a2n  ib_osc vdd 0                minga_offset_chain
 
 * ---- Gain control ------------------------------------------------------------
 * The integrator is driven hard one way and then the other, so vc rests where
@@ -34,8 +42,8 @@ Rsp    sp     inp    50
 Rsn    sn     inn    50
 
 * ---- Device ------------------------------------------------------------------
-Xchain inp inn outp outn vc ib_vga ib_pa1 ib_pa2 ib_pa3 ib_buf ib_ctl
-+      ib_osv ib_osc vdd 0                             minga_chain
+Xchain inp inn outp outn vc a2p a2n ib_vga ib_pa1 ib_pa2 ib_pa3 ib_buf
++      ib_ctl ib_osv vdd 0                             minga_chain
 
 * ---- Load, 100 ohm differential and 100 fF per side --------------------------
 Rterm  outp   outn   100
@@ -46,10 +54,10 @@ Cln    outn   0      100f
 * Each replica is held at the node voltages of one PA1 input device, because
 * the cell's own devices lose their names once the layout is extracted.
 * Saturation margin is Vds less the replica's BSIM Vdsat at that bias.
-E1d    r1d    0      xchain.a2n        0  1
+E1d    r1d    0      a2n               0  1
 E1g    r1g    0      xchain.a1p        0  1
 E1s    r1s    0      xchain.xpa1.tail  0  1
-E2d    r2d    0      xchain.a2p        0  1
+E2d    r2d    0      a2p               0  1
 E2g    r2g    0      xchain.a1n        0  1
 E2s    r2s    0      xchain.xpa1.tail  0  1
 XR1    r1d r1g r1s 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=5 as=5 pd=40 ps=40

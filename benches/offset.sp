@@ -36,8 +36,8 @@ Iref2  vdd    ibias2 100u
 Xbias2 ibias2 en f_vga f_pa1 f_pa2 f_pa3 f_buf f_ctl f_osv f_osc
 +      f_det f_ea vdd 0                                minga_bias
 
-* Detector and integrator inputs
-XLDET  f_det  f_det  0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* The chain offset loop senses a detector, so the held chain gets its own
+* detector, whose amplitude outputs go unused.
 XLEA   f_ea   f_ea   0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6  ps=4.6
 
 Vhold  vhold  0      {0.083*vdd}
@@ -45,8 +45,10 @@ Rhold  vhold  vcf    10k
 
 Rfp    cm     finp   50
 Rfn    cm     finn   50
-Xfix   finp finn foutp foutn vcf f_vga f_pa1 f_pa2 f_pa3 f_buf f_ctl
-+      f_osv f_osc vdd 0                               minga_chain
+Xfix   finp finn foutp foutn vcf fa2p fa2n f_vga f_pa1 f_pa2 f_pa3 f_buf
++      f_ctl f_osv vdd 0                               minga_chain
+Xfpk   foutp foutn vref fvpk fvrp fpkp fpkn f_det en vdd 0  minga_peakdet
+Xfosc  fpkp fpkn fa2p fa2n f_osc vdd 0                 minga_offset_chain
 Rfterm foutp  foutn  100
 Cfp    foutp  0      100f
 Cfn    foutn  0      100f

@@ -31,11 +31,11 @@ Xpa2   a2p  a2n  a3p  a3n  ib_pa2 vdd 0                    minga_post
 Xpa3   a3p  a3n  a4p  a4n  ib_pa3 vdd 0                    minga_post
 Xbuf   a4p  a4n  outp outn ib_buf vdd 0                    minga_outbuf
 Xosv   a1p  a1n  cvp  cvn  ib_osv vdd 0                    minga_offset
-Xosc   outp outn ccp  ccn  ib_osc vdd 0                    minga_offset_chain
+Xosc   pkp  pkn  ccp  ccn  ib_osc vdd 0                    minga_offset_chain
 Cwire_vc1  vc1  0  20f
 Cwire_vc2  vc2  0  20f
 
-Xpk    outp outn vref vpk vrp ib_det en vdd 0          minga_peakdet
+Xpk    outp outn vref vpk vrp pkp pkn ib_det en vdd 0  minga_peakdet
 Xea    vpk  vrp  vc   ib_ea en vdd 0                   minga_erramp
 Cwire_vc   vc   0  20f
 Cwire_vpk  vpk  0  10f

@@ -1,72 +1,89 @@
 * ------------------------------------------------------------------------------
-* minga_offset_chain.spice  Chain offset loop, sense stage into a transconductor
+* minga_offset_chain.spice  Chain offset loop on the detector's envelopes
 * ------------------------------------------------------------------------------
 .subckt minga_offset_chain sp sn cp cn ib vdd vss
 
-* ---- Input isolation ---------------------------------------------------------
-XRIp  sp   gp   vss  sky130_fd_pr__res_high_po_0p35 l=100    $ 100 k, hides the gates from the pins
-XRIn  sn   gn   vss  sky130_fd_pr__res_high_po_0p35 l=100
+* sp and sn are the detector's hold capacitors, the tops of the output and of
+* its negative after the preamplifier. Their difference is the midpoint of the
+* two envelopes, so the loop senses offset and not the ratio of ones to zeros.
 
-* ---- Sense stage -------------------------------------------------------------
-* The pair sets the output offset directly, so its area is large.
-XRAp  vdd  qp   vss  sky130_fd_pr__res_high_po_0p69 l=66     $ 32 k, 0.4 V drop
-XRAn  vdd  qn   vss  sky130_fd_pr__res_high_po_0p69 l=66
-XMA1  qn   gp   ta   vss  sky130_fd_pr__nfet_01v8 w=40  l=2   nf=4
-+     ad=5.8  as=8.7  pd=42.4 ps=63.6                     $ gain 9, 80 um2 for matching
-XMA2  qp   gn   ta   vss  sky130_fd_pr__nfet_01v8 w=40  l=2   nf=4
-+     ad=5.8  as=8.7  pd=42.4 ps=63.6
+* ---- Bias mirrors ------------------------------------------------------------
+XMB   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=2
++     ad=1.2  as=2.3  pd=9.2  ps=18.4                     $ 25 uA in
+XMN1  pb   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=2
++     ad=1.2  as=2.3  pd=9.2  ps=18.4                     $ 25 uA
+XMPD  pb   pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=32  l=1   nf=4
++     ad=4.6  as=7    pd=40   ps=60                       $ low Vdsat in every mirror below
+XMT   tp   pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=32  l=2   nf=4
++     ad=4.6  as=7    pd=40   ps=60                       $ 12.5 uA transconductor tail
 
-* ---- Low-pass ----------------------------------------------------------------
-XRFp  qp   fp   vss  sky130_fd_pr__res_high_po_0p35 l=5025   $ 5 M
-XRFn  qn   fn   vss  sky130_fd_pr__res_high_po_0p35 l=5025
-XCF   fp   fn   sky130_fd_pr__cap_mim_m3_1 w=95 l=95        $ 18 pF across, 0.9 kHz
-XSWp  qp   sw   fp   vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15
-+     ad=0.58 as=0.58 pd=4.6  ps=4.6                      $ about 1 k while sw is low
-XSWn  qn   sw   fn   vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15
-+     ad=0.58 as=0.58 pd=4.6  ps=4.6
+* ---- Transconductor ----------------------------------------------------------
+* The hold capacitors sit near 0.3 to 0.5 V, so the pair is PMOS, wide and in
+* weak inversion, as in the integrator, and degenerated to about 60 uS. The
+* tail is shared rather than split, because in overload the hold capacitors
+* rise until the tail runs out of headroom, and two collapsing tails would
+* integrate their mismatch.
+XMA1  da   sp   s1   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
++     ad=12   as=12   pd=100  ps=100                      $ 40 um2 for matching
+XMA2  f    sn   s2   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
++     ad=12   as=12   pd=100  ps=100
+XRS1  tp   s1   vss  sky130_fd_pr__res_high_po_0p35 l=9.08   $ 10 k
+XRS2  tp   s2   vss  sky130_fd_pr__res_high_po_0p35 l=9.08
+* The mirror runs at a high overdrive, so its diode sits near the level of f
+* at balance and both halves of the pair see the same drain voltage. Its gate
+* is kept small, because 6 uA must charge it within the reset after power-up.
+XMM1  da   da   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=4
++     ad=0.44 as=0.44 pd=3.6  ps=3.6                      $ Vgs near 0.9 V at 6 uA, small gate
+XMM2  f    da   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=4
++     ad=0.44 as=0.44 pd=3.6  ps=3.6
+
+* ---- Integrator --------------------------------------------------------------
+* The capacitor is returned to the reference fr, so only the correction is
+* integrated. XMK and XMKP hold f at fr until about 100 ns after the bias
+* comes up. The detector has charged its hold capacitors by then, and with them
+* empty the pair has no drain headroom and would pull f off balance.
+XCI   f    fr   sky130_fd_pr__cap_mim_m3_1 w=40 l=40        $ 3.2 pF
+XMK   f    dk   fr   vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15
++     ad=0.29 as=0.29 pd=2.6  ps=2.6
+XMKP  f    db   fr   vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15
++     ad=0.58 as=0.58 pd=4.6  ps=4.6                      $ fr near 0.9 V leaves the nfet weak
+
+* ---- Release after the bias ---------------------------------------------------
+XMDK  dr   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
++     ad=0.58 as=0.58 pd=4.6  ps=4.6                      $ 6 uA against the pull-up
+XMUK  dr   vss  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=20
++     ad=0.29 as=0.29 pd=2.6  ps=2.6                      $ about 1 uA
+XCK   dr   vss  sky130_fd_pr__cap_mim_m3_1 w=15 l=15        $ 0.45 pF, about 90 ns to 0.8 V
+XMI1  db   dr   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15
++     ad=0.29 as=0.29 pd=2.6  ps=2.6
+XMI2  db   dr   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++     ad=0.15 as=0.15 pd=1.6  ps=1.6
+XMI3  dk   db   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.15
++     ad=0.29 as=0.29 pd=2.6  ps=2.6
+XMI4  dk   db   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++     ad=0.15 as=0.15 pd=1.6  ps=1.6
+
+* ---- Reference ---------------------------------------------------------------
+* A quarter-size replica of a correction device at a quarter of its current,
+* over a resistor that leaves the correction tails 0.15 V.
+XMPR  fr   pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=32  l=1   nf=4
++     ad=4.6  as=7    pd=40   ps=60                       $ 25 uA
+XMR   fr   fr   fs   vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=2
++     ad=1.45 as=2.9  pd=10.6 ps=21.2
+XRR   fs   vss  vss  sky130_fd_pr__res_high_po_0p35 l=5.3    $ 6 k
 
 * ---- Correction pair ---------------------------------------------------------
-XM1   cp   fp   tail vss  sky130_fd_pr__nfet_01v8 w=20  l=0.5 nf=4
-+     ad=3.5  as=3.5  pd=28  ps=28                        $ gm 1.5 mS at 100 uA
-XM2   cn   fn   tail vss  sky130_fd_pr__nfet_01v8 w=20  l=0.5 nf=4
-+     ad=3.5  as=3.5  pd=28  ps=28
-
-* ---- Tail mirrors ------------------------------------------------------------
-XMB   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=2
-+     ad=1.2  as=2.3  pd=9.2  ps=18.4                     $ 25 uA in, low Vdsat
-XMTA  ta   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=2
-+     ad=1.2  as=2.3  pd=9.2  ps=18.4                     $ 25 uA
-XMT   tail ib   vss  vss  sky130_fd_pr__nfet_01v8 w=64  l=1   nf=16
-+     ad=9.3  as=10.4 pd=74  ps=83                        $ x8, 200 uA
-
-* ---- Acquisition timer -------------------------------------------------------
-* The filter resistors are shunted for about 300 ns after the bias comes up, so
-* the loop settles within the AGC's acquisition. The ramp on XCT trips XMC1 near
-* the bias diode's Vgs, and XCS slows sw so that the loop hands over to the slow
-* filter gradually. dk holds the timer reset while ib is dark.
-XMDK  dk   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
-+     ad=0.58 as=0.58 pd=4.6  ps=4.6                      $ 6 uA against the pull-up
-XMUK  dk   vss  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1   l=20
-+     ad=0.29 as=0.29 pd=2.6  ps=2.6                      $ about 1 uA
-XMR1  ramp dk   vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15
-+     ad=0.29 as=0.29 pd=2.6  ps=2.6
-XMR2  sw   dk   vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15
-+     ad=0.29 as=0.29 pd=2.6  ps=2.6
-XMTR  pt   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=4   l=4
-+     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ 3 uA, long for matching
-XMPD  pt   pt   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=4
-+     ad=1.16 as=1.16 pd=8.6  ps=8.6
-XMPR  ramp pt   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=4
-+     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ 3 uA into XCT
-XMPK  k    pt   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=4
-+     ad=1.16 as=1.16 pd=8.6  ps=8.6
-XMPS  sw   pt   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4   l=4
-+     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ 3 uA into XCS
-XMC1  k    ramp vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=1
-+     ad=0.29 as=0.29 pd=2.6  ps=2.6                      $ trips where ramp reaches V(ib)
-XMC2  sw   k    vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=1
-+     ad=0.29 as=0.29 pd=2.6  ps=2.6
-XCT   ramp vss  sky130_fd_pr__cap_mim_m3_1 w=30   l=30     $ 1.8 pF, 1.7 V/us
-XCS   sw   vss  sky130_fd_pr__cap_mim_m3_1 w=10   l=10     $ 0.2 pF, 15 V/us
+* The drain on the cp side sinks more while sp is above sn, which lowers the
+* top of the output through the forward chain. The resistor between the split
+* tails brings the gm to about 0.4 mS, so the integrating capacitor stays small.
+XM1   cp   f    m1   vss  sky130_fd_pr__nfet_01v8 w=40  l=0.5 nf=8
++     ad=6    as=6.6  pd=48  ps=53                        $ 100 uA each, low Vgs
+XM2   cn   fr   m2   vss  sky130_fd_pr__nfet_01v8 w=40  l=0.5 nf=8
++     ad=6    as=6.6  pd=48  ps=53
+XRC   m1   m2   vss  sky130_fd_pr__res_high_po_0p69 l=8      $ 4 k
+XMC1  m1   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=32  l=1   nf=8
++     ad=4.6  as=5.2  pd=37  ps=41.5                      $ x4, 100 uA
+XMC2  m2   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=32  l=1   nf=8
++     ad=4.6  as=5.2  pd=37  ps=41.5
 
 .ends

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * minga_peakdet.spice  Summed peak detector with preamplifier and vref replica
 * ------------------------------------------------------------------------------
-.subckt minga_peakdet outp outn vref vpk vrp ib en vdd vss
+.subckt minga_peakdet outp outn vref vpk vrp pkp pkn ib en vdd vss
 
 * ---- Bias --------------------------------------------------------------------
 XMB   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=5    l=1

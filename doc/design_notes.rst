@@ -739,3 +739,75 @@ as it was, and acquisition at vref = 250 mV and ss_cold stays listed in signoff/
 three attempts. The disparity taken up by the fast offset phase is the same fault that the offset
 cancellation must remove for PRBS-15 at every level, and a boost change is worth trying again
 only once it is gone.
+
+33. Offset cancellation on the detector's envelopes
+---------------------------------------------------
+
+The fast phase of note 26 failed in both directions. Data present while it ran was partly stored
+as offset (PRBS-15 at 200 mVpp read 21.5 mV at tt, acquire_prbs15_200mv), and data that arrived
+after the timer met only the 1 kHz loops, which left the offset of the gain change (three Monte
+Carlo samples with a 1 us idle line, then PRBS-7 at 20 mVpp, read 7.2, 36.6 and 8.9 mV at tt).
+The timer and the switches are gone from both cells, and the loops are now built as follows.
+
+* The chain loop (minga_offset_chain, placed in minga_agc) senses the detector's two hold
+  capacitors. pkp holds the top of the preamplified output and pkn the top of its negative, so
+  pkp - pkn is the midpoint of the two envelopes times the preamplifier gain. It does not depend
+  on the ratio of ones to zeros, and the loop runs at the same rate all the time, so there is no
+  hand-over. A PMOS pair, degenerated and in weak inversion as in the integrator, drives an
+  integrating capacitor returned to a reference fr, and f - fr steers a degenerated correction
+  pair at a2.
+* The VGA loop keeps its mean sense at a1 and its correction at xp and xn. Its filter resistors
+  are 70 k in place of 5 M, for a unity-gain frequency near 0.7 MHz (offset_loop), so that it
+  takes up the VGA's offset within an idle line or an acquisition. Its correction scales with the
+  gain split as the VGA's own offset does, so a later change of gain leaves it in place.
+
+Small-signal runs at idle see the detector follow a small signal linearly, so the closed chain
+loop gives the data path a high-pass corner of 2.3 to 5.9 MHz with 2 dB of peaking near 10 MHz
+(ac_maxgain read 655.6 MHz at tt with it, against 1200.7 MHz without). Data carries no part of
+the envelopes' midpoint, so ac_maxgain, ac_curve, gain_range and the model's chain_ac take the
+data path with the chain loop held at its operating point and open at AC
+(benches/harness/agc_forward.inc). offset_loop breaks the loop as before and reads it closed.
+
+Five failures were met on the way, each in a run at tt unless named.
+
+1. With the integrating capacitor at 1.25 pF and nothing holding f, the gate load on f left f
+   15 % behind fr as the bias came up, and the loop started with 50 mV on f - fr. With the
+   detector still in reset, the pair's gates sit at vss, where its drains have no headroom, and
+   it drove f a further 130 mV off balance. The output then carried 26 mV of offset at 240 ns
+   (acquire_200mv, ff_hot). f is now held at fr by a transmission gate until about 100 ns after
+   the bias comes up (110.9 to 131.3 ns after en at the five corners, read from the gate), by
+   which time the hold capacitors are charged.
+2. With data the preamplifier compresses at the peaks, so the loop runs about three times slower
+   than at idle. With the capacitor at 4 pF the offset of the start-up transient decayed with a
+   time constant near 500 ns at ff_hot, and acquire_200mv read 6.6 mV there. The capacitor is
+   now 3.2 pF with the pair degenerated to about 60 uS, for a unity-gain frequency of 2.3 to 5.9
+   MHz at idle and a phase margin of at least 56 degrees in the 10-sample Monte Carlo at tt.
+3. With the VGA loop at 1 kHz, the chain loop carried the VGA's offset times PA1's gain through an
+   idle line. When data arrived and the gain fell, that correction became an output offset of
+   200 mV, which the detector read as amplitude (idle_then_20mv, Monte Carlo sample 6: 48.3 mVpp,
+   DDJ 0.648 UI, 16.3 mV). With the VGA loop at 140 k the sample read 183.8 to 219.7 mVpp over
+   the ten samples, and at 70 k the offsets after acquisition from power-down also fell.
+4. With split tails and 75 k between them, the difference of the two tail currents flowed through
+   the resistor and read as up to 7 mV of input offset, which counts about twice at the output
+   with data. The offset at the operating point spread to 11.4 mV over 40 samples (offset at
+   1.62 V). The tail is now shared, with 10 k in each source, and the same run reads at most
+   4.3 mV.
+5. A mirror of W = 6, L = 16 charged its own gate from 6 uA for about 200 ns after power-up, so
+   the pair drove f off balance through most of the overload phase, and acquire_20mv lost its
+   crossings in two of ten samples. The mirror is now W = 1.5, L = 4, and the 10-sample Monte
+   Carlo reads at most 7.5 mV at 8 mVpp and 5.8 mV at 20 mVpp.
+
+The table below gives the 10-sample Monte Carlo at tt of the final cells (signoff sim, extracted VGA
+and post amplifiers), with the 40-sample offset at 1.62 V.
+
++--------------------------------------+-------------------------+-------------------------+
+| bench                                | vos_mv                  | ddj_ui                  |
++======================================+=========================+=========================+
+| offset (40 samples, 1.62 V)          | 0.09 to 4.33            |                         |
++--------------------------------------+-------------------------+-------------------------+
+| acquire_8mv                          | 0.73 to 7.47            | 0.011 to 0.030          |
++--------------------------------------+-------------------------+-------------------------+
+| acquire_20mv                         | 0.003 to 5.77           | 0.011 to 0.025          |
++--------------------------------------+-------------------------+-------------------------+
+| idle_then_20mv                       | 0.33 to 4.68            | 0.011 to 0.023          |
++--------------------------------------+-------------------------+-------------------------+

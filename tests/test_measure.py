@@ -203,7 +203,12 @@ def test_ddj_ignores_a_disturbance_just_before_the_window():
 
 def sparse_nrz(bits, run):
     """Differential NRZ of 100 mV a side that toggles every run bits, as (time, vout)."""
-    level = np.where((np.arange(bits) // run) % 2 == 0, 1.0, -1.0)
+    return nrz(np.where((np.arange(bits) // run) % 2 == 0, 1.0, -1.0))
+
+
+def nrz(level):
+    """Differential NRZ of 100 mV a side with the given bit signs, as (time, vout)."""
+    bits = len(level)
     edges = np.flatnonzero(level[1:] != level[:-1]) + 1
     time = np.concatenate(([0.0], (np.arange(bits) + 0.5) * UI, edges * UI - cases.EDGE / 2,
                            edges * UI + cases.EDGE / 2, [bits * UI]))
@@ -228,6 +233,21 @@ def test_too_few_crossings_in_the_window_are_refused(tmp_path):
 
 
 # ---- Acquisition -------------------------------------------------------------
+
+def test_envelope_of_long_runs_leaves_the_offset_out():
+    # Toggling data with a run of 12 ones and one of 12 zeros, 200 mVpp, 10 mV offset
+    level = np.tile([1.0, -1.0], 150)
+    level[100:112] = 1.0
+    level[200:212] = -1.0
+    time, vout = nrz(level)
+    vout = vout + 0.010
+    grid = measure.fit_grid(time, vout, time[-1], UI, 250)
+    env_time, env = measure.envelope(time, vout, grid)
+    assert np.abs(env - 200.0).max() < 1.0
+    figures = by_name(measure.acquire(time, vout, np.zeros_like(time), window_bits=250))
+    assert figures["vos_mv"].value == pytest.approx(10.0, abs=0.1)
+    assert figures["acquire_ns"].value == pytest.approx(0.0, abs=1e-9)
+
 
 def test_acquire_rising_amplitude():
     values, withheld = printed(run("acquire", case("acquire_200mv.txt")))

@@ -1,10 +1,11 @@
-Minga chain response at maximum gain, with the offset loops
+Minga chain response at maximum gain, with the VGA offset loop
 * ------------------------------------------------------------------------------
 * chain_ac.sp  Chain AC response at maximum gain, for the model
 * ------------------------------------------------------------------------------
 .include cells.spice
 .include netlist/minga_chain.spice
 .include netlist/minga_agc.spice
+.include benches/harness/agc_forward.inc
 
 * ---- Supply, references and enable -------------------------------------------
 Vdd    vdd    0      {vdd}
@@ -19,7 +20,7 @@ Rsp    sp     inp    50
 Rsn    sn     inn    50
 
 * ---- Device, resting at maximum gain with no input ---------------------------
-Xdut   inp inn outp outn vref ibias en vdd 0  minga_agc
+Xdut   inp inn outp outn vref ibias en vdd 0  minga_agc_forward
 
 * ---- Load, 100 ohm differential and 100 fF per side --------------------------
 Rterm  outp   outn   100

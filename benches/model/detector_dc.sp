@@ -12,7 +12,7 @@ dc vdif -0.3 0.3 0.01
 let qp  = v(xpk.qp)
 let qn  = v(xpk.qn)
 let rp  = v(xpk.rp)
-let pkp = v(xpk.pkp)
+let pkp = v(pkp)
 let vrp = v(vrp)
 wrdata detector_dc.dat qp qn rp pkp vrp
 .endc

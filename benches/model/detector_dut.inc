@@ -28,7 +28,7 @@ Clp    outp   0      100f
 Cln    outn   0      100f
 
 * ---- Detector, loaded by the integrator and the control split ------------------
-Xpk    outp outn vref vpk vrp ib_det en vdd 0          minga_peakdet
+Xpk    outp outn vref vpk vrp pkp pkn ib_det en vdd 0  minga_peakdet
 Xea    vpk  vrp  vc   ib_ea en vdd 0                   minga_erramp
 Xctrl  vc   vc1  vc2  ib_ctl vdd 0                     minga_ctrl
 Cwire_vc   vc   0  20f

@@ -22,8 +22,8 @@ tran 20p 600n
 let vd  = v(outp) - v(outn)
 let qp  = v(xpk.qp)
 let qn  = v(xpk.qn)
-let pkp = v(xpk.pkp)
-let pkn = v(xpk.pkn)
+let pkp = v(pkp)
+let pkn = v(pkn)
 let rst = v(xpk.rst)
 let vpk = v(vpk)
 let vrp = v(vrp)

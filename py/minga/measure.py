@@ -299,8 +299,11 @@ def envelope(time, vout, grid, bits=ENVELOPE_BITS):
     balances ones and zeros, and an amplitude that changes linearly across the
     run is read at its middle, as the running mean of 2|vout| reads it without
     offset. A run of ones only or zeros only has no offset of its own to fit,
-    and reads twice its mean magnitude. The time of each value is the mean of
-    its bit centres.
+    so it takes the offset fitted in the nearest mixed run before it (after
+    it, where none comes before), and reads twice its mean magnitude less that
+    offset. PRBS-15 has such runs, and with the offset counted twice each one
+    would read a step of amplitude. The time of each value is the mean of its
+    bit centres.
     """
     centres = bit_centres(grid.phase, grid.ui, time[0], grid.stop)
     if len(centres) < bits:
@@ -314,8 +317,20 @@ def envelope(time, vout, grid, bits=ENVELOPE_BITS):
     mixed = (ones > 0) & (ones < bits)
     normal = np.einsum("nki,nkj->nij", basis[mixed], basis[mixed])
     right = np.einsum("nki,nk->ni", basis[mixed], runs[mixed])
-    amplitude = 2 * np.abs(runs).mean(axis=1)
-    amplitude[mixed] = 2 * np.linalg.solve(normal, right[..., None])[:, 0, 0]
+    fit = np.linalg.solve(normal, right[..., None])[..., 0]
+    amplitude = np.empty(len(runs))
+    amplitude[mixed] = 2 * fit[:, 0]
+
+    # Offset of the nearest mixed run for runs of equal bits
+    offset = np.zeros(len(runs))
+    if mixed.any():
+        where = np.flatnonzero(mixed)
+        offset[mixed] = fit[:, 2]
+        before = np.maximum.accumulate(np.where(mixed, np.arange(len(runs)), -1))
+        nearest = np.where(before >= 0, before, where[0])
+        offset = offset[nearest]
+    equal = ~mixed
+    amplitude[equal] = 2 * np.abs(runs[equal].mean(axis=1) - offset[equal])
     return running_mean(centres, bits), amplitude
 
 
