@@ -42,10 +42,12 @@ XML2  vo   md   vss  vss  sky130_fd_pr__nfet_01v8 w=40  l=2   nf=4
 
 * ---- Overload boost ----------------------------------------------------------
 * The degenerated pair alone slews too slowly once the detector's preamplifier
-* compresses, about 60 mV above balance. The excess of the vrp side over 1.75
-* times the vpk side is mirrored onto vo. It starts near 25 mV whatever the
-* tail current, and lets vc fall at 1.3 V/us at ss_cold with the output at the
-* OUTBUF ceiling (14 uA into 11 pF). Near balance it adds nothing.
+* compresses, about 60 mV above balance. The excess of the vrp side over 1.5
+* times the vpk side is mirrored onto vo at 0.75. A ratio threshold starts at
+* the same error whatever the tail current. The low threshold keeps the boost
+* on at vref = 250 mV, where vpk stands only 42 mV above vrp at the OUTBUF
+* ceiling (ss_cold), and the reduced mirror holds the overshoot after a 20 dB
+* step. Near balance it adds nothing.
 XMBT  tb   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=64  l=1 nf=8
 +     ad=9.3  as=10.4 pd=74   ps=83                       $ 50 uA
 XMBa  na   vpk  tb   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
@@ -54,12 +56,12 @@ XMBr  nb   vrp  tb   vdd  sky130_fd_pr__pfet_01v8 w=80  l=0.5 nf=8
 +     ad=12   as=12   pd=100  ps=100
 XMBe  na   na   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
-XMBs  nb   na   vss  vss  sky130_fd_pr__nfet_01v8 w=3.5 l=1
-+     ad=0.87 as=0.87 pd=6.6  ps=6.6                      $ threshold at 1.75 times
+XMBs  nb   na   vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=1
++     ad=0.87 as=0.87 pd=6.6  ps=6.6                      $ threshold at 1.5 times
 XMBd  nb   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
-XMBo  vo   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
-+     ad=0.58 as=0.58 pd=4.6  ps=4.6
+XMBo  vo   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=1
++     ad=0.44 as=0.44 pd=3.6  ps=3.6                      $ 0.75 of the excess
 
 * ---- Recovery boost -----------------------------------------------------------
 * The mirror image of the overload boost. Once vpk lies far below vrp, the excess
