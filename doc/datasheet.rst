@@ -23,8 +23,9 @@ capacitors (vpk) and compared with a matched replica driven at vref (vrp). A tra
 integrator (ERRAMP) turns the difference into the control voltage vc, which is clamped at both
 ends of its swing. The control block (CTRL) splits vc into vc1 and vc2 about a midpoint taken from
 a replica of the VGA stack, and a higher vc gives more gain. Two low-pass offset loops remove DC
-offset. The VGA loop senses the VGA output (a1) and corrects at the input-pair drains (xp, xn),
-and the chain loop senses the output pins and corrects at the PA1 output (a2).
+offset. The VGA loop senses the mean of the VGA output (a1) and corrects at the input-pair drains
+(xp, xn), and the chain loop senses the midpoint of the detector's top and bottom envelopes and
+corrects at the PA1 output (a2).
 
 The blocks and their signals are shown below.
 
@@ -214,7 +215,7 @@ highest gain.
    Figure 2. Eye after acquisition at 8 mVpp, PRBS-7. acquire_8mv at tt, extracted core
    (make typical).
 
-Figure 3 shows the chain gain against vc, with vc forced on minga_chain and the offset loops
+Figure 3 shows the chain gain against vc, with vc forced on minga_chain and the VGA offset loop
 closed. The dots mark the ends of the integrator's clamped swing, read from minga_erramp driven
 into each clamp. At the bottom of the swing the gain at 625 MHz lies far above that at 10 MHz,
 because the edges feed through T2, and the gain range is the lower of the two ranges. The
@@ -298,31 +299,43 @@ to 2.4 at the other corners. Both rows are met there, and the spread is listed i
 5.2 Offset loops
 ~~~~~~~~~~~~~~~~
 
-Each offset loop has a resistively loaded sense stage (gain about 9) ahead of a low-pass filter
-and a correction transconductor. offset_loop breaks both loops by double injection and prints
-the worse phase margin (row offset_loop) and the high-pass corner of the chain from input to
-output. It prints no phase margin when either loop has positive feedback or fails to cross unity
-gain. Both loops are listed below from the run of section 4.2, extracted core.
+The chain loop (minga_offset_chain) senses the detector's two hold capacitors. pkp holds the top
+of the preamplified output and pkn the top of its negative, so pkp − pkn is the midpoint of the
+output's top and bottom envelopes, times the preamplifier gain. It does not depend on the ratio of
+ones to zeros, so the loop runs at one rate at all times. A degenerated PMOS pair integrates
+pkp − pkn on 3.2 pF returned to a reference fr, and f − fr steers a degenerated correction pair
+at a2. The VGA loop (minga_offset) senses the mean of a1 through two gain stages and a low-pass,
+and corrects at the input-pair drains, where its correction scales with the gain split as the
+VGA's own offset does. It takes up that offset within an idle line or an acquisition, so the chain
+loop never carries it into a change of gain.
 
-=======  ======================  =========================  =====================  ===========================  =======================
-Corner   High-pass corner (kHz)  VGA loop unity gain (kHz)  VGA loop margin (deg)  Chain loop unity gain (kHz)  Chain loop margin (deg)
-=======  ======================  =========================  =====================  ===========================  =======================
-tt       36.7                    14.5                       93.6                   29.4                         91.1
-ss_hot   31.5                    11.3                       93.7                   26.3                         90.9
-ss_cold  53.8                    21.4                       91.9                   43.9                         90.0
-ff_hot   20.8                    9.9                        96.8                   14.3                         94.1
-ff_cold  49.2                    20.4                       93.3                   38.8                         91.1
-=======  ======================  =========================  =====================  ===========================  =======================
+offset_loop breaks both loops at the operating point (no data, maximum gain) by double injection
+and prints the worse phase margin (row offset_loop). It prints no phase margin when either loop
+has positive feedback or fails to cross unity gain. At idle the detector follows a small signal
+linearly, so the chain loop is at its fastest there, and with data the compressed preamplifier
+makes it about three times slower. Both loops are listed below from the run of section 4.2,
+extracted core.
 
-The loops start from power-down with empty filter capacitors, so each offset cell shunts its
-filter resistors with a pfet for about 300 ns after its own bias comes up. The loops then settle
-with a time constant near 40 ns during acquisition and hand over to the slow filter (time
-constant near 3 us) over about 60 ns. The fast phase is not held by the offset_loop row. With
-the switches held on in a copy of the cells, the chain loop's phase margin was 40.4 degrees at
-ss_cold and at least 46.6 degrees at the other corners (design note 26, "Fast offset loops
-during acquisition"). The acquisition rows of section 4.2 hold with it. The output offset after
-acquisition is held by offset_8mv_mc and offset_20mv_mc, and at the ends of the gain range by
-offset_mc and offset_min_gain_mc.
+=======  =========================  =====================  ===========================  =======================
+Corner   VGA loop unity gain (kHz)  VGA loop margin (deg)  Chain loop unity gain (MHz)  Chain loop margin (deg)
+=======  =========================  =====================  ===========================  =======================
+tt       717                        85.4                   4.05                         75.0
+ss_hot   556                        86.5                   3.15                         75.3
+ss_cold  1041                       78.5                   5.48                         68.3
+ff_hot   495                        91.8                   1.98                         83.7
+ff_cold  1010                       83.1                   5.41                         74.3
+=======  =========================  =====================  ===========================  =======================
+
+At power-up a transmission gate holds f at fr until about 100 ns after the bias comes up (110.9 to
+131.3 ns after en at the five corners), when the detector has charged its hold capacitors. There
+is no other timed event and no hand-over. The closed chain loop gives a small signal at idle a
+high-pass corner near its unity gain, which data does not see, so the small-signal benches
+(ac_maxgain, gain_range and the curves of section 3) take the data path with the chain loop held
+at its operating point and open at AC. The output offset after acquisition is held by
+offset_8mv_mc and offset_20mv_mc, with PRBS-15 by the acquire_prbs15 rows, after an idle line by
+the idle_then rows, after each level step by offset_step_up and offset_step_down, and at the ends
+of the gain range by offset_mc and offset_min_gain_mc (design note 33, "Offset cancellation on
+the detector's envelopes").
 
 6. Start-up and enable
 ----------------------
@@ -448,7 +461,7 @@ The chain gain is the VGA's gm1·RL/(1 + gm3/gm2) with gm3/gm2 exponential in vc
 fixed post-amplifier gain. The control split is vc2 − vc1 = split_offset + split_swing·tanh((split_centre − vc)/split_width),
 and the VGA gain is vga_gain_max/(1 + exp((vc2 − vc1 − vga_balance)/vga_slope)) + vga_gain_floor.
 The product, times the input, passes a soft limit out_limit·tanh(x/out_limit), a first-order
-high-pass at highpass_hz (the offset loops) and five equal poles at pole_hz. The detector's
+high-pass at highpass_hz (the VGA offset loop) and five equal poles at pole_hz. The detector's
 preamplifier gives pre_cm ± pre_swing·tanh(vout/pre_linear) through a pole at pre_hz, and each
 hold capacitor obeys dv/dt = bleed_slew·(exp((q − v − follower_drop)/follower_slope) − 1). The
 replica takes the same preamplifier at vref/2 less replica_drop. The integrator's current is a
@@ -515,8 +528,10 @@ ff_cold  197.2                193.8                      197.2                  
 
 .. model_agreement: end
 
-The model does not carry device offsets or mismatch, the detector's fast bleed, the fast phase of
-the offset loops, or a dependence of the regulated amplitude on the input level. At ss_hot the
+The model does not carry device offsets or mismatch, the detector's fast bleed, the chain offset
+loop, or a dependence of the regulated amplitude on the input level. Its high-pass at highpass_hz
+is the VGA loop's, fitted with the chain loop open at AC, so it removes low-frequency content of
+the data that the chain loop restores in the circuit. At ss_hot the
 circuit regulates 200 mVpp input about 0.6 dB higher than 8 mVpp input, which sets the worst
 agreement there. The model acquires faster than the circuit, so acquisition times on the model
 read 27 to 143 ns short at 8 mVpp (section 8.3), and the sweep of section 9 is a model figure only. detector_fit fits

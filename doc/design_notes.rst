@@ -492,6 +492,12 @@ detector change of note 27).
 The added devices draw their own mismatch and shift every later draw, so the samples are not the
 same circuits before and after.
 
+Read from the switch gates, the hand-over ended at 385 ns at ff_hot, 452 ns at tt and 535 ns at
+ss_cold (10 to 90 % from 498 to 573 ns there), not about 300 ns, so at ss_cold it lay inside the
+window of every 0.6 us bench. The fast phase also stored data present while it ran and left later
+data to the slow loops. It was removed with the change of note 33, and the figures above no longer
+describe the cells.
+
 27. Regulated amplitude with toggling data, second attempt
 ----------------------------------------------------------
 
@@ -643,7 +649,7 @@ with that part weighted as much as the rest of the run. model_agreement then rea
 
 The first model limited only its output. At maximum gain after en rises, its chain poles swung
 about 10 V, and the offset loop's high-pass took in the imbalance of the first bits. PRBS-15 from
-its all-ones seed starts with 15 ones, so the 200 mVpp eyes carried 16 to 65 mV of offset that
+its all-ones seed starts with one 1 and 14 zeros, so the 200 mVpp eyes carried 16 to 65 mV of offset that
 decayed through the whole window, and DDJ read 0.188 UI at tt and 0.254 UI at ss_cold (make eyes).
 The transistor chain clips in every stage. The model's soft limit now stands ahead of the
 high-pass and the poles, so no state of the model swings further than the chain's own ceiling.
@@ -768,7 +774,7 @@ the envelopes' midpoint, so ac_maxgain, ac_curve, gain_range and the model's cha
 data path with the chain loop held at its operating point and open at AC
 (benches/harness/agc_forward.inc). offset_loop breaks the loop as before and reads it closed.
 
-Five failures were met on the way, each in a run at tt unless named.
+Six failures were met on the way, each in a run at tt unless named.
 
 1. With the integrating capacitor at 1.25 pF and nothing holding f, the gate load on f left f
    15 % behind fr as the bias came up, and the loop started with 50 mV on f - fr. With the
@@ -797,6 +803,17 @@ Five failures were met on the way, each in a run at tt unless named.
    crossings in two of ten samples. The mirror is now W = 1.5, L = 4, and the 10-sample Monte
    Carlo reads at most 7.5 mV at 8 mVpp and 5.8 mV at 20 mVpp.
 
+6. The detector's followers run in weak inversion, so each holds its top low by n Vt ln(duty),
+   and a local excess of zeros reads as offset. PRBS-15 begun 1250 bits before its seed puts the
+   sparse stretch that follows the seed (79 ones in 250 bits) in the window
+   (acquire_prbs15_late_8mv). Every corner meets 15 mV (8.9 to 14.0 mV), but the 10-sample
+   Monte Carlo at tt reads 7.4 to 18.1 mV with two samples over. With the VGA loop at 1 kHz in a
+   copy of the cells the nominal offset barely moved (10.8 against 12.2 mV at tt, 12.0 against
+   13.7 mV at ss_cold), so the chain loop stores it. With the integrating capacitor at 6.4 pF the
+   Monte Carlo read 0.7 to 14.6 mV, but the slower loop left 16.3 mV after acquisition at 8 mVpp
+   in one sample of acquire_8mv. The capacitor stays at 3.2 pF, and the row
+   offset_prbs15_late_8mv_mc is listed in signoff/pending with these three attempts.
+
 The table below gives the 10-sample Monte Carlo at tt of the final cells (signoff sim, extracted VGA
 and post amplifiers), with the 40-sample offset at 1.62 V.
 
@@ -811,3 +828,9 @@ and post amplifiers), with the 40-sample offset at 1.62 V.
 +--------------------------------------+-------------------------+-------------------------+
 | idle_then_20mv                       | 0.33 to 4.68            | 0.011 to 0.023          |
 +--------------------------------------+-------------------------+-------------------------+
+
+The third attempt of note 32 (overload boost at 1.5 times the vpk side, mirrored at 0.75) was run
+again on the cells of note 33, because it had failed only through the fast offset phase. At
+ss_cold acquire_vref250 read 483.7 ns and acquire_prbs15_200mv 2.79 mV and 0.029 UI, and over the
+five corners acquire_vref250 read 240.9 to 269.6 mVpp and agc_step overshoot_up at most 1.25 dB
+(signoff sim, extracted core). The change is kept.

@@ -32,8 +32,9 @@ Runs are ``signoff run signoff/minga.toml`` (CI) unless a make target is named.
      - high
      - OUTBUF tail from an ibias copy (25 uA × 280).
      - outbuf_ceiling (project row, ≥ 450 mVpp) at every corner, acquire_200mv at ss_cold, and
-       acquire_vref250 at ss_cold (make target vref250). That run parks at the ceiling, because
-       the detector preamplifier compresses first, and is listed in signoff/pending.
+       acquire_vref250 at every corner (make target vref250). That run regulates at every corner
+       but takes 513.6 ns at ss_cold, over the 498.4 ns of the start-up rows, and is listed in
+       signoff/pending as records:vref250 (design note 32).
    * - 3
      - The settling budget used a log-domain rule while the loop is linear in amplitude and clips
        in overload.
@@ -41,8 +42,9 @@ Runs are ``signoff run signoff/minga.toml`` (CI) unless a make target is named.
      - Integrator capacitor 11 pF with a 1.65 k zero, fast bleed and an overload boost for large
        errors, vc clamped at nlo and nhi.
      - agc_step, acquire_8mv, acquire_200mv, agc_loop_8mv and agc_loop_200mv at every corner.
-       At 8 mVpp and ff_hot the loop is slower than the budget, 530 ns to settle after a 1 dB step
-       of vref (agc_loop_8mv).
+       At 8 mVpp and ff_hot the loop is slower than the budget, 466 ns to settle after a 1 dB step
+       of vref against 124 ns at 200 mVpp (agc_loop_8mv and agc_loop_200mv, CI run of 7dc2a82),
+       listed in signoff/pending as review:loop_speed.
    * - 4
      - Stage gain budgeted as gm·RL, ignoring ro at L = 0.15 um.
      - high
@@ -53,8 +55,7 @@ Runs are ``signoff run signoff/minga.toml`` (CI) unless a make target is named.
      - medium
      - Peaks of both pins summed through 10 k resistors, behind a preamplifier with a matched
        replica.
-     - amplitude_8mv_mc (project row, 10 samples), met at 188.0 to 211.9 mVpp since the fast
-       offset loops (CI run).
+     - amplitude_8mv_mc (project row, 10 samples) at tt, met in the CI run.
    * - 6
      - PA3 drives OUTBUF's input capacitance, missing from the pole budget.
      - high
@@ -124,10 +125,9 @@ Four further cases were worked from the plan without simulation. Each was then r
      - high
      - Held. Longer T2 and T3 reduced the offset but let edges feed through at minimum gain (design
        note 12, "Output offset at intermediate gain"). From power-down the offset loops start
-       uncorrected, so each offset cell now runs its loop fast for about 300 ns after its bias comes
-       up (design notes 25, "Offset loops from power-down" and 26, "Fast offset loops during
-       acquisition"). The 10-sample Monte Carlo at tt reads at most 9.6 mV and 0.032 UI at 8 mVpp
-       and 3.8 mV and 0.011 UI at 20 mVpp (CI run).
+       uncorrected. A fast phase after the bias came up (design note 26) stored data, and the
+       chain loop now senses the detector's envelopes at one rate at all times (design note 33,
+       "Offset cancellation on the detector's envelopes", and section 6).
      - offset_8mv_mc, offset_20mv_mc, ddj_8mv_mc, ddj_20mv_mc and amplitude_8mv_mc (project rows).
    * - 4
      - The detector's small-signal pole lies below the AGC crossover, so the phase margin cannot
@@ -356,3 +356,127 @@ built and the run that covers it.
        overshoot_up, and the third met every PRBS-7 row but raised DDJ with PRBS-15 at 200 mVpp
        and ss_cold to 0.156 UI (design note 32, "Acquisition at the top of the vref range").
      - make vref250 (README, recorded runs), listed in signoff/pending as records:vref250.
+
+6. Offset cancellation for any data and any sequence
+----------------------------------------------------
+
+The signed-off third cut was read as netlists and waveforms, with runs on copies, and the fast
+offset phase of design note 26 failed for data of low-frequency content and for data after an
+idle line. The changed plan, in which the chain loop senses the detector's envelopes, was then read
+by a reviewer who had only the specification and the plan, and who worked five faults by hand.
+Both sets are in the table below, the review's as items 8 to 12. The design as built is described
+in design note 33, "Offset cancellation on the detector's envelopes". Figures of signoff sim runs
+are at tt on the extracted core unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 34 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 1
+     - Data present during the fast phase was stored as offset, because a loop with a 40 ns time
+       constant follows the running disparity. PRBS-15 at 8 mVpp and ss_cold sat 41 mV off centre
+       with 0.145 UI of DDJ, and at 200 mVpp read 19 mV at tt (21.5 mV in acquire_prbs15_200mv).
+     - high
+     - The chain loop senses pkp - pkn, the midpoint of the detector's top and bottom envelopes,
+       and runs at one rate at all times. The timers are gone from both offset cells.
+       acquire_prbs15_200mv reads 2.5 mV and 0.020 UI.
+     - acquire_prbs15_8mv and acquire_prbs15_200mv (project rows on amplitude, acquisition, DDJ
+       and offset) at every corner, and offset and DDJ of acquire_prbs15_200mv in the 10-sample
+       Monte Carlo.
+   * - 2
+     - Data after a 1 us idle line met only the 1 kHz loops, and the offset of the gain change
+       stayed (PRBS-7 at 20 mVpp, three Monte Carlo samples: 7.2, 36.6 and 8.9 mV, DDJ up to
+       0.124 UI).
+     - high
+     - The chain loop runs at idle as with data, and the VGA loop takes up the offset ahead of
+       the split within the idle line (item 10). The 10-sample Monte Carlo reads 0.33 to 4.68 mV.
+     - idle_then_20mv and idle_then_200mv (project rows) at every corner, and offset and DDJ of
+       idle_then_20mv in the 10-sample Monte Carlo.
+   * - 3
+     - The hand-over from the fast to the slow loops ended at 385 to 535 ns, inside the window of
+       the 0.6 us benches at ss_cold, while the README said about 300 ns.
+     - medium
+     - There is no hand-over. The only timed event is the release of the chain loop's integrator
+       after power-up, read from its gate at 110.9 to 131.3 ns after en at the five corners
+       (a copy of acquire_200mv), well before the window.
+     - The acquisition rows at every corner.
+   * - 4
+     - agc_step never checked that a segment's final was the regulated level. A 2 us recovery
+       read settle_up 80.9 ns and settle_down 306.4 ns, passing all four rows.
+     - medium
+     - step() withholds a segment's figures, with the reason, unless its final lies within 1 dB
+       of the level held before the step up. The 20 mVpp segments were lengthened (steps at 0.85
+       and 1.35 us, end 2.05 us), so that settle_down reads within 1 ns against either
+       reference at every corner. agc_step also prints the offset after each segment.
+     - pytest cases with 2 us and 5 us recoveries that must be withheld, offset_step_up and
+       offset_step_down (project rows) at every corner.
+   * - 5
+     - Five wrong edits of measure.py passed every test: an unsettled acquisition read as 0 ns,
+       acquisition capped at 498 ns, the settling band doubled, crossings before the window
+       counted in DDJ, and MIN_CROSSINGS at 3.
+     - medium
+     - A known-answer case for each, applied to a copy of the file: the still-rising and the
+       never-settling acquisitions, an acquisition at 576.2 ns, a first-order loop response whose
+       5 % settling lies between the two bands, a disturbance just before the DDJ window, and a
+       record with 10 crossings in its window.
+     - pytest.
+   * - 6
+     - Rows of this table quoted figures that later runs had moved (acquire_vref250 at ss_cold,
+       agc_loop_8mv at ff_hot, amplitude_8mv_mc).
+     - low
+     - Sections 1 and 2 were read against the latest runs and corrected.
+     - This table.
+   * - 7
+     - ``make`` on a fresh clone simulated the extracted core before anything had built it, and
+       every row read no file build/merged/minga_vga.spice.
+     - medium
+     - The Makefile sets the layout and extraction files before the rules that need them, so the
+       default target builds layout, extraction and merge first.
+     - ``make`` in a fresh clone with an empty HOME.
+   * - 8
+     - The plan's transconductor and capacitor put the chain loop's unity gain near 300 MHz.
+     - high
+     - The pair is degenerated to about 60 uS and the correction pair to about 0.4 mS, with
+       3.2 pF. offset_loop reads 2.0 to 5.5 MHz and 68.3 to 83.7 degrees at the corners, and at
+       least 55.9 degrees in the 10-sample Monte Carlo. With data the loop is about three times
+       slower, so its margin there is larger.
+     - offset_loop (locked row, at least 45 degrees) at every corner.
+   * - 9
+     - Holding f at a dark reference starts the loop with a full correction, and a capacitor
+       returned to vss leaves f behind fr as the bias rises.
+     - high
+     - The integrator is returned to fr, and a transmission gate holds f at fr until about 100 ns
+       after the bias comes up, when the hold capacitors have charged (design note 33, items 1
+       and 5).
+     - acquire_8mv, acquire_20mv and acquire_200mv from power-down at every corner and in the
+       Monte Carlo, reenable_8mv at every corner.
+   * - 10
+     - After an idle line the chain loop holds the VGA's offset times PA1's gain, which becomes an
+       output offset when the gain falls (1.5 sigma: about 200 mV).
+     - high
+     - The VGA loop's filter resistors are 70 k, for a unity gain near 0.7 MHz, so it takes up
+       the VGA's offset at xp within the idle line, where the correction scales with the gain.
+       Before the change, one of ten samples of idle_then_20mv read 48.3 mVpp and 0.648 UI.
+     - idle_then_20mv in the 10-sample Monte Carlo.
+   * - 11
+     - The correction range of plus or minus 54 mV at a2 is under 3 sigma of the offset it
+       must carry.
+     - medium
+     - The VGA loop now carries the VGA's offset, so the chain loop carries the post amplifiers'
+       offsets only once it has settled. The degenerated correction pair steers its two 100 uA
+       tails symmetrically about balance.
+     - offset_mc and offset_min_gain_mc (40 samples at 1.62 V), 0.09 to 5.08 mV at the last run.
+   * - 12
+     - PRBS-15 has a sparse stretch (16 ones in bits 15 to 115) that a weak-inversion follower
+       reads as offset, and the acquisition benches see it during acquisition only.
+     - medium
+     - The chain loop runs at 2.0 to 5.5 MHz at idle and about a third of that with data. A run
+       with the sparse stretch placed after settling was not made. acquire_prbs15_8mv and
+       acquire_prbs15_200mv read at most 3.2 mV and 0.036 UI over the corners.
+     - acquire_prbs15_8mv and acquire_prbs15_200mv at every corner. Listed in signoff/pending as
+       review:prbs15_sparse until a run places the stretch in the window.

@@ -64,3 +64,12 @@ def test_idle_profile_starts_its_data_late(tmp_path):
     first = next(point for point in points if point[1] != 0)
     assert first[0] == pytest.approx(start + stimulus.EDGE)
     assert first[1] == pytest.approx(0.010 if stimulus.prbs7(1)[0] else -0.010)
+
+
+def test_prbs15_begun_late_puts_the_sparse_stretch_in_the_window():
+    bits = stimulus.pattern_bits("prbs15_late", 1500)
+    start = stimulus.LATE_BITS
+    assert bits[start:] == stimulus.prbs15(1500 - start)
+    assert bits[start:start + 15] == [1] + [0] * 14
+    assert sum(bits[start:start + 100]) == 17
+    assert sum(bits[-250:]) == 79

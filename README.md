@@ -9,8 +9,11 @@ pair (vc2) that diverts signal current to vdd. Because the input pair's bias nev
 compression stay the same from the weakest input to the strongest. A preamplifier ahead of the peak
 detector, with a matched replica driven at vref, keeps the regulated amplitude within 188.9 to
 213.8 mVpp at 8, 20 and 200 mVpp of PRBS-7 input over the five corners, and within 205.3 to
-224.2 mVpp for 1010 toggling data at 8 mVpp (CI run). The offset loops run fast for about 300 ns
-after the bias comes up, so the output offset is removed within acquisition.
+224.2 mVpp for 1010 toggling data at 8 mVpp (CI run). The chain offset loop senses the midpoint of
+the detector's top and bottom envelopes, which does not depend on the ratio of ones to zeros, so it
+runs at one rate at all times and removes the offset within acquisition whenever the gain moves,
+for PRBS-15 as for PRBS-7, from power-down and after an idle line. The VGA offset loop takes up the
+offset ahead of the gain split, where its correction scales with the gain.
 
 This is the third cut on transistors. The VGA and the post amplifier are drawn, and every bench
 of the chain simulates their extraction. The other blocks are schematics. A Verilog-A model, whose
@@ -24,10 +27,10 @@ Carlo, typical curves, layout and the model.
  inp/inn  +-----+ a1 +-----+ a2 +-----+ a3 +-----+ a4 +--------+ outp/outn
  -------->| VGA |--+->| PA1 |--+->| PA2 |--->| PA3 |--->| OUTBUF |---+---+----> 100 ohm diff
  100 ohm  +-----+  |  +-----+  |  +-----+    +-----+    +--------+   |   |      + 100 fF/side
- source    ^ ^ ^   |           +--- OFFSET (chain loop) <-----------+   |
-           | | +---+--- OFFSET (VGA loop, a1 to xp/xn)                  |
-       vc1 | | vc2                                                      |
-        +------+   vc   +--------+  vpk, vrp  +---------+               |
+ source    ^ ^ ^   |           +--- OFFSET (chain loop) <---+           |
+           | | +---+--- OFFSET (VGA loop, a1 to xp/xn)     | pkp, pkn  |
+       vc1 | | vc2                                         |           |
+        +------+   vc   +--------+  vpk, vrp  +---------+--+           |
         | CTRL |<-------| ERRAMP |<-----------| PEAKDET |<--------------+
         +------+        +--------+            +---------+<---- vref
  ibias, en --> BIAS: constant-gm tails for VGA and PAs, ibias copies for OUTBUF and the loops
@@ -209,7 +212,7 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages into build/venv and runs the typical acquisition at 8 and 200 mVpp, printing the figures |
+| `make` | installs the Python packages into build/venv, draws and extracts the core, and runs the typical acquisition at 8 and 200 mVpp, printing the figures |
 | `make test` | builds from source (stimulus check, device tables, sizing, layout, extraction), runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make layout` | writes build/gds/minga_vga.gds and build/gds/minga_post.gds |
 | `make extract` | extracts both cells with Magic through their own configurations and merges parallel fingers into build/merged, which the benches of minga.toml simulate |
