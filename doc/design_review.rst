@@ -352,10 +352,12 @@ built and the run that covers it.
      - At vref = 250 mV acquisition took 513.6 ns at ss_cold, over the 498.4 ns of the start-up
        rows, because the overload boost was weakly driven with the preamplifier compressed.
      - medium
-     - None kept. Three attempts on the integrator's overload boost are recorded: two broke
-       overshoot_up, and the third met every PRBS-7 row but raised DDJ with PRBS-15 at 200 mVpp
-       and ss_cold to 0.156 UI (design note 32, "Acquisition at the top of the vref range").
-     - make vref250 (README, recorded runs), listed in signoff/pending as records:vref250.
+     - Three attempts on the integrator's overload boost are recorded: two broke overshoot_up,
+       and the third met every PRBS-7 row but raised DDJ with PRBS-15 at 200 mVpp and ss_cold to
+       0.156 UI through the fast offset phase (design note 32, "Acquisition at the top of the
+       vref range"). With the offset cancellation of section 6 the third is kept, and
+       acquire_vref250 reads 483.7 ns at ss_cold.
+     - make vref250 (README, recorded runs).
 
 6. Offset cancellation for any data and any sequence
 ----------------------------------------------------
@@ -472,11 +474,12 @@ are at tt on the extracted core unless a corner is named.
        tails symmetrically about balance.
      - offset_mc and offset_min_gain_mc (40 samples at 1.62 V), 0.09 to 5.08 mV at the last run.
    * - 12
-     - PRBS-15 has a sparse stretch (16 ones in bits 15 to 115) that a weak-inversion follower
-       reads as offset, and the acquisition benches see it during acquisition only.
+     - PRBS-15 has a sparse stretch after its seed that a weak-inversion follower reads as
+       offset, and the acquisition benches see it during acquisition only.
      - medium
-     - The chain loop runs at 2.0 to 5.5 MHz at idle and about a third of that with data. A run
-       with the sparse stretch placed after settling was not made. acquire_prbs15_8mv and
-       acquire_prbs15_200mv read at most 3.2 mV and 0.036 UI over the corners.
-     - acquire_prbs15_8mv and acquire_prbs15_200mv at every corner. Listed in signoff/pending as
-       review:prbs15_sparse until a run places the stretch in the window.
+     - acquire_prbs15_late_8mv begins PRBS-15 1250 bits before its seed, so the stretch (79 ones
+       in 250 bits) lies in the window. Every corner meets 15 mV (8.9 to 14.0 mV), and the
+       10-sample Monte Carlo at tt reads 7.4 to 18.1 mV. Three attempts are recorded in design
+       note 33, item 6.
+     - acquire_prbs15_late_8mv rows at every corner and in the Monte Carlo, the offset row of
+       the Monte Carlo listed in signoff/pending.
