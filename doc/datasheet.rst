@@ -91,8 +91,8 @@ Load capacitance                  100         fF    each output pin to vss
 
 The input common mode range is held by the rows amplitude_8mv_cm, startup_8mv_cm,
 amplitude_200mv_cm and startup_200mv_cm at 0.95 and 1.05 V. Both ends of the vref range were run
-at every corner outside CI (section 9). At vref = 250 mV the acquisition at ss_cold misses the
-start-up limit, so the top of the vref range is listed in ``signoff/pending`` (records:vref250).
+at every corner outside CI (section 9), and both regulate within 1.5 dB of vref with acquisition
+within the start-up limit.
 
 4. Electrical characteristics
 -----------------------------
@@ -135,58 +135,86 @@ The rows of the specification are listed below.
 ==================  =======  =======  ======  ================  ====  ==========================  ===============  ==============  ============
 Row                 Min      Typ      Max     Limit             Unit  Conditions                  Bench            Netlist         State
 ==================  =======  =======  ======  ================  ====  ==========================  ===============  ==============  ============
-amplitude_8mv_tt             195.1            168.27 to 237.71  mVpp  tt                          acquire_8mv      extracted core  met
-amplitude_8mv       192.5    195.1    199.4   168.27 to 237.71  mVpp  every corner                acquire_8mv      extracted core  met
+amplitude_8mv_tt             194.9            168.27 to 237.71  mVpp  tt                          acquire_8mv      extracted core  met
+amplitude_8mv       189.7    194.9    199.5   168.27 to 237.71  mVpp  every corner                acquire_8mv      extracted core  met
 amplitude_200mv_tt           197.7            168.27 to 237.71  mVpp  tt                          acquire_200mv    extracted core  met
 amplitude_200mv     191.6    197.7    213.8   168.27 to 237.71  mVpp  every corner                acquire_200mv    extracted core  met
-startup_8mv         266.4    310.3    348.9   ≤ 498.4           ns    every corner                acquire_8mv      extracted core  met
-startup_200mv       288.1    311.9    355.7   ≤ 498.4           ns    every corner                acquire_200mv    extracted core  met
-ddj_8mv             0.00232  0.00956  0.0146  ≤ 0.15            UI    every corner                acquire_8mv      extracted core  met
-ddj_200mv           0.00335  0.0061   0.0106  ≤ 0.15            UI    every corner                acquire_200mv    extracted core  met
-bandwidth           992.3    1218.7   1545.4  ≥ 750             MHz   every corner                ac_maxgain       extracted core  met
-bandwidth_900       992.3    1218.7   1545.4  ≥ 900             MHz   every corner                ac_maxgain       extracted core  met, stretch
+startup_8mv         262.9    280.8    320.1   ≤ 498.4           ns    every corner                acquire_8mv      extracted core  met
+startup_200mv       275.2    286.9    355.5   ≤ 498.4           ns    every corner                acquire_200mv    extracted core  met
+ddj_8mv             0.007    0.0111   0.0148  ≤ 0.15            UI    every corner                acquire_8mv      extracted core  met
+ddj_200mv           0.00509  0.00643  0.0105  ≤ 0.15            UI    every corner                acquire_200mv    extracted core  met
+bandwidth           935.0    1130.2   1434.3  ≥ 750             MHz   every corner                ac_maxgain       extracted core  met
+bandwidth_900       935.0    1130.2   1434.3  ≥ 900             MHz   every corner                ac_maxgain       extracted core  met, stretch
 gain_range          46.0     47.6     50.2    ≥ 30              dB    every corner                gain_range       extracted core  met
-gain_range_mc       46.8              48.4    ≥ 30              dB    40 samples at tt, vdd 1.62  gain_range       extracted core  met
-offset_mc           0.021             8.6     ≤ 15              mV    40 samples at tt, vdd 1.62  offset           extracted core  met
-settle_up           83.6     87.7     111.4   ≤ 400             ns    every corner                agc_step         extracted core  met
-overshoot_up        0.0384   0.662    1.2     ≤ 2               dB    every corner                agc_step         extracted core  met
-settle_down         125.4    170.1    254.8   ≤ 400             ns    every corner                agc_step         extracted core  met
-overshoot_down      0.0376   0.123    0.253   ≤ 2               dB    every corner                agc_step         extracted core  met
+gain_range_mc       46.8              48.5    ≥ 30              dB    40 samples at tt, vdd 1.62  gain_range       extracted core  met
+offset_mc           0.0834            4.6     ≤ 15              mV    40 samples at tt, vdd 1.62  offset           extracted core  met
+settle_up           47.7     82.9     82.9    ≤ 400             ns    every corner                agc_step         extracted core  met
+overshoot_up        0.0843   1.2      1.2     ≤ 2               dB    every corner                agc_step         extracted core  met
+settle_down         124.3    172.7    261.0   ≤ 400             ns    every corner                agc_step         extracted core  met
+overshoot_down      0.0603   0.165    0.301   ≤ 2               dB    every corner                agc_step         extracted core  met
 supply_current               16.2             ≤ 25              mA    tt                          acquire_200mv    extracted core  met
-agc_loop_8mv        72.5     73.6     74.7    ≥ 45              deg   every corner                agc_loop_8mv     extracted core  met
-agc_loop_200mv      70.1     71.4     73.0    ≥ 45              deg   every corner                agc_loop_200mv   extracted core  met
-offset_loop         90.0     91.1     94.1    ≥ 45              deg   every corner                offset_loop      extracted core  met
+agc_loop_8mv        73.2     73.9     74.7    ≥ 45              deg   every corner                agc_loop_8mv     extracted core  met
+agc_loop_200mv      70.4     71.7     73.2    ≥ 45              deg   every corner                agc_loop_200mv   extracted core  met
+offset_loop         68.3     75.0     83.7    ≥ 45              deg   every corner                offset_loop      extracted core  met
 bias_startup        23.8     32.5     46.9    ≤ 500             ns    every corner                bias_startup     schematic       met
-model_agreement     0.0629   0.0629   0.593   ≤ 0.8             dB    every corner                model_agreement  extracted core  met
+model_agreement     0.109    0.109    0.593   ≤ 0.8             dB    every corner                model_agreement  extracted core  met
 ==================  =======  =======  ======  ================  ====  ==========================  ===============  ==============  ============
 
 The project holds the further rows below.
 
-====================  ========  =====  ======  ================  ====  ===================================  ==================  ==============  =====
-Row                   Min       Typ    Max     Limit             Unit  Conditions                           Bench               Netlist         State
-====================  ========  =====  ======  ================  ====  ===================================  ==================  ==============  =====
-offset_min_gain_mc    0.00158          10.0    ≤ 15              mV    40 samples at tt, vdd 1.62           offset              extracted core  met
-outbuf_ceiling        565.1     586.7  594.6   ≥ 450             mVpp  every corner                         outbuf_ceiling      extracted core  met
-pa1_margin            294.9     411.5  531.9   ≥ 50              mV    every corner                         gain_range          extracted core  met
-gain_headroom         8.8       13.8   16.2    ≥ 6               dB    every corner                         gain_range          extracted core  met
-ddj_8mv_mc            0.00143          0.0319  ≤ 0.15            UI    10 samples at tt                     acquire_8mv         extracted core  met
-ddj_20mv_mc           0.000873         0.0115  ≤ 0.15            UI    10 samples at tt                     acquire_20mv        extracted core  met
-amplitude_8mv_mc      188.0            211.9   168.27 to 237.71  mVpp  10 samples at tt                     acquire_8mv         extracted core  met
-offset_8mv_mc         0.443            9.6     ≤ 15              mV    10 samples at tt                     acquire_8mv         extracted core  met
-offset_20mv_mc        0.0883           3.8     ≤ 15              mV    10 samples at tt                     acquire_20mv        extracted core  met
-amplitude_20mv        188.9     195.9  199.8   168.27 to 237.71  mVpp  every corner                         acquire_20mv        extracted core  met
-edge_peak_200mv       1.1       1.4    5.0     ≤ 20              mV    every corner                         acquire_200mv       extracted core  met
-detector_decay        1.7       2.2    2.7     ≥ 0.3             V/us  every corner                         detector_fit        extracted core  met
-reenable_amplitude    191.3     194.8  198.9   168.27 to 237.71  mVpp  every corner                         reenable_8mv        extracted core  met
-reenable_startup      254.1     275.3  333.2   ≤ 498.4           ns    every corner                         reenable_8mv        extracted core  met
-power_down_current    45.8      54.5   66.6    ≤ 100             uA    every corner                         reenable_8mv        extracted core  met
-amplitude_8mv_cm      192.4            199.4   168.27 to 237.71  mVpp  every corner, vcm_shift -0.05, 0.05  acquire_8mv         extracted core  met
-startup_8mv_cm        266.5            349.1   ≤ 498.4           ns    every corner, vcm_shift -0.05, 0.05  acquire_8mv         extracted core  met
-amplitude_200mv_cm    191.6            214.1   168.27 to 237.71  mVpp  every corner, vcm_shift -0.05, 0.05  acquire_200mv       extracted core  met
-startup_200mv_cm      287.9            355.8   ≤ 498.4           ns    every corner, vcm_shift -0.05, 0.05  acquire_200mv       extracted core  met
-amplitude_toggle_8mv  205.3     212.8  224.2   168.27 to 237.71  mVpp  every corner                         acquire_toggle_8mv  extracted core  met
-amplitude_runs_8mv    194.8     196.5  199.7   168.27 to 237.71  mVpp  every corner                         acquire_runs_8mv    extracted core  met
-====================  ========  =====  ======  ================  ====  ===================================  ==================  ==============  =====
+=========================  =======  =======  ======  ================  ====  ===================================  =======================  ==============  ============
+Row                        Min      Typ      Max     Limit             Unit  Conditions                           Bench                    Netlist         State
+=========================  =======  =======  ======  ================  ====  ===================================  =======================  ==============  ============
+offset_min_gain_mc         0.0901            5.3     ≤ 15              mV    40 samples at tt, vdd 1.62           offset                   extracted core  met
+outbuf_ceiling             565.1    586.7    594.6   ≥ 450             mVpp  every corner                         outbuf_ceiling           extracted core  met
+pa1_margin                 300.4    416.1    535.3   ≥ 50              mV    every corner                         gain_range               extracted core  met
+gain_headroom              9.1      14.1     16.5    ≥ 6               dB    every corner                         gain_range               extracted core  met
+ddj_8mv_mc                 0.0105            0.0293  ≤ 0.15            UI    10 samples at tt                     acquire_8mv              extracted core  met
+ddj_20mv_mc                0.0111            0.0251  ≤ 0.15            UI    10 samples at tt                     acquire_20mv             extracted core  met
+amplitude_8mv_mc           183.0             219.0   168.27 to 237.71  mVpp  10 samples at tt                     acquire_8mv              extracted core  met
+offset_8mv_mc              0.605             7.2     ≤ 15              mV    10 samples at tt                     acquire_8mv              extracted core  met
+offset_20mv_mc             0.0384            5.7     ≤ 15              mV    10 samples at tt                     acquire_20mv             extracted core  met
+offset_step_up             0.162    0.514    0.988   ≤ 15              mV    every corner                         agc_step                 extracted core  met
+offset_step_down           0.201    0.525    0.93    ≤ 15              mV    every corner                         agc_step                 extracted core  met
+amplitude_20mv             188.4    195.9    200.0   168.27 to 237.71  mVpp  every corner                         acquire_20mv             extracted core  met
+edge_peak_200mv            2.0      3.2      6.5     ≤ 20              mV    every corner                         acquire_200mv            extracted core  met
+detector_decay             1.7      2.2      2.7     ≥ 0.3             V/us  every corner                         detector_fit             extracted core  met
+reenable_amplitude         189.0    194.6    199.1   168.27 to 237.71  mVpp  every corner                         reenable_8mv             extracted core  met
+reenable_startup           198.7    247.9    290.5   ≤ 498.4           ns    every corner                         reenable_8mv             extracted core  met
+power_down_current         46.1     55.3     77.8    ≤ 100             uA    every corner                         reenable_8mv             extracted core  met
+amplitude_8mv_cm           189.7             199.5   168.27 to 237.71  mVpp  every corner, vcm_shift -0.05, 0.05  acquire_8mv              extracted core  met
+startup_8mv_cm             262.8             320.1   ≤ 498.4           ns    every corner, vcm_shift -0.05, 0.05  acquire_8mv              extracted core  met
+amplitude_200mv_cm         191.5             214.1   168.27 to 237.71  mVpp  every corner, vcm_shift -0.05, 0.05  acquire_200mv            extracted core  met
+startup_200mv_cm           274.8             355.4   ≤ 498.4           ns    every corner, vcm_shift -0.05, 0.05  acquire_200mv            extracted core  met
+amplitude_toggle_8mv       203.2    212.5    224.2   168.27 to 237.71  mVpp  every corner                         acquire_toggle_8mv       extracted core  met
+amplitude_runs_8mv         193.1    195.8    198.8   168.27 to 237.71  mVpp  every corner                         acquire_runs_8mv         extracted core  met
+amplitude_prbs15_8mv       184.8    194.3    198.8   168.27 to 237.71  mVpp  every corner                         acquire_prbs15_8mv       extracted core  met
+startup_prbs15_8mv         305.1    327.1    395.8   ≤ 498.4           ns    every corner                         acquire_prbs15_8mv       extracted core  met
+ddj_prbs15_8mv             0.0165   0.0259   0.0354  ≤ 0.15            UI    every corner                         acquire_prbs15_8mv       extracted core  met
+offset_prbs15_8mv          2.2      2.2      2.7     ≤ 15              mV    every corner                         acquire_prbs15_8mv       extracted core  met
+amplitude_prbs15_late_8mv  192.0    202.2    207.6   168.27 to 237.71  mVpp  every corner                         acquire_prbs15_late_8mv  extracted core  met
+startup_prbs15_late_8mv    221.8    230.2    312.8   ≤ 498.4           ns    every corner                         acquire_prbs15_late_8mv  extracted core  met
+ddj_prbs15_late_8mv        0.0468   0.0689   0.088   ≤ 0.15            UI    every corner                         acquire_prbs15_late_8mv  extracted core  met
+offset_prbs15_late_8mv     8.9      12.2     14.0    ≤ 15              mV    every corner                         acquire_prbs15_late_8mv  extracted core  met
+amplitude_prbs15_200mv     192.2    198.0    213.6   168.27 to 237.71  mVpp  every corner                         acquire_prbs15_200mv     extracted core  met
+startup_prbs15_200mv       275.7    292.8    390.2   ≤ 498.4           ns    every corner                         acquire_prbs15_200mv     extracted core  met
+ddj_prbs15_200mv           0.0159   0.0205   0.0292  ≤ 0.15            UI    every corner                         acquire_prbs15_200mv     extracted core  met
+offset_prbs15_200mv        2.5      2.5      3.2     ≤ 15              mV    every corner                         acquire_prbs15_200mv     extracted core  met
+amplitude_idle_20mv        187.9    195.8    199.7   168.27 to 237.71  mVpp  every corner                         idle_then_20mv           extracted core  met
+startup_idle_20mv          173.8    173.8    280.7   ≤ 498.4           ns    every corner                         idle_then_20mv           extracted core  met
+ddj_idle_20mv              0.00582  0.0108   0.0143  ≤ 0.15            UI    every corner                         idle_then_20mv           extracted core  met
+offset_idle_20mv           0.23     0.551    0.919   ≤ 15              mV    every corner                         idle_then_20mv           extracted core  met
+amplitude_idle_200mv       191.5    197.7    213.5   168.27 to 237.71  mVpp  every corner                         idle_then_200mv          extracted core  met
+startup_idle_200mv         219.2    248.1    308.2   ≤ 498.4           ns    every corner                         idle_then_200mv          extracted core  met
+ddj_idle_200mv             0.00433  0.00669  0.01    ≤ 0.15            UI    every corner                         idle_then_200mv          extracted core  met
+offset_idle_200mv          0.127    0.507    0.844   ≤ 15              mV    every corner                         idle_then_200mv          extracted core  met
+offset_prbs15_200mv_mc     0.00125           8.1     ≤ 15              mV    10 samples at tt                     acquire_prbs15_200mv     extracted core  met
+offset_prbs15_late_8mv_mc  7.4               18.1    ≤ 15              mV    10 samples at tt                     acquire_prbs15_late_8mv  extracted core  open, listed
+ddj_prbs15_late_8mv_mc     0.0536            0.0897  ≤ 0.15            UI    10 samples at tt                     acquire_prbs15_late_8mv  extracted core  met
+ddj_prbs15_200mv_mc        0.0135            0.0331  ≤ 0.15            UI    10 samples at tt                     acquire_prbs15_200mv     extracted core  met
+offset_idle_20mv_mc        0.345             4.7     ≤ 15              mV    10 samples at tt                     idle_then_20mv           extracted core  met
+ddj_idle_20mv_mc           0.0108            0.0233  ≤ 0.15            UI    10 samples at tt                     idle_then_20mv           extracted core  met
+=========================  =======  =======  ======  ================  ====  ===================================  =======================  ==============  ============
 
 .. results.py: end
 
@@ -199,8 +227,7 @@ and stays open. bandwidth_900 is the specification's stretch row and gates nothi
 Figure 1 shows acquisition from power-down at tt. The envelope first rises to the output buffer's
 ceiling while vc sits at the top of its swing, and the integrator then cuts the gain until the
 detector balances against the replica. The grey band is the 1.5 dB window of the amplitude rows.
-Figures 1 and 2 were drawn from the design of commit 22542e0, whose cells are those of this
-datasheet.
+Figures 1 and 2 were drawn from the cells of this datasheet (commit fa6a42a).
 
 .. figure:: plots/acquisition.png
 
@@ -225,9 +252,9 @@ parentheses. They agree with the gain_range rows of section 4.2.
 =======  ==============  ================  ===================  ==========  ===============
 Corner   vc swing (V)    Gain at top (dB)  Gain at bottom (dB)  Range (dB)  vc at 28 dB (V)
 =======  ==============  ================  ===================  ==========  ===============
-tt       0.045 to 0.599  41.8              -41.8 (-6.7)         47.6        0.358
-ss_cold  0.038 to 0.567  43.2              -38.7 (-3.9)         46.0        0.322
-ff_hot   0.052 to 0.641  36.8              -49.1 (-13.9)        50.2        0.434
+tt       0.051 to 0.599  42.1              -41.7 (-6.6)         47.6        0.357
+ss_cold  0.045 to 0.567  43.7              -38.6 (-3.8)         46.0        0.322
+ff_hot   0.058 to 0.641  37.1              -49.0 (-13.9)        50.2        0.432
 =======  ==============  ================  ===================  ==========  ===============
 
 .. figure:: plots/gain_curve.png
@@ -242,8 +269,8 @@ wiring capacitance of the drawn cells. The -3 dB points are listed below.
 ======  ===================  ====================  ===============
 Corner  Gain at 10 MHz (dB)  Extracted core (MHz)  Schematic (MHz)
 ======  ===================  ====================  ===============
-tt      41.8                 1218.6                1385.2
-ss_hot  44.2                 992.2                 1124.1
+tt      42.1                 1130.0                1281.7
+ss_hot  44.5                 934.8                 1056.9
 ======  ===================  ====================  ===============
 
 .. figure:: plots/ac_maxgain.png
@@ -284,11 +311,11 @@ section 4.2, extracted core.
 =======  ===============  =================  =================  ===================
 Corner   8 mVpp, up (ns)  8 mVpp, down (ns)  200 mVpp, up (ns)  200 mVpp, down (ns)
 =======  ===============  =================  =================  ===================
-tt       249              235                104                100
-ss_hot   281              277                161                152
-ss_cold  220              196                118                110
-ff_hot   466              453                124                122
-ff_cold  149              139                89                 72
+tt       247              231                102                89
+ss_hot   278              276                154                139
+ss_cold  226              194                118                108
+ff_hot   463              449                122                117
+ff_cold  146              135                87                 69
 =======  ===============  =================  =================  ===================
 
 The 8 mVpp loop is slower than the 200 mVpp loop, because 8 mVpp regulates near the knee of the
@@ -519,11 +546,11 @@ The model and the transistors at each corner are listed below.
 =======  ===================  =========================  =====================  ===========================  ==========  ======================  ===========================  =============  ==================
 Corner   Model 8 mVpp (mVpp)  Transistors 8 mVpp (mVpp)  Model 200 mVpp (mVpp)  Transistors 200 mVpp (mVpp)  Error (dB)  Model acq. 8 mVpp (ns)  Transistor acq. 8 mVpp (ns)  Model CPU (s)  Transistor CPU (s)
 =======  ===================  =========================  =====================  ===========================  ==========  ======================  ===========================  =============  ==================
-tt       196.5                195.1                      196.5                  197.7                        0.0629      204.9                   310.3                        1.1            68.8
-ss_hot   199.8                197.1                      199.7                  213.8                        0.593       189.9                   332.6                        1.1            72.5
-ss_cold  207.9                199.4                      207.9                  200.3                        0.359       222.8                   340.8                        1.1            73.5
-ff_hot   196.1                192.5                      194.7                  194.6                        0.165       321.9                   349.0                        1.1            67.9
-ff_cold  197.2                193.8                      197.2                  191.6                        0.25        206.9                   266.4                        1.2            75.1
+tt       197.4                194.9                      197.4                  197.7                        0.109       191.2                   280.8                        0.723          41.6
+ss_hot   199.9                196.5                      199.7                  213.8                        0.593       197.7                   310.0                        0.804          40.9
+ss_cold  208.4                199.5                      208.4                  200.6                        0.38        241.2                   320.1                        0.705          41.5
+ff_hot   195.5                189.7                      195.0                  194.5                        0.261       287.2                   309.8                        0.803          39.9
+ff_cold  196.2                193.6                      196.2                  191.6                        0.208       209.6                   262.9                        0.738          45.2
 =======  ===================  =========================  =====================  ===========================  ==========  ======================  ===========================  =============  ==================
 
 .. model_agreement: end
@@ -542,7 +569,7 @@ hold_cap_decade_large, with both hold capacitors ten times too large, fails that
 ----------------
 
 The runs below are recorded outside CI. mc10, vref250, vref150, crossings and the curves were made
-on the cells of commit 22542e0, which are the cells of the CI run of section 4.2, and eyes and sweep
+on the cells of commit fa6a42a, which are the cells of the CI run of section 4.2, and eyes and sweep
 on the model fitted from them. The
 testbenches and corners that CI does not run are configured in ``mk/records.toml``. A run with a
 missed figure makes its target exit non-zero, so the records are made with ``make -k records``.
@@ -557,33 +584,34 @@ The curves are made with ``make curves``, which ``make plots`` calls.
      - Result
    * - acquire_vref250 at every corner
      - vref250
-     - Regulates at 243.9 to 289.0 mVpp, within 1.5 dB of 250 mVpp, and acquires in 382.2 to
-       456.7 ns, except at ss_cold, where acquisition takes 513.6 ns, over the 498.4 ns of the
-       start-up rows, and the edge peak is 26.4 mV. Listed in ``signoff/pending`` with three
-       recorded attempts (design note 32).
+     - Regulates at 240.9 to 269.6 mVpp, within 1.5 dB of 250 mVpp, and acquires in 324.5 to
+       483.7 ns (ss_cold) with at most 14.8 mV of edge peak.
    * - acquire_vref150 at every corner
      - vref150
-     - Regulates at 140.7 to 162.3 mVpp, within 1.5 dB of 150 mVpp, and acquires in 199.8 to
-       320.6 ns with at most 12.8 mV of edge peak.
+     - Regulates at 140.8 to 162.1 mVpp, within 1.5 dB of 150 mVpp, and acquires in 232.5 to
+       366.8 ns with at most 14.5 mV of edge peak.
    * - bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and
        acquire_200mv at the crossings
      - crossings
-     - Every row met. Amplitude 193.8 to 209.9 mVpp. The lowest ceiling (522 mVpp) and the
-       least gain_headroom (6.33 dB) are at ff_hot_low.
+     - Every row met. Amplitude 193.0 to 209.7 mVpp. The lowest ceiling (522 mVpp) and the
+       least gain_headroom (6.54 dB) are at ff_hot_low.
    * - 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt
      - mc10
-     - Every row met. acquire_8mv regulates at 188.0 to 211.9 mVpp with at most 9.6 mV of offset
-       and acquires in at most 363.9 ns, and acquire_200mv at 191.4 to 213.0 mVpp. agc_step
-       gives settle_up 71.0 to 105.9 ns, overshoot_up 0.05 to 1.42 dB and settle_down 156.6 to
-       187.6 ns.
+     - acquire_8mv regulates at 183.0 to 219.0 mVpp with at most 7.2 mV of offset and acquires
+       in at most 396.1 ns, and acquire_200mv at 185.7 to 221.2 mVpp. agc_step gives settle_up
+       50.3 to 85.2 ns and settle_down 152.9 to 186.1 ns, but overshoot_up reads 0.26 to 3.29 dB,
+       with four samples over 2 dB. Listed in ``signoff/pending`` as records:mc10_overshoot
+       (design note 34).
    * - PRBS-15 eyes on the model at 8 and 200 mVpp, tt, ss_cold and ff_hot (model)
      - eyes
-     - Every figure met, no bit errors over one whole period from 1.0 us. Eye height 188.3 to
-       196.7 mV, width 764 to 775 ps, DDJ 0.031 to 0.045 UI (doc/model_records.md).
+     - Every figure met, no bit errors over one whole period from 1.0 us. Eye height 168.2 to
+       171.8 mV, width 713 to 745 ps, DDJ 0.069 to 0.109 UI. The model's offset loop is one
+       high-pass at 0.53 to 0.95 MHz, so its eyes carry baseline wander that the transistors'
+       envelope-sensing loop does not (doc/model_records.md).
    * - Acquisition sweep on the model at tt, PRBS-7 from 8 to 200 mVpp in 2 dB steps (model)
      - sweep
-     - Every level met at 196.5 mVpp, acquisition in 179.7 to 204.9 ns. The transistors take
-       310.3 and 311.9 ns at 8 and 200 mVpp at tt (Figure 7, CI run).
+     - Every level met at 197.4 mVpp, acquisition in 189.6 to 241.6 ns. The transistors take
+       280.8 and 286.9 ns at 8 and 200 mVpp at tt (Figure 7, CI run).
    * - gain_curve at tt, ss_cold and ff_hot, ac_curve at tt and ss_hot on both netlists
      - curves
      - Figures 3 and 4 and the tables of section 4.3. The gain range read from the curves equals

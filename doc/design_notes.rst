@@ -834,3 +834,24 @@ again on the cells of note 33, because it had failed only through the fast offse
 ss_cold acquire_vref250 read 483.7 ns and acquire_prbs15_200mv 2.79 mV and 0.029 UI, and over the
 five corners acquire_vref250 read 240.9 to 269.6 mVpp and agc_step overshoot_up at most 1.25 dB
 (signoff sim, extracted core). The change is kept.
+
+34. Overshoot of the 20 dB step under mismatch
+----------------------------------------------
+
+At every corner agc_step reads at most 1.25 dB of overshoot_up, but the 10-sample Monte Carlo at
+tt (make mc10, extracted core, cells of note 33 with the boost of note 32) reads 0.26 to 3.29 dB,
+with four samples over the 2 dB of the row. The excursion is a dip, not a peak. After the step the
+output stands at the OUTBUF ceiling, the overload boost pulls vc down by about 45 mV within
+20 ns, and the detector's hold still reads the ceiling, so vc passes its final value and the
+envelope falls below the regulated level for about 40 ns (sample 8: 586, 155, 150 and then
+197 mVpp at 11, 31, 51 and 71 ns after the step, against 188 mVpp held). How deep it falls depends
+on where the regulated point lies on the gain curve and on the offsets of the detector and the
+integrator, which mismatch moves. Two attempts were run on copies of the cells with the same
+samples (signoff sim agc_step, 10 samples at tt):
+
+1. The overload boost of the cells before note 32 (threshold 1.75 times the vpk side, full
+   mirror): 0.06 to 4.10 dB. The boost's threshold is not the cause.
+2. The boost's threshold mirror at four times the area (W and L doubled, same ratios): 0.59 to
+   3.63 dB. The mirror's own mismatch is not the cause either.
+
+Neither is kept. The spread is listed in signoff/pending as records:mc10_overshoot.

@@ -32,9 +32,8 @@ Runs are ``signoff run signoff/minga.toml`` (CI) unless a make target is named.
      - high
      - OUTBUF tail from an ibias copy (25 uA × 280).
      - outbuf_ceiling (project row, ≥ 450 mVpp) at every corner, acquire_200mv at ss_cold, and
-       acquire_vref250 at every corner (make target vref250). That run regulates at every corner
-       but takes 513.6 ns at ss_cold, over the 498.4 ns of the start-up rows, and is listed in
-       signoff/pending as records:vref250 (design note 32).
+       acquire_vref250 at every corner (make target vref250). That run regulates at 240.9 to
+       269.6 mVpp and acquires within 483.7 ns at every corner (design note 32).
    * - 3
      - The settling budget used a log-domain rule while the loop is linear in amplitude and clips
        in overload.
@@ -42,8 +41,8 @@ Runs are ``signoff run signoff/minga.toml`` (CI) unless a make target is named.
      - Integrator capacitor 11 pF with a 1.65 k zero, fast bleed and an overload boost for large
        errors, vc clamped at nlo and nhi.
      - agc_step, acquire_8mv, acquire_200mv, agc_loop_8mv and agc_loop_200mv at every corner.
-       At 8 mVpp and ff_hot the loop is slower than the budget, 466 ns to settle after a 1 dB step
-       of vref against 124 ns at 200 mVpp (agc_loop_8mv and agc_loop_200mv, CI run of 7dc2a82),
+       At 8 mVpp and ff_hot the loop is slower than the budget, 463 ns to settle after a 1 dB step
+       of vref against 122 ns at 200 mVpp (agc_loop_8mv and agc_loop_200mv, CI run of fa6a42a),
        listed in signoff/pending as review:loop_speed.
    * - 4
      - Stage gain budgeted as gm·RL, ignoring ro at L = 0.15 um.

@@ -54,7 +54,7 @@ Carlo, typical curves, layout and the model.
 |---|---|---|
 | inp, inn | in | NRZ data, DC-coupled, 100 ohm differential source. The common mode may lie from 0.95 to 1.05 V, where acquisition at 8 and 200 mVpp holds its rows at every corner (rows amplitude_8mv_cm, amplitude_200mv_cm, startup_8mv_cm, startup_200mv_cm) |
 | outp, outn | out | regulated output into 100 ohm differential and 100 fF per side |
-| vref | in | amplitude reference, referred to vss. The regulated differential output in mVpp follows vref in mV (200 mV nominal) from 150 to 250 mV. At 150 mV the output regulates at 140.7 to 162.3 mVpp and acquires within 320.6 ns at every corner (make vref150). At 250 mV it regulates at 243.9 to 289.0 mVpp at every corner, but acquisition at ss_cold takes 513.6 ns (make vref250, records:vref250 in signoff/pending) |
+| vref | in | amplitude reference, referred to vss. The regulated differential output in mVpp follows vref in mV (200 mV nominal) from 150 to 250 mV. At 150 and 250 mV it regulates within 1.5 dB of vref and acquires within the start-up limit at every corner (make vref150 and make vref250, section 3) |
 | ibias | in | 100 uA into the pin |
 | en | in | high to run. Low cuts every bias output and grounds it, resets vc to nhi (maximum gain) and empties the hold capacitors. After en rises the detector and the integrator stay in reset until their own bias is live, about 40 ns. Supply current with en low is 45 to 66 uA beyond the ibias pin (reenable_8mv, five corners, CI run) |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -75,84 +75,119 @@ The locked rows come first.
 
 | row | bench | netlist | tt | least to greatest | state | worst, where |
 |---|---|---|---|---|---|---|
-| amplitude_8mv_tt | acquire_8mv | extracted core | 195.1 | 195.1 to 195.1 | met | 195.082 mVpp (at least 168.27, at most 237.71) at tt |
-| amplitude_8mv | acquire_8mv | extracted core | 195.1 | 192.5 to 199.4 | met | 192.456 mVpp (at least 168.27, at most 237.71) at ff_hot |
-| amplitude_200mv_tt | acquire_200mv | extracted core | 197.7 | 197.7 to 197.7 | met | 197.663 mVpp (at least 168.27, at most 237.71) at tt |
-| amplitude_200mv | acquire_200mv | extracted core | 197.7 | 191.6 to 213.8 | met | 191.609 mVpp (at least 168.27, at most 237.71) at ff_cold |
-| startup_8mv | acquire_8mv | extracted core | 310.3 | 266.4 to 348.9 | met | 348.95 ns (at most 498.4) at ff_hot |
-| startup_200mv | acquire_200mv | extracted core | 311.9 | 288.1 to 355.7 | met | 355.67 ns (at most 498.4) at ss_cold |
-| ddj_8mv | acquire_8mv | extracted core | 0.00956 | 0.00232 to 0.0146 | met | 0.0145678 UI (at most 0.15) at ff_cold |
-| ddj_200mv | acquire_200mv | extracted core | 0.0061 | 0.00335 to 0.0106 | met | 0.0106074 UI (at most 0.15) at ff_cold |
-| bandwidth | ac_maxgain | extracted core | 1218.7 | 992.3 to 1545.4 | met | 992.293 MHz (at least 750) at ss_hot |
-| bandwidth_900 | ac_maxgain | extracted core | 1218.7 | 992.3 to 1545.4 | met | 992.293 MHz (at least 900) at ss_hot (stretch) |
-| gain_range | gain_range | extracted core | 47.6 | 46.0 to 50.2 | met | 45.9606 dB (at least 30) at ss_cold |
-| gain_range_mc | gain_range | extracted core |  | 46.8 to 48.4 | met | 46.7789 dB (at least 30) at tt vdd=1.62 sample 32 |
-| offset_mc | offset | extracted core |  | 0.021 to 8.6 | met | 8.5777 mV (at most 15) at tt vdd=1.62 sample 23 |
-| settle_up | agc_step | extracted core | 87.7 | 83.6 to 111.4 | met | 111.409 ns (at most 400) at ss_hot |
-| overshoot_up | agc_step | extracted core | 0.662 | 0.0384 to 1.2 | met | 1.22009 dB (at most 2) at ss_hot |
-| settle_down | agc_step | extracted core | 170.1 | 125.4 to 254.8 | met | 254.85 ns (at most 400) at ff_hot |
-| overshoot_down | agc_step | extracted core | 0.123 | 0.0376 to 0.253 | met | 0.25263 dB (at most 2) at ss_hot |
-| supply_current | acquire_200mv | extracted core | 16.2 | 16.2 to 16.2 | met | 16.2239 mA (at most 25) at tt |
-| agc_loop_8mv | agc_loop_8mv | extracted core | 73.6 | 72.5 to 74.7 | met | 72.4901 deg (at least 45) at ff_cold |
-| agc_loop_200mv | agc_loop_200mv | extracted core | 71.4 | 70.1 to 73.0 | met | 70.1366 deg (at least 45) at ss_cold |
-| offset_loop | offset_loop | extracted core | 91.1 | 90.0 to 94.1 | met | 90.0181 deg (at least 45) at ss_cold |
+| amplitude_8mv_tt | acquire_8mv | extracted core | 194.9 | 194.9 to 194.9 | met | 194.936 mVpp (at least 168.27, at most 237.71) at tt |
+| amplitude_8mv | acquire_8mv | extracted core | 194.9 | 189.7 to 199.5 | met | 189.714 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| amplitude_200mv_tt | acquire_200mv | extracted core | 197.7 | 197.7 to 197.7 | met | 197.748 mVpp (at least 168.27, at most 237.71) at tt |
+| amplitude_200mv | acquire_200mv | extracted core | 197.7 | 191.6 to 213.8 | met | 191.558 mVpp (at least 168.27, at most 237.71) at ff_cold |
+| startup_8mv | acquire_8mv | extracted core | 280.8 | 262.9 to 320.1 | met | 320.093 ns (at most 498.4) at ss_cold |
+| startup_200mv | acquire_200mv | extracted core | 286.9 | 275.2 to 355.5 | met | 355.529 ns (at most 498.4) at ss_cold |
+| ddj_8mv | acquire_8mv | extracted core | 0.0111 | 0.007 to 0.0148 | met | 0.014795 UI (at most 0.15) at ss_hot |
+| ddj_200mv | acquire_200mv | extracted core | 0.00643 | 0.00509 to 0.0105 | met | 0.0104645 UI (at most 0.15) at ss_hot |
+| bandwidth | ac_maxgain | extracted core | 1130.2 | 935.0 to 1434.3 | met | 934.967 MHz (at least 750) at ss_hot |
+| bandwidth_900 | ac_maxgain | extracted core | 1130.2 | 935.0 to 1434.3 | met | 934.967 MHz (at least 900) at ss_hot (stretch) |
+| gain_range | gain_range | extracted core | 47.6 | 46.0 to 50.2 | met | 45.9646 dB (at least 30) at ss_cold |
+| gain_range_mc | gain_range | extracted core |  | 46.8 to 48.5 | met | 46.7592 dB (at least 30) at tt vdd=1.62 sample 29 |
+| offset_mc | offset | extracted core |  | 0.0834 to 4.6 | met | 4.63702 mV (at most 15) at tt vdd=1.62 sample 12 |
+| settle_up | agc_step | extracted core | 82.9 | 47.7 to 82.9 | met | 82.8904 ns (at most 400) at tt |
+| overshoot_up | agc_step | extracted core | 1.2 | 0.0843 to 1.2 | met | 1.24996 dB (at most 2) at tt |
+| settle_down | agc_step | extracted core | 172.7 | 124.3 to 261.0 | met | 261.01 ns (at most 400) at ff_hot |
+| overshoot_down | agc_step | extracted core | 0.165 | 0.0603 to 0.301 | met | 0.300849 dB (at most 2) at ss_cold |
+| supply_current | acquire_200mv | extracted core | 16.2 | 16.2 to 16.2 | met | 16.2104 mA (at most 25) at tt |
+| agc_loop_8mv | agc_loop_8mv | extracted core | 73.9 | 73.2 to 74.7 | met | 73.2192 deg (at least 45) at ss_cold |
+| agc_loop_200mv | agc_loop_200mv | extracted core | 71.7 | 70.4 to 73.2 | met | 70.3618 deg (at least 45) at ss_cold |
+| offset_loop | offset_loop | extracted core | 75.0 | 68.3 to 83.7 | met | 68.2598 deg (at least 45) at ss_cold |
 | bias_startup | bias_startup | schematic | 32.5 | 23.8 to 46.9 | met | 46.8973 ns (at most 500) at ss_hot |
-| model_agreement | model_agreement | extracted core | 0.0629 | 0.0629 to 0.593 | met | 0.5932 dB (at most 0.8) at ss_hot |
+| model_agreement | model_agreement | extracted core | 0.109 | 0.109 to 0.593 | met | 0.5931 dB (at most 0.8) at ss_hot |
 
 The project's own rows are below.
 
 | row | bench | netlist | tt | least to greatest | state | worst, where |
 |---|---|---|---|---|---|---|
-| offset_min_gain_mc | offset | extracted core |  | 0.00158 to 10.0 | met | 10.0297 mV (at most 15) at tt vdd=1.62 sample 29 |
+| offset_min_gain_mc | offset | extracted core |  | 0.0901 to 5.3 | met | 5.27084 mV (at most 15) at tt vdd=1.62 sample 12 |
 | outbuf_ceiling | outbuf_ceiling | extracted core | 586.7 | 565.1 to 594.6 | met | 565.114 mVpp (at least 450) at ff_hot |
-| pa1_margin | gain_range | extracted core | 411.5 | 294.9 to 531.9 | met | 294.901 mV (at least 50) at ff_hot |
-| gain_headroom | gain_range | extracted core | 13.8 | 8.8 to 16.2 | met | 8.8408 dB (at least 6) at ff_hot |
-| ddj_8mv_mc | acquire_8mv | extracted core |  | 0.00143 to 0.0319 | met | 0.0318564 UI (at most 0.15) at tt sample 4 |
-| ddj_20mv_mc | acquire_20mv | extracted core |  | 0.000873 to 0.0115 | met | 0.0114929 UI (at most 0.15) at tt sample 8 |
-| amplitude_8mv_mc | acquire_8mv | extracted core |  | 188.0 to 211.9 | met | 187.994 mVpp (at least 168.27, at most 237.71) at tt sample 3 |
-| offset_8mv_mc | acquire_8mv | extracted core |  | 0.443 to 9.6 | met | 9.61116 mV (at most 15) at tt sample 4 |
-| offset_20mv_mc | acquire_20mv | extracted core |  | 0.0883 to 3.8 | met | 3.7946 mV (at most 15) at tt sample 8 |
-| amplitude_20mv | acquire_20mv | extracted core | 195.9 | 188.9 to 199.8 | met | 188.888 mVpp (at least 168.27, at most 237.71) at ff_hot |
-| edge_peak_200mv | acquire_200mv | extracted core | 1.4 | 1.1 to 5.0 | met | 4.98257 mV (at most 20) at ff_cold |
-| detector_decay | detector_fit | extracted core | 2.2 | 1.7 to 2.7 | met | 1.675 V/us (at least 0.3) at ss_hot |
-| reenable_amplitude | reenable_8mv | extracted core | 194.8 | 191.3 to 198.9 | met | 191.265 mVpp (at least 168.27, at most 237.71) at ff_hot |
-| reenable_startup | reenable_8mv | extracted core | 275.3 | 254.1 to 333.2 | met | 333.171 ns (at most 498.4) at ff_hot |
-| power_down_current | reenable_8mv | extracted core | 54.5 | 45.8 to 66.6 | met | 66.5579 uA (at most 100) at ff_cold |
-| amplitude_8mv_cm | acquire_8mv | extracted core |  | 192.4 to 199.4 | met | 192.419 mVpp (at least 168.27, at most 237.71) at ff_hot vcm_shift=-0.05 |
-| startup_8mv_cm | acquire_8mv | extracted core |  | 266.5 to 349.1 | met | 349.051 ns (at most 498.4) at ff_hot vcm_shift=0.05 |
-| amplitude_200mv_cm | acquire_200mv | extracted core |  | 191.6 to 214.1 | met | 191.583 mVpp (at least 168.27, at most 237.71) at ff_cold vcm_shift=-0.05 |
-| startup_200mv_cm | acquire_200mv | extracted core |  | 287.9 to 355.8 | met | 355.777 ns (at most 498.4) at ss_cold vcm_shift=0.05 |
-| amplitude_toggle_8mv | acquire_toggle_8mv | extracted core | 212.8 | 205.3 to 224.2 | met | 224.245 mVpp (at least 168.27, at most 237.71) at ss_cold |
-| amplitude_runs_8mv | acquire_runs_8mv | extracted core | 196.5 | 194.8 to 199.7 | met | 194.779 mVpp (at least 168.27, at most 237.71) at ss_hot |
+| pa1_margin | gain_range | extracted core | 416.1 | 300.4 to 535.3 | met | 300.395 mV (at least 50) at ff_hot |
+| gain_headroom | gain_range | extracted core | 14.1 | 9.1 to 16.5 | met | 9.0801 dB (at least 6) at ff_hot |
+| ddj_8mv_mc | acquire_8mv | extracted core |  | 0.0105 to 0.0293 | met | 0.0292601 UI (at most 0.15) at tt sample 2 |
+| ddj_20mv_mc | acquire_20mv | extracted core |  | 0.0111 to 0.0251 | met | 0.0251029 UI (at most 0.15) at tt sample 6 |
+| amplitude_8mv_mc | acquire_8mv | extracted core |  | 183.0 to 219.0 | met | 182.965 mVpp (at least 168.27, at most 237.71) at tt sample 4 |
+| offset_8mv_mc | acquire_8mv | extracted core |  | 0.605 to 7.2 | met | 7.16989 mV (at most 15) at tt sample 2 |
+| offset_20mv_mc | acquire_20mv | extracted core |  | 0.0384 to 5.7 | met | 5.72526 mV (at most 15) at tt sample 6 |
+| offset_step_up | agc_step | extracted core | 0.514 | 0.162 to 0.988 | met | 0.987576 mV (at most 15) at ss_hot |
+| offset_step_down | agc_step | extracted core | 0.525 | 0.201 to 0.93 | met | 0.930232 mV (at most 15) at ss_hot |
+| amplitude_20mv | acquire_20mv | extracted core | 195.9 | 188.4 to 200.0 | met | 188.39 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| edge_peak_200mv | acquire_200mv | extracted core | 3.2 | 2.0 to 6.5 | met | 6.54527 mV (at most 20) at ff_cold |
+| detector_decay | detector_fit | extracted core | 2.2 | 1.7 to 2.7 | met | 1.676 V/us (at least 0.3) at ss_hot |
+| reenable_amplitude | reenable_8mv | extracted core | 194.6 | 189.0 to 199.1 | met | 188.977 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| reenable_startup | reenable_8mv | extracted core | 247.9 | 198.7 to 290.5 | met | 290.526 ns (at most 498.4) at ss_cold |
+| power_down_current | reenable_8mv | extracted core | 55.3 | 46.1 to 77.8 | met | 77.7607 uA (at most 100) at ff_cold |
+| amplitude_8mv_cm | acquire_8mv | extracted core |  | 189.7 to 199.5 | met | 189.679 mVpp (at least 168.27, at most 237.71) at ff_hot vcm_shift=-0.05 |
+| startup_8mv_cm | acquire_8mv | extracted core |  | 262.8 to 320.1 | met | 320.102 ns (at most 498.4) at ss_cold vcm_shift=-0.05 |
+| amplitude_200mv_cm | acquire_200mv | extracted core |  | 191.5 to 214.1 | met | 191.534 mVpp (at least 168.27, at most 237.71) at ff_cold vcm_shift=-0.05 |
+| startup_200mv_cm | acquire_200mv | extracted core |  | 274.8 to 355.4 | met | 355.445 ns (at most 498.4) at ss_cold vcm_shift=-0.05 |
+| amplitude_toggle_8mv | acquire_toggle_8mv | extracted core | 212.5 | 203.2 to 224.2 | met | 224.214 mVpp (at least 168.27, at most 237.71) at ss_cold |
+| amplitude_runs_8mv | acquire_runs_8mv | extracted core | 195.8 | 193.1 to 198.8 | met | 193.13 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| amplitude_prbs15_8mv | acquire_prbs15_8mv | extracted core | 194.3 | 184.8 to 198.8 | met | 184.785 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| startup_prbs15_8mv | acquire_prbs15_8mv | extracted core | 327.1 | 305.1 to 395.8 | met | 395.824 ns (at most 498.4) at ss_cold |
+| ddj_prbs15_8mv | acquire_prbs15_8mv | extracted core | 0.0259 | 0.0165 to 0.0354 | met | 0.0354417 UI (at most 0.15) at ss_cold |
+| offset_prbs15_8mv | acquire_prbs15_8mv | extracted core | 2.2 | 2.2 to 2.7 | met | 2.71299 mV (at most 15) at ff_hot |
+| amplitude_prbs15_late_8mv | acquire_prbs15_late_8mv | extracted core | 202.2 | 192.0 to 207.6 | met | 192.032 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| startup_prbs15_late_8mv | acquire_prbs15_late_8mv | extracted core | 230.2 | 221.8 to 312.8 | met | 312.842 ns (at most 498.4) at ss_cold |
+| ddj_prbs15_late_8mv | acquire_prbs15_late_8mv | extracted core | 0.0689 | 0.0468 to 0.088 | met | 0.0879676 UI (at most 0.15) at ss_cold |
+| offset_prbs15_late_8mv | acquire_prbs15_late_8mv | extracted core | 12.2 | 8.9 to 14.0 | met | 13.9898 mV (at most 15) at ff_cold |
+| amplitude_prbs15_200mv | acquire_prbs15_200mv | extracted core | 198.0 | 192.2 to 213.6 | met | 192.223 mVpp (at least 168.27, at most 237.71) at ff_cold |
+| startup_prbs15_200mv | acquire_prbs15_200mv | extracted core | 292.8 | 275.7 to 390.2 | met | 390.162 ns (at most 498.4) at ss_cold |
+| ddj_prbs15_200mv | acquire_prbs15_200mv | extracted core | 0.0205 | 0.0159 to 0.0292 | met | 0.0291862 UI (at most 0.15) at ss_cold |
+| offset_prbs15_200mv | acquire_prbs15_200mv | extracted core | 2.5 | 2.5 to 3.2 | met | 3.15263 mV (at most 15) at ff_hot |
+| amplitude_idle_20mv | idle_then_20mv | extracted core | 195.8 | 187.9 to 199.7 | met | 187.901 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| startup_idle_20mv | idle_then_20mv | extracted core | 173.8 | 173.8 to 280.7 | met | 280.663 ns (at most 498.4) at ss_cold |
+| ddj_idle_20mv | idle_then_20mv | extracted core | 0.0108 | 0.00582 to 0.0143 | met | 0.0142581 UI (at most 0.15) at ss_hot |
+| offset_idle_20mv | idle_then_20mv | extracted core | 0.551 | 0.23 to 0.919 | met | 0.919032 mV (at most 15) at ss_hot |
+| amplitude_idle_200mv | idle_then_200mv | extracted core | 197.7 | 191.5 to 213.5 | met | 191.521 mVpp (at least 168.27, at most 237.71) at ff_cold |
+| startup_idle_200mv | idle_then_200mv | extracted core | 248.1 | 219.2 to 308.2 | met | 308.186 ns (at most 498.4) at ss_cold |
+| ddj_idle_200mv | idle_then_200mv | extracted core | 0.00669 | 0.00433 to 0.01 | met | 0.0100195 UI (at most 0.15) at ss_cold |
+| offset_idle_200mv | idle_then_200mv | extracted core | 0.507 | 0.127 to 0.844 | met | 0.84407 mV (at most 15) at ss_hot |
+| offset_prbs15_200mv_mc | acquire_prbs15_200mv | extracted core |  | 0.00125 to 8.1 | met | 8.0655 mV (at most 15) at tt sample 6 |
+| offset_prbs15_late_8mv_mc | acquire_prbs15_late_8mv | extracted core |  | 7.4 to 18.1 | open, listed | 18.1481 mV (at most 15) at tt sample 6, 2 outside |
+| ddj_prbs15_late_8mv_mc | acquire_prbs15_late_8mv | extracted core |  | 0.0536 to 0.0897 | met | 0.0896708 UI (at most 0.15) at tt sample 6 |
+| ddj_prbs15_200mv_mc | acquire_prbs15_200mv | extracted core |  | 0.0135 to 0.0331 | met | 0.0331349 UI (at most 0.15) at tt sample 6 |
+| offset_idle_20mv_mc | idle_then_20mv | extracted core |  | 0.345 to 4.7 | met | 4.69255 mV (at most 15) at tt sample 6 |
+| ddj_idle_20mv_mc | idle_then_20mv | extracted core |  | 0.0108 to 0.0233 | met | 0.0233172 UI (at most 0.15) at tt sample 10 |
 
 Each bench's runs took the seconds below, one thread a run, read from the times of the files in its run folders.
 
 | bench | netlist | runs | seconds |
 |---|---|---|---|
-| ac_maxgain | extracted core | 5 | 15 |
-| acquire_200mv | extracted core | 15 | 691 |
-| acquire_20mv | extracted core | 15 | 518 |
-| acquire_8mv | extracted core | 25 | 982 |
-| acquire_runs_8mv | extracted core | 5 | 171 |
-| acquire_toggle_8mv | extracted core | 5 | 277 |
-| agc_loop_200mv | extracted core | 5 | 2163 |
-| agc_loop_8mv | extracted core | 5 | 2050 |
-| agc_step | extracted core | 5 | 396 |
-| bias_startup | schematic | 5 | 35 |
-| detector_fit | extracted core | 5 | 329 |
-| gain_range | extracted core | 45 | 173 |
-| model_agreement | extracted core | 5 | 913 |
-| offset | extracted core | 40 | 491 |
-| offset_loop | extracted core | 5 | 34 |
-| outbuf_ceiling | extracted core | 5 | 5 |
-| reenable_8mv | extracted core | 5 | 451 |
-| all | | 200 | 9695 |
+| ac_maxgain | extracted core | 5 | 12 |
+| acquire_200mv | extracted core | 15 | 373 |
+| acquire_20mv | extracted core | 15 | 324 |
+| acquire_8mv | extracted core | 25 | 526 |
+| acquire_prbs15_200mv | extracted core | 15 | 567 |
+| acquire_prbs15_8mv | extracted core | 5 | 187 |
+| acquire_prbs15_late_8mv | extracted core | 15 | 553 |
+| acquire_runs_8mv | extracted core | 5 | 91 |
+| acquire_toggle_8mv | extracted core | 5 | 132 |
+| agc_loop_200mv | extracted core | 5 | 1153 |
+| agc_loop_8mv | extracted core | 5 | 1082 |
+| agc_step | extracted core | 5 | 339 |
+| bias_startup | schematic | 5 | 22 |
+| detector_fit | extracted core | 5 | 246 |
+| gain_range | extracted core | 45 | 165 |
+| idle_then_200mv | extracted core | 5 | 219 |
+| idle_then_20mv | extracted core | 15 | 656 |
+| model_agreement | extracted core | 5 | 527 |
+| offset | extracted core | 40 | 307 |
+| offset_loop | extracted core | 5 | 23 |
+| outbuf_ceiling | extracted core | 5 | 3 |
+| reenable_8mv | extracted core | 5 | 256 |
+| all | | 255 | 7762 |
 <!-- results.py: end -->
 
-Every locked row is met at every corner. `signoff/pending` lists the spread of loop speed at ff_hot
-(review:loop_speed: the AGC loop at 8 mVpp settles 3.8 times slower than at 200 mVpp there, both rows
-met; design note 29, "AGC loop gain at 8 mVpp at the fast hot corner") and the recorded runs below
-that miss a figure. `doc/design_notes.rst` gives each design failure with its cause and fix.
+Every locked row is met at every corner. `signoff/pending` lists the Monte Carlo offset of
+PRBS-15 with its sparse stretch in the window (offset_prbs15_late_8mv_mc, design note 33), the
+spread of loop speed at ff_hot (review:loop_speed: the AGC loop at 8 mVpp settles 3.8 times slower
+than at 200 mVpp there, both rows met; design note 29, "AGC loop gain at 8 mVpp at the fast hot
+corner") and the recorded runs below that miss a figure. `doc/design_notes.rst` gives each design
+failure with its cause and fix.
 
 The figure below shows the typical acquisition at 8 and 200 mVpp and the eye at 8 mVpp (`make
 plots`, acquire_8mv and acquire_200mv at tt, with the design of the CI run).
@@ -161,17 +196,17 @@ plots`, acquire_8mv and acquire_200mv at tt, with the design of the CI run).
 ![Eye at 8 mVpp](doc/plots/eye_8mv.png)
 
 Runs recorded outside CI are below (`make -k records`). mc10, vref250, vref150 and crossings were
-made on the cells of commit 22542e0, which are the cells of the CI run above, and eyes and sweep on
+made on the cells of commit fa6a42a, which are the cells of the CI run above, and eyes and sweep on
 the model fitted from those cells.
 
 | run | make target | result |
 |---|---|---|
-| acquire_vref250 at every corner | `vref250` | regulates at 243.9 to 289.0 mVpp, within 1.5 dB of 250 mVpp, with acquisition in 382.2 to 456.7 ns, except at ss_cold, where it takes 513.6 ns, over the 498.4 ns of the start-up rows, and the edge peak is 26.4 mV. Listed in signoff/pending |
-| acquire_vref150 at every corner | `vref150` | regulates at 140.7 to 162.3 mVpp, within 1.5 dB of 150 mVpp, with acquisition in 199.8 to 320.6 ns and at most 12.8 mV of edge peak |
-| crossings: ss_cold, ff at 85 C and 1.62 V, ss cold with low passives, ff hot with high passives | `crossings` | every row of bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and acquire_200mv met. Amplitude 193.8 to 209.9 mVpp, lowest ceiling 522 mVpp and least gain_headroom 6.33 dB (ff at 85 C and 1.62 V) |
-| 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt | `mc10` | every row met: acquire_8mv 188.0 to 211.9 mVpp with at most 9.6 mV of offset and acquisition in at most 363.9 ns, acquire_200mv 191.4 to 213.0 mVpp, agc_step settle_up 71.0 to 105.9 ns, overshoot_up 0.05 to 1.42 dB, settle_down 156.6 to 187.6 ns |
-| PRBS-15 eyes on the model at 8 and 200 mVpp, tt, ss_cold and ff_hot, one whole period from 1.0 us (model) | `eyes` | every figure met, no bit errors. Eye height 188.3 to 196.7 mV, width 764 to 775 ps, DDJ 0.031 to 0.045 UI, amplitude 195.4 to 208.5 mVpp, acquisition 188.5 to 334.2 ns (doc/model_records.md) |
-| Acquisition sweep on the model at tt, PRBS-7 from 8 to 200 mVpp in 2 dB steps (model) | `sweep` | every level met: 196.5 mVpp at every level, with acquisition in 179.7 to 204.9 ns. The transistors acquire more slowly, 310.3 and 311.9 ns at 8 and 200 mVpp at tt (CI run) (doc/model_records.md) |
+| acquire_vref250 at every corner | `vref250` | regulates at 240.9 to 269.6 mVpp, within 1.5 dB of 250 mVpp, with acquisition in 324.5 to 483.7 ns (ss_cold) and at most 14.8 mV of edge peak |
+| acquire_vref150 at every corner | `vref150` | regulates at 140.8 to 162.1 mVpp, within 1.5 dB of 150 mVpp, with acquisition in 232.5 to 366.8 ns and at most 14.5 mV of edge peak |
+| crossings: ss_cold, ff at 85 C and 1.62 V, ss cold with low passives, ff hot with high passives | `crossings` | every row of bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and acquire_200mv met. Amplitude 193.0 to 209.7 mVpp, lowest ceiling 522 mVpp and least gain_headroom 6.54 dB (ff at 85 C and 1.62 V) |
+| 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt | `mc10` | acquire_8mv 183.0 to 219.0 mVpp with at most 7.2 mV of offset and acquisition in at most 396.1 ns, acquire_200mv 185.7 to 221.2 mVpp, agc_step settle_up 50.3 to 85.2 ns and settle_down 152.9 to 186.1 ns. overshoot_up reads 0.26 to 3.29 dB, four samples over 2 dB, listed in signoff/pending (design note 34) |
+| PRBS-15 eyes on the model at 8 and 200 mVpp, tt, ss_cold and ff_hot, one whole period from 1.0 us (model) | `eyes` | every figure met, no bit errors. Eye height 168.2 to 171.8 mV, width 713 to 745 ps, DDJ 0.069 to 0.109 UI, amplitude 195.7 to 208.8 mVpp, acquisition 220.4 to 388.2 ns. The model's offset loop is one high-pass at 0.53 to 0.95 MHz, which PRBS-15 reads as baseline wander (doc/model_records.md) |
+| Acquisition sweep on the model at tt, PRBS-7 from 8 to 200 mVpp in 2 dB steps (model) | `sweep` | every level met: 197.4 mVpp at every level, with acquisition in 189.6 to 241.6 ns. The transistors acquire more slowly, 280.8 and 286.9 ns at 8 and 200 mVpp at tt (CI run) (doc/model_records.md) |
 
 ## 4. Layout
 
@@ -193,7 +228,7 @@ Each cell has its own configuration of kind analog with one row on the block alo
 a resistance and loaded by the next stage's schematic: the stage gain at maximum gain against the
 chain's budget (VGA at least 10 dB, PA3 with the output buffer on it at least 9.5 dB). The benches
 also print the stage pole, which misses its 2.5 GHz budget at ss_hot (VGA 2.30 GHz, PA3 2.18 GHz,
-extracted), while the whole chain keeps its bandwidth row (992.3 MHz at ss_hot, ac_maxgain, CI run). Each
+extracted), while the whole chain keeps its bandwidth row (935.0 MHz at ss_hot, ac_maxgain, CI run). Each
 of a1p and a1n carries 30 fF of extracted wiring, 19 fF of it to xp or xn along the interleaved
 strips of the steering row. `make extract` takes Magic's extraction of both cells through their
 own configurations and merges parallel fingers for the benches of minga.toml (design note 21, "Simulation cost of the drawn core"). A
@@ -223,7 +258,6 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `make eyes`, `make sweep` | the PRBS-15 eyes and the acquisition sweep on the model, written to doc/model_records.md and doc/plots |
 
 `.ci/run` installs what it needs and calls `make test`. The whole CI run on a clean clone with an
-empty HOME took 24 min 20 s on this machine (8 cores), of which the spec check of `signoff run
-signoff/minga.toml` took 1233 s. Its runs took 9695 seconds in all, one thread a run (section
-3). The agc_loop benches (7.2 us each) and
-the Monte Carlo acquisitions take most of it.
+empty HOME took 19 min 19 s on this machine (8 cores), of which the spec check of `signoff run
+signoff/minga.toml` took 993 s. Its runs took 7762 seconds in all, one thread a run (section 3).
+The agc_loop benches (7.2 us each) and the Monte Carlo acquisitions take most of it.

@@ -39,22 +39,25 @@ The table below gives the figures of every eye run.
 
 | corner | input (mVpp) | eye height (mV) | eye width (ps) | DDJ (UI) | amplitude (mVpp) | acquisition (ns) | offset at 1.0 us (mV) | bit errors | state |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8 | 189.0 | 770 | 0.0376 | 197.1 | 188.5 | 4.5 | 0 of 32767 | met |
-| ss_cold | 8 | 196.7 | 766 | 0.0429 | 208.5 | 251.2 | 6.0 | 0 of 32767 | met |
-| ff_hot | 8 | 190.7 | 775 | 0.0311 | 195.4 | 334.2 | 2.4 | 0 of 32767 | met |
-| tt | 200 | 188.3 | 769 | 0.0382 | 197.1 | 212.7 | 4.8 | 0 of 32767 | met |
-| ss_cold | 200 | 194.3 | 764 | 0.0453 | 208.5 | 283.6 | 7.4 | 0 of 32767 | met |
-| ff_hot | 200 | 189.3 | 774 | 0.0320 | 195.4 | 212.1 | 3.0 | 0 of 32767 | met |
+| tt | 8 | 168.7 | 730 | 0.0873 | 197.7 | 249.6 | 10.7 | 0 of 32767 | met |
+| ss_cold | 8 | 171.8 | 713 | 0.1088 | 208.8 | 386.1 | 11.0 | 0 of 32767 | met |
+| ff_hot | 8 | 171.1 | 745 | 0.0691 | 195.7 | 306.4 | 11.2 | 0 of 32767 | met |
+| tt | 200 | 168.2 | 730 | 0.0874 | 197.7 | 220.4 | 10.9 | 0 of 32767 | met |
+| ss_cold | 200 | 170.8 | 713 | 0.1087 | 208.8 | 388.2 | 11.3 | 0 of 32767 | met |
+| ff_hot | 200 | 171.5 | 744 | 0.0700 | 195.7 | 232.2 | 12.4 | 0 of 32767 | met |
 <!-- model_records.py eyes: end -->
 
 ![PRBS-15 eyes on the model](plots/model_eyes.png)
 
-The model holds no device offsets, so the output offset at 1.0 us comes from the offset loop's
-high-pass (highpass_hz, 20 to 50 kHz in these fits), which takes up the imbalance of the first bits.
-PRBS-15 from its all-ones seed begins with 15 ones. The model's soft limit stands ahead of the
-high-pass, so the chain's swing at maximum gain after en rises stays within the output ceiling.
-Before that, the 200 mVpp eyes carried 16 to 65 mV of offset and missed DDJ (design note 31).
-PRBS-15 has not been run on the transistors, so these eyes are model figures only.
+The model holds no device offsets, and it models the offset cancellation as one high-pass about
+the chain (highpass_hz, 0.53 to 0.95 MHz in these fits, from the VGA offset loop). The chain offset
+loop, which senses the detector's envelopes and stores no data, is not in the model. PRBS-15 has
+low-frequency content near that corner, so the model's eyes carry baseline wander, 0.069 to
+0.109 UI of DDJ and 10.7 to 12.4 mV of offset at 1.0 us. These are the model's figures and are
+pessimistic for the transistors, which read 0.017 to 0.035 UI and 2.2 to 2.7 mV with PRBS-15 at
+8 mVpp over the corners (acquire_prbs15_8mv, CI run, extracted core). PRBS-15 from its all-ones
+seed begins with 15 ones. The model's soft limit stands ahead of the high-pass, so the chain's
+swing at maximum gain after en rises stays within the output ceiling.
 
 ## 2. Acquisition sweep
 
@@ -69,21 +72,21 @@ The table below gives the figures at every input level.
 
 | input (mVpp) | vout_mvpp | acquire_ns | ddj_ui | state |
 |---|---|---|---|---|
-| 8.00 | 196.5 | 204.9 | 0.0011 | met |
-| 10.07 | 196.5 | 180.8 | 0.0011 | met |
-| 12.68 | 196.5 | 179.7 | 0.0011 | met |
-| 15.96 | 196.5 | 180.2 | 0.0011 | met |
-| 20.10 | 196.5 | 181.2 | 0.0011 | met |
-| 25.30 | 196.5 | 182.8 | 0.0012 | met |
-| 31.85 | 196.5 | 184.6 | 0.0013 | met |
-| 40.09 | 196.5 | 186.5 | 0.0014 | met |
-| 50.48 | 196.5 | 188.5 | 0.0015 | met |
-| 63.55 | 196.5 | 190.5 | 0.0016 | met |
-| 80.00 | 196.5 | 192.5 | 0.0017 | met |
-| 100.71 | 196.5 | 194.4 | 0.0017 | met |
-| 126.79 | 196.5 | 196.5 | 0.0017 | met |
-| 159.62 | 196.5 | 198.8 | 0.0018 | met |
-| 200.00 | 196.5 | 202.0 | 0.0018 | met |
+| 8.00 | 197.4 | 191.2 | 0.0124 | met |
+| 10.07 | 197.4 | 189.6 | 0.0125 | met |
+| 12.68 | 197.4 | 189.8 | 0.0127 | met |
+| 15.96 | 197.4 | 191.1 | 0.0130 | met |
+| 20.10 | 197.4 | 193.0 | 0.0134 | met |
+| 25.30 | 197.4 | 213.3 | 0.0139 | met |
+| 31.85 | 197.4 | 219.8 | 0.0143 | met |
+| 40.09 | 197.4 | 223.2 | 0.0147 | met |
+| 50.48 | 197.4 | 225.4 | 0.0150 | met |
+| 63.55 | 197.4 | 228.6 | 0.0154 | met |
+| 80.00 | 197.4 | 232.1 | 0.0158 | met |
+| 100.71 | 197.4 | 234.2 | 0.0160 | met |
+| 126.79 | 197.4 | 236.9 | 0.0162 | met |
+| 159.62 | 197.4 | 239.3 | 0.0162 | met |
+| 200.00 | 197.4 | 241.6 | 0.0161 | met |
 <!-- model_records.py sweep: end -->
 
 ![Acquisition sweep on the model](plots/model_sweep.png)
