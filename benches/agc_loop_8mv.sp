@@ -1,44 +1,61 @@
-Minga AGC loop response to 1 dB steps of vref, PRBS-7 at 8 mVpp
+Minga AGC loop gain by injection at vc, PRBS-7 at 8 mVpp
 * ------------------------------------------------------------------------------
-* agc_loop_8mv.sp  Loop response to vref steps at 8 mVpp
+* agc_loop_8mv.sp  AGC loop gain by injection at 8 mVpp
 * ------------------------------------------------------------------------------
 
 .param vdd = 1.8
-.include harness/chain_enable.inc
+.include harness/agc_inject.inc
 
-* ---- Amplitude reference, stepped --------------------------------------------
-* 1 dB up at 1.2 us and back at 4.2 us. Acquisition ends within 0.4 us at
-* every corner, so the envelope has settled well before the first step, and
-* each 3 us segment holds over five times the slowest settling (466 ns at
-* 8 mVpp and ff_hot, design note 29).
-.param t_up = 1200n t_down = 4200n
-.csparam t_up = {t_up}
-.csparam t_down = {t_down}
-Vref   vref   0      pwl(0 0.2 {t_up} 0.2 {t_up + 1n} 0.224404 {t_down} 0.224404 {t_down + 1n} 0.2)
+* ---- Amplitude reference -----------------------------------------------------
+Vref   vref   0      0.2
 
 * ---- Source, 100 ohm differential with 60 ps edges ---------------------------
 .include stim/prbs7_loop_8mv.inc
 Rsp    sp     inp    50
 Rsn    sn     inn    50
 
+* ---- Injection ---------------------------------------------------------------
+* Six tones at odd multiples, from 3 to 13, of 1/t_win, where t_win holds 36
+* periods of PRBS-7 (101.6 ns). Over the window every tone and the pattern's
+* ripple are orthogonal, odd multiples keep second-order products off the
+* tones, and the lowest tone has three periods to stand apart from the slow
+* drift of the offset loops. The phases spread the peak of the sum, so the
+* injected error stays far below the thresholds of the integrator's boosts.
+.param t_win = 3657.6n  t_start = 1000n  a_tone = 1m
+.csparam t_win = {t_win}
+.csparam t_start = {t_start}
+.csparam a_tone = {a_tone}
+Vt3    vc     nt3    dc 0  sin(0 {a_tone} {3/t_win}  0 0 0)
+Vt5    nt3    nt5    dc 0  sin(0 {a_tone} {5/t_win}  0 0 300)
+Vt7    nt5    nt7    dc 0  sin(0 {a_tone} {7/t_win}  0 0 180)
+Vt9    nt7    nt9    dc 0  sin(0 {a_tone} {9/t_win}  0 0 0)
+Vt11   nt9    nt11   dc 0  sin(0 {a_tone} {11/t_win} 0 0 120)
+Vt13   nt11   vce    dc 0  sin(0 {a_tone} {13/t_win} 0 0 180)
+
+.save vt3#branch
+
 .control
 set wr_singlescale
 set wr_vecnames
-* 50 ps steps read the envelope within 0.2 mV of 20 ps steps (agc_loop_8mv, tt)
-* at 40 % of the CPU time.
-tran 50p 7200n
+let t_stop = t_start + t_win
+tran 50p $&t_stop
 let vout = v(outp) - v(outn)
-let vc   = v(xdut.vc)
 let ib   = v(xdut.xbias.nrs)
 let vclo = v(xdut.xea.nlo)
 let vchi = v(xdut.xea.nhi)
-wrdata loop.dat vout vc ib vclo vchi
+let iinj = i(vt3)
+wrdata loop.dat vout vc vce iinj ib vclo vchi
 
-* The post command reads the step times from this file.
-let t_up_ns = t_up*1e9
-let t_down_ns = t_down*1e9
-echo "t_up_ns t_down_ns" > t_steps.dat
-echo "$&t_up_ns $&t_down_ns" >> t_steps.dat
+* The post command reads the window and the tones from these files.
+let t_start_ns = t_start*1e9
+let t_win_ns = t_win*1e9
+let a_tone_v = a_tone
+echo "t_start_ns t_win_ns a_tone_v" > injection.dat
+echo "$&t_start_ns $&t_win_ns $&a_tone_v" >> injection.dat
+echo "bin" > tones.dat
+foreach bin 3 5 7 9 11 13
+  echo "$bin" >> tones.dat
+end
 .endc
 
 .end

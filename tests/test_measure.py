@@ -40,6 +40,8 @@ def printed(result):
     assert result.stderr == ""
     values, withheld = {}, {}
     for line in result.stdout.splitlines():
+        if line.startswith("# ") and " not printed: " not in line:
+            continue
         if line.startswith("# "):
             name, reason = line[2:].split(" not printed: ")
             withheld[name] = reason
@@ -61,10 +63,6 @@ def assert_refused(result):
 
 def by_name(figures):
     return {figure.name: figure for figure in figures}
-
-
-def pm_from_zeta(zeta):
-    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
 
 
 def reference_step(level_db, t_step, t_stop, span=100 * NS):
@@ -109,7 +107,7 @@ def test_garbled_file_is_refused(name):
 
 
 @pytest.mark.parametrize("command", [["step", "--t-up-ns", "20", "--t-down-ns", "60"],
-                                     ["loop", "--t-up-ns", "20", "--t-down-ns", "60"]])
+                                     ["injection", "--injection-file", "i.txt", "--tones-file", "t.txt"]])
 def test_garbled_file_is_refused_by_every_command(command):
     assert_refused(run(command[0], case("garbled_text.txt"), *command[1:]))
     assert_refused(run(command[0], case("garbled_truncated.txt"), *command[1:]))
@@ -156,7 +154,7 @@ def test_columns_are_found_by_name(tmp_path):
 
 
 def test_bad_options_give_one_line():
-    assert_refused(run("loop", case("agc_loop_a.txt")))
+    assert_refused(run("injection", case("acquire_200mv.txt")))
     assert_refused(run("acquire", case("acquire_200mv.txt"), "--vc-lo", "0.2"))
     assert_refused(run("acquire", case("acquire_200mv.txt"), "--vc-lo", "1.5", "--vc-hi", "0.5"))
     assert_refused(run("acquire", case("acquire_200mv.txt"), "--t-end-ns", "900"))
@@ -627,7 +625,6 @@ def test_step_times_missing_or_doubled_are_refused(tmp_path, extra):
     shutil.copy(case("agc_step.txt"), tmp_path / "step.dat")
     (tmp_path / "times.dat").write_text("t_up_ns t_down_ns\n450 950\n")
     assert_refused(run("step", "step.dat", "--dir", tmp_path, *extra))
-    assert_refused(run("loop", "step.dat", "--dir", tmp_path, *extra))
 
 
 def test_step_without_departure_reads_zero():
@@ -735,230 +732,182 @@ def test_step_offset_of_each_segment(up_mv, down_mv):
     assert figures["vos_down_mv"].value == pytest.approx(abs(down_mv), abs=0.01)
 
 
-# ---- AGC loop ----------------------------------------------------------------
+# ---- AGC loop gain by injection ----------------------------------------------
 
-def first_order(tau):
-    return lambda elapsed: np.where(elapsed > 0, 1 - np.exp(-np.maximum(elapsed, 0.0) / tau), 0.0)
-
-
-def second_order(zeta, creep=0.0, creep_tau=150 * NS):
-    return lambda elapsed: cases.loop_part(elapsed, zeta, creep=creep, creep_tau=creep_tau)
+UNITY = 2 * math.pi * 1e6
 
 
-def stepped_level(up, down=None, rise_db=1.0, fall_db=1.0, loop=cases.LOOP):
-    """Envelope in mVpp that moves by rise_db at t_up and back by fall_db at t_down."""
-    down = up if down is None else down
-    low = loop["mvpp"]
-
-    def level(t):
-        rise = (10 ** (rise_db / 20) - 1) * up(t - loop["t_up"])
-        fall = (10 ** (rise_db / 20) - 10 ** ((rise_db - fall_db) / 20)) * down(t - loop["t_down"])
-        return low * (1 + rise - fall)
-    return level
+def integrator_loop(unity_hz, margin_deg):
+    """Integrator with a constant excess phase: |T| = 1 at unity_hz, margin everywhere."""
+    lag = math.radians(90 - margin_deg)
+    return lambda f: unity_hz / (1j * f) * np.exp(-1j * lag)
 
 
-def reference_margins(level, loop=cases.LOOP):
-    """Phase margin of each step of a noiseless envelope, on a fine grid."""
-    margins = {}
-    for direction, t_step, t_stop, sign in (("up", loop["t_up"], loop["t_down"], 1),
-                                            ("down", loop["t_down"], loop["t_end"], -1)):
-        time = np.linspace(t_step, t_stop, 600_001)[1:]
-        values = level(time)
-        initial, final = float(level(np.array([t_step]))[0]), float(values[-1])
-        beyond = float((sign * (values - final)).max()) / abs(final - initial)
-        margins[direction] = pm_from_zeta(cases.zeta_from_overshoot(beyond) if beyond > 0 else 1.0)
-    return margins
+def two_pole_loop(gain_hz, pole_hz, doublet=None):
+    """Integrator and one pole, with an optional low pole-zero doublet (zero, pole)."""
+    def loop_gain(f):
+        value = gain_hz / (1j * f) / (1 + 1j * f / pole_hz)
+        if doublet is not None:
+            zero, pole = doublet
+            value = value * (1 + 1j * f / zero) / (1 + 1j * f / pole)
+        return value
+    return loop_gain
 
 
-def loop_figures(level, depth=None, loop=cases.LOOP, **options):
-    time, vout = cases.loop_run(level, loop["t_end"], depth)
-    return by_name(measure.loop(time, vout, loop["t_up"], loop["t_down"], **options))
+def true_crossover(loop_gain):
+    """Unity-gain frequency and phase margin of a loop gain, on a fine grid."""
+    frequency = np.logspace(4, 8, 400_001)
+    gain = loop_gain(frequency)
+    index = np.flatnonzero(np.abs(gain) >= 1)[-1]
+    return frequency[index], 180 + math.degrees(np.angle(gain[index]))
 
 
-@pytest.mark.parametrize("name, zetas", [("agc_loop_a.txt", cases.LOOP_A), ("agc_loop_b.txt", cases.LOOP_B)])
-def test_loop_phase_margin_both_orders(name, zetas):
-    loop = cases.LOOP
-    values, withheld = printed(run("loop", case(name), "--t-up-ns", loop["t_up"] / NS,
-                                   "--t-down-ns", loop["t_down"] / NS, "--vc-lo", "0.2",
-                                   "--vc-hi", "1.6", "--ib-nominal", "1e-4"))
+def injection_figures(columns, **options):
+    case = cases.INJECTION
+    bins = np.array(options.pop("bins", case["bins"]), dtype=float)
+    t_win = options.pop("t_win", case["t_win"])
+    figures, tones = measure.injection(
+        columns["time"], columns["vout"], columns["vc"], columns["vce"], columns["iinj"],
+        case["t_start"], t_win, bins / t_win, ib=columns["ib"], **options)
+    return by_name(figures), tones
+
+
+@pytest.mark.parametrize("unity_mhz, margin", [(1.0, 40.0), (1.9, 60.0), (3.0, 85.0)])
+def test_injection_reads_a_known_margin(unity_mhz, margin):
+    figures, tones = injection_figures(cases.injection_run(integrator_loop(unity_mhz * 1e6, margin)))
+    assert figures["pm_deg"].value == pytest.approx(margin, abs=0.3)
+    assert figures["crossover_mhz"].value == pytest.approx(unity_mhz, rel=0.01)
+    assert len(tones) == 6
+
+
+@pytest.mark.parametrize("loop_gain", [two_pole_loop(1.5e6, 3e6), two_pole_loop(1.0e6, 20e6),
+                                       two_pole_loop(2.0e6, 2.5e6, doublet=(0.9e6, 1.1e6))],
+                         ids=["pole", "far_pole", "creep"])
+def test_injection_follows_a_loop_with_poles(loop_gain):
+    unity, margin = true_crossover(loop_gain)
+    figures, _ = injection_figures(cases.injection_run(loop_gain))
+    assert figures["pm_deg"].value == pytest.approx(margin, abs=2.0)
+    assert figures["crossover_mhz"].value == pytest.approx(unity / 1e6, rel=0.04)
+
+
+def test_injection_reads_a_low_margin_that_a_creep_hid():
+    # 38.3 deg at 2 MHz, with a slow doublet near 1 MHz that leaves a creep in the step
+    loop_gain = two_pole_loop(3.23e6, 1.58e6, doublet=(1.1e6, 1.0e6))
+    unity, margin = true_crossover(loop_gain)
+    assert margin < 45
+    figures, _ = injection_figures(cases.injection_run(loop_gain))
+    assert figures["pm_deg"].value == pytest.approx(margin, abs=2.0)
+    assert figures["pm_deg"].value < 45
+
+
+@pytest.mark.parametrize("unity_mhz, where", [(0.4, "0.820 MHz"), (6.0, "3.554 MHz")])
+def test_injection_withholds_a_crossover_outside_the_tones(unity_mhz, where):
+    figures, _ = injection_figures(cases.injection_run(integrator_loop(unity_mhz * 1e6, 70.0)))
+    for name in ("pm_deg", "crossover_mhz"):
+        assert figures[name].value is None
+        assert "crossover outside the tones" in figures[name].reason
+        assert where in figures[name].reason
+
+
+def test_injection_withholds_a_loop_that_does_not_regulate():
+    # The output falls by 1 dB across the window
+    case = cases.INJECTION
+    fall = lambda t: -1.0 * np.clip((t - case["t_start"]) / case["t_win"], 0.0, 1.0)
+    figures, _ = injection_figures(cases.injection_run(integrator_loop(2e6, 60.0), envelope_db=fall))
+    assert figures["pm_deg"].value is None
+    assert "not regulating" in figures["pm_deg"].reason
+    steady, _ = injection_figures(cases.injection_run(integrator_loop(2e6, 60.0),
+                                                      envelope_db=lambda t: 0.2 * fall(t)))
+    assert steady["pm_deg"].value == pytest.approx(60.0, abs=0.3)
+
+
+def test_injection_withholds_vc_at_a_rail_and_a_dark_bias():
+    columns = cases.injection_run(integrator_loop(2e6, 60.0))
+    figures, _ = injection_figures(columns, vc_range=(0.05, 0.37))
+    assert "vc at a rail" in figures["pm_deg"].reason
+    assert injection_figures(columns, vc_range=(0.05, 0.6))[0]["pm_deg"].value is not None
+    columns["ib"] = np.full_like(columns["time"], 20e-6)
+    figures, _ = injection_figures(columns, ib_nominal=100e-6, dark_start=True)
+    assert "bias below half nominal" in figures["pm_deg"].reason
+
+
+def test_injection_withholds_a_split_that_loads_the_integrator():
+    columns = cases.injection_run(integrator_loop(2e6, 60.0), split_farad=20e-12)
+    figures, tones = injection_figures(columns)
+    assert figures["pm_deg"].value is None
+    assert "series injection not valid" in figures["pm_deg"].reason
+    assert max(tone.split_ratio for tone in tones) < measure.MIN_SPLIT_RATIO
+
+
+def test_injection_ripple_and_drift_stay_out_of_the_tones():
+    loop_gain = integrator_loop(2e6, 60.0)
+    columns = cases.injection_run(loop_gain)
+    _, tones = injection_figures(columns)
+    for tone in tones:
+        assert abs(tone.gain) == pytest.approx(abs(loop_gain(tone.frequency)), rel=0.005)
+        assert np.angle(tone.gain) == pytest.approx(np.angle(loop_gain(tone.frequency)), abs=0.005)
+
+
+def test_injection_refuses_a_window_of_part_periods():
+    loop_gain = integrator_loop(2e6, 60.0)
+    short = 36 * 127 * UI - 3 * UI
+    with pytest.raises(measure.MeasureError, match="whole number of pattern periods"):
+        injection_figures(cases.injection_run(loop_gain, t_win=short), t_win=short)
+
+
+def write_injection(folder, columns, bins="3 5 7 9 11 13", t_win=None):
+    case = cases.INJECTION
+    t_win = case["t_win"] if t_win is None else t_win
+    (folder / "loop.txt").write_text("\n".join(cases.render(columns)) + "\n")
+    (folder / "injection.txt").write_text(
+        f"t_start_ns t_win_ns a_tone_v\n{case['t_start'] / NS} {t_win / NS} {case['tone']}\n")
+    (folder / "tones.txt").write_text("bin\n" + "\n".join(bins.split()) + "\n")
+
+
+def run_injection(folder, *extra):
+    return run("injection", "loop.txt", "--dir", folder, "--injection-file", "injection.txt",
+               "--tones-file", "tones.txt", "--vc-range-columns", "--ib-nominal", "100e-6",
+               "--dark-start", *extra)
+
+
+def test_injection_command_prints_margin_crossover_and_tones(tmp_path):
+    write_injection(tmp_path, cases.injection_run(integrator_loop(1.5e6, 70.0)))
+    result = run_injection(tmp_path)
+    values, withheld = printed(result)
     assert not withheld
-    expected = reference_margins(lambda t: cases.loop_mvpp(t, zetas["up_zeta"], zetas["down_zeta"]))
-    assert values["pm_up_deg"] == pytest.approx(expected["up"], abs=1.5)
-    assert values["pm_down_deg"] == pytest.approx(expected["down"], abs=1.5)
-    assert values["pm_deg"] == min(values["pm_up_deg"], values["pm_down_deg"])
-    assert values["pm_deg"] == pytest.approx(min(expected.values()), abs=1.5)
-    assert 0 < values["loop_settle_up_ns"] < (loop["t_down"] - loop["t_up"]) / NS / 5
-    assert 0 < values["loop_settle_down_ns"] < (loop["t_end"] - loop["t_down"]) / NS / 5
+    assert values["pm_deg"] == pytest.approx(70.0, abs=0.3)
+    assert values["crossover_mhz"] == pytest.approx(1.5, rel=0.01)
+    assert sum(line.startswith("# ") and "MHz: |T|" in line for line in result.stdout.splitlines()) == 6
 
 
-def test_loop_cases_carry_ripple_larger_than_their_overshoot():
-    time, vout = cases.loop_run(stepped_level(first_order(30 * NS)))
-    grid = measure.fit_grid(time, vout, time[-1], UI)
-    env_time, env = measure.envelope(time, vout, grid)
-    settled = env[(env_time > 200 * NS) & (env_time < 390 * NS)]
-    step = cases.LOOP["mvpp"] * (10 ** (1 / 20) - 1)
-    assert settled.max() - settled.min() > 0.15 * step
+@pytest.mark.parametrize("bins", ["3", "3 5 5 7", "0 3 5", "3 4.5 7"])
+def test_injection_command_refuses_bad_tones(tmp_path, bins):
+    write_injection(tmp_path, cases.injection_run(integrator_loop(1.5e6, 70.0)), bins=bins)
+    assert_refused(run_injection(tmp_path))
 
 
-@pytest.mark.parametrize("zeta", [0.3, 0.5, 0.7])
-def test_loop_known_damping(zeta):
-    figures = loop_figures(stepped_level(second_order(zeta)))
-    assert figures["pm_up_deg"].value == pytest.approx(pm_from_zeta(zeta), abs=1.5)
-    assert figures["pm_down_deg"].value == pytest.approx(pm_from_zeta(zeta), abs=1.5)
+def test_injection_command_refuses_a_window_outside_the_run(tmp_path):
+    write_injection(tmp_path, cases.injection_run(integrator_loop(1.5e6, 70.0)),
+                    t_win=cases.INJECTION["t_win"] + 100 * NS)
+    assert_refused(run_injection(tmp_path))
 
 
-@pytest.mark.parametrize("up_zeta, down_zeta", [(0.3, 0.6), (0.6, 0.3)])
-def test_loop_worst_of_unequal_steps(up_zeta, down_zeta):
-    figures = loop_figures(stepped_level(second_order(up_zeta), second_order(down_zeta)))
-    assert figures["pm_up_deg"].value == pytest.approx(pm_from_zeta(up_zeta), abs=1.5)
-    assert figures["pm_down_deg"].value == pytest.approx(pm_from_zeta(down_zeta), abs=1.5)
-    assert figures["pm_deg"].value == pytest.approx(pm_from_zeta(0.3), abs=1.5)
-
-
-@pytest.mark.parametrize("part", [first_order(30 * NS), second_order(1.0), second_order(1.0, 0.1)],
-                         ids=["first_order", "critical", "critical_with_creep"])
-@pytest.mark.parametrize("depth", [0.012, 0.03])
-@pytest.mark.parametrize("smooth_bits", [1, measure.SMOOTH_BITS])
-def test_loop_monotonic_response_reads_the_bound(part, depth, smooth_bits):
-    figures = loop_figures(stepped_level(part), depth, smooth_bits=smooth_bits)
-    for name in ("pm_deg", "pm_up_deg", "pm_down_deg"):
-        assert figures[name].value == pytest.approx(76.345, abs=0.3), name
-
-
-def test_loop_settling_reads_the_5_percent_band():
-    # A first-order response is within 10 % of the step after tau ln 10 and
-    # within 5 % after tau ln 20; the reading must be the second.
-    tau = 30 * NS
-    figures = loop_figures(stepped_level(first_order(tau)))
-    for name in ("loop_settle_up_ns", "loop_settle_down_ns"):
-        assert figures[name].value == pytest.approx(tau * math.log(20) / NS, abs=1.5), name
-        assert figures[name].value > tau * math.log(10) / NS + 15, name
-
-
-def test_loop_creep_enters_the_reading():
-    level = stepped_level(second_order(0.4, 0.1, 150 * NS))
-    figures = loop_figures(level)
-    expected = reference_margins(level)
-    assert expected["up"] > pm_from_zeta(0.4) + 4
-    assert figures["pm_up_deg"].value == pytest.approx(expected["up"], abs=1.5)
-    assert figures["pm_down_deg"].value == pytest.approx(expected["down"], abs=1.5)
-
-
-@pytest.mark.parametrize("direction", ["up", "down"])
-def test_loop_incomplete_response_gives_no_value(direction):
-    slow, fast = second_order(0.7, 0.3, 300 * NS), first_order(30 * NS)
-    level = stepped_level(slow, fast) if direction == "up" else stepped_level(fast, slow)
-    figures = loop_figures(level)
-    assert figures[f"pm_{direction}_deg"].value is None
-    assert "not complete" in figures[f"pm_{direction}_deg"].reason
-    assert figures["pm_deg"].value is None
-
-
-@pytest.mark.parametrize("rise_db, fall_db, reasons", [
-    (0.3, 0.3, {"up": "reaches 28 %", "down": "reaches 31 %"}),
-    (0.85, 0.85, {"up": "reaches 84 %", "down": "reaches 85 %"}),
-    (1.0, 0.3, {"down": "reaches 31 %"}),
-    (1.0, 0.95, {}),
-    (0.0, 0.0, {"up": "no response", "down": "no response"}),
-    (-1.0, -1.0, {"up": "reversed", "down": "reversed"})])
-def test_loop_reach_against_one_db(rise_db, fall_db, reasons):
-    figures = loop_figures(stepped_level(first_order(30 * NS), rise_db=rise_db, fall_db=fall_db))
-    for direction in ("up", "down"):
-        figure = figures[f"pm_{direction}_deg"]
-        if direction in reasons:
-            assert figure.value is None
-            assert reasons[direction] in figure.reason
-        else:
-            assert figure.value == pytest.approx(76.345, abs=0.3)
-    assert (figures["pm_deg"].value is None) == bool(reasons)
-
-
-def test_loop_envelope_moving_before_the_step():
-    settled = stepped_level(first_order(30 * NS))
-    figures = loop_figures(lambda t: settled(t) * (1 + 0.2 * np.exp(-t / (150 * NS))))
-    assert figures["pm_up_deg"].value is None
-    assert "still moving" in figures["pm_up_deg"].reason
-    assert figures["pm_down_deg"].value == pytest.approx(76.345, abs=0.3)
-
-
-@pytest.mark.parametrize("start", [0.006, -0.006])
-def test_loop_decaying_offset_leaves_the_reading(start):
-    # The fast offset loops hand over with a few mV stored, which the slow loops
-    # remove over microseconds (design note 28).
-    level = stepped_level(second_order(0.5))
-    time, vout = cases.loop_run(level)
-    loop = cases.LOOP
-    clean = by_name(measure.loop(time, vout, loop["t_up"], loop["t_down"]))
-    shifted = by_name(measure.loop(time, vout + decaying_offset(time, start), loop["t_up"], loop["t_down"]))
-    for name in ("pm_up_deg", "pm_down_deg"):
-        assert shifted[name].value == pytest.approx(clean[name].value, abs=1.0), name
-        assert clean[name].value == pytest.approx(pm_from_zeta(0.5), abs=1.5), name
-    for name in ("loop_settle_up_ns", "loop_settle_down_ns"):
-        assert shifted[name].value == pytest.approx(clean[name].value, abs=10.0), name
-
-
-def test_loop_vc_rail_and_bias():
-    loop = cases.LOOP
-    level = stepped_level(second_order(0.5))
-    time, vout = cases.loop_run(level)
-    vc = np.where(time < loop["t_down"], 0.9, 1.58)
-    figures = by_name(measure.loop(time, vout, loop["t_up"], loop["t_down"], vc=vc, vc_range=(0.2, 1.6)))
-    assert figures["pm_up_deg"].value is not None
-    assert figures["pm_down_deg"].reason == "vc parked at a rail"
-    assert figures["pm_deg"].value is None
-    ib = np.full_like(time, 30e-6)
-    figures = measure.loop(time, vout, loop["t_up"], loop["t_down"], ib=ib, ib_nominal=1e-4)
-    assert all(figure.value is None for figure in figures)
+@pytest.mark.parametrize("missing", ["vce", "iinj", "vc"])
+def test_injection_command_refuses_a_missing_column(tmp_path, missing):
+    columns = cases.injection_run(integrator_loop(1.5e6, 70.0))
+    del columns[missing]
+    write_injection(tmp_path, columns)
+    assert_refused(run_injection(tmp_path))
 
 
 @pytest.mark.parametrize("name", GARBLED + ["acquire_dead.txt"])
-def test_loop_refuses_garbled_or_flat_files(name):
-    assert_refused(run("loop", case(name), "--t-up-ns", "40", "--t-down-ns", "80"))
-
-
-def test_loop_dead_circuit_prints_nothing():
-    values, withheld = printed(run("loop", case("acquire_dead.txt"), "--t-up-ns", "40",
-                                   "--t-down-ns", "80", "--ib-nominal", "1e-4"))
-    assert not values
-    assert set(withheld) == {"pm_deg", "pm_up_deg", "pm_down_deg",
-                             "loop_settle_up_ns", "loop_settle_down_ns"}
-
-
-@pytest.mark.parametrize("t_up, t_down", [(150, 1000), (400, 550), (400, 1500)])
-def test_loop_refuses_steps_without_whole_periods(t_up, t_down):
-    assert_refused(run("loop", case("agc_loop_a.txt"), "--t-up-ns", t_up, "--t-down-ns", t_down))
-
-
-@pytest.mark.parametrize("t_up, t_down", [(400, 1700), (-5, 1000), (1000, 400)])
-def test_loop_refuses_steps_outside_the_run(t_up, t_down):
-    assert_refused(run("loop", case("agc_loop_a.txt"), "--t-up-ns", t_up, "--t-down-ns", t_down))
-
-
-def test_pattern_positions_repeat_every_period():
-    env_time = 5 * UI + np.arange(400) * UI
-    position = measure.pattern_positions(env_time, 0.2 * UI, UI)
-    assert np.array_equal(position[127:], position[:-127])
-    assert np.all(np.diff(position)[position[:-1] != 126] == 1)
-
-
-def test_ripple_template_needs_whole_periods():
-    position = np.arange(300) % 127
-    segment = measure.Segment(np.arange(300.0), np.ones(300), position)
-    with pytest.raises(measure.MeasureError):
-        measure.ripple_template(segment)
-    whole = measure.Segment(np.arange(254.0), 2 + 0.01 * np.sin(np.arange(254.0)), position[:254])
-    level, ripple = measure.ripple_template(whole)
-    assert level == pytest.approx(2.0, abs=0.01)
-    assert np.mean(ripple) == pytest.approx(0.0, abs=1e-12)
-
-
-def test_phase_margin_relation():
-    assert measure.phase_margin(1.0) == pytest.approx(76.345, abs=0.01)
-    assert measure.phase_margin(0.5) == pytest.approx(pm_from_zeta(0.5))
-    assert measure.damping(0.0) == 1.0
-    assert measure.damping(-0.1) == 1.0
-    assert measure.damping(math.exp(-math.pi * 0.5 / math.sqrt(0.75))) == pytest.approx(0.5)
-    assert measure.damping(1.5) == 0.0
+def test_injection_refuses_garbled_or_flat_files(tmp_path, name):
+    write_injection(tmp_path, cases.injection_run(integrator_loop(1.5e6, 70.0)))
+    if case(name).exists():
+        shutil.copy(case(name), tmp_path / "loop.txt")
+    else:
+        (tmp_path / "loop.txt").unlink()
+    assert_refused(run_injection(tmp_path))
 
 
 # ---- Bias start-up -----------------------------------------------------------
@@ -1114,3 +1063,57 @@ def test_acquire_vc_range_from_columns(tmp_path, low, high, parked):
 
 def test_vc_range_columns_missing_is_refused():
     assert_refused(run("acquire", case("acquire_200mv.txt"), "--vc-range-columns"))
+
+
+# ---- Gain modulation by the supply -----------------------------------------------
+
+SUPPLY_TONES = (1e6, 3e6, 10e6, 31e6, 97e6, 293e6, 997e6)
+
+
+def modulated_run(am_per_volt, pm_per_volt, carrier=200e6, t_stop=1.3e-6, step=20e-12):
+    """Carrier whose amplitude and phase follow 5 mV supply tones by known transfers."""
+    time = np.arange(0.0, t_stop, step)
+    supply = np.full_like(time, 1.8)
+    amplitude = np.ones_like(time)
+    phase = np.zeros_like(time)
+    for number, frequency in enumerate(SUPPLY_TONES):
+        tone = 5e-3 * np.cos(2 * np.pi * frequency * time + number)
+        supply += tone
+        amplitude += am_per_volt(frequency) * tone
+        phase += pm_per_volt(frequency) * tone
+    vout = 0.1 * amplitude * np.cos(2 * np.pi * carrier * time + 0.3 + phase)
+    return time, vout, supply
+
+
+@pytest.mark.parametrize("am, pm", [(lambda f: 3.0, lambda f: 0.0),
+                                    (lambda f: 0.5 + 2.0 * (f > 50e6), lambda f: 1.0),
+                                    (lambda f: 0.0, lambda f: 2.0)])
+def test_supply_modulation_reads_known_transfers(am, pm):
+    time, vout, supply = modulated_run(am, pm)
+    tones = measure.supply_modulation(time, vout, supply, 300e-9, 1e-6, 200e6, list(SUPPLY_TONES))
+    for tone in tones:
+        expected = 20 * math.log10(1 + 0.01 * am(tone.frequency))
+        assert tone.am_db == pytest.approx(expected, abs=1e-3), tone.frequency
+        assert tone.pm_mrad == pytest.approx(10 * pm(tone.frequency), abs=0.05), tone.frequency
+
+
+def test_supply_modulation_refuses_colliding_sidebands():
+    time, vout, supply = modulated_run(lambda f: 1.0, lambda f: 0.0)
+    with pytest.raises(measure.MeasureError, match="fall on one another"):
+        measure.supply_modulation(time, vout, supply, 300e-9, 1e-6, 200e6, [100e6, 300e6])
+
+
+def test_supply_command_prints_the_worst_tone(tmp_path):
+    time, vout, supply = modulated_run(lambda f: 1.0 + 4.0 * (f == 31e6), lambda f: 0.0)
+    lines = ["time vout vsupply"] + [f"{t:.7e} {v:.9g} {s:.9g}" for t, v, s in zip(time, vout, supply)]
+    (tmp_path / "supply.dat").write_text("\n".join(lines) + "\n")
+    (tmp_path / "window.dat").write_text("t_start_ns t_win_ns carrier_mhz tone_mv\n300 1000 200 5\n")
+    (tmp_path / "tones.dat").write_text("f_mhz\n" + "\n".join(f"{f / 1e6:g}" for f in SUPPLY_TONES) + "\n")
+    arguments = ("supply", "supply.dat", "--dir", tmp_path, "--window-file", "window.dat",
+                 "--tones-file", "tones.dat")
+    values, withheld = printed(run(*arguments))
+    assert not withheld
+    assert values["gain_vdd_mhz"] == 31
+    assert values["gain_vdd_db"] == pytest.approx(20 * math.log10(1.05), abs=2e-4)
+    (tmp_path / "window.dat").write_text("t_start_ns t_win_ns carrier_mhz tone_mv\n300 1000.5 200 5\n")
+    assert_refused(run(*arguments))

@@ -14,18 +14,17 @@ import numpy as np
 UI_PS = 800.0
 WINDOW_BITS = 127
 ENVELOPE_BITS = 8
-SMOOTH_BITS = 8
 MIN_CROSSINGS = 20
 BAND_DB = 1.0
 RAIL_FRACTION = 0.05
 STEP_FINAL_NS = 100.0
 PATTERN_BITS = 127
-LOOP_STEP_DB = 1.0
-LOOP_REACH = 0.9
-TEMPLATE_PERIODS = 2
-FINAL_PERIODS = 2
-SETTLE_BAND = 0.05
-SEGMENT_SETTLES = 5
+INJECTION_STEP = 50e-12
+DRIFT_ORDER = 4
+SETTLED_DB = 0.5
+MIN_SPLIT_RATIO = 20
+ZERO_OHM = 1650.0
+INTEGRATOR_FARAD = 11e-12
 LIVE_BAND = 0.10
 OFF_FRACTION = 0.10
 ENABLE_VDD = 0.9
@@ -247,22 +246,6 @@ def overshoot_db(values, final, low, high):
         return 0.0
     highest = float(values[first + returned[0]:].max())
     return max(0.0, 20 * math.log10(highest / final))
-
-
-def damping(overshoot):
-    """Damping ratio of a second-order step with this fractional overshoot."""
-    if overshoot <= 0:
-        return 1.0
-    logarithm = math.log(overshoot)
-    return max(0.0, -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2))
-
-
-def phase_margin(zeta):
-    """Phase margin in degrees of the loop whose closed-loop damping is zeta."""
-    if zeta <= 0:
-        return 0.0
-    root = math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)
-    return math.degrees(math.atan(2 * zeta / root))
 
 
 # ---- Bit grid and envelope ---------------------------------------------------
@@ -527,129 +510,172 @@ def step(time, vout, t_up, t_down, t_end=None, ui=UI_PS * 1e-12,
     return figures + offsets
 
 
-# ---- AGC loop ----------------------------------------------------------------
+# ---- AGC loop gain by injection ----------------------------------------------
 
-class Segment(NamedTuple):
-    time: np.ndarray
-    values: np.ndarray
-    position: np.ndarray
-
-
-def pattern_positions(env_time, phase, ui, bits=ENVELOPE_BITS, pattern=PATTERN_BITS):
-    """Place in the pattern of the first bit of each envelope sample."""
-    first = np.rint((env_time - phase) / ui - 0.5 - (bits - 1) / 2).astype(np.int64)
-    return np.mod(first, pattern)
+class Tone(NamedTuple):
+    frequency: float
+    gain: complex          # loop gain, -vce/vc
+    split_ratio: float     # |Z into the control split| / |Z of the integrator|
 
 
-def ripple_template(segment, pattern=PATTERN_BITS):
-    """Level and relative ripple at each pattern position of a settled segment."""
-    counts = np.bincount(segment.position, minlength=pattern)
-    sums = np.bincount(segment.position, weights=segment.values, minlength=pattern)
-    if counts.min() == 0 or counts.min() != counts.max():
-        raise MeasureError("template segment does not hold whole pattern periods")
-    level = float(sums.sum() / counts.sum())
-    return level, sums / counts / level - 1
+def fit_tones(time, values, start, window, frequencies, drift_order=DRIFT_ORDER):
+    """Tones and polynomial drift of samples over the window, by least squares.
 
-
-def loop_response(segments, t_step, t_stop, sign, smooth_bits=SMOOTH_BITS):
-    """Phase margin and settling time of one reference step, or the reason there are none.
-
-    segments holds the envelope before the step (whole pattern periods, the
-    last one ending at the step) and after it. sign is +1 for the step up and
-    -1 for the step down.
+    Returns the phasor P of each tone, with values = Re(P exp(j 2 pi f t)) and
+    t from the window's start, and the drift at the window's start and end.
+    Fitting the drift with the tones keeps the slow settling of the offset
+    loops out of the lowest tone.
     """
-    before, after = segments
-    period = len(before.values) // TEMPLATE_PERIODS
-    initial, ripple = ripple_template(before)
-    expected = abs(initial * (10 ** (sign * LOOP_STEP_DB / 20) - 1))
-    band_mv = SETTLE_BAND * expected
-    drift = float(before.values[-period:].mean() - before.values[-2 * period:-period].mean())
-    if abs(drift) > band_mv:
-        return None, None, f"envelope still moving by {drift:+.2f} mV a period before the step"
-
-    # The pattern's ripple is folded from the settled periods before the step and
-    # at the end of the segment, and divided out as a fraction of the level. It
-    # drifts with the offset loops, so the two templates are interpolated in time.
-    # A second run without the step would remove it too, at twice the CPU time.
-    tail = after.time >= after.time[-FINAL_PERIODS * period]
-    _, ripple_after = ripple_template(Segment(*(column[tail] for column in after)))
-    weight = np.clip((after.time - before.time.mean())
-                     / (after.time[tail].mean() - before.time.mean()), 0.0, 1.0)
-    clean = after.values / (1 + (1 - weight) * ripple[after.position]
-                            + weight * ripple_after[after.position])
-    final = float(clean[tail].mean())
-    change = sign * (final - initial)
-    if change < LOOP_REACH * expected:
-        if abs(change) < (1 - LOOP_REACH) * expected:
-            return None, None, "no response to the step"
-        if change < 0:
-            return None, None, "response reversed"
-        return None, None, (f"response reaches {math.floor(100 * change / expected)} %"
-                                f" of the 1 dB step")
-
-    times = running_mean(after.time, smooth_bits)
-    smooth = running_mean(clean, smooth_bits)
-    last, _ = settle_point(times, smooth, final - band_mv, final + band_mv)
-    settle = 0.0 if last is None else last - t_step
-    if SEGMENT_SETTLES * settle > t_stop - t_step:
-        return None, settle, (f"response not complete, it settles in {settle * 1e9:.0f} ns"
-                              f" and the segment is {(t_stop - t_step) * 1e9:.0f} ns")
-
-    # What remains of the ripple in the second half of the segment, which the
-    # response has left by then, is taken off the excursion, so that a monotonic
-    # response reads no overshoot.
-    floor = float(np.abs(smooth[times >= (t_step + t_stop) / 2] - final).max())
-    beyond = float((sign * (smooth - final)).max()) - floor
-    return phase_margin(damping(max(0.0, beyond) / change)), settle, ""
+    span = (time - start) / window - 0.5
+    columns = [span ** degree for degree in range(drift_order + 1)]
+    for frequency in frequencies:
+        angle = 2 * math.pi * frequency * (time - start)
+        columns += [np.cos(angle), np.sin(angle)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    drift = np.polynomial.polynomial.polyval([-0.5, 0.5], fit[:drift_order + 1])
+    tones = fit[drift_order + 1:]
+    return tones[0::2] - 1j * tones[1::2], drift
 
 
-def loop_segments(env_time, env, position, t_step, t_stop, reach, pattern=PATTERN_BITS):
-    """Envelope samples of whole pattern periods before a step, and those after it."""
-    ahead = np.flatnonzero(env_time + reach < t_step)
-    count = TEMPLATE_PERIODS * pattern
-    if len(ahead) < count:
-        raise MeasureError(f"fewer than {TEMPLATE_PERIODS} pattern periods of envelope"
-                           f" before the step at {t_step * 1e9:.3f} ns")
-    chosen = ahead[-count:]
-    after = (env_time - reach > t_step) & (env_time + reach <= t_stop)
-    if after.sum() < FINAL_PERIODS * pattern:
-        raise MeasureError(f"fewer than {FINAL_PERIODS} pattern periods of envelope"
-                           f" after the step at {t_step * 1e9:.3f} ns")
-    return (Segment(env_time[chosen], env[chosen], position[chosen]),
-            Segment(env_time[after], env[after], position[after]))
+def tone_phasors(time, signals, start, window, frequencies, ui, step=INJECTION_STEP):
+    """Phasors of each tone in each signal over a window of whole pattern periods.
+
+    Each signal is resampled on a uniform grid and the part that repeats with
+    the pattern is taken out by folding, which leaves every tone that is not a
+    multiple of the pattern rate untouched. Without this the pattern's ripple,
+    though orthogonal to the tones, leaks into them through the drift fit.
+    """
+    period = PATTERN_BITS * ui
+    periods = int(round(window / period))
+    if periods < 1 or abs(window / period - periods) > 1e-6:
+        raise MeasureError(f"injection window of {window * 1e9:.3f} ns is not a whole number"
+                           f" of pattern periods ({period * 1e9:.3f} ns)")
+    per_period = int(round(period / step))
+    grid = start + (np.arange(periods * per_period) + 0.5) * period / per_period
+    phasors = []
+    for signal in signals:
+        folded = np.interp(grid, time, signal).reshape(periods, per_period)
+        values = (folded - folded.mean(axis=0)).ravel()
+        phasors.append(fit_tones(grid, values, start, window, frequencies)[0])
+    return phasors
 
 
-def loop(time, vout, t_up, t_down, t_end=None, ui=UI_PS * 1e-12, smooth_bits=SMOOTH_BITS,
-         vc=None, vc_range=None, ib=None, ib_nominal=None, dark_start=False):
-    """AGC loop phase margin from 1 dB reference steps up and down."""
-    names = ("pm_deg", "pm_up_deg", "pm_down_deg", "loop_settle_up_ns", "loop_settle_down_ns")
+def loop_tones(time, vc, vce, current, start, window, frequencies, ui, zero_ohm, integrator_farad):
+    """Loop gain at each tone, with the impedance ratio that series injection needs."""
+    vc_tone, vce_tone, current_tone = tone_phasors(time, (vc, vce, current), start, window,
+                                                   frequencies, ui)
+    tones = []
+    for frequency, at_vc, at_vce, into_split in zip(frequencies, vc_tone, vce_tone, current_tone):
+        if abs(at_vc) == 0 or abs(into_split) == 0:
+            raise MeasureError(f"no response at the tone of {frequency / 1e6:.3f} MHz")
+        split = abs(at_vc / into_split)
+        integrator = abs(zero_ohm + 1 / (2j * math.pi * frequency * integrator_farad))
+        tones.append(Tone(frequency, -at_vce / at_vc, split / integrator))
+    return tones
+
+
+def crossover(tones):
+    """Unity-gain frequency and phase margin between the tones, or the reason there are none."""
+    magnitude = np.array([abs(tone.gain) for tone in tones])
+    phase = np.degrees(np.unwrap(np.angle([tone.gain for tone in tones])))
+    frequency = np.array([tone.frequency for tone in tones])
+    falls = [index for index in range(len(tones) - 1)
+             if magnitude[index] >= 1 > magnitude[index + 1]]
+    if not falls:
+        return None, None, (f"crossover outside the tones: |T| is {magnitude[0]:.3g} at"
+                            f" {frequency[0] / 1e6:.3f} MHz and {magnitude[-1]:.3g} at"
+                            f" {frequency[-1] / 1e6:.3f} MHz")
+    index = falls[-1]
+    low, high = np.log(frequency[index:index + 2])
+    fraction = -math.log(magnitude[index]) / math.log(magnitude[index + 1] / magnitude[index])
+    unity = math.exp(low + fraction * (high - low))
+    at_unity = phase[index] + fraction * (phase[index + 1] - phase[index])
+    if min(tone.split_ratio for tone in tones[index:index + 2]) < MIN_SPLIT_RATIO:
+        return None, unity, ("series injection not valid: the control split's input is less than"
+                             f" {MIN_SPLIT_RATIO} times the integrator's impedance at the crossover")
+    return 180.0 + at_unity, unity, ""
+
+
+def injection(time, vout, vc, vce, iinj, t_start, t_window, frequencies, ui=UI_PS * 1e-12,
+              vc_range=None, ib=None, ib_nominal=None, dark_start=False,
+              zero_ohm=ZERO_OHM, integrator_farad=INTEGRATOR_FARAD):
+    """AGC loop phase margin and crossover from tones injected in series at vc."""
+    names = ("pm_deg", "crossover_mhz")
+    t_stop = t_start + t_window
+    if not time[0] <= t_start < t_stop <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {t_start * 1e9:.1f} to {t_stop * 1e9:.1f} ns lies outside the run")
     if bias_low(ib, ib_nominal, dark_start):
-        return withheld(names, "bias below half nominal")
-    t_end = check_span(time, t_end)
-    check_steps(time, (t_up, t_down), t_end)
-    grid = fit_grid(time, vout, t_end, ui)
+        return withheld(names, "bias below half nominal"), []
+    if vc_range is not None and (railed(time, vc, t_start, vc_range) or railed(time, vc, t_stop, vc_range)):
+        return withheld(names, "not regulating: vc at a rail in the window"), []
+
+    # Regulating: the envelope, less the tones, holds its level across the window
+    grid = fit_grid(time, vout, t_stop, ui, bits=int(t_window / ui))
     env_time, env = envelope(time, vout, grid)
-    position = pattern_positions(env_time, grid.phase, ui)
-    reach = (ENVELOPE_BITS - 1) / 2 * ui
+    chosen = env_time >= t_start
+    if chosen.sum() < MIN_CROSSINGS:
+        raise MeasureError("too few envelope samples in the window")
+    _, ends = fit_tones(env_time[chosen], env[chosen], t_start, t_window, frequencies)
+    if min(ends) <= 0:
+        return withheld(names, "not regulating: no output envelope in the window"), []
+    drift_db = 20 * math.log10(ends[1] / ends[0])
+    if abs(drift_db) > SETTLED_DB:
+        return withheld(names, f"not regulating: the envelope drifts by {drift_db:+.2f} dB"
+                               " across the window"), []
 
-    margins, settling = [], []
-    for direction, t_step, t_stop, sign in (("up", t_up, t_down, +1), ("down", t_down, t_end, -1)):
-        segments = loop_segments(env_time, env, position, t_step, t_stop, reach)
-        names = (f"pm_{direction}_deg", f"loop_settle_{direction}_ns")
-        if railed(time, vc, t_stop, vc_range):
-            margins.append(Figure(names[0], None, "vc parked at a rail"))
-            settling.append(Figure(names[1], None, "vc parked at a rail"))
-            continue
-        value, settle, reason = loop_response(segments, t_step, t_stop, sign, smooth_bits)
-        margins.append(Figure(names[0], value, reason))
-        settling.append(Figure(names[1], None if settle is None else settle * 1e9, reason))
+    tones = loop_tones(time, vc, vce, -iinj, t_start, t_window, frequencies, ui, zero_ohm,
+                       integrator_farad)
+    margin, unity, reason = crossover(tones)
+    if margin is None:
+        figures = [Figure("pm_deg", None, reason),
+                   Figure("crossover_mhz", None if unity is None else unity / 1e6, reason)]
+        return figures, tones
+    return [Figure("pm_deg", margin), Figure("crossover_mhz", unity / 1e6)], tones
 
-    failed = [figure for figure in margins if figure.value is None]
-    if failed:
-        worst = Figure("pm_deg", None, "; ".join(f"{figure.name}, {figure.reason}" for figure in failed))
-    else:
-        worst = Figure("pm_deg", min(figure.value for figure in margins))
-    return [worst] + margins + settling
+
+# ---- Gain modulation by the supply ---------------------------------------------
+
+class SupplyTone(NamedTuple):
+    frequency: float
+    am_db: float           # amplitude modulation, dB of output amplitude per 10 mV
+    pm_mrad: float         # phase modulation of the carrier, mrad per 10 mV
+
+
+def supply_modulation(time, vout, vsupply, t_start, t_window, carrier, frequencies):
+    """Amplitude and phase modulation of the carrier by each supply tone.
+
+    With the carrier C, the sidebands U at fc + fm and L at fc - fm and the
+    supply tone M, the amplitude part is (U/C + conj(L)/conj(C))/M and the
+    phase part (U/C - conj(L)/conj(C))/M. A lower sideband below zero
+    frequency appears at fm - fc as conj(L).
+    """
+    inside = (time >= t_start) & (time <= t_start + t_window)
+    if inside.sum() < 1000:
+        raise MeasureError("fewer than 1000 samples in the supply window")
+    lower = [carrier - frequency for frequency in frequencies]
+    components = sorted({carrier, *frequencies, *(carrier + f for f in frequencies),
+                         *(abs(f) for f in lower)})
+    if len(components) != 1 + 3 * len(frequencies):
+        raise MeasureError("supply tones and sidebands fall on one another")
+    index = {frequency: number for number, frequency in enumerate(components)}
+    output = fit_tones(time[inside], vout[inside], t_start, t_window, components, drift_order=0)[0]
+    supply = fit_tones(time[inside], vsupply[inside], t_start, t_window, components, drift_order=0)[0]
+    at_carrier = output[index[carrier]]
+    if abs(at_carrier) == 0:
+        raise MeasureError("no carrier at the output")
+    tones = []
+    for frequency, low in zip(frequencies, lower):
+        upper = output[index[carrier + frequency]] / at_carrier
+        side = output[index[abs(low)]]
+        side = np.conj(side) if low > 0 else side
+        below = side / np.conj(at_carrier)
+        tone = supply[index[frequency]]
+        if abs(tone) == 0:
+            raise MeasureError(f"no supply tone at {frequency / 1e6:g} MHz")
+        amplitude = abs((upper + below) / tone) * 0.01
+        phase = abs((upper - below) / tone) * 0.01
+        tones.append(SupplyTone(frequency, 20 * math.log10(1 + amplitude), 1e3 * phase))
+    return tones
 
 
 # ---- Bias start-up -----------------------------------------------------------
@@ -828,9 +854,23 @@ def build_parser():
     command = commands.add_parser("step", parents=[common, steps])
     command.add_argument("file")
 
-    command = commands.add_parser("loop", parents=[common, steps])
+    command = commands.add_parser("injection", parents=[common])
     command.add_argument("file")
-    command.add_argument("--smooth-bits", type=int, default=SMOOTH_BITS)
+    command.add_argument("--injection-file", required=True,
+                         help="one-row table of t_start_ns and t_win_ns that the deck wrote")
+    command.add_argument("--tones-file", required=True,
+                         help="table of the injected tones in column bin, multiples of 1/t_win")
+    command.add_argument("--zero-ohm", type=float, default=ZERO_OHM,
+                         help="integrator's zero resistor, for the impedance ratio")
+    command.add_argument("--integrator-farad", type=float, default=INTEGRATOR_FARAD,
+                         help="integrator's capacitor, for the impedance ratio")
+
+    command = commands.add_parser("supply")
+    command.add_argument("file")
+    command.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    command.add_argument("--window-file", required=True,
+                         help="one-row table of t_start_ns, t_win_ns and carrier_mhz")
+    command.add_argument("--tones-file", required=True, help="supply tones in column f_mhz")
 
     command = commands.add_parser("startup")
     command.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -855,6 +895,8 @@ def run(args):
 
     if args.command == "startup":
         return run_startup(args, where)
+    if args.command == "supply":
+        return run_supply(args, where)
 
     if (args.vc_lo is None) != (args.vc_hi is None):
         raise MeasureError("--vc-lo and --vc-hi go together")
@@ -886,6 +928,8 @@ def run(args):
         columns = _columns(table, ("time", "vout", "idd"), optional)
         return acquire(**columns, **shared, dark_start=args.dark_start,
                        window_bits=args.window_bits)
+    if args.command == "injection":
+        return run_injection(args, table, where, optional, shared, dark_start=args.dark_start)
     columns = _columns(table, ("time", "vout"), optional)
     t_up_ns, t_down_ns = args.t_up_ns, args.t_down_ns
     if args.t_steps_file is not None:
@@ -895,14 +939,56 @@ def run(args):
         t_up_ns, t_down_ns = float(times.column("t_up_ns")[0]), float(times.column("t_down_ns")[0])
     if t_up_ns is None or t_down_ns is None:
         raise MeasureError("the step times need --t-steps-file or both --t-up-ns and --t-down-ns")
-    if args.command == "step":
-        return step(**columns, t_up=seconds(t_up_ns), t_down=seconds(t_down_ns),
-                    dark_start=args.dark_start, **shared)
-    if args.smooth_bits < 1:
-        raise MeasureError("--smooth-bits must be at least 1")
-    return loop(**columns, t_up=seconds(t_up_ns), t_down=seconds(t_down_ns),
-                dark_start=args.dark_start,
-                smooth_bits=args.smooth_bits, **shared)
+    return step(**columns, t_up=seconds(t_up_ns), t_down=seconds(t_down_ns),
+                dark_start=args.dark_start, **shared)
+
+
+def run_injection(args, table, where, optional, shared, dark_start):
+    window = read_row(where(args.injection_file), args.injection_file)
+    t_start = float(window.column("t_start_ns")[0]) * 1e-9
+    t_window = float(window.column("t_win_ns")[0]) * 1e-9
+    if not t_window > 0:
+        raise MeasureError(f"{args.injection_file}: t_win_ns must be positive")
+    bins = read_table(where(args.tones_file), label=args.tones_file, min_rows=2, timed=False).column("bin")
+    if np.any(bins < 1) or np.any(bins != np.rint(bins)) or np.any(np.diff(bins) <= 0):
+        raise MeasureError(f"{args.tones_file}: bins must be rising whole numbers from 1")
+    if not (args.zero_ohm >= 0 and args.integrator_farad > 0):
+        raise MeasureError("--zero-ohm and --integrator-farad must be positive")
+    columns = _columns(table, ("time", "vout", "vc", "vce", "iinj"), {"ib": optional["ib"]})
+    figures, tones = injection(**columns, t_start=t_start, t_window=t_window,
+                               frequencies=bins / t_window, ui=shared["ui"],
+                               vc_range=shared["vc_range"], ib_nominal=shared["ib_nominal"],
+                               dark_start=dark_start, zero_ohm=args.zero_ohm,
+                               integrator_farad=args.integrator_farad)
+    for tone in tones:
+        print(f"# {tone.frequency / 1e6:.3f} MHz: |T| {abs(tone.gain):.3f},"
+              f" {math.degrees(np.angle(tone.gain)):.1f} deg, split input"
+              f" {tone.split_ratio:.0f} times the integrator's impedance")
+    return figures
+
+
+def run_supply(args, where):
+    table = read_table(where(args.file), label=args.file)
+    window = read_row(where(args.window_file), args.window_file)
+    t_start = float(window.column("t_start_ns")[0]) * 1e-9
+    t_window = float(window.column("t_win_ns")[0]) * 1e-9
+    carrier = float(window.column("carrier_mhz")[0]) * 1e6
+    time = table.column("time")
+    if not (t_window > 0 and time[0] <= t_start and t_start + t_window <= time[-1] * (1 + 1e-9)):
+        raise MeasureError("supply window lies outside the run")
+    frequencies = read_table(where(args.tones_file), label=args.tones_file, min_rows=1,
+                             timed=False).column("f_mhz") * 1e6
+    for frequency in [carrier, *frequencies]:
+        if frequency <= 0 or abs(frequency * t_window - round(frequency * t_window)) > 1e-6:
+            raise MeasureError(f"{frequency / 1e6:g} MHz is not a whole number of periods"
+                               " in the window")
+    tones = supply_modulation(time, table.column("vout"), table.column("vsupply"), t_start,
+                              t_window, carrier, list(frequencies))
+    for tone in tones:
+        print(f"# supply {tone.frequency / 1e6:g} MHz: {tone.am_db:.4f} dB per 10 mV,"
+              f" {tone.pm_mrad:.3f} mrad per 10 mV")
+    worst = max(tones, key=lambda tone: tone.am_db)
+    return [Figure("gain_vdd_db", worst.am_db), Figure("gain_vdd_mhz", worst.frequency / 1e6)]
 
 
 def run_startup(args, where):

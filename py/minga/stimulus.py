@@ -27,8 +27,8 @@ PROFILES = {
     # 20 mVpp is held to 0.85 us and again for 0.7 us after the step down, so
     # that the level before the step up and the final one are both regulated
     "prbs7_step":   (2.05e-6, [(0.0, 0.020), (0.85e-6, 0.200), (1.35e-6, 0.020)]),
-    "prbs7_loop_8mv":   (7.3e-6, [(0.0, 0.008)]),
-    "prbs7_loop_200mv": (7.3e-6, [(0.0, 0.200)]),
+    "prbs7_loop_8mv":   (4.7e-6, [(0.0, 0.008)]),
+    "prbs7_loop_200mv": (3.5e-6, [(0.0, 0.200)]),
     "prbs7_reenable":   (1.4e-6, [(0.0, 0.200), (0.7e-6, 0.008)]),
     "toggle_8mv":       (0.6e-6, [(0.0, 0.008)]),
     "runs_8mv":         (0.6e-6, [(0.0, 0.008)]),

@@ -25,10 +25,8 @@ STEP = dict(t_up=450 * NS, t_down=950 * NS, t_end=1450 * NS, mvpp=200.0, jump_db
             up_overshoot=0.075, down_overshoot=0.04, frequency=4e6)
 STEP_STUCK = dict(t_up=50 * NS, t_down=250 * NS, t_end=400 * NS)
 
-LOOP = dict(t_up=400 * NS, t_down=1000 * NS, t_end=1600 * NS, mvpp=200.0, frequency=15e6,
-            creep=0.05, creep_tau=150 * NS, ripple=0.012, isi=0.02)
-LOOP_A = dict(up_zeta=0.4, down_zeta=0.6)
-LOOP_B = dict(up_zeta=0.6, down_zeta=0.4)
+INJECTION = dict(t_start=1000 * NS, t_win=36 * 127 * UI, bins=(3, 5, 7, 9, 11, 13), tone=1e-3,
+                 mvpp=200.0, vc=0.36, ripple=3e-3, drift=2e-3, split_farad=200e-15)
 
 LIVE = {"i_vga": 400e-6, "i_pa": 300e-6, "i_buf": 1.0e-3}
 SETTLED_RATIO = 1.02
@@ -155,36 +153,41 @@ def stuck_level_db(time):
     return level
 
 
-def loop_part(elapsed, zeta, frequency=None, creep=None, creep_tau=None):
-    """Unit step through a second-order response with part of it left to a slow creep."""
-    frequency = LOOP["frequency"] if frequency is None else frequency
-    creep = LOOP["creep"] if creep is None else creep
-    creep_tau = LOOP["creep_tau"] if creep_tau is None else creep_tau
-    slow = np.where(elapsed > 0, 1 - np.exp(-np.maximum(elapsed, 0.0) / creep_tau), 0.0)
-    return (1 - creep) * (1 - remaining(elapsed, zeta, frequency)) + creep * slow
-
-
-def loop_mvpp(time, up_zeta, down_zeta, **response):
-    """Envelope of a loop case: 1 dB up and back down, without the pattern's ripple."""
-    low = LOOP["mvpp"]
-    high = low * 10 ** (1 / 20)
-    rise = loop_part(time - LOOP["t_up"], up_zeta, **response)
-    fall = loop_part(time - LOOP["t_down"], down_zeta, **response)
-    return low + (high - low) * (rise - fall)
-
-
-def pattern_ripple(time, depth=None):
-    """Relative envelope ripple that repeats with the PRBS-7 period."""
-    depth = LOOP["ripple"] if depth is None else depth
+def pattern_ripple(time, depth):
+    """Ripple that repeats with the PRBS-7 period."""
     phase = 2 * np.pi * time / (127 * UI)
     return depth * (0.6 * np.sin(phase) + 0.3 * np.sin(3 * phase + 1.0) + 0.1 * np.sin(7 * phase + 2.0))
 
 
-def loop_run(level_mvpp, t_stop=None, depth=None, isi=None):
-    """PRBS run whose envelope follows level_mvpp(t) and carries the pattern's ripple."""
-    t_stop = LOOP["t_end"] if t_stop is None else t_stop
-    isi = LOOP["isi"] if isi is None else isi
-    return nrz(t_stop, lambda t: level_mvpp(t) / 2e3 * (1 + pattern_ripple(t, depth)), isi=isi)
+def injection_run(loop_gain, envelope_db=None, t_win=None, bins=None, split_farad=None):
+    """Columns of a closed loop with tones injected in series at vc.
+
+    loop_gain(f) is the complex loop gain T. Each tone of the source splits as
+    vc = v/(1 + T) and vce = vc - v. The control split is a capacitor, and the
+    current column is that into the source from vc, as the deck writes it.
+    envelope_db(t) moves the output amplitude about its regulated level.
+    """
+    case = INJECTION
+    t_win = case["t_win"] if t_win is None else t_win
+    bins = case["bins"] if bins is None else bins
+    split_farad = case["split_farad"] if split_farad is None else split_farad
+    t_stop = case["t_start"] + t_win
+    level = (lambda t: 0.0) if envelope_db is None else envelope_db
+    time, vout = nrz(t_stop, lambda t: case["mvpp"] / 2e3 * 10 ** (level(t) / 20))
+
+    slow = case["vc"] + case["drift"] * np.exp(-time / (1000 * NS)) + pattern_ripple(time, case["ripple"])
+    vc, source, current = slow.copy(), np.zeros_like(time), np.zeros_like(time)
+    phases = np.radians([0, 300, 180, 0, 120, 180, 300, 60])
+    for count, (number, phase) in enumerate(zip(bins, phases)):
+        frequency = number / t_win
+        carrier = np.exp(1j * (2 * np.pi * frequency * time + phase))
+        at_vc = case["tone"] / (1 + loop_gain(frequency))
+        source += case["tone"] * carrier.real
+        vc += (at_vc * carrier).real
+        current -= (2j * np.pi * frequency * split_farad * at_vc * carrier).real
+    return {"time": time, "vout": vout, "vc": vc, "vce": vc - source, "iinj": current,
+            "ib": np.full_like(time, 100e-6), "vclo": np.full_like(time, 0.05),
+            "vchi": np.full_like(time, 0.6)}
 
 
 # ---- Bias runs ---------------------------------------------------------------
@@ -301,14 +304,6 @@ def cases():
     time, vout = nrz(STEP_STUCK["t_end"], lambda t: 0.1 * 10 ** (stuck_level_db(t) / 20))
     files["agc_step_stuck.txt"] = {"time": time, "vout": vout, "vc": np.full_like(time, 0.9),
                                    "ib": np.full_like(time, 100e-6)}
-
-    # Reference steps of 1 dB, each order of damping
-    for name, zetas in (("agc_loop_a.txt", LOOP_A), ("agc_loop_b.txt", LOOP_B)):
-        time, vout = loop_run(lambda t, z=zetas: loop_mvpp(t, z["up_zeta"], z["down_zeta"]))
-        files[name] = {"time": time, "vout": vout,
-                       "vc": 0.9 + 0.05 * (loop_mvpp(time, zetas["up_zeta"], zetas["down_zeta"])
-                                           / LOOP["mvpp"] - 1),
-                       "ib": np.full_like(time, 100e-6)}
 
     # Bias start-up
     files["bias_startup_en.txt"] = bias_run(BIAS_EN)
