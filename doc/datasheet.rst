@@ -278,6 +278,57 @@ ss_hot  44.5                 934.8                 1056.9
    Figure 4. Differential gain from the source to the output pins at maximum gain. ac_curve at tt
    and ss_hot, extracted core (solid) and schematic (dashed) (make curves).
 
+4.4 Noise
+~~~~~~~~~
+
+Noise is taken by .noise with no input, where the AGC loop rests at the top of the vc swing and
+the chain runs at maximum gain, and with the chain offset loop held at its operating point as in
+the small-signal testbenches. One differential source drives the pins through the 100 ohm source
+resistance at 1.0 V common mode, so the input-referred density includes the source's own
+1.29 nV/√Hz, and the pins drive the 100 ohm load with 100 fF per side. The output noise is
+integrated from 1 MHz to 10 GHz, and the input-referred rms is that output rms over the gain at
+100 MHz. For the Q at 8 mVpp, vc is held where the gain at 10 MHz is 27.96 dB, the gain that
+brings 8 mVpp to 200 mVpp, and Q is the 100 mV half amplitude of the output over the rms output
+noise at that gain. A bit error rate of 1e-12 needs a Q of 7.03.
+
+The figures of the noise testbench are listed below (signoff sim at each corner, extracted core,
+cells of commit ab64d14). The rows noise_density_100m and noise_q_8mv hold the density and the Q
+at every corner.
+
+=======  ===========================  ===================  ===================  =======================  ===========
+Corner   Input density at 100 MHz     Output rms at        Input-referred rms   Output rms at the        Q at 8 mVpp
+         (nV/√Hz)                     maximum gain (mV)    (uV)                 8 mVpp gain (mV)
+=======  ===========================  ===================  ===================  =======================  ===========
+tt       3.16                         13.19                107.8                7.12                     14.0
+ss_hot   3.38                         17.75                109.4                8.64                     11.6
+ss_cold  3.04                         14.10                98.1                 7.60                     13.2
+ff_hot   3.20                         8.21                 118.2                5.07                     19.7
+ff_cold  2.74                         12.81                96.4                 6.34                     15.8
+=======  ===========================  ===================  ===================  =======================  ===========
+
+At maximum gain the VGA input pair gives about half of the output noise power at tt, the source
+a fifth, and the poly resistors 9 %. At the 8 mVpp gain the gain is 14 dB lower but the output
+noise only 1.9 times lower, because the VGA loads, the steering pair and PA1, which follow the
+gain split, then give about three quarters of it. MOS flicker noise makes up 21 to 23 % of the
+output noise power at tt, at both gains.
+
+The input-referred density against frequency at maximum gain is listed below. Below 10 MHz it
+rises with the MOS flicker noise and with the VGA offset loop's high-pass near 0.7 MHz. The
+testbench writes the whole curve, 50 points a decade from 1 MHz to 10 GHz, to
+``noise_density.dat`` in its run folder (``spec/noise/CORNER/`` under the output folder of
+``signoff sim`` or ``signoff run``), with the frequency in Hz and the input-referred and output
+densities in nV/√Hz (columns en_nv and eo_nv).
+
+=======  =====  ======  =======  =====  =====
+Corner   1 MHz  10 MHz  100 MHz  1 GHz  2 GHz
+=======  =====  ======  =======  =====  =====
+tt       17.8   5.77    3.16     2.61   2.67
+ss_hot   15.0   5.40    3.38     3.03   3.16
+ss_cold  20.7   5.55    3.04     2.53   2.63
+ff_hot   16.4   5.95    3.20     2.59   2.62
+ff_cold  19.2   5.61    2.74     2.02   2.00
+=======  =====  ======  =======  =====  =====
+
 5. Loop dynamics
 ----------------
 

@@ -855,3 +855,75 @@ samples (signoff sim agc_step, 10 samples at tt):
    3.63 dB. The mirror's own mismatch is not the cause either.
 
 Neither is kept. The spread is listed in signoff/pending as records:mc10_overshoot.
+
+Noise at maximum gain and at the 8 mVpp gain
+--------------------------------------------
+
+The noise testbench (benches/noise.sp) runs .noise on minga_agc_forward with the load of
+ac_maxgain and one differential source, split into the two 50 ohm halves by noiseless controlled
+sources about the 1.0 V common mode, so that ngspice refers the noise to the differential input.
+With no input the loop rests at the top clamp, which the deck checks before it prints the
+maximum-gain figures. For the gain that brings 8 mVpp to 200 mVpp, vc is then held through a
+noiseless 1 ohm resistor and found by bisection where the gain at 10 MHz is 25 (within 0.001 dB
+at every corner). Q at 8 mVpp is the 100 mV half amplitude of the output over the rms output
+noise from 1 MHz to 10 GHz at that gain. The post command (py/minga/noise_share.py) reads both
+runs' integrated noise per device and splits the output noise power among the device's poly
+resistors, its MOS devices, the 100 ohm source and the load. It fails if the poly resistors or
+the MOS devices give nothing, if a device of no known kind adds noise, or if the parts do not add
+up to the total within 0.1 %.
+
+The kit's res_high_po is a head and a body, each a plain ngspice resistor model, so ngspice gives
+it the thermal noise of its resistance and no flicker noise. The deck checks this at each corner
+on a VGA load (res_high_po_5p73, l = 4.5) fed 1 mA beside a plain 330 ohm resistor. Their noise
+power per ohm agrees to 1.000 at the five corners, from 274.6 ohm at ff_cold to 381.8 ohm at
+ss_hot. Any flicker noise of the poly is therefore left out, which matters little above the
+1 MHz start of the band. The data path has no degeneration resistors, and the degenerated pairs
+of the detector, the integrator and the chain offset loop add nothing at the output.
+
+The shares of the output noise power are listed below (noise, signoff sim at each corner,
+extracted core). The load gives under 0.03 % everywhere. At maximum gain the VGA input pair alone
+gives 52 % at tt. At the 8 mVpp gain the stages after the gain split set the noise: at tt PA1's
+input pair gives 28 %, the VGA loads 23 % and the steering pair T2 20 %. The lowest Q, 11.6 at
+ss_hot, is therefore set by those stages and not by the input pair.
+
+=======  ============  ============  ============  =============  =============  =============
+Corner   Resistors,    MOS,          Source,       Resistors,     MOS,           Source,
+         maximum (%)   maximum (%)   maximum (%)   8 mVpp (%)     8 mVpp (%)     8 mVpp (%)
+=======  ============  ============  ============  =============  =============  =============
+tt       9.3           70.7          20.0          26.9           70.2           2.9
+ss_hot   7.9           73.2          18.9          29.4           68.7           1.9
+ss_cold  10.6          73.3          16.1          29.8           68.5           1.7
+ff_hot   8.5           66.8          24.7          16.8           74.3           8.9
+ff_cold  8.6           66.8          24.7          24.6           71.8           3.7
+=======  ============  ============  ============  =============  =============  =============
+
+The two rows take their limits from one budget. The amplifier may take half of the noise power
+that a bit error rate of 1e-12 allows at the 8 mVpp input, the other half being left to the TIA
+ahead and the decision circuit after. A BER of 1e-12 needs Q of 7.03, so noise_q_8mv asks for at
+least 7.03 times the square root of 2, 9.95 rounded up. Referred to the input that is
+4 mV / 9.95 = 0.40 mV rms. Spread over a noise bandwidth of 1.11 times the widest -3 dB bandwidth
+(1434.3 MHz at ff_hot, ac_maxgain), which is the ratio for five equal real poles, it gives
+10.1 nV/√Hz, so noise_density_100m allows at most 10 nV/√Hz.
+
+Three failures were met while the testbench was brought up, at tt.
+
+1. ngspice on this machine is built with KLU and runs Sparse 1.3 unless told otherwise, and
+   signoff runs the deck with ``ngspice -b`` and an init that sets no solver. With ``.options
+   klu`` the noise analyses stop with "Noise simulation is not (yet) supported with 'option
+   KLU'", signoff voids the run and both rows read no value. The control block went on, and its
+   ASCII write then stored the operating point under the name of the noise file. The deck now
+   names ``.options sparse``, which gives the same figures as the default (13.19 mV at tt), and
+   noise_share.py refuses any file whose plot is not the integrated noise.
+2. After a swept .noise the integrated plot is the current one, and a one-point .noise makes a
+   spectrum of scalars alone. The first deck looked for the swept spectrum in the integrated plot
+   and indexed the scalars of the one-point run, and printed empty figures. The deck now reads
+   the swept spectrum from the plot before, and the density at 100 MHz from the one-point run
+   without an index.
+3. The bisection kept its counter and its target in vectors, which each op and ac left behind
+   in an older plot, so the loop ran on undefined values. The bisection now keeps its ends in
+   control variables and runs a fixed 20 steps.
+
+ngspice's own inoise_total integrates the input-referred density, which grows without bound
+above the bandwidth (7.3 nV/√Hz at 10 GHz at tt, against 2.6 at 1 GHz), and it reads 448 uV at
+tt against the 107.8 uV of the output rms over the gain at 100 MHz. The testbench prints the
+latter as vn_in_uv and gives the former as a comment.
