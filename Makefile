@@ -93,7 +93,8 @@ plots: typical curves
 
 .PHONY: curves datasheet-plots
 
-# Gain against vc at three corners, and the response at maximum gain on both netlists
+# Gain against vc at three corners, the response at maximum gain on both
+# netlists, and the gain's modulation by supply tones at two places of vc
 curves: $(VENV)/.installed $(MERGED)
 	$(SIGNOFF) sim $(RECORDS) gain_curve --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
 	    --out build/curves/gain_curve
@@ -101,6 +102,8 @@ curves: $(VENV)/.installed $(MERGED)
 	    --out build/curves/ac_extracted
 	$(SIGNOFF) sim $(RECORDS) ac_curve --corner tt,ss_hot --samples 0 -j 2 --schematic \
 	    --out build/curves/ac_schematic
+	$(SIGNOFF) sim $(RECORDS) supply_gain --corner tt,ss_cold,ff_hot --at vc_place=0.5,1 \
+	    --samples 0 -j $(JOBS) --out build/curves/supply_gain
 
 datasheet-plots: plots layout-plots
 

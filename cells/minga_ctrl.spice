@@ -23,7 +23,7 @@ XMT2  s2   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=32  l=1   nf=4
 * edge of triode there and carry 12 to 18 uA in place of 25 uA (23 uA at tt).
 XM1   d1   vc   s1   vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.5 nf=4
 +     ad=7    as=7    pd=52   ps=52                       $ low Vsg for headroom
-XM2   d2   vcr  s2   vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.5 nf=4
+XM2   d2   vcf  s2   vdd  sky130_fd_pr__pfet_01v8 w=40  l=0.5 nf=4
 +     ad=7    as=7    pd=52   ps=52
 XRD   s1   s2   vss  sky130_fd_pr__res_high_po_0p35 l=3.05   $ 4 k, vc span +-0.25 V
 
@@ -44,7 +44,14 @@ XR1   vdd  vc1  vss  sky130_fd_pr__res_high_po_0p35 l=11.1   $ 12 k, 0.6 V full 
 XR2   vdd  vc2  vss  sky130_fd_pr__res_high_po_0p35 l=11.1
 
 * ---- Reference midpoint of vc ------------------------------------------------
+* vc is held against vss by the integrator's capacitor, so above the AGC
+* loop's crossover a midpoint that follows vdd turns supply noise into gain
+* (0.67 dB per 10 mV at mid gain). The low-pass holds vcr against vss above
+* 70 kHz and lets it follow vdd below, where the loop corrects. The gate draws
+* no current, so XRF drops nothing.
 XRV1  vdd  vcr  vss  sky130_fd_pr__res_high_po_0p35 l=155.8  $ 0.22 vdd
 XRV2  vcr  vss  vss  sky130_fd_pr__res_high_po_0p35 l=43.3
+XRF   vcr  vcf  vss  sky130_fd_pr__res_high_po_0p35 l=185    $ 200 k
+XCF   vcf  vss  sky130_fd_pr__cap_mim_m3_1 w=70 l=70         $ 10 pF, 70 kHz with the divider
 
 .ends

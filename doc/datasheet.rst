@@ -329,6 +329,31 @@ ff_hot   16.4   5.95    3.20     2.59   2.62
 ff_cold  19.2   5.61    2.74     2.02   2.00
 =======  =====  ======  =======  =====  =====
 
+4.5 Supply sensitivity
+~~~~~~~~~~~~~~~~~~~~~~
+
+Above the AGC loop's crossover the gain is not corrected, so noise on vdd modulates the output
+amplitude through the gain's own dependence on the supply. supply_gain holds vc against vss, puts
+seven 5 mV tones from 1 MHz to 997 MHz on vdd and reads the amplitude modulation of a 200 MHz
+carrier at 200 mVpp out (design note 37). The worst tone at each corner is listed below, at
+maximum gain and with vc at the middle of its swing (signoff sim, extracted core). The rows
+supply_gain_max and supply_gain_mid hold it to 0.2 dB per 10 mV.
+
+=======  ========================  ==========  ========================  ==========
+Corner   Maximum gain (dB/10 mV)   at (MHz)    Mid gain (dB/10 mV)       at (MHz)
+=======  ========================  ==========  ========================  ==========
+tt       0.105                     293         0.093                     997
+ss_hot   0.136                     293         0.126                     97
+ss_cold  0.147                     293         0.144                     997
+ff_hot   0.078                     31          0.061                     997
+ff_cold  0.093                     997         0.122                     1
+=======  ========================  ==========  ========================  ==========
+
+.. figure:: plots/supply_gain.png
+
+   Figure 5. Amplitude modulation against supply frequency, vc held. supply_gain at tt, ss_cold
+   and ff_hot, extracted core (make curves).
+
 5. Loop dynamics
 ----------------
 
@@ -339,8 +364,8 @@ The AGC loop is linear in amplitude near balance. The integrator has a 1.65 k ze
 series with its 11 pF capacitor, and each hold capacitor is 1.2 pF. After a large rise of the
 input the output sits at the output buffer's ceiling, so two paths act only on large errors. A
 fast bleed mirrors the excess of vpk over vrp beyond about 30 mV onto both hold capacitors, and
-an overload boost adds current to the integrator once the vrp side exceeds 1.75 times the vpk
-side. Neither adds anything near balance.
+an overload boost adds 0.75 of the excess of the vrp side over 1.5 times the vpk side to the
+integrator's current. Neither adds anything near balance.
 
 agc_step applies 20 mVpp, steps it to 200 mVpp at 0.85 us and back to 20 mVpp at 1.35 us, and ends
 at 2.05 us. The settling time is the last time that the envelope lies outside 1 dB of its final
@@ -352,27 +377,30 @@ settle_down reads the same against either, within 1 ns at every corner. The outp
 last 127 bits of each segment is held by the project rows offset_step_up and offset_step_down. The
 10-sample Monte Carlo of agc_step at tt is recorded in section 9 (make mc10).
 
-agc_loop_8mv and agc_loop_200mv let the loop settle and then step vref up by 1 dB at 1.2 us and
-down at 4.2 us. The phase margin is read from the overshoot of both responses by the
-second-order relation, and a response with no overshoot reads 76.3 degrees. The ripple that
-PRBS-7 leaves on the envelope is divided out first. The settling time is the time after which the
-envelope stays within 5 % of the step. It is listed below for both steps from the run of
-section 4.2, extracted core.
+agc_loop_8mv and agc_loop_200mv measure the loop gain while the loop regulates on PRBS-7. The
+integrator's output is broken from the control split's input, and six or seven tones of 1 mV are
+injected in series between them. The loop gain at each tone is the returned signal over the
+driving one, and the phase margin is read at the crossover, interpolated between the two tones
+around it. The tones are odd multiples of the inverse of a window that holds a whole number of
+PRBS-7 periods, so the pattern's ripple stays out of them (design note 36). No figure is given
+when the crossover lies outside the tones or the loop does not regulate. The crossover and the
+margin are listed below (signoff sim, extracted core, the cells of this datasheet).
 
-=======  ===============  =================  =================  ===================
-Corner   8 mVpp, up (ns)  8 mVpp, down (ns)  200 mVpp, up (ns)  200 mVpp, down (ns)
-=======  ===============  =================  =================  ===================
-tt       247              231                102                89
-ss_hot   278              276                154                139
-ss_cold  226              194                118                108
-ff_hot   463              449                122                117
-ff_cold  146              135                87                 69
-=======  ===============  =================  =================  ===================
+=======  ====================  =================  ====================  =================
+Corner   8 mVpp, crossover     8 mVpp, margin     200 mVpp, crossover   200 mVpp, margin
+         (MHz)                 (deg)              (MHz)                 (deg)
+=======  ====================  =================  ====================  =================
+tt       1.88                  84.1               3.87                  77.8
+ss_hot   1.58                  84.7               2.55                  83.0
+ss_cold  2.43                  85.3               4.56                  78.6
+ff_hot   0.98                  87.3               2.94                  78.8
+ff_cold  3.06                  81.0               4.81                  76.6
+=======  ====================  =================  ====================  =================
 
-The 8 mVpp loop is slower than the 200 mVpp loop, because 8 mVpp regulates near the knee of the
-gain curve (figure 3), where the chain's slope is lower. The ratio is 3.8 at ff_hot against 1.7
-to 2.4 at the other corners. Both rows are met there, and the spread is listed in
-``signoff/pending`` as review:loop_speed.
+The loop is slower at 8 mVpp than at 200 mVpp, because 8 mVpp regulates near the knee of the
+gain curve (figure 3), where the chain's slope is lower. The ratio of the crossovers is 3.0 at
+ff_hot against 1.6 to 2.1 at the other corners. Both rows are met there, and the spread is listed
+in ``signoff/pending`` as review:loop_speed.
 
 5.2 Offset loops
 ~~~~~~~~~~~~~~~~
@@ -505,11 +533,11 @@ track of the two lower tail rows to ib, and LVS reports it.
 
 .. figure:: plots/layout_minga_vga.png
 
-   Figure 5. minga_vga as drawn, from build/gds/minga_vga.gds (make layout-plots).
+   Figure 6. minga_vga as drawn, from build/gds/minga_vga.gds (make layout-plots).
 
 .. figure:: plots/layout_minga_post.png
 
-   Figure 6. minga_post as drawn, from build/gds/minga_post.gds (make layout-plots).
+   Figure 7. minga_post as drawn, from build/gds/minga_post.gds (make layout-plots).
 
 8. Behavioural model
 --------------------
@@ -662,16 +690,17 @@ The curves are made with ``make curves``, which ``make plots`` calls.
    * - Acquisition sweep on the model at tt, PRBS-7 from 8 to 200 mVpp in 2 dB steps (model)
      - sweep
      - Every level met at 197.4 mVpp, acquisition in 189.6 to 241.6 ns. The transistors take
-       280.8 and 286.9 ns at 8 and 200 mVpp at tt (Figure 7, CI run).
-   * - gain_curve at tt, ss_cold and ff_hot, ac_curve at tt and ss_hot on both netlists
+       280.8 and 286.9 ns at 8 and 200 mVpp at tt (Figure 8, CI run).
+   * - gain_curve at tt, ss_cold and ff_hot, ac_curve at tt and ss_hot on both netlists,
+       supply_gain at tt, ss_cold and ff_hot at maximum and mid gain
      - curves
-     - Figures 3 and 4 and the tables of section 4.3. The gain range read from the curves equals
-       the gain_range rows, and the extracted bandwidth agrees with the bandwidth row within
+     - Figures 3, 4 and 5 and the tables of section 4.3. The gain range read from the curves
+       equals the gain_range rows, and the extracted bandwidth agrees with the bandwidth row within
        0.1 MHz.
 
 .. figure:: plots/model_sweep.png
 
-   Figure 7. Regulated amplitude and acquisition time against input level on the model at tt
+   Figure 8. Regulated amplitude and acquisition time against input level on the model at tt
    (make sweep).
 
 The crossings are ss_cold, ff_hot_low (ff at 85 C and 1.62 V with low passives), ss_cold_rlow

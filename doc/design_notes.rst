@@ -856,8 +856,8 @@ samples (signoff sim agc_step, 10 samples at tt):
 
 Neither is kept. The spread is listed in signoff/pending as records:mc10_overshoot.
 
-Noise at maximum gain and at the 8 mVpp gain
---------------------------------------------
+35. Noise at maximum gain and at the 8 mVpp gain
+------------------------------------------------
 
 The noise testbench (benches/noise.sp) runs .noise on minga_agc_forward with the load of
 ac_maxgain and one differential source, split into the two 50 ohm halves by noiseless controlled
@@ -927,3 +927,64 @@ ngspice's own inoise_total integrates the input-referred density, which grows wi
 above the bandwidth (7.3 nV/√Hz at 10 GHz at tt, against 2.6 at 1 GHz), and it reads 448 uV at
 tt against the 107.8 uV of the output rms over the gain at 100 MHz. The testbench prints the
 latter as vn_in_uv and gives the former as a comment.
+
+36. AGC loop gain by injection
+------------------------------
+
+The AGC loop's phase margin was first read from the overshoot of a 1 dB vref step through the
+second-order damping relation. Every response without overshoot read the 76.3 degree ceiling, and
+a creep that carries part of the step hides a fast underdamped part, so a loop under 45 degrees
+could pass. agc_loop_8mv and agc_loop_200mv now
+measure the loop gain with the loop closed and regulating on PRBS-7. The integrator drives vce and
+the control split reads vc (benches/harness/agc_inject.inc), and six or seven sine sources in
+series between them inject 1 mV each. The loop gain at each tone is T = -vce/vc.
+
+The tones are odd multiples of 1/t_win, where the window t_win holds a whole number of PRBS-7
+periods (36 at 8 mVpp, 0.82 to 3.55 MHz, and 24 at 200 mVpp, 1.23 to 6.15 MHz, because the loop
+crosses over near 4 MHz there). measure.py resamples vc, vce and the current through the
+sources on a uniform grid, takes out the part that repeats with the pattern by folding, and fits
+the tones with a fourth-order drift by least squares. Folding removes the pattern's ripple
+exactly and leaves the tones alone, and the lowest tone has three periods, so a drift that a
+polynomial follows does not leak into it. In the first version the lowest tone had one period in
+the window, and a 2 mV drift of vc that decays over 1 us moved its loop gain by 10 to 50 %
+(pytest case). pm_deg is 180 degrees plus the phase of T at the crossover, interpolated
+linearly in log frequency between the two tones around it, and crossover_mhz is printed beside it.
+Both are withheld when the crossover lies outside the tones, when vc sits at a rail, when the
+envelope, less the tones, drifts by more than 0.5 dB across the window, or when the control
+split's input impedance (from the injected current) is less than 20 times the integrator's
+1.65 k and 11 pF at the crossover. It is 151 to 178 times at every tone of the runs.
+
+The injection is linear at this level. At tt and 8 mVpp, tones of 2 mV in a 30-period window read
+83.9 degrees at 1.87 MHz, and tones of 1 mV in the 36-period window 84.1 degrees at 1.88 MHz.
+The runs take 4.66 and 3.44 us against 7.2 us for the step records. The overshoot of the loop
+after a 20 dB step stays shown by agc_step.
+
+37. Supply sensitivity of the gain
+----------------------------------
+
+The AGC loop corrects the gain only below its crossover (1 to 5 MHz), so supply noise above it
+reaches the output amplitude through the gain's own dependence on vdd. supply_gain holds vc
+against vss, as the integrator's capacitor does above the crossover, puts seven 5 mV tones from
+1 MHz to 997 MHz on vdd and a 200 MHz carrier at 200 mVpp out through the chain, and reads the
+amplitude modulation of the carrier from its sidebands (measure.py supply). It runs with vc at
+the top of its clamped swing (maximum gain) and at its middle (mid gain).
+
+The control split compared vc with a midpoint vcr taken from vdd by a divider (0.22 vdd). vc is
+held against vss, so every millivolt on vdd moved the split by 0.22 mV, and at mid gain, where the
+gain curve is steepest, the modulation was 0.67 dB per 10 mV from 1 to 10 MHz at tt (supply_gain
+at vc_place 0.5, signoff sim, extracted core). vcr now reaches the pair's gate through 200 k and
+a 10 pF capacitor to vss, so it follows vdd below about 70 kHz, where the loop corrects, and is
+held against vss above. The gate draws no current, so the operating point and every row at DC are
+unchanged. Mid gain now reads 0.030 to 0.093 dB per 10 mV at tt and 0.033 to 0.144 dB at ss_cold.
+
+At maximum gain the split contributes little. With vdd quiet on every block but one (copies of the
+bench at tt, maximum gain), the post amplifiers gave 0.017 dB per 10 mV at 1 MHz rising to
+0.064 dB at 1 GHz, the bias, detector and offset loops together 0.029 to 0.056 dB with a peak at
+31 MHz, the VGA 0.009 to 0.016 dB, the output buffer 0.013 dB and the control split under
+0.004 dB. Together they read 0.054 to 0.105 dB per 10 mV at tt and 0.077 to 0.147 dB at ss_cold.
+These were not reduced.
+
+The rows supply_gain_max and supply_gain_mid hold the worst tone at every corner to 0.2 dB per
+10 mV. The amplitude rows leave 1.5 dB on each side of 200 mVpp, and regulation over the corners
+and the Monte Carlo takes up to 0.8 dB of it (amplitude_8mv_mc, 183.0 to 219.0 mVpp), so 30 mV of
+supply noise above the crossover may take 0.6 dB.

@@ -18,6 +18,8 @@ LEVELS = (("acquire_8mv", "8 mVpp"), ("acquire_200mv", "200 mVpp"))
 GAIN_CORNERS = ("tt", "ss_cold", "ff_hot")
 AC_CORNERS = ("tt", "ss_hot")
 AC_NETLISTS = ("extracted", "schematic")
+SUPPLY_CORNERS = ("tt", "ss_cold", "ff_hot")
+SUPPLY_PLACES = (("1.0", "maximum gain", "-"), ("0.5", "mid gain", "--"))
 DPI = 80
 
 
@@ -158,6 +160,40 @@ def ac_response(curves, out):
          "ac_curve at tt and ss_hot on each netlist (make curves)", 0.17)
 
 
+def supply_tones(folder):
+    """Frequency in Hz and modulation in dB per 10 mV, from the lines that measure.py printed."""
+    points = []
+    for line in (Path(folder) / "post.log").read_text().splitlines():
+        if line.startswith("# supply "):
+            frequency, rest = line[len("# supply "):].split(" MHz: ")
+            points.append((float(frequency) * 1e6, float(rest.split(" dB")[0])))
+    if not points:
+        raise SystemExit(f"plots: {folder}: no supply tones in post.log")
+    return np.array(points).T
+
+
+def supply_curve(curves, out):
+    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    folders = []
+    for number, corner in enumerate(SUPPLY_CORNERS):
+        for place, label, style in SUPPLY_PLACES:
+            folder = Path(curves) / "supply_gain" / "spec" / "supply_gain" / f"{corner}_vc_place_{place}"
+            frequency, modulation = supply_tones(folder)
+            folders.append(folder)
+            axes.semilogx(frequency, modulation, style, marker="o", markersize=3,
+                          color=f"C{number}", label=f"{corner}, {label}")
+    axes.axhline(0.2, color="0.6", linewidth=0.8, linestyle=":")
+    axes.set_xlim(5e5, 2e9)
+    axes.set_ylim(0, 0.25)
+    axes.set_xlabel("supply frequency (Hz)")
+    axes.set_ylabel("amplitude modulation (dB per 10 mV)")
+    axes.set_title("Gain modulation by the supply, vc held")
+    axes.grid(which="both", alpha=0.3)
+    axes.legend(loc="upper left", fontsize=7, ncol=2)
+    save(figure, out / "supply_gain.png",
+         f"supply_gain at {', '.join(SUPPLY_CORNERS)}, {netlists(folders)} (make curves)", 0.17)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots")
     parser.add_argument("--runs", required=True)
@@ -170,6 +206,7 @@ def main(argv=None):
     eye(args.runs, out)
     gain_curve(args.curves, out)
     ac_response(args.curves, out)
+    supply_curve(args.curves, out)
 
 
 if __name__ == "__main__":

@@ -52,11 +52,11 @@ Carlo, typical curves, layout and the model.
 
 | pin | direction | function |
 |---|---|---|
-| inp, inn | in | NRZ data, DC-coupled, 100 ohm differential source. The common mode may lie from 0.95 to 1.05 V, where acquisition at 8 and 200 mVpp holds its rows at every corner (rows amplitude_8mv_cm, amplitude_200mv_cm, startup_8mv_cm, startup_200mv_cm) |
+| inp, inn | in | NRZ data, DC-coupled, 100 ohm differential source, common mode 0.95 to 1.05 V |
 | outp, outn | out | regulated output into 100 ohm differential and 100 fF per side |
-| vref | in | amplitude reference, referred to vss. The regulated differential output in mVpp follows vref in mV (200 mV nominal) from 150 to 250 mV. At 150 and 250 mV it regulates within 1.5 dB of vref and acquires within the start-up limit at every corner (make vref150 and make vref250, section 3) |
+| vref | in | amplitude reference, referred to vss, 150 to 250 mV (200 mV nominal). The regulated differential output in mVpp follows vref in mV |
 | ibias | in | 100 uA into the pin |
-| en | in | high to run. Low cuts every bias output and grounds it, resets vc to nhi (maximum gain) and empties the hold capacitors. After en rises the detector and the integrator stay in reset until their own bias is live, about 40 ns. Supply current with en low is 45 to 66 uA beyond the ibias pin (reenable_8mv, five corners, CI run) |
+| en | in | high to run. Low cuts every bias output and grounds it, resets vc to nhi (maximum gain) and empties the hold capacitors. After en rises the detector and the integrator stay in reset until their own bias is live |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## 3. Results
@@ -69,6 +69,12 @@ resistors and capacitors) and ff_hot and ff_cold (1.98 V, low resistors and capa
 Monte Carlo rows use fixed seeds at tt. The tables between here and the figures are written by
 `make results` (py/minga/results.py) from that run's report. The netlist column says whether the
 bench simulates the extracted core (minga_vga and minga_post from their layout) or schematics only.
+
+The pins' operating ranges are held by these rows. The input common mode range is held at 0.95 and
+1.05 V by amplitude_8mv_cm, amplitude_200mv_cm, startup_8mv_cm and startup_200mv_cm. Both ends
+of the vref range are recorded runs (make vref150 and make vref250, below). The supply current
+with en low is the row power_down_current, and the time from en to acquisition after a re-enable
+is reenable_startup.
 
 <!-- results.py: begin -->
 The locked rows come first.
