@@ -42,7 +42,8 @@ Runs are ``signoff run signoff/minga.toml`` (CI) unless a make target is named.
        errors, vc clamped at nlo and nhi.
      - agc_step, acquire_8mv, acquire_200mv, agc_loop_8mv and agc_loop_200mv at every corner.
        At 8 mVpp and ff_hot the loop is slower than the budget, 463 ns to settle after a 1 dB step
-       of vref against 122 ns at 200 mVpp (agc_loop_8mv and agc_loop_200mv, CI run of fa6a42a),
+       of vref against 122 ns at 200 mVpp (step records of the CI run of fa6a42a), and by
+       injection it crosses over at 0.98 against 2.94 MHz (agc_loop_8mv and agc_loop_200mv),
        listed in signoff/pending as review:loop_speed.
    * - 4
      - Stage gain budgeted as gm·RL, ignoring ro at L = 0.15 um.
@@ -243,8 +244,10 @@ of the loop blocks with the VGA and post amplifiers extracted, unless a note say
      - medium
      - nhi moved from 0.33 to 0.28 vdd, near the knee, and the wider input pair raised the maximum
        gain by about 4 dB. vc still rests 50 to 75 mV above nhi (design note 19, "Top of the vc
-       range"). The 8 mVpp loop settles 1.7 to 2.4 times slower than the 200 mVpp loop at four
-       corners and 3.8 times slower at ff_hot (466 against 124 ns). Recorded attempts with a
+       range"). The 8 mVpp loop settled 1.7 to 2.4 times slower than the 200 mVpp loop at four
+       corners and 3.8 times slower at ff_hot (466 against 124 ns, 1 dB vref steps). By
+       injection it crosses over 1.6 to 2.1 times lower at four corners and 3.0 times lower at
+       ff_hot (0.98 against 2.94 MHz, section 7). Recorded attempts with a
        cross-coupled pair on the control split's loads brought ff_hot to 2.1 to 3.2 times, but
        each raised agc_step overshoot_up, to 2.14 dB at ss_hot for the strongest; with a
        stronger detector fast bleed or a faster split the overshoot stayed near 1.9 dB at
@@ -482,3 +485,67 @@ are at tt on the extracted core unless a corner is named.
        note 33, item 6.
      - acquire_prbs15_late_8mv rows at every corner and in the Monte Carlo, the offset row of
        the Monte Carlo listed in signoff/pending.
+
+7. Loop measurement, supply, noise, headroom and extraction
+-----------------------------------------------------------
+
+The offset-cancelled design was read again for how its loop margin is measured, for its
+sensitivity to the supply, its noise, the headroom of its current sources and the loose ends of
+its extraction, with runs on copies. The findings are below. Figures of signoff sim runs are on
+the extracted core unless a corner or netlist is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 34 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 1
+     - The AGC loop's margin was mapped from the overshoot of a 1 dB vref step. Every response
+       without overshoot read 76.3 degrees, and a creep that carries part of the step hides a
+       fast underdamped part.
+     - medium
+     - Loop gain measured by series injection at vc while the loop regulates on PRBS-7, six or
+       seven tones in a window of whole PRBS-7 periods, pm_deg at the interpolated crossover and
+       crossover_mhz beside it, withheld outside the tones or without regulation (design note 36).
+       76.6 to 87.3 degrees, crossovers 0.98 to 4.81 MHz.
+     - agc_loop_8mv and agc_loop_200mv at every corner, pytest cases on known loops (margin,
+       poles, a low margin behind a creep, crossover outside the tones, no regulation, a loaded
+       split, a window of part periods).
+   * - 2
+     - The 7.2 us step records of the agc_loop benches were the largest CPU cost of CI.
+     - medium
+     - The injection runs last 4.66 us at 8 mVpp and 3.44 us at 200 mVpp. The run-seconds of every
+       bench are tabled in the README from each CI run.
+     - README section 3, the CI run.
+   * - 3
+     - Supply noise above the loop's crossover moved the regulated amplitude through the control
+       split's midpoint, 0.67 dB per 10 mV at mid gain and tt.
+     - medium
+     - The midpoint reaches the split through 200 k and 10 pF, held against vss above 70 kHz.
+       At most 0.147 dB per 10 mV at every corner and both places of vc (design note 37).
+     - supply_gain_max and supply_gain_mid (project rows, at most 0.2 dB per 10 mV) at every
+       corner, figure 5 of the datasheet.
+   * - 4
+     - The datasheet gave no noise figure.
+     - low
+     - Noise bench at maximum gain and at the 8 mVpp gain, with a check that the poly resistors
+       make their thermal noise and the solver named, because KLU stops .noise (design note 35).
+       3.38 nV/√Hz and Q 11.6 at worst (ss_hot).
+     - noise_density_100m (at most 10 nV/√Hz) and noise_q_8mv (at least 9.95) at every corner,
+       pytest cases for noise_share.py.
+   * - 5
+     - The README's pin table carried results, and the design notes read in places as a log.
+     - low
+     - Pins reduced to their function, with the rows that hold each range named under the
+       results. The notes rewritten to the design as built, its reason and its failed attempts.
+     - Read against the runs named in each note.
+   * - 6
+     - The 10-sample Monte Carlo of agc_step reads overshoot_up of 0.26 to 3.29 dB at tt, four
+       samples over 2 dB, while every corner meets the row.
+     - medium
+     - Not repaired. Two attempts on the overload boost are recorded (design note 34).
+     - make mc10, listed in signoff/pending as records:mc10_overshoot.

@@ -190,9 +190,9 @@ Each bench's runs took the seconds below, one thread a run, read from the times 
 
 Every locked row is met at every corner. `signoff/pending` lists the Monte Carlo offset of
 PRBS-15 with its sparse stretch in the window (offset_prbs15_late_8mv_mc, design note 33), the
-spread of loop speed at ff_hot (review:loop_speed: the AGC loop at 8 mVpp settles 3.8 times slower
-than at 200 mVpp there, both rows met; design note 29, "AGC loop gain at 8 mVpp at the fast hot
-corner") and the recorded runs below that miss a figure. `doc/design_notes.rst` gives each design
+spread of loop speed at ff_hot (review:loop_speed: the AGC loop crosses over 3.0 times lower at
+8 mVpp than at 200 mVpp there, both rows met, design note 29, "AGC loop gain at 8 mVpp at the fast
+hot corner") and the recorded runs below that miss a figure. `doc/design_notes.rst` gives each design
 failure with its cause and fix.
 
 The figure below shows the typical acquisition at 8 and 200 mVpp and the eye at 8 mVpp (`make
