@@ -8,165 +8,188 @@ Figures are from the schematic, with the bench and corner named. Runs were made 
 1. Top clamp on vc could not be a PMOS
 --------------------------------------
 
-The first integrator clamped vc with a PMOS follower from a divider tap. The tap sits near 0.33 vdd,
-and a pfet_01v8 needs a source-gate voltage of 1.0 to 1.13 V at the clamp current, so the device
-never turned on inside the supply at ss_cold. The top limit is now an NMOS pass device (XMLP) in the
-integrator output, with its gate one Vgs above nhi set by an equal diode-connected replica (XMLD).
-The limiter needs a small idle sink (XMK) so that vc does not rest one threshold above nhi. That
-sink starves once vz nears its devices' threshold, so vc rests 50 to 75 mV above nhi (note 19).
+The top limit of vc is an NMOS pass device (XMLP) in the integrator output. Its gate is set one Vgs
+above nhi by an equal diode-connected replica (XMLD). The limiter needs a small idle sink (XMK),
+without which vc would rest one threshold above nhi. That sink starves once vz nears the threshold
+of its devices, and vc then rests 50 to 75 mV above nhi (note 19).
+
+The first integrator clamped vc with a PMOS follower from a divider tap. The device never turned on
+inside the supply at ss_cold, because the tap sits near 0.33 vdd and a pfet_01v8 needs a source-gate
+voltage of 1.0 to 1.13 V at the clamp current.
 
 2. Clamp levels shifted by the resistor heads
 ---------------------------------------------
 
-The clamp string was first sized from the resistor bodies alone. The head resistance of each
-res_high_po section moved nlo and nhi by several percent of vdd, so the ratios are now computed with
-the heads included (nhi at 0.33 vdd with sections of length 39.4, 13.7 and 4.26).
+The ratios of the clamp string are computed with the heads of the resistors included (nhi at
+0.33 vdd with sections of length 39.4, 13.7 and 4.26). The string was first sized from the resistor
+bodies alone, and the head resistance of each res_high_po section then moved nlo and nhi by several
+percent of vdd.
 
 3. Clamp through the zero resistor
 ----------------------------------
 
-With the bottom clamp acting on vc itself, the slew current through the integrator's zero resistor
-(3.3 k) added its drop to the clamped level while slewing, so the clamp held the wrong node. Both
-clamps now act on vz, the node between the resistor and the capacitor.
+Both clamps act on vz, the node between the integrator's zero resistor and its capacitor. When the
+bottom clamp acted on vc itself, the slew current through the zero resistor (3.3 k) added its drop
+to the clamped level while slewing. The clamp then held the wrong node.
 
 4. Systematic offset of the error amplifier at low vc
 -----------------------------------------------------
 
+The mirror of the error amplifier is W = 40, L = 2, with PMOS cascodes on the pair (gates at vss).
 With short NMOS mirror devices, the output-side mirror device entered triode when vc was low
-(200 mVpp input), and the amplifier's systematic offset moved the regulated amplitude. The mirror is now W = 40, L = 2 with PMOS cascodes on the pair (gates at vss).
+(200 mVpp input). The amplifier's systematic offset then moved the regulated amplitude.
 
 5. Detector gain near one eleventh
 ----------------------------------
 
+The vref/4 shift is injected as a current into the replica's gate node (V-I converter with 40 k),
+because a shift added at the replica's source would not see the same body effect. The replica
+current (XMRB) then sets the regulated amplitude. Its width is calibrated at tt, and the calibration
+is steep (W = 3.24 gave about 220 mVpp and W = 3.5 about 160 mVpp in acquire_8mv).
+
 A source follower with a bleed current settles at the log-mean-exp of its gate voltage over many
 bits, and the body effect reduces it further. At 200 mVpp differential each pin moves only 50 mV
-either way, so vpk rises by about 9 mV between zero input and the target (offset bench, tt,
-1.62 V). A shift added at the replica's source would not see the same body effect, so the vref/4
-shift is injected as a current into the replica's gate node (V-I converter with 40 k). The
-replica current (XMRB) then sets the regulated amplitude. Its width is calibrated at tt
-(W = 3.24 gave about 220 mVpp and W = 3.5 about 160 mVpp in acquire_8mv), which shows how steep
-this calibration is.
+either way. vpk therefore rises by about 9 mV between zero input and the target (offset bench, tt,
+1.62 V).
 
 6. Undershoot after the rising step
 -----------------------------------
 
+A fast bleed path (XMQ devices) mirrors the excess of vpk over vrp beyond a fixed threshold onto
+both hold capacitors. It adds nothing near balance. The hold capacitors were reduced to 1.2 pF, and
+the integrator capacitor was set to 11 pF.
+
 With a bleed of 0.3 to 0.5 V/us the detector stayed above vrp for well over 100 ns after the output
-left the OUTBUF ceiling, and the integrator cut far too much gain (agc_step). A fast bleed path
-(XMQ devices) now mirrors the excess of vpk over vrp beyond a fixed threshold onto both hold
-capacitors. It adds nothing near balance. The hold capacitors were reduced to 1.2 pF and the
-integrator capacitor set to 11 pF.
+left the OUTBUF ceiling. The integrator then cut far too much gain (agc_step).
 
 7. AGC loop phase margin at the cold corners
 --------------------------------------------
 
 The loop gain rises roughly as 1/T, because both the steering slope of T2 and T3 in weak inversion
-and the detector's log-mean-exp gain scale with the thermal voltage. agc_loop_200mv reads 51 to
-69 degrees at tt and the hot corners but 32.3 degrees at ss_cold and 32.6 degrees at ff_cold
-(signoff run, schematic). Attempts recorded:
+and the detector's log-mean-exp gain scale with the thermal voltage. The detector preamplifier of
+note 14 removed the detector's share of the 1/T dependence. With it, agc_loop_200mv reads at least
+50.3 degrees at every corner.
 
-* zero resistor 1.65 k and 6.6 k in place of 3.3 k;
-* hold capacitors at 1.8 pF;
-* integrator capacitor from 3.7 to 11 pF, and source degeneration of the error amplifier.
+Before the preamplifier, agc_loop_200mv read 51 to 69 degrees at tt and the hot corners but
+32.3 degrees at ss_cold and 32.6 degrees at ff_cold (signoff run, schematic). The first three
+attempts recorded did not bring the cold corners to 45 degrees:
 
-None of these brought the cold corners to 45 degrees. A fourth attempt enlarged the
-detector. Followers, bleed and replica devices at four times the area (W = 8, L = 4) gave
-40 degrees at ss_cold and 36 degrees at ff_cold (five-corner signoff sim run), but the regulated
-amplitude at ff_hot fell to 167 mVpp (acquire_200mv), under the 168.27 mVpp limit, so this change
-was not kept. A fifth attempt fed the integrator tail from the constant-gm reference, whose
-current falls by a quarter at ss_cold. ss_cold rose to 39.4 degrees, but ff_cold stayed at
-32.6 degrees, because the constant-gm current at ff_cold equals the typical one (agc_loop_200mv
-at five corners). It was not kept.
+* the zero resistor at 1.65 k and at 6.6 k in place of 3.3 k
+* the hold capacitors at 1.8 pF
+* the integrator capacitor from 3.7 to 11 pF, and source degeneration of the error amplifier
 
-The detector preamplifier of note 14 removed the detector's share of the 1/T dependence, and with
-it agc_loop_200mv reads at least 50.3 degrees at every corner.
+A fourth attempt enlarged the detector. Followers, bleed and replica devices at four times the area
+(W = 8, L = 4) gave 40 degrees at ss_cold and 36 degrees at ff_cold (five-corner signoff sim run).
+The regulated amplitude at ff_hot, however, fell to 167 mVpp (acquire_200mv), under the 168.27 mVpp
+limit. This change was therefore not kept.
+
+A fifth attempt fed the integrator tail from the constant-gm reference, whose current falls by a
+quarter at ss_cold. ss_cold rose to 39.4 degrees, but ff_cold stayed at 32.6 degrees, because the
+constant-gm current at ff_cold equals the typical one (agc_loop_200mv at five corners). It was not
+kept.
 
 8. Input pair headroom at 1.0 V common mode
 -------------------------------------------
 
-At the 1.0 V input common mode, a gm/ID of 10 in T1 left the tail node under 0.15 V at ss_cold
-and the tail mirror in triode. T1 was widened to W = 100 (gm/ID near 13) and the tail mirror to
-W = 200, L = 0.5. Note 18 takes both further, and the sizing script flags every such departure
-from its own sizes.
+T1 was widened to W = 100 (gm/ID near 13) and the tail mirror to W = 200, L = 0.5. At the 1.0 V
+input common mode, a gm/ID of 10 in T1 had left the tail node under 0.15 V at ss_cold and the tail
+mirror in triode. Note 18 takes both further. The sizing script flags every such departure from its
+own sizes.
 
 9. Control slope too steep
 --------------------------
 
-With narrow T2 and T3, the gain changed too fast with vc, and the loop's crossover at 8 mVpp lay
-above the budget. T2 and T3 were widened to W = 120 and the control
-split was degenerated (4 k between the PMOS sources).
+T2 and T3 were widened to W = 120, and the control split was degenerated (4 k between the PMOS
+sources). With narrow T2 and T3 the gain had changed too fast with vc, and the loop's crossover at
+8 mVpp lay above the budget.
 
 10. Offset loops too weak at low gain
 -------------------------------------
 
-A single transconductor after the low-pass filter gave too little DC loop gain, and the output
-offset at the minimum-gain end reached 41.8 mV in the 40-sample Monte Carlo at 1.62 V (sample 14,
-offset bench, CI run of that version). Both loops now have a
-resistively loaded sense stage with large-area input devices ahead of the filter (gain about 9),
-which raises the DC loop gain to 15 (VGA loop) and 34 (chain loop) at tt. Their high-pass corner is
-at most 55 kHz and their phase margin at least 89 degrees at every corner (offset_loop).
+Both loops now have a resistively loaded sense stage with large-area input devices ahead of the
+filter (gain about 9). It raises the DC loop gain to 15 (VGA loop) and 34 (chain loop) at tt. The
+high-pass corner of the loops is at most 55 kHz and their phase margin at least 89 degrees at every
+corner (offset_loop).
+
+A single transconductor after the low-pass filter gave too little DC loop gain. The output offset at
+the minimum-gain end then reached 41.8 mV in the 40-sample Monte Carlo at 1.62 V (sample 14, offset
+bench, CI run of that version).
 
 11. VGA output common-mode excursion
 ------------------------------------
 
 The VGA output common mode moves by 360 mV at ss_hot and 377 mV at ff_hot across the vc range
-(gain_range, vga_cm_excursion_mv), over the 350 mV that the plan budgeted. PA1 keeps at least
-296 mV of saturation margin at both ends of vc at every corner (pa1_margin row), so the excess is
-accepted and printed.
+(gain_range, vga_cm_excursion_mv), over the 350 mV that the plan budgeted. The excess is accepted
+and printed, because PA1 keeps at least 296 mV of saturation margin at both ends of vc at every
+corner (pa1_margin row).
 
 12. Output offset at intermediate gain
 --------------------------------------
 
-Mismatch between T2 and T3 steers a differential current at intermediate gain, which the offset
-loops (corner under 100 kHz) cannot remove within the 0.6 us run. In acquire_8mv at tt, sample 8
-of the 10-sample Monte Carlo, vc settles at 0.34 V and the output carries about 75 mV of offset,
-so the eye has no zero crossing and DDJ gives no value. Attempts recorded:
+Mismatch between T2 and T3 steers a differential current at intermediate gain. The offset loops
+(corner under 100 kHz) cannot remove it within the 0.6 us run. In acquire_8mv at tt, sample 8 of the
+10-sample Monte Carlo, vc settles at 0.34 V and the output carries about 75 mV of offset. The eye
+then has no zero crossing, and DDJ gives no value.
 
-* T2 and T3 at L = 0.45 (three times the area): the offset halved, but at 200 mVpp and minimum
-  gain the edges fed through T2 as 270 mV spikes, and acquire_200mv regulated to 133 mVpp at tt;
-* T2 and T3 at L = 0.25: every sample then had zero crossings, but sample 8 still read 0.43 UI
-  and the edge spikes cut the 200 mVpp amplitude to 188 mVpp at tt. Not kept.
+Two attempts were recorded:
+
+* T2 and T3 at L = 0.45 (three times the area). The offset halved, but at 200 mVpp and minimum gain
+  the edges fed through T2 as 270 mV spikes, and acquire_200mv regulated to 133 mVpp at tt.
+* T2 and T3 at L = 0.25. Every sample then had zero crossings, but sample 8 still read 0.43 UI, and
+  the edge spikes cut the 200 mVpp amplitude to 188 mVpp at tt. This change was not kept.
 
 The MC rows ddj_8mv_mc and ddj_20mv_mc stay in signoff/pending.
 
 13. AGC resting below maximum gain at zero input
 ------------------------------------------------
 
-Since the detector moves only about 9 mV between zero input and the target (note 5), the mismatch
-of the followers, the bleed mirrors and the error amplifier can make the loop regulate at zero
-input. In the 40-sample Monte Carlo at 1.62 V (offset bench), samples 2 and 27 rest 36 to 52 mV
-below the top of the vc swing, so the bench gives no vos_mv for them. The followers were enlarged
-to W = 4, L = 2 with the bleed and replica devices scaled with them, which reduced the failures
-from 6 of 40 to 2 of 40. A further doubling of every detector device (note 7, fourth attempt)
-left the same two samples failing. The preamplifier of note 14 fixed it.
+The detector moves only about 9 mV between zero input and the target (note 5). The mismatch of the
+followers, the bleed mirrors and the error amplifier can then make the loop regulate at zero input.
+The preamplifier of note 14 fixed this.
+
+Before the preamplifier, the followers were enlarged to W = 4, L = 2, with the bleed and replica
+devices scaled with them. This reduced the failures from 6 of 40 to 2 of 40. In the 40-sample Monte
+Carlo at 1.62 V (offset bench), samples 2 and 27 then rested 36 to 52 mV below the top of the vc
+swing, and the bench gave no vos_mv for them. A further doubling of every detector device (note 7,
+fourth attempt) left the same two samples failing.
 
 14. Preamplifier ahead of the peak detector
 -------------------------------------------
 
-Notes 5, 7 and 13 share one cause, the followers seeing only 50 mV either way at each pin. A
-differential preamplifier now sits between the output pins and the followers. It is an NMOS pair
-(W = 50, L = 0.25) with a 460 uA tail, 1.5 k loads and an 8.8 k shunt between its outputs, and its
-gain is 3.0 to 3.6 over the corners. Most of its load drop is taken in a 380 ohm resistor shared with
-an identical replica preamplifier, so vrp stays near 0.27 V at ss_cold and the error amplifier keeps
-its headroom. The replica is driven at cm + vref/4 and cm - vref/4 (equal currents into hp and out of
-hn), and its follower sits on the high output at about twice the bleed. With zero input, vrp now
-stands 100 mV above vpk at tt (11 mV before). The replica current was trimmed to 5.7 uA for
-200 mVpp at tt.
+A differential preamplifier sits between the output pins and the followers. It was added because
+notes 5, 7 and 13 share one cause, which is that the followers see only 50 mV either way at each
+pin. The preamplifier is an NMOS pair (W = 50, L = 0.25) with a 460 uA tail, 1.5 k loads and an
+8.8 k shunt between its outputs. Its gain is 3.0 to 3.6 over the corners. Most of its load drop is
+taken in a 380 ohm resistor shared with an identical replica preamplifier. This keeps vrp near
+0.27 V at ss_cold, and the error amplifier keeps its headroom. The replica is driven at cm +
+vref/4 and cm - vref/4 (equal currents into hp and out of hn), and its follower sits on the high
+output at about twice the bleed. With zero input, vrp now stands 100 mV above vpk at tt (11 mV
+before). The replica current was trimmed to 5.7 uA for 200 mVpp at tt.
 
-The detector gain rose about fourfold, so the error amplifier was rebuilt around it:
+The detector gain rose about fourfold, and the error amplifier was rebuilt around it:
 
-* the input pair runs at 8 uA a side with 12 k between its split tails, which gives 0.058 mS at tt
-  (0.37 mS before) and varies by under 20 % over the corners;
-* an overload boost mirrors the excess of the vrp side over 1.5 times the vpk side onto vo. The
-  preamplifier compresses about 60 mV above balance, and without the boost vc fell at only
-  0.8 V/us, so acquire_200mv had not settled at 0.6 us at tt (272.5 mVpp);
-* the idle sink of the top limiter (XMK) is steered by vz against nhi. Left on, its 1.25 uA read as
-  a 24 mV offset through the degenerated pair;
-* the zero resistor is 1.65 k. With 3.3 k and 8.3 k of degeneration, agc_loop_200mv read 15 deg at
+* The input pair runs at 8 uA a side with 12 k between its split tails. This gives 0.058 mS at tt
+  (0.37 mS before), which varies by under 20 % over the corners.
+* An overload boost mirrors the excess of the vrp side over 1.5 times the vpk side onto vo. The
+  preamplifier compresses about 60 mV above balance. Without the boost vc fell at only 0.8 V/us, and
+  acquire_200mv had not settled at 0.6 us at tt (272.5 mVpp).
+* The idle sink of the top limiter (XMK) is steered by vz against nhi. Left on, its 1.25 uA read as
+  a 24 mV offset through the degenerated pair.
+* The zero resistor is 1.65 k. With 3.3 k and 8.3 k of degeneration, agc_loop_200mv read 15 deg at
   tt and 14 deg at ff_cold, and 6.6 k gave 8 deg at tt.
 
-The fast bleed has 3 k between split tails, which puts its threshold near 30 mV. The vref
-converter's mirrors were first made L = 4 for matching, but at ss_cold they lost headroom, fb
-settled at 0.172 V in place of 0.2 V and acquire_8mv gave 183.6 mVpp. They are now W = 8, L = 2.
+The fast bleed has 3 k between split tails, which puts its threshold near 30 mV. The mirrors of the
+vref converter are W = 8, L = 2. They were first made L = 4 for matching, but at ss_cold they lost
+headroom. fb then settled at 0.172 V in place of 0.2 V, and acquire_8mv gave 183.6 mVpp.
+
+Three further variants were recorded:
+
+* A degenerated (split-tail) preamplifier, linear to three times the target, let acquire_200mv
+  undershoot to about 40 mVpp after the cut at tt. agc_loop_200mv gave 19 deg at tt.
+* With three times the bleed current, vpk rose only 34 mV above vrp in overload, and acquisition at
+  200 mVpp had not finished at 0.6 us (ss_cold).
+* A boost with a fixed threshold current moved its onset from 35 mV at tt to 95 mV at ss_cold as the
+  tail lost headroom. The threshold is therefore a ratio.
 
 The results below are from the schematic at the five corners (signoff sim, benches as named).
 
@@ -189,60 +212,53 @@ The results below are from the schematic at the five corners (signoff sim, bench
 |                                  | sample 8 no value|                                           |
 +----------------------------------+------------------+-------------------------------------------+
 
-At ss_hot and ff_hot with 8 mVpp the loop is too slow. The VGA slope is flattest there, and after
-the 1 dB step vc moves about 5 mV in 150 ns, so the response stays under half the step. Raising the
-transconductance by 1.4 times (8 k) and 1.6 times (5 k with a 1.04 k zero resistor) did not bring
-ff_hot back, and it took agc_loop_200mv at ff_cold down to 47.7 and 37.5 deg. Other variants
-recorded:
-
-* a degenerated (split-tail) preamplifier, linear to three times the target, let acquire_200mv
-  undershoot to about 40 mVpp after the cut at tt, and agc_loop_200mv gave 19 deg at tt;
-* with three times the bleed current, vpk rose only 34 mV above vrp in overload, and acquisition
-  at 200 mVpp had not finished at 0.6 us (ss_cold);
-* a boost with a fixed threshold current moved its onset from 35 mV at tt to 95 mV at ss_cold as
-  the tail lost headroom, so the threshold is now a ratio.
+At ss_hot and ff_hot with 8 mVpp the loop is too slow. The VGA slope is flattest there. After the
+1 dB step vc moves about 5 mV in 150 ns, and the response stays under half the step. Raising the
+transconductance by 1.4 times (8 k) and by 1.6 times (5 k with a 1.04 k zero resistor) did not bring
+ff_hot back. It took agc_loop_200mv at ff_cold down to 47.7 and 37.5 deg.
 
 In the Monte Carlo of acquire_8mv, samples 1, 4, 5, 8 and 10 carry 16 to 82 mV of output offset
 (note 12) and have not settled at 0.6 us. Sample 8 reads 260.6 mVpp, because with 82 mV of offset
-one side of the preamplifier compresses and the summed peaks no longer cancel the offset. The
-other nine samples lie within 184.0 to 225.6 mVpp. The change is kept, and agc_loop_8mv at the
-hot corners stays in signoff/pending. A loop gain that follows the VGA slope with vc is the likely
-fix.
+one side of the preamplifier compresses and the summed peaks no longer cancel the offset. The other
+nine samples lie within 184.0 to 225.6 mVpp.
 
-The preamplifier compresses before the replica's level when vref is at the top of its range and
-the devices are cold. acquire_vref250 parks at the OUTBUF ceiling at ss_cold (599.9 mVpp) and
-reads 453.9 mVpp at ff_cold, while tt, ss_hot and ff_hot regulate at 248.6 to 275.2 mVpp (make
-vref250, and the same bench at the other corners). A preamplifier with twice the linear range
-(pair W = 24, L = 0.5 without the shunt) regulated at vref = 250 mV at every corner (247.6 to
-268.2 mVpp), but overshoot_up reached 4.8 to 11.9 dB and agc_loop_200mv fell to 36.3 degrees at
-ff_cold, because the fast bleed and the overload boost rely on the compression. It was not kept,
-and the vref range stays open in signoff/pending.
+The change is kept, and agc_loop_8mv at the hot corners stays in signoff/pending. A loop gain that
+follows the VGA slope with vc is the likely fix.
+
+The preamplifier compresses before the replica's level when vref is at the top of its range and the
+devices are cold. acquire_vref250 parks at the OUTBUF ceiling at ss_cold (599.9 mVpp) and reads
+453.9 mVpp at ff_cold. tt, ss_hot and ff_hot regulate at 248.6 to 275.2 mVpp (make vref250, and the
+same bench at the other corners). A preamplifier with twice the linear range (pair W = 24,
+L = 0.5 without the shunt) regulated at vref = 250 mV at every corner (247.6 to 268.2 mVpp). But
+overshoot_up reached 4.8 to 11.9 dB, and agc_loop_200mv fell to 36.3 degrees at ff_cold, because the
+fast bleed and the overload boost rely on the compression. It was not kept, and the vref range stays
+open in signoff/pending.
 
 15. AGC loop phase margin read from the pattern's ripple
 --------------------------------------------------------
 
-agc_loop_8mv read 56.2 deg at tt although its response never overshoots. The 8-bit envelope
-carries a ripple of about ±2 mV that repeats with the PRBS-7 pattern (127 bits, 101.6 ns), and the
-final value was taken 100 to 150 ns after each step, while the envelope was still creeping (218.9
-mVpp at 750 ns and 222.5 mVpp at 790 ns, against 225.8 mVpp for 1 dB). The excursion that was
-read as overshoot was this creep and ripple. Run for 1.5 us after each step, the same circuit
-settled fully and the old reading still gave 62.7 and 69.0 deg (tt) from the ripple alone. The
-missing values at ss_hot and ff_hot came from the 150 ns segments, too short for the slower
-responses there.
+measure.py now divides the pattern's ripple out of the envelope before it reads the overshoot. The
+ripple is folded by pattern position over the two periods before the step and over the last two
+periods of the segment. The two templates are blended in time, because the ripple drifts by a few
+tenths of a millivolt over 3 us as the offset loops move. The final value is the mean of those last
+two periods. A response is read only if it reaches 90 % of the expected 1 dB change and settles
+within 5 % of it in a fifth of its segment. What is left of the ripple in the second half of the
+segment is taken off the excursion. A monotonic response therefore reads 76.3 deg.
 
-measure.py now divides the ripple out before it reads the overshoot. The ripple is folded by pattern
-position over the two periods before the step and over the last two periods of the segment, and
-the two templates are blended in time, because the ripple drifts by a few tenths of a millivolt
-over 3 us as the offset loops move. The final value is the mean of those last two periods. A response is read only
-if it reaches 90 % of the expected 1 dB change and settles within 5 % of it in a fifth of its
-segment. What is left of the ripple in the second half of the segment is taken off the excursion,
-so a monotonic response reads 76.3 deg.
+Before this change, agc_loop_8mv read 56.2 deg at tt although its response never overshoots. The
+8-bit envelope carries a ripple of about ±2 mV that repeats with the PRBS-7 pattern (127 bits,
+101.6 ns). The final value was taken 100 to 150 ns after each step, while the envelope was still
+creeping (218.9 mVpp at 750 ns and 222.5 mVpp at 790 ns, against 225.8 mVpp for 1 dB). The excursion
+that was read as overshoot was this creep and ripple. Run for 1.5 us after each step, the same
+circuit settled fully, and the old reading still gave 62.7 and 69.0 deg (tt) from the ripple alone.
+The missing values at ss_hot and ff_hot came from the 150 ns segments, which were too short for the
+slower responses there.
 
-The benches step vref at 1.2 us and 4.2 us and end at 7.2 us. The slowest case is 8 mVpp at
-ff_hot, where acquisition ends near 1 us and the envelope settles in 530 ns after the step up.
-The benches use 50 ps time steps, which moved the envelope by 0.2 mV against 20 ps steps at tt and
-cut the CPU time to 40 %. The results below are from the schematic (signoff sim, benches as named).
-Settling is the time after which the envelope stays within 5 % of the step, up and down.
+The benches step vref at 1.2 us and 4.2 us and end at 7.2 us. The slowest case is 8 mVpp at ff_hot,
+where acquisition ends near 1 us and the envelope settles in 530 ns after the step up. The benches
+use 50 ps time steps. Against 20 ps steps at tt these moved the envelope by 0.2 mV and cut the CPU
+time to 40 %. The results below are from the schematic (signoff sim, benches as named). Settling is
+the time after which the envelope stays within 5 % of the step, up and down.
 
 +----------------------------------+------------+------------------+-------------------+
 | bench                            | corner     | pm_deg (up, down)| settling, ns      |
@@ -262,38 +278,40 @@ Settling is the time after which the envelope stays within 5 % of the step, up a
 | agc_loop_200mv                   | ff_cold    | 58.3 (59.0, 58.3)| 118, 115          |
 +----------------------------------+------------+------------------+-------------------+
 
-At 8 mVpp the response overshoots only at ff_cold, by about 1 % of the step, and agc_loop_8mv
-meets its row at all five corners, so it has left signoff/pending. The 200 mVpp figures are about
-1 deg lower at tt and 8 deg higher at ff_cold than the earlier reading. agc_loop_200mv has not
-been rerun at ss_hot, ss_cold and ff_hot since the change.
+At 8 mVpp the response overshoots only at ff_cold, by about 1 % of the step. agc_loop_8mv meets its
+row at all five corners and has left signoff/pending. The 200 mVpp figures are about 1 deg lower at
+tt and 8 deg higher at ff_cold than the earlier reading. agc_loop_200mv has not been rerun at
+ss_hot, ss_cold and ff_hot since the change.
 
 16. Start-up from enable
 ------------------------
 
-The acquisition benches had started with en high at the operating point and with the hold
-capacitors emptied by ``.ic``. Started from power-down (en low at the operating point, raised at
-2 ns, no ``.ic``), three faults showed. The detector preamplifier stayed unbiased for the 55 to
-60 ns that the bias took, its outputs sat near vdd, and the followers charged the hold capacitors to
-about 1.0 V, so the loop drove vc to its bottom and acquisition took 650 to 940 ns. The PMOS reset
-switch of the integrator never conducted, because its source sits at nhi, below its threshold at
-ss_cold. The reset pull-downs fought the live followers while en was low.
+The acquisition benches start from power-down (en low at the operating point, raised at 2 ns, no
+``.ic``). Before this change they started with en high at the operating point and with the hold
+capacitors emptied by ``.ic``. Started from power-down, the circuit showed three faults:
+
+* The detector preamplifier stayed unbiased for the 55 to 60 ns that the bias took, and its outputs
+  sat near vdd. The followers charged the hold capacitors to about 1.0 V. The loop therefore drove
+  vc to its bottom, and acquisition took 650 to 940 ns.
+* The PMOS reset switch of the integrator never conducted, because its source sits at nhi, below its
+  threshold at ss_cold.
+* The reset pull-downs fought the live followers while en was low.
 
 The fixes as built are listed below.
 
 * minga_peakdet holds its reset until a copy of its bias current (5 uA) has charged 50 fF on lv,
   which happens about 10 ns after the bias is live. The reset cuts the followers' drain supply
-  (XMSW) and empties both hold capacitors, so nothing fights the pull-downs.
-* minga_erramp resets vz to nhi through an NMOS switch, with the same live detector on its own
-  bias.
-* The PMOS mirrors of minga_bias went from L = 2 to L = 1 at the same W/L. Their gate area had
-  taken about 100 ns to slew after en rose. bias_startup now reads 24 to 47 ns over the five
-  corners (102 to 179 ns before).
-* With the bias this fast, the acquisition at 200 mVpp took 465 ns at ss_cold, because the overload
-  boost's tail (XMBT) had only 0.17 V of drain voltage there. The integrator's PMOS diode (XMPD)
-  now runs at a quarter of its former current density, and every mirror from it was scaled, so the
-  tails sit near 0.1 V of Vdsat.
-* A recovery boost mirrors the overload boost. Beyond four times the vrp side, the excess of the
-  vpk side is sourced onto vo, so vc climbs back from any level.
+  (XMSW) and empties both hold capacitors. Nothing then fights the pull-downs.
+* minga_erramp resets vz to nhi through an NMOS switch, with the same live detector on its own bias.
+* The PMOS mirrors of minga_bias went from L = 2 to L = 1 at the same W/L. Their gate area had taken
+  about 100 ns to slew after en rose. bias_startup now reads 24 to 47 ns over the five corners
+  (102 to 179 ns before).
+* The integrator's PMOS diode (XMPD) runs at a quarter of its former current density, and every
+  mirror from it was scaled. The tails now sit near 0.1 V of Vdsat. With the faster bias, the
+  acquisition at 200 mVpp had taken 465 ns at ss_cold, because the overload boost's tail (XMBT) had
+  only 0.17 V of drain voltage there.
+* A recovery boost mirrors the overload boost. Beyond four times the vrp side, the excess of the vpk
+  side is sourced onto vo. vc therefore climbs back from any level.
 
 acquire_200mv then reads 318 to 408 ns and acquire_8mv 225 to 315 ns from power-down at the five
 corners (schematic, before the core was drawn). reenable_8mv regulates 200 mVpp, holds en low from
@@ -303,125 +321,138 @@ acquisition takes 230 to 272 ns from en rising at the five corners (schematic).
 17. Supply current with en low
 ------------------------------
 
-Once the bias was cut, the block mirrors kept their gate charge for microseconds, and the output
-buffer alone still drew 0.17 mA 200 ns after en fell (tt). minga_bias now grounds each of its
-outputs while en is low. reenable_8mv prints idd_off_ua, the supply current over the last 50 ns of
-the 200 ns with en low, without the ibias pin's own 100 uA. It reads 49 to 69 uA at the five
-corners (schematic). The rest is the integrator's clamp divider (30 uA at tt), the control split's
-midpoint divider (9 uA) and the vref converter, all of which stay on so that vc is held at nhi.
+minga_bias grounds each of its outputs while en is low. Once the bias was cut, the block mirrors had
+kept their gate charge for microseconds, and the output buffer alone still drew 0.17 mA 200 ns after
+en fell (tt).
+
+reenable_8mv prints idd_off_ua, the supply current over the last 50 ns of the 200 ns with en low,
+without the ibias pin's own 100 uA. It reads 49 to 69 uA at the five corners (schematic). The rest
+is the integrator's clamp divider (30 uA at tt), the control split's midpoint divider (9 uA) and the
+vref converter. All of these stay on so that vc is held at nhi.
 
 18. VGA tail headroom
 ---------------------
 
-XMT in minga_vga had 49 to 56 mV of saturation margin at 1.0 V input common mode, 13 to 17 mV at
-0.95 V and none at 0.9 V. Its diode ran at 0.81 V of Vds against 0.22 V for the tail, so the tail
-carried 1.78 mA at tt in place of 2 mA. T1 is now W = 160 (gm/ID near 15), the tail W = 480, and a
-7.6 k resistor (XRB) between the diode's gate and drain brings the diode's Vds to 0.33 V at tt. The
-margin at 0.95 V is now 54 mV at ss_hot, 71 mV at ss_cold and 88 mV at tt and ff_hot, and the tail
-carries 1.85 mA at tt (operating point of the chain at each corner, schematic). The wider T1 also
-raised the chain's maximum gain by about 4 dB (41.8 dB at tt, 36.9 dB at ff_hot with vc forced,
-schematic).
+T1 in minga_vga is now W = 160 (gm/ID near 15), and the tail (XMT) is W = 480. A 7.6 k resistor
+(XRB) between the gate and drain of XMT's diode brings the diode's Vds to 0.33 V at tt. The
+saturation margin of XMT at 0.95 V is now 54 mV at ss_hot, 71 mV at ss_cold and 88 mV at tt and
+ff_hot, and the tail carries 1.85 mA at tt (operating point of the chain at each corner, schematic).
+The wider T1 also raised the chain's maximum gain by about 4 dB (41.8 dB at tt, 36.9 dB at ff_hot
+with vc forced, schematic).
+
+Before this change, XMT had 49 to 56 mV of saturation margin at 1.0 V input common mode, 13 to 17 mV
+at 0.95 V and none at 0.9 V. Its diode ran at 0.81 V of Vds against 0.22 V for the tail, which left
+the tail at 1.78 mA at tt in place of 2 mA.
 
 19. Top of the vc range
 -----------------------
 
-vc rested 49 to 55 mV above nhi at tt, in a part of the gain curve that lies within 0.5 dB of the
-maximum, so acquisition spent time there and 8 mVpp at ff_hot regulated on the knee. The rest level
-is set by the top limiter's idle sink (XMK), whose tail falls into triode once vz nears the
-threshold of its steering device, so the pass device carries 0.1 uA at ss_cold against its
-diode's 1.7 uA (operating point at zero input, ss_cold). Pass and diode devices at L = 1 in place
-of 0.15 did not move the rest level, so the cause is the sink and not drain-induced barrier
-lowering. nhi moved from 0.33 to 0.28 vdd, which puts the rest level near the knee of the gain
-curve (vc = 0.59 V at tt against a knee near 0.5 V). gain_range reads the real rest level, and
+nhi was moved from 0.33 to 0.28 vdd. This puts the rest level of vc near the knee of the gain curve
+(vc = 0.59 V at tt against a knee near 0.5 V). gain_range reads the real rest level, and
 gain_headroom holds the maximum gain at least 6 dB above the 28 dB that 8 mVpp needs.
+
+Before the move, vc rested 49 to 55 mV above nhi at tt, in a part of the gain curve that lies within
+0.5 dB of the maximum. Acquisition spent time there, and 8 mVpp at ff_hot regulated on the knee. The
+rest level is set by the top limiter's idle sink (XMK). The tail of the sink falls into triode once
+vz nears the threshold of its steering device. The pass device then carries 0.1 uA at ss_cold
+against its diode's 1.7 uA (operating point at zero input, ss_cold). Pass and diode devices at
+L = 1 in place of 0.15 did not move the rest level. The cause is therefore the sink and not
+drain-induced barrier lowering.
 
 The loop at 8 mVpp is still slower than at 200 mVpp where the gain curve is flat. agc_loop_8mv
 settles in 191 ns at tt and 452 ns at ff_hot (extracted core), against about 150 ns for
-agc_loop_200mv. At ff_hot the chain's maximum gain is 36.9 dB against 41.8 dB at tt (vc forced
-to 0.70 V, 10 MHz). The VGA gains 0.6 dB there, while each post amplifier loses 1.3 to 1.5 dB and
-the output buffer 1.2 dB. The constant-gm reference gives the post amplifiers 37 % more current
-at ff_hot, but the gm of their L = 0.15 pairs rises by only 7 % (gm/ID falls from 10.7 to 8.4)
-and their output conductance nearly doubles. 8 mVpp then regulates near a balanced split, where
-the chain's slope is 104 dB/V against 340 dB/V at the 200 mVpp level, and restoring the whole
-5 dB would raise it only to about 150 dB/V (chain with vc forced, ff_hot). Note 29 records the
-attempts to raise the split's own slope near balance instead.
+agc_loop_200mv. At ff_hot the chain's maximum gain is 36.9 dB against 41.8 dB at tt (vc forced to
+0.70 V, 10 MHz). The VGA gains 0.6 dB there, while each post amplifier loses 1.3 to 1.5 dB and the
+output buffer 1.2 dB. The constant-gm reference gives the post amplifiers 37 % more current at
+ff_hot. The gm of their L = 0.15 pairs, however, rises by only 7 % (gm/ID falls from 10.7 to 8.4),
+and their output conductance nearly doubles. 8 mVpp then regulates near a balanced split, where the
+chain's slope is 104 dB/V against 340 dB/V at the 200 mVpp level. Restoring the whole 5 dB would
+raise it only to about 150 dB/V (chain with vc forced, ff_hot). Note 29 records the attempts to
+raise the split's own slope near balance instead.
 
 20. Regulated amplitude with toggling data
 ------------------------------------------
 
 With 1010 toggling data at 8 mVpp the output regulates at 257.1 mVpp at ss_cold and 234.2 mVpp at
-tt, against 203.7 and 200.3 mVpp with runs of 15 equal bits between toggles (acquire_toggle_8mv and
-acquire_runs_8mv, extracted core). The detector reads a toggle's peaks low. A first attempt made
-the followers and the replica follower four times stronger (W = 16, L = 1 in place of W = 4,
-L = 2) on the assumption that their attack was too slow. Toggling data then regulated at 308.0 mVpp
-at ss_cold and 260.2 mVpp at tt, and the runs at 221.2 and 217.7 mVpp, so the change was not kept.
-The larger follower gates load the preamplifier's 1.5 k outputs, which points at the
-preamplifier's own pole (near the 625 MHz of a toggle) as the cause. Note 27 shows that the
-followers' own law is the larger part.
+tt. With runs of 15 equal bits between toggles it regulates at 203.7 and 200.3 mVpp
+(acquire_toggle_8mv and acquire_runs_8mv, extracted core). The detector reads a toggle's peaks low.
+
+A first attempt made the followers and the replica follower four times stronger (W = 16, L = 1 in
+place of W = 4, L = 2), on the assumption that their attack was too slow. Toggling data then
+regulated at 308.0 mVpp at ss_cold and 260.2 mVpp at tt, and the runs at 221.2 and 217.7 mVpp. The
+change was therefore not kept. The larger follower gates load the preamplifier's 1.5 k outputs. This
+points at the preamplifier's own pole (near the 625 MHz of a toggle) as the cause. Note 27 shows
+that the followers' own law is the larger part.
 
 21. Simulation cost of the drawn core
 -------------------------------------
 
-Magic extracts every finger as a device, which took the chain from about 30 to 450 MOS instances,
-and each transient ran five to eight times slower (agc_step at tt, 20 CPU minutes against 2.5).
-``make extract`` now merges parallel fingers of the extraction (same terminals, model and length)
-into one instance with nf fingers and summed width and junction geometry, as the schematic writes
-them, and keeps every extracted capacitor. ac_maxgain reads 1216.1 MHz at tt and 990.6 MHz at
-ss_hot from the merged netlist, against 1218 and 992 MHz from Magic's own. The transient benches
-also moved from 20 ps to 50 ps steps. acquire_8mv and acquire_200mv at tt and ss_cold moved by at
-most 0.3 % in amplitude and 0.003 UI in DDJ, at about a third of the CPU time.
+``make extract`` merges parallel fingers of the extraction (same terminals, model and length) into
+one instance with nf fingers and summed width and junction geometry, as the schematic writes them.
+It keeps every extracted capacitor. Magic extracts every finger as a device. This took the chain
+from about 30 to 450 MOS instances, and each transient ran five to eight times slower (agc_step at
+tt, 20 CPU minutes against 2.5). ac_maxgain reads 1216.1 MHz at tt and 990.6 MHz at ss_hot from the
+merged netlist, against 1218 and 992 MHz from Magic's own.
 
-bias_startup failed at ss_cold after the bias outputs were grounded while disabled, because the
-trapezoidal steps rang by about 6 uA in the block currents through the rest of each disabled
-interval. The bench now uses gear integration and reads 24 to 44 ns (tt, ss_cold, ff_hot).
+The transient benches also moved from 20 ps to 50 ps steps. acquire_8mv and acquire_200mv at tt and
+ss_cold moved by at most 0.3 % in amplitude and 0.003 UI in DDJ, at about a third of the CPU time.
+
+bias_startup uses gear integration and reads 24 to 44 ns (tt, ss_cold, ff_hot). It had failed at
+ss_cold after the bias outputs were grounded while disabled, because the trapezoidal steps rang by
+about 6 uA in the block currents through the rest of each disabled interval.
 
 22. Overshoot after the rising step
 -----------------------------------
 
-After the start-up and clamp repairs, overshoot_up read 2.10 dB at ff_hot (agc_step, signoff run,
-extracted core), over its 2 dB limit. Two causes were found on copies at tt (schematic): the
-recovery boost's first input pair (W = 80) loaded vpk and slowed the detector, worth about 0.6 dB,
-and the control split's wider pair, worth about as much. The recovery boost now uses a pair of
-W = 8 and the split its former W = 40 pair. A stronger fast bleed (W = 8 in place of 5) and the
-former control split with the former tails both left ff_hot at 2.09 dB. Raising the overload
-boost's threshold from 1.5 to 1.75 times the vpk side brought overshoot_up to at most 0.61 dB at
-ff_hot, ss_cold and ss_hot, and acquire_200mv to 315 to 416 ns there (agc_step and acquire_200mv,
-extracted core). A threshold of 2 gave 0.30 dB but 440 ns at ss_cold, and a boost of 0.75 times
-gave 1.78 dB at ff_hot.
+The recovery boost now uses a pair of W = 8, and the control split its former W = 40 pair. The
+overload boost's threshold was raised from 1.5 to 1.75 times the vpk side. This brought overshoot_up
+to at most 0.61 dB at ff_hot, ss_cold and ss_hot, and acquire_200mv to 315 to 416 ns there (agc_step
+and acquire_200mv, extracted core).
+
+After the start-up and clamp repairs, overshoot_up had read 2.10 dB at ff_hot (agc_step, signoff
+run, extracted core), over its 2 dB limit. Two causes were found on copies at tt (schematic). The
+recovery boost's first input pair (W = 80) loaded vpk and slowed the detector, which was worth about
+0.6 dB. The control split's wider pair was worth about as much. Three other variants were run:
+
+* A stronger fast bleed (W = 8 in place of 5) and the former control split with the former tails
+  both left ff_hot at 2.09 dB.
+* A threshold of 2 gave 0.30 dB but 440 ns at ss_cold.
+* A boost of 0.75 times gave 1.78 dB at ff_hot.
 
 23. Edge feedthrough at minimum gain
 ------------------------------------
 
-At 200 mVpp, T2 carries 6 to 15 uA and a spike of the wrong sign leads each output crossing by
+At 200 mVpp, T2 carries 6 to 15 uA, and a spike of the wrong sign leads each output crossing by
 about 0.2 UI. The output's largest excursion beyond its bit-centre level over the last 127 bits is
 13.1 mV at tt and 27.7 mV at ss_cold (acquire_200mv, schematic, after the tail headroom change).
-A first attempt neutralised T1's gate-drain capacitance with a MOS capacitor from each input to
-the drain of the other side's device (nfet W = 80, L = 0.15, nf = 8, drain and source on xp or
-xn). The excursion moved only to 12.3 mV at tt and 26.4 mV at ss_cold, so T1's Cgd is not the
-main path and the change was not kept. Note 24 gives the path that matters.
+
+A first attempt neutralised T1's gate-drain capacitance with a MOS capacitor from each input to the
+drain of the other side's device (nfet W = 80, L = 0.15, nf = 8, drain and source on xp or xn). The
+excursion moved only to 12.3 mV at tt and 26.4 mV at ss_cold. T1's Cgd is thus not the main path,
+and the change was not kept. Note 24 gives the path that matters.
 
 24. Feedthrough through T2's drain-source capacitance
 -----------------------------------------------------
 
-T3 sets the impedance at xp and xn, so they swing by 0.77 of the input (AC of the chain at
-vc = 0.26 V, ss_cold, schematic), while T2 carries only 1.8 uA a side with gm2 = 63 uS. T2's gate
-capacitances end on vc1, which carries common mode only, and pass no differential signal. The
-path is T2's intrinsic drain-source transcapacitance, which in saturation draws current of the
-opposite sign to a plain capacitor (BSIM4 cds, 9.8 fF for W = 120 at that bias). It cancels gm2
-near 1 GHz. In a transient of the chain at fixed vc, a1 first steps away from its new level by as
-much as the settled step and then follows the slower T2 current, and the post amplifiers pass both.
+T3 sets the impedance at xp and xn. They swing by 0.77 of the input (AC of the chain at vc = 0.26 V,
+ss_cold, schematic), while T2 carries only 1.8 uA a side with gm2 = 63 uS. T2's gate capacitances
+end on vc1, which carries common mode only, and pass no differential signal. The path is T2's
+intrinsic drain-source transcapacitance, which in saturation draws current of the opposite sign to a
+plain capacitor (BSIM4 cds, 9.8 fF for W = 120 at that bias). It cancels gm2 near 1 GHz. In a
+transient of the chain at fixed vc, a1 first steps away from its new level by as much as the settled
+step and then follows the slower T2 current. The post amplifiers pass both.
 
-In the drawn cell the metal-1 strips over each T2 finger's drain and sources run side by side and
-couple 18.6 fF a side between a1p and xp (and a1n and xn). This real capacitance has the sign of
-the main path and more than cancels cds. At fixed vc (0.26 V, ss_cold) the a1 peak is 6.3 mV with
-every block a schematic, 3.2 mV with only minga_vga extracted and 6.3 mV with only minga_post
-extracted. Capacitors of 10 fF and 18.6 fF from xp to a1p (and xn to a1n), added to the schematic
-chain, bring it to 2.95 and 3.37 mV, and the output peak from 134.6 to 103.5 and 104.6 mV against
-a settled level near 100 mV. layout/core.py keeps the strips adjacent for this reason. Every
-bench simulates the extraction, and schematic runs of acquire_200mv overstate the spike.
+In the drawn cell the metal-1 strips over each T2 finger's drain and sources run side by side. They
+couple 18.6 fF a side between a1p and xp (and a1n and xn). This real capacitance has the sign of the
+main path and more than cancels cds. At fixed vc (0.26 V, ss_cold) the a1 peak is 6.3 mV with every
+block a schematic, 3.2 mV with only minga_vga extracted and 6.3 mV with only minga_post extracted.
+Capacitors of 10 fF and 18.6 fF from xp to a1p (and xn to a1n), added to the schematic chain, bring
+it to 2.95 and 3.37 mV. They bring the output peak from 134.6 to 103.5 and 104.6 mV, against a
+settled level near 100 mV. layout/core.py keeps the strips adjacent for this reason. Every bench
+simulates the extraction, and schematic runs of acquire_200mv overstate the spike.
 
-The project row edge_peak_200mv holds the largest excursion past the bit-centre level to 20 mV,
-10 % of the target, because the slicer sees it as eye closure. The extracted figures are below
+The project row edge_peak_200mv holds the largest excursion past the bit-centre level to 20 mV, 10 %
+of the target, because the slicer sees it as eye closure. The extracted figures are below
 (acquire_200mv, with the offset loops of note 26 and before the detector change of note 27).
 
 +----------+---------+---------+---------+---------+---------+
@@ -433,47 +464,49 @@ The project row edge_peak_200mv holds the largest excursion past the bit-centre 
 25. Offset loops from power-down
 --------------------------------
 
-Since the acquisition benches start from power-down, the filter capacitors of both offset loops
-start empty, and the loops (high-pass corner under 55 kHz, a time constant near 3 us) correct
-almost nothing within the 0.6 us run. Every offset of the chain, not only the T2 and T3 split of
-note 12, must then be removed during acquisition. The 10-sample Monte Carlo of acquire_8mv at tt
-read vos_mv 4.4 to 99.3 mV and DDJ up to 0.362 UI, and acquire_20mv 18.7 to 83.3 mV (the CI run
-before the change of note 26, extracted VGA and post amplifiers).
+Because the acquisition benches start from power-down, the filter capacitors of both offset loops
+start empty. The loops (high-pass corner under 55 kHz, a time constant near 3 us) correct almost
+nothing within the 0.6 us run. Every offset of the chain, not only the T2 and T3 split of note 12,
+must then be removed during acquisition. The 10-sample Monte Carlo of acquire_8mv at tt read vos_mv
+4.4 to 99.3 mV and DDJ up to 0.362 UI, and acquire_20mv 18.7 to 83.3 mV (the CI run before the
+change of note 26, extracted VGA and post amplifiers).
 
 26. Fast offset loops during acquisition
 ----------------------------------------
 
-Each offset cell now shunts its filter resistors with a pfet (W = 2, L = 0.15, about 1 k) for
-about 300 ns after its own bias comes up. The filter time constant then falls from 5 M to the
-sense stage's 32 k load against the same capacitor, and both loops settle with a time constant
-near 40 ns. The cells have no enable, so the timer runs from ib:
+Each offset cell now shunts its filter resistors with a pfet (W = 2, L = 0.15, about 1 k) for about
+300 ns after its own bias comes up. The filter time constant then falls from 5 M to the sense
+stage's 32 k load against the same capacitor, and both loops settle with a time constant near 40 ns.
+The timer runs from ib, because the cells have no enable. It contains:
 
-* a ramp on 1.8 pF, charged by 3 uA copied from ib through long mirrors (W = 4, L = 4), so that
-  mismatch moves the trip by a few nanoseconds;
-* two inverters, the first of which (XMC1) trips where the ramp reaches the bias diode's Vgs;
-* 0.2 pF on the switch gate, so the loop hands over to the slow filter over about 60 ns;
-* a dark detector (dk), a weak pull-up that XMDK overrides once ib is live, which holds the ramp
-  and the switch gate at vss while the bias is dark.
+* a ramp on 1.8 pF, charged by 3 uA copied from ib through long mirrors (W = 4, L = 4), which keep
+  the shift of the trip under mismatch to a few nanoseconds
+* two inverters, the first of which (XMC1) trips where the ramp reaches the bias diode's Vgs
+* 0.2 pF on the switch gate, which makes the loop hand over to the slow filter over about 60 ns
+* a dark detector (dk), a weak pull-up that XMDK overrides once ib is live, which holds the ramp and
+  the switch gate at vss while the bias is dark
 
-At an operating point with en high the timer has run out, so the offset, offset_loop and AC
-benches see the slow loops as before. A first timer with 1.4 pF, 3 uA from a W = 1, L = 1 mirror
-and 0.1 pF on the switch gate tripped 400 to 470 ns after enable in three Monte Carlo samples and
-left 9.2 to 24.3 mV. With 1.25 pF the trip came at 300 ns, before the loops had followed the end
-of acquisition (16.1 mV in sample 3). Both were acquire_8mv at tt.
+At an operating point with en high the timer has run out, and the offset, offset_loop and AC benches
+see the slow loops as before.
+
+Two earlier timers were run, both in acquire_8mv at tt. A first timer had 1.4 pF, 3 uA from a W = 1,
+L = 1 mirror and 0.1 pF on the switch gate. It tripped 400 to 470 ns after enable in three Monte
+Carlo samples and left 9.2 to 24.3 mV. With 1.25 pF the trip came at 300 ns, before the loops had
+followed the end of acquisition (16.1 mV in sample 3).
 
 While the switches conduct, the chain loop has less phase margin than the slow loop, because the
-chain loop's sense input (100 k into its large pair) becomes the second pole. With the gates of
-the switches tied to vss in a copy of the cells, offset_loop reads a chain-loop phase margin of
-40.4 degrees at ss_cold, 46.6 at ff_cold, 50.1 at tt and ss_hot and 69.3 at ff_hot, with a
-high-pass corner of 2.4 to 4.2 MHz (VGA loop 59.8 to 81.8 degrees). This lasts only for the
-fast phase, and the acquisition rows below hold with it.
+chain loop's sense input (100 k into its large pair) becomes the second pole. With the gates of the
+switches tied to vss in a copy of the cells, offset_loop reads a chain-loop phase margin of
+40.4 degrees at ss_cold, 46.6 at ff_cold, 50.1 at tt and ss_hot and 69.3 at ff_hot, with a high-pass
+corner of 2.4 to 4.2 MHz (VGA loop 59.8 to 81.8 degrees). This lasts only for the fast phase, and
+the acquisition rows below hold with it.
 
-The loop stores the part of the data that it sees as it hands over, so the offset depends a
-little on the data's low-frequency content in that interval. The nominal offset at tt rose from
+The loop stores the part of the data that it sees as it hands over. As a result, the offset depends
+a little on the data's low-frequency content in that interval. The nominal offset at tt rose from
 0.2 to 3.8 mV and DDJ from 0.0008 to 0.012 UI (acquire_8mv). With runs of 15 equal bits between
-toggles the offset is 0.9 mV (acquire_runs_8mv, tt). The table below compares the 10-sample
-Monte Carlo at tt before and after (signoff sim, extracted VGA and post amplifiers, before the
-detector change of note 27).
+toggles the offset is 0.9 mV (acquire_runs_8mv, tt). The table below compares the 10-sample Monte
+Carlo at tt before and after (signoff sim, extracted VGA and post amplifiers, before the detector
+change of note 27).
 
 +--------------------------------------+-------------------------+-------------------------+
 | figure                               | slow loops only         | with the timer          |
@@ -489,35 +522,38 @@ detector change of note 27).
 | acquire_20mv ddj_ui                  | up to 0.335             | up to 0.027             |
 +--------------------------------------+-------------------------+-------------------------+
 
-The added devices draw their own mismatch and shift every later draw, so the samples are not the
-same circuits before and after.
+The samples are not the same circuits before and after, because the added devices draw their own
+mismatch and shift every later draw.
 
 Read from the switch gates, the hand-over ended at 385 ns at ff_hot, 452 ns at tt and 535 ns at
-ss_cold (10 to 90 % from 498 to 573 ns there), not about 300 ns, so at ss_cold it lay inside the
-window of every 0.6 us bench. The fast phase also stored data present while it ran and left later
-data to the slow loops. It was removed with the change of note 33, and the figures above no longer
-describe the cells.
+ss_cold (10 to 90 % from 498 to 573 ns there), not at about 300 ns. At ss_cold it therefore lay
+inside the window of every 0.6 us bench. The fast phase also stored data present while it ran and
+left later data to the slow loops. It was removed with the change of note 33, and the figures above
+no longer describe the cells.
 
 27. Regulated amplitude with toggling data, second attempt
 ----------------------------------------------------------
 
-With 1010 data the detector read the peaks low for two reasons, and the preamplifier's pole was
+The peak followers and the replica follower are now W = 8, L = 0.25. They stay near weak inversion
+(36 mV from 5 to 12.5 uA at ss_cold) with a quarter of the gate area, and the preamplifier's
+bandwidth rises to 3.0 GHz. They need about 60 mV less Vgs at ss_cold. XRT was therefore raised to
+440 ohm to hold vrp near 0.28 V for the integrator's input pair, and the replica current was raised
+to 9.0 uA at tt to hold PRBS-7 near 200 mVpp. The regulated level now depends more on the match
+between the followers and XMR, whose gate area fell from 8 to 2 um2.
+
+With 1010 data the detector had read the peaks low for two reasons, and the preamplifier's pole was
 the smaller one. On the detector alone, driven with the chain's own output at ss_cold, a toggle
 regulated at 259.9 mVpp and a run at 205.0 mVpp. At equal amplitude the preamplifier peak of a
-toggle lay 5.6 mV below that of a run, and the follower drop was 20 mV larger. The followers
-(W = 4, L = 2) ran in strong inversion and needed 73 mV more Vgs at ss_cold to go from 5 to
-12.5 uA, so a short peak, which must deliver the bleed charge in a small part of the cycle, was
-read well below a flat top. Their gates were also most of the load on the 1.5 k outputs, and the
+toggle lay 5.6 mV below that of a run, and the follower drop was 20 mV larger. The followers (W = 4,
+L = 2) ran in strong inversion and needed 73 mV more Vgs at ss_cold to go from 5 to 12.5 uA. A short
+peak, which must deliver the bleed charge in a small part of the cycle, was therefore read well
+below a flat top. Their gates were also most of the load on the 1.5 k outputs, and the
 preamplifier's bandwidth was 1.80 GHz at ss_cold (AC of the detector alone). Longer chain runs
-(1.6 us) settle at 257.6 mVpp at ss_cold for toggles, so the error is a steady-state one.
+(1.6 us) settled at 257.6 mVpp at ss_cold for toggles, and the error is therefore a steady-state
+one.
 
-The peak followers and the replica follower are now W = 8, L = 0.25. They stay near weak
-inversion (36 mV from 5 to 12.5 uA at ss_cold) with a quarter of the gate area, and the
-preamplifier's bandwidth rises to 3.0 GHz. They need about 60 mV less Vgs at ss_cold, so XRT
-was raised to 440 ohm to hold vrp near 0.28 V for the integrator's input pair, and the replica
-current was raised to 9.0 uA at tt to hold PRBS-7 near 200 mVpp. The table below gives the
-regulated amplitude in mVpp before and after (signoff sim, extracted VGA and post amplifiers,
-before the offset-loop change of note 26).
+The table below gives the regulated amplitude in mVpp before and after (signoff sim, extracted VGA
+and post amplifiers, before the offset-loop change of note 26).
 
 +--------------------------------+---------+---------+---------+---------+---------+
 | row                            | ss_cold | ss_hot  | tt      | ff_hot  | ff_cold |
@@ -531,182 +567,185 @@ before the offset-loop change of note 26).
 | amplitude_8mv, after           | 200.7   | 198.4   | 195.9   | 193.1   | 193.7   |
 +--------------------------------+---------+---------+---------+---------+---------+
 
-A toggle still reads about 12 % above a run at the slow corners. The rest comes from the
-exponential law of the follower and was not sized away. Followers of W = 2, L = 1 and of W = 1,
-L = 0.5 raised the bandwidth as well but left the ratio at 1.19, and removing the preamplifier's
-shunt resistor raised the detector gain by 31 % but lost as much to bandwidth (detector alone,
-ss_cold). The regulated level now depends more on the match between the followers and XMR,
-whose gate area fell from 8 to 2 um2.
+A toggle still reads about 12 % above a run at the slow corners. The rest comes from the exponential
+law of the follower and was not sized away. Followers of W = 2, L = 1 and of W = 1, L = 0.5 raised
+the bandwidth as well but left the ratio at 1.19. Removing the preamplifier's shunt resistor raised
+the detector gain by 31 % but lost as much to bandwidth (detector alone, ss_cold).
 
 28. Loop measurement with a decaying offset
 -------------------------------------------
 
+measure.py fits each run of eight bit centres by least squares as v = s (a + b t) + c, with s the
+sign of each bit, t its place from the run's middle and c the offset, and takes 2a as the amplitude.
+An offset, constant or decaying, then adds nothing however the run balances ones and zeros. An
+amplitude that changes linearly across the run is read at its middle as before. pytest cases with a
+decaying offset (6 mV over 1 us on a loop step, 30 mV over 3 us appearing with a 20 dB step) read
+the same figures as without it, and fail with the envelope of 2|vout|.
+
 With the fast offset loops of note 26, agc_loop_8mv and agc_loop_200mv printed no pm_deg at ff_cold,
 because the up step appeared to settle in 637 and 1145 ns, more than a fifth of the 3 us segment.
 The loop itself was not slow there. Averaged over whole pattern periods, the envelope of
-agc_loop_200mv at ff_cold moves from 191.6 to 215.2 mVpp and lies within 0.1 % of its final
-value 200 ns after the step (loop.dat of the CI run). The offset loops hand over with a few mV
-of stored offset, which the slow loops remove with their time constant of about 3 us (5.9 mV at
-0.9 us and 2.8 mV at 4 us, agc_loop_8mv at ff_cold). The envelope was the running mean of 2|vout|
-at the bit centres, so an offset adds a ripple in step with the pattern's local balance of ones
-and zeros, and a decaying offset changes that ripple during the segment. The ripple template,
-taken before the step, then left a residual that the settling test read as an incomplete
-response.
+agc_loop_200mv at ff_cold moves from 191.6 to 215.2 mVpp and lies within 0.1 % of its final value
+200 ns after the step (loop.dat of the CI run). The offset loops hand over with a few mV of stored
+offset, which the slow loops remove with their time constant of about 3 us (5.9 mV at 0.9 us and
+2.8 mV at 4 us, agc_loop_8mv at ff_cold). The envelope was the running mean of 2|vout| at the bit
+centres. An offset therefore added a ripple in step with the pattern's local balance of ones and
+zeros, and a decaying offset changed that ripple during the segment. The ripple template, taken
+before the step, then left a residual that the settling test read as an incomplete response. The fix
+was therefore made in the envelope and not in the template.
 
-The fix is in the envelope and not in the template. measure.py now fits each run of eight bit
-centres by least squares as v = s (a + b t) + c, with s the sign of each bit, t its place from the
-run's middle and c the offset, and takes 2a as the amplitude. An offset, constant or decaying,
-then adds nothing however the run balances ones and zeros, and an amplitude that changes
-linearly across the run is read at its middle as before. A first attempt took the mean of the
-ones less the mean of the zeros in each run: it removes the offset, but reads the amplitude at the
-mean place of the ones and the zeros, up to about one bit from the run's middle, and the known
-steps of the pytest cases then settled 0.6 to 0.9 ns off. A second attempt took the offset off
-each bit as the mid-level of ones and zeros over a whole pattern period, and the same cases
-missed by up to 12 ns, because a 20 dB step within the period moves that mid-level. Neither was
-kept. pytest cases with a decaying offset (6 mV over 1 us on a loop step, 30 mV over 3 us
-appearing with a 20 dB step) read the same figures as without it, and fail with the envelope of
-2|vout|. The same post command rerun on the CI run's waveforms reads pm_deg 72.5 deg (8 mVpp) and
-71.2 deg (200 mVpp) at ff_cold, with the up step settling in 149 and 89 ns; at the other corners
-the figures moved by at most 1.8 deg and 12 ns.
+Two other envelopes were tried, and neither was kept. A first attempt took the mean of the ones less
+the mean of the zeros in each run. It removes the offset, but it reads the amplitude at the mean
+place of the ones and the zeros, up to about one bit from the run's middle. The known steps of the
+pytest cases then settled 0.6 to 0.9 ns off. A second attempt took the offset off each bit as the
+mid-level of ones and zeros over a whole pattern period. The same cases missed by up to 12 ns,
+because a 20 dB step within the period moves that mid-level.
 
-The same envelope serves the acquisition and step rows. The acquisition times of the CI run moved
-by -68 to +3 ns with it (acquire_8mv sample 5 at tt from 416.5 to 348.5 ns, where the old envelope
-read the offset's ripple as amplitude), and agc_step moved by less than 2.5 ns at every corner.
-The 10-sample Monte Carlo of agc_step at tt (make mc10), which read settle_up up to 493 ns and
-overshoot_up up to 2.08 dB with the old envelope, now reads at most 105.9 ns and 1.42 dB. In its
-worst sample the output carries about 30 mV of offset after the step (note 12), which the old
-envelope read as a slow amplitude change.
+The same post command rerun on the CI run's waveforms reads pm_deg 72.5 deg (8 mVpp) and 71.2 deg
+(200 mVpp) at ff_cold, with the up step settling in 149 and 89 ns. At the other corners the figures
+moved by at most 1.8 deg and 12 ns.
+
+The same envelope serves the acquisition and step rows. The acquisition times of the CI run moved by
+-68 to +3 ns with it (acquire_8mv sample 5 at tt from 416.5 to 348.5 ns, where the old envelope read
+the offset's ripple as amplitude). agc_step moved by less than 2.5 ns at every corner. The 10-sample
+Monte Carlo of agc_step at tt (make mc10) read settle_up up to 493 ns and overshoot_up up to 2.08 dB
+with the old envelope, and now reads at most 105.9 ns and 1.42 dB. In its worst sample the output
+carries about 30 mV of offset after the step (note 12), which the old envelope read as a slow
+amplitude change.
 
 29. AGC loop gain at 8 mVpp at the fast hot corner
 --------------------------------------------------
 
 After note 19, 8 mVpp at ff_hot still regulates near a balanced split, where the chain's dB slope
-against vc is about a third of its slope at the 200 mVpp level, and the loop settles in 466 ns
-there against 124 ns at 200 mVpp (agc_loop_8mv and agc_loop_200mv at ff_hot, CI run, read with the
+against vc is about a third of its slope at the 200 mVpp level. The loop settles in 466 ns there
+against 124 ns at 200 mVpp (agc_loop_8mv and agc_loop_200mv at ff_hot, CI run, read with the
 envelope of note 28). At the other corners the 8 mVpp loop is 1.7 to 2.4 times slower than the
 200 mVpp loop. The post amplifiers lose about 5 dB at that corner (note 19), which no bias,
-output-buffer or split setting restores. Both rows are met with 74 and 71 deg; what is open is the
+output-buffer or split setting restores. Both rows are met with 74 and 71 deg. What is open is the
 3.8 to 1 spread of loop speed at ff_hot.
 
-Attempts recorded, each a cross-coupled NMOS pair on the two loads of minga_ctrl (XMC1 W 8 L 0.5,
-XMC2 four times wider so that the boost peaks above balance, degenerated by XRX, each side fed by
-its own tail from ib). Its negative resistance raises the split's slope d(vc1 - vc2)/dvc near
-balance. The figures are signoff sim runs of the named benches with the extracted core:
+The attempts recorded each use a cross-coupled NMOS pair on the two loads of minga_ctrl. XMC1 is
+W 8 L 0.5, and XMC2 is four times wider so that the boost peaks above balance. The pair is
+degenerated by XRX, and each side is fed by its own tail from ib. Its negative resistance raises the
+split's slope d(vc1 - vc2)/dvc near balance. The figures are signoff sim runs of the named benches
+with the extracted core.
 
 * XRX 13 k, tails W 0.6 L 2.5 (about 3 uA at tt). The split's steepest slope rose from 2.08 to
-  2.43 V/V to 4.21 to 5.46 V/V over the five corners (a pair loop gain near 0.56), with no
+  2.43 V/V to 4.21 to 5.46 V/V over the five corners (a pair loop gain near 0.56). There was no
   hysteresis between up and down DC sweeps at any corner nor in 30 Monte Carlo samples at ff_cold
   and at ss_cold (steepest slope at most 6.19 V/V). agc_loop_8mv settled in 76 to 239 ns over the
-  corners (239 ns at ff_hot against 113 ns at 200 mVpp, 2.1 to 1), with pm_deg 72.0 to 74.0 deg.
-  But agc_step overshoot_up rose to 2.14 dB at ss_hot (at most 2 dB, 1.22 dB without the pair)
-  and 1.88 dB at ss_cold, and in the 10-sample Monte Carlo at tt to 2.84 dB, over 2 dB in four
+  corners (239 ns at ff_hot against 113 ns at 200 mVpp, 2.1 to 1), with pm_deg 72.0 to 74.0 deg. But
+  agc_step overshoot_up rose to 2.14 dB at ss_hot (at most 2 dB, 1.22 dB without the pair) and to
+  1.88 dB at ss_cold. In the 10-sample Monte Carlo at tt it rose to 2.84 dB, over 2 dB in four
   samples.
-* XRX 20 k and 26 k, same tails: overshoot_up at ss_hot 2.29 and 2.46 dB. A wider window of
+* XRX 20 k and 26 k, same tails. overshoot_up at ss_hot read 2.29 and 2.46 dB. A wider window of
   weaker boost reaches further down the path that vc takes after a 20 dB step (0.31 to 0.25 V at
-  ss_hot), so the longer XRX made it worse.
-* Tails at L = 4 and L = 6 (about 0.6 and 0.4 times the current), XRX 13 k: overshoot_up at
-  ss_hot 1.81 and 1.67 dB (ss_cold 1.53 and 1.39 dB, tt 1.11 and 1.04 dB), but agc_loop_8mv at
-  ff_hot then settled in 316 and 363 ns, 2.75 and 3.2 times the 200 mVpp loop.
-
-* The first pair with a stronger fast bleed in the detector (its threshold sink at 10 uA in place
-  of 13 uA, its mirror onto the hold capacitors two or four times wider, or its tails 1.25 or 1.5
-  times wider): overshoot_up at ss_hot 0.09 to 2.42 dB, but 1.88 to 1.95 dB at ss_cold in every
-  case, where the fast bleed does not act, and with the strongest bleed settle_up at ss_hot rose
-  to 267 ns.
-* A faster split, its loads halved to 6 k and its fold mirrors doubled: without the pair
+  ss_hot), and the longer XRX made it worse for that reason.
+* Tails at L = 4 and L = 6 (about 0.6 and 0.4 times the current), XRX 13 k. overshoot_up at ss_hot
+  read 1.81 and 1.67 dB (ss_cold 1.53 and 1.39 dB, tt 1.11 and 1.04 dB). But agc_loop_8mv at ff_hot
+  then settled in 316 and 363 ns, 2.75 and 3.2 times the 200 mVpp loop.
+* The first pair with a stronger fast bleed in the detector (its threshold sink at 10 uA in place of
+  13 uA, its mirror onto the hold capacitors two or four times wider, or its tails 1.25 or 1.5 times
+  wider). overshoot_up at ss_hot read 0.09 to 2.42 dB, but 1.88 to 1.95 dB at ss_cold in every case,
+  where the fast bleed does not act. With the strongest bleed, settle_up at ss_hot rose to 267 ns.
+* A faster split, its loads halved to 6 k and its fold mirrors doubled. Without the pair
   overshoot_up at ss_hot rose from 1.22 to 1.94 dB, and with the pair scaled to the new loads to
   3.28 dB. The split's own pole is part of what damps the 20 dB step.
 
 The overshoot of the 20 dB step grows with how fast the gain can fall after it, through the pair's
-current or the split's speed, and the spread of loop speed at ff_hot shrinks with the same, so no
-size met both. The pair is not built. A loop gain that
-follows the gain curve's slope would need the split shaped to the VGA's law over the whole swing,
-or the post amplifiers' gain restored at the fast hot corner, and neither is built; the spread is
-listed in signoff/pending as loop-speed.
+current or the split's speed. The spread of loop speed at ff_hot shrinks with the same. No size
+therefore met both. The pair is not built. A loop gain that follows the gain curve's slope would
+need the split shaped to the VGA's law over the whole swing, or the post amplifiers' gain restored
+at the fast hot corner. Neither is built, and the spread is listed in signoff/pending as loop-speed.
 
 30. Regulated level of the model's detector
 -------------------------------------------
 
+The model's integrator boosts are now zero up to a fitted knee and rise as the square of a tanh
+beyond it. The detector run now steps to no signal for the bleed and ends with 180 ns of PRBS-7 at
+200 mVpp, and the follower's drop and slope are fitted with that part weighted as much as the rest
+of the run. model_agreement then reads 0.06 to 0.58 dB over the five corners. The worst corner is
+ss_hot, where the circuit regulates 200 mVpp input at 213.8 mVpp and 8 mVpp at 197.1 mVpp, a
+dependence on level that the model does not carry.
+
 The first model regulated at 179.3 mVpp at tt against 195.1 mVpp for the circuit (acquire_8mv,
 extracted core), 0.74 dB apart. Two faults of the fit caused it. The integrator's overload and
 recovery boosts were fitted as tanh steps, whose tails reached the balance point and sank 0.49 uA
-there, about 9 mV of offset through the integrator's 52 uS. The boosts are now zero up to a fitted
-knee and rise as the square of a tanh beyond it. Then the model read 201.3 mVpp, and 0.27 to
-0.52 dB from the circuit over the five corners (model_agreement).
+there. This was about 9 mV of offset through the integrator's 52 uS. With the boosts changed, the
+model read 201.3 mVpp, and 0.27 to 0.52 dB from the circuit over the five corners (model_agreement).
 
 Run on the circuit's own regulated output, the model's detector read 4.4 mV above its replica where
-the circuit balances 3.2 mV above, so the follower law mattered next. The followers sit near weak
+the circuit balances 3.2 mV above. The follower law mattered next. The followers sit near weak
 inversion, and a pure exponential law charges harder on brief peaks than the real devices do. The
-bleed was also read from a step of 200 to 100 mVpp, during which the followers still conducted, so
-it read 1.74 V/us at tt in place of 2.16 V/us. The detector run now steps to no signal for the
-bleed and ends with 180 ns of PRBS-7 at 200 mVpp, and the follower's drop and slope are fitted
-with that part weighted as much as the rest of the run. model_agreement then reads 0.06 to
-0.58 dB over the five corners, worst at ss_hot, where the circuit regulates 200 mVpp input at
-213.8 mVpp and 8 mVpp at 197.1 mVpp, a dependence on level that the model does not carry.
+bleed was also read from a step of 200 to 100 mVpp, during which the followers still conducted, and
+it read 1.74 V/us at tt in place of 2.16 V/us.
 
 31. Start-up swing inside the model
 -----------------------------------
 
-The first model limited only its output. At maximum gain after en rises, its chain poles swung
-about 10 V, and the offset loop's high-pass took in the imbalance of the first bits. PRBS-15 from
-its all-ones seed starts with one 1 and 14 zeros, so the 200 mVpp eyes carried 16 to 65 mV of offset that
-decayed through the whole window, and DDJ read 0.188 UI at tt and 0.254 UI at ss_cold (make eyes).
-The transistor chain clips in every stage. The model's soft limit now stands ahead of the
-high-pass and the poles, so no state of the model swings further than the chain's own ceiling.
+The model's soft limit now stands ahead of the high-pass and the poles, because the transistor chain
+clips in every stage. No state of the model then swings further than the chain's own ceiling.
+
+The first model limited only its output. At maximum gain after en rises, its chain poles swung about
+10 V, and the offset loop's high-pass took in the imbalance of the first bits. PRBS-15 from its
+all-ones seed starts with one 1 and 14 zeros. The 200 mVpp eyes therefore carried 16 to 65 mV of
+offset that decayed through the whole window, and DDJ read 0.188 UI at tt and 0.254 UI at ss_cold
+(make eyes).
 
 32. Acquisition at the top of the vref range
 --------------------------------------------
 
 At vref = 250 mV acquisition took 513.6 ns at ss_cold (acquire_vref250, extracted core), over the
-498.4 ns of the start-up rows. The envelope of that run shows three phases:
+498.4 ns of the start-up rows. Three changes to minga_erramp were run, and none was kept.
+Acquisition at vref = 250 mV and ss_cold stays listed in signoff/pending with these three attempts.
+
+The envelope of that run shows three phases:
 
 * The output reaches the OUTBUF ceiling (597 mVpp) at about 90 ns. vpk rises past vrp near 100 ns
-  but approaches its final level slowly, so vc first climbs from 0.455 to 0.477 V and turns only
-  at 145 ns.
+  but approaches its final level slowly, and vc first climbs from 0.455 to 0.477 V and turns only at
+  145 ns.
 * The output stays at the ceiling until 415 ns while vc falls at 0.65 V/us. vpk stands only 42 mV
   above vrp there (0.326 against 0.284 V), because the preamplifier is compressed and the replica
-  sits high at this vref, so the overload boost is weakly driven. After the 20 dB step of
+  sits high at this vref. The overload boost is therefore weakly driven. After the 20 dB step of
   agc_step at the same corner (vref = 200 mV) vc falls at 3.2 V/us.
 * Once the output leaves the ceiling the error falls below the boost threshold, and the envelope
   creeps from 336 mVpp at 470 ns to 264 mVpp at 600 ns on the degenerated pair alone.
 
 The 600 ns run ends inside the creep. The bench reads the final amplitude as the mean of the last
-127 bits, 289.0 mVpp, while a copy of the run extended to 1.2 us settles at 252.0 mVpp. The
-513.6 ns is the last exit from the band about 289.0 mVpp, and the 289.0 mVpp, the 7.0 mV of offset
-and the 26.4 mV edge peak of that run are figures of the creep and not of the regulated state. Both
-the slew at the ceiling (about 270 ns) and the creep after it are set by the overload boost.
+127 bits, 289.0 mVpp, while a copy of the run extended to 1.2 us settles at 252.0 mVpp. The 513.6 ns
+is the last exit from the band about 289.0 mVpp. The 289.0 mVpp, the 7.0 mV of offset and the
+26.4 mV edge peak of that run are figures of the creep and not of the regulated state. Both the slew
+at the ceiling (about 270 ns) and the creep after it are set by the overload boost.
 
-Three changes to minga_erramp were run. Each was run on acquire_vref250 at ss_cold first and then
-on the benches named at the five corners. The figures of the list are ``signoff sim`` runs with
-the extracted core.
+Each of the three changes was run on acquire_vref250 at ss_cold first and then on the benches named
+at the five corners. The figures of the list are ``signoff sim`` runs with the extracted core.
 
-1. Overload boost doubled (XMBo W = 4 in place of 2). acquire_vref250 read 418.2 ns at ss_cold
-   and 312.7 to 352.7 ns at the other corners, at 240.7 to 265.9 mVpp. acquire_200mv read 230.7 to
+1. Overload boost doubled (XMBo W = 4 in place of 2). acquire_vref250 read 418.2 ns at ss_cold and
+   312.7 to 352.7 ns at the other corners, at 240.7 to 265.9 mVpp. acquire_200mv read 230.7 to
    309.6 ns and acquire_8mv 234.3 to 316.6 ns. After the step of agc_step, vc fell from 0.300 to
-   0.237 V within 10 ns at ss_cold and the envelope dipped to 54 mVpp, so overshoot_up read
-   12.54 dB at ss_cold, 10.66 dB at ss_hot, 8.47 dB at tt, 4.04 dB at ff_cold and 2.51 dB at
+   0.237 V within 10 ns at ss_cold, and the envelope dipped to 54 mVpp. As a result, overshoot_up
+   read 12.54 dB at ss_cold, 10.66 dB at ss_hot, 8.47 dB at tt, 4.04 dB at ff_cold and 2.51 dB at
    ff_hot. Not kept.
 2. Integrator capacitor 8 pF in place of 11 pF (XCI W = L = 63). acquire_vref250 read 435.1 ns at
    ss_cold and 281.6 to 372.7 ns at the other corners, at 240.0 to 264.9 mVpp. overshoot_up read
-   4.04 dB at ss_hot, 3.22 dB at tt and 2.83 dB at ss_cold. Not kept, and the acquisition benches
-   at 8 and 200 mVpp were not run.
+   4.04 dB at ss_hot, 3.22 dB at tt and 2.83 dB at ss_cold. Not kept. The acquisition benches at
+   8 and 200 mVpp were not run.
 3. Boost threshold at 1.5 times the vpk side (XMBs W = 3) with the boost scaled to 0.75 of the
-   excess (XMBo W = 1.5). At the ceiling vc falls at 0.68 V/us, nearly as before, but the boost
-   stays on down to a smaller error, so the creep after the ceiling is shorter (307.8 mVpp at
-   460 ns against 383.3 mVpp). After the step of agc_step at ss_cold vc falls at 3.0 V/us. Every
+   excess (XMBo W = 1.5). At the ceiling vc falls at 0.68 V/us, nearly as before. The boost,
+   however, stays on down to a smaller error, and the creep after the ceiling is shorter (307.8 mVpp
+   at 460 ns against 383.3 mVpp). After the step of agc_step at ss_cold vc falls at 3.0 V/us. Every
    PRBS-7 row below is met at every corner. But a copy of acquire_200mv with PRBS-15 in place of
    PRBS-7 read 0.156 UI of DDJ and 38.7 mV of output offset at ss_cold (over the 0.15 UI and 15 mV
-   of those rows), against 0.024 UI and 3.2 mV with the unchanged cells. The faster fall of the
-   gain lets the offset loops' fast phase (note 26) take up more of PRBS-15's running disparity.
-   The change is not kept. Runs of acquire_200mv and of PRBS-7 at 20 mVpp that start after 1 us of
-   idle line met every figure with and without it (200.3 and 199.7 mVpp, 0.004 and 0.0006 UI at
-   ss_cold).
+   of those rows), against 0.024 UI and 3.2 mV with the unchanged cells. The faster fall of the gain
+   lets the offset loops' fast phase (note 26) take up more of PRBS-15's running disparity. The
+   change is not kept. Runs of acquire_200mv and of PRBS-7 at 20 mVpp that start after 1 us of idle
+   line met every figure with and without it (200.3 and 199.7 mVpp, 0.004 and 0.0006 UI at ss_cold).
 
-Two further variants were run on copies of the cells with the same ss_cold decks. The threshold
-at 1.5 alone gave 417.6 ns on acquire_vref250 but 2.96 dB of overshoot_up on agc_step, where the
+Two further variants were run on copies of the cells with the same ss_cold decks. The threshold at
+1.5 alone gave 417.6 ns on acquire_vref250 but 2.96 dB of overshoot_up on agc_step, where the
 unchanged cells give 0.94 dB. A recovery boost at one half, one quarter and about one twentieth of
-its current gave 513.6 to 514.5 ns, because the input pair alone winds vo up to 1.3 to 1.5 V
-before the detector has charged.
+its current gave 513.6 to 514.5 ns, because the input pair alone winds vo up to 1.3 to 1.5 V before
+the detector has charged.
 
 The table below gives the figures of the third attempt at the five corners, with acquire_vref250
 before the change for comparison.
@@ -738,81 +777,82 @@ before the change for comparison.
 +--------------------------------------+---------+---------+---------+---------+---------+
 
 The input common-mode runs of acquire_8mv and acquire_200mv (0.95 and 1.05 V) moved by at most
-0.4 mVpp and 1.1 ns from these, and agc_loop_8mv and agc_loop_200mv read 72.4 to 74.8 deg and
-70.2 to 73.0 deg over the five corners (signoff sim). acquire_vref250 at ss_cold cleared the
-498.4 ns by only 11.9 ns, and its 600 ns run still ended in the creep. The boost therefore stays
-as it was, and acquisition at vref = 250 mV and ss_cold stays listed in signoff/pending with these
-three attempts. The disparity taken up by the fast offset phase is the same fault that the offset
-cancellation must remove for PRBS-15 at every level, and a boost change is worth trying again
-only once it is gone.
+0.4 mVpp and 1.1 ns from these. agc_loop_8mv and agc_loop_200mv read 72.4 to 74.8 deg and 70.2 to
+73.0 deg over the five corners (signoff sim). acquire_vref250 at ss_cold cleared the 498.4 ns by
+only 11.9 ns, and its 600 ns run still ended in the creep. The boost therefore stays as it was. The
+disparity taken up by the fast offset phase is the same fault that the offset cancellation must
+remove for PRBS-15 at every level. A boost change is worth trying again only once that fault is
+gone.
 
 33. Offset cancellation on the detector's envelopes
 ---------------------------------------------------
 
-The fast phase of note 26 failed in both directions. Data present while it ran was partly stored
-as offset (PRBS-15 at 200 mVpp read 21.5 mV at tt, acquire_prbs15_200mv), and data that arrived
-after the timer met only the 1 kHz loops, which left the offset of the gain change (three Monte
-Carlo samples with a 1 us idle line, then PRBS-7 at 20 mVpp, read 7.2, 36.6 and 8.9 mV at tt).
-The timer and the switches are gone from both cells, and the loops are now built as follows.
+Neither offset loop has a timer or switches. The loops are built as follows.
 
 * The chain loop (minga_offset_chain, placed in minga_agc) senses the detector's two hold
-  capacitors. pkp holds the top of the preamplified output and pkn the top of its negative, so
-  pkp - pkn is the midpoint of the two envelopes times the preamplifier gain. It does not depend
-  on the ratio of ones to zeros, and the loop runs at the same rate all the time, so there is no
-  hand-over. A PMOS pair, degenerated and in weak inversion as in the integrator, drives an
-  integrating capacitor returned to a reference fr, and f - fr steers a degenerated correction
-  pair at a2.
-* The VGA loop keeps its mean sense at a1 and its correction at xp and xn. Its filter resistors
-  are 70 k in place of 5 M, for a unity-gain frequency near 0.7 MHz (offset_loop), so that it
-  takes up the VGA's offset within an idle line or an acquisition. Its correction scales with the
-  gain split as the VGA's own offset does, so a later change of gain leaves it in place.
+  capacitors. pkp holds the top of the preamplified output and pkn the top of its negative. The
+  difference pkp - pkn is therefore the midpoint of the two envelopes times the preamplifier gain,
+  and it does not depend on the ratio of ones to zeros. The loop runs at the same rate all the time
+  and has no hand-over. A PMOS pair, degenerated and in weak inversion as in the integrator, drives
+  an integrating capacitor returned to a reference fr. The difference f - fr steers a degenerated
+  correction pair at a2.
+* The VGA loop keeps its mean sense at a1 and its correction at xp and xn. Its filter resistors are
+  70 k in place of 5 M, for a unity-gain frequency near 0.7 MHz (offset_loop). This lets it take up
+  the VGA's offset within an idle line or an acquisition. A later change of gain leaves its
+  correction in place, because the correction scales with the gain split as the VGA's own offset
+  does.
 
-Small-signal runs at idle see the detector follow a small signal linearly, so the closed chain
+The timer and the switches were removed from both cells because the fast phase of note 26 failed in
+both directions. Data present while it ran was partly stored as offset (PRBS-15 at 200 mVpp read
+21.5 mV at tt, acquire_prbs15_200mv). Data that arrived after the timer met only the 1 kHz loops,
+which left the offset of the gain change (three Monte Carlo samples with a 1 us idle line, then
+PRBS-7 at 20 mVpp, read 7.2, 36.6 and 8.9 mV at tt).
+
+Because small-signal runs at idle see the detector follow a small signal linearly, the closed chain
 loop gives the data path a high-pass corner of 2.3 to 5.9 MHz with 2 dB of peaking near 10 MHz
-(ac_maxgain read 655.6 MHz at tt with it, against 1200.7 MHz without). Data carries no part of
-the envelopes' midpoint, so ac_maxgain, ac_curve, gain_range and the model's chain_ac take the
+(ac_maxgain read 655.6 MHz at tt with it, against 1200.7 MHz without). Data carries no part of the
+envelopes' midpoint. ac_maxgain, ac_curve, gain_range and the model's chain_ac therefore take the
 data path with the chain loop held at its operating point and open at AC
 (benches/harness/agc_forward.inc). offset_loop breaks the loop as before and reads it closed.
 
 Six failures were met on the way, each in a run at tt unless named.
 
-1. With the integrating capacitor at 1.25 pF and nothing holding f, the gate load on f left f
-   15 % behind fr as the bias came up, and the loop started with 50 mV on f - fr. With the
-   detector still in reset, the pair's gates sit at vss, where its drains have no headroom, and
-   it drove f a further 130 mV off balance. The output then carried 26 mV of offset at 240 ns
-   (acquire_200mv, ff_hot). f is now held at fr by a transmission gate until about 100 ns after
-   the bias comes up (110.9 to 131.3 ns after en at the five corners, read from the gate), by
-   which time the hold capacitors are charged.
-2. With data the preamplifier compresses at the peaks, so the loop runs about three times slower
-   than at idle. With the capacitor at 4 pF the offset of the start-up transient decayed with a
-   time constant near 500 ns at ff_hot, and acquire_200mv read 6.6 mV there. The capacitor is
-   now 3.2 pF with the pair degenerated to about 60 uS, for a unity-gain frequency of 2.3 to 5.9
-   MHz at idle and a phase margin of at least 56 degrees in the 10-sample Monte Carlo at tt.
+1. With the integrating capacitor at 1.25 pF and nothing holding f, the gate load on f left f 15 %
+   behind fr as the bias came up, and the loop started with 50 mV on f - fr. With the detector still
+   in reset, the pair's gates sit at vss, where its drains have no headroom, and it drove f a
+   further 130 mV off balance. The output then carried 26 mV of offset at 240 ns (acquire_200mv,
+   ff_hot). f is now held at fr by a transmission gate until about 100 ns after the bias comes up
+   (110.9 to 131.3 ns after en at the five corners, read from the gate). By that time the hold
+   capacitors are charged.
+2. With data the preamplifier compresses at the peaks, and the loop runs about three times slower
+   than at idle. With the capacitor at 4 pF the offset of the start-up transient decayed with a time
+   constant near 500 ns at ff_hot, and acquire_200mv read 6.6 mV there. The capacitor is now 3.2 pF
+   with the pair degenerated to about 60 uS. This gives a unity-gain frequency of 2.3 to 5.9 MHz at
+   idle and a phase margin of at least 56 degrees in the 10-sample Monte Carlo at tt.
 3. With the VGA loop at 1 kHz, the chain loop carried the VGA's offset times PA1's gain through an
    idle line. When data arrived and the gain fell, that correction became an output offset of
-   200 mV, which the detector read as amplitude (idle_then_20mv, Monte Carlo sample 6: 48.3 mVpp,
-   DDJ 0.648 UI, 16.3 mV). With the VGA loop at 140 k the sample read 183.8 to 219.7 mVpp over
-   the ten samples, and at 70 k the offsets after acquisition from power-down also fell.
+   200 mV, which the detector read as amplitude (idle_then_20mv, Monte Carlo sample 6 with
+   48.3 mVpp, DDJ 0.648 UI and 16.3 mV). With the VGA loop at 140 k the sample read 183.8 to
+   219.7 mVpp over the ten samples, and at 70 k the offsets after acquisition from power-down also
+   fell.
 4. With split tails and 75 k between them, the difference of the two tail currents flowed through
-   the resistor and read as up to 7 mV of input offset, which counts about twice at the output
+   the resistor and read as up to 7 mV of input offset. This offset counts about twice at the output
    with data. The offset at the operating point spread to 11.4 mV over 40 samples (offset at
-   1.62 V). The tail is now shared, with 10 k in each source, and the same run reads at most
-   4.3 mV.
-5. A mirror of W = 6, L = 16 charged its own gate from 6 uA for about 200 ns after power-up, so
-   the pair drove f off balance through most of the overload phase, and acquire_20mv lost its
-   crossings in two of ten samples. The mirror is now W = 1.5, L = 4, and the 10-sample Monte
-   Carlo reads at most 7.5 mV at 8 mVpp and 5.8 mV at 20 mVpp.
-
-6. The detector's followers run in weak inversion, so each holds its top low by n Vt ln(duty),
-   and a local excess of zeros reads as offset. PRBS-15 begun 1250 bits before its seed puts the
+   1.62 V). The tail is now shared, with 10 k in each source, and the same run reads at most 4.3 mV.
+5. A mirror of W = 6, L = 16 charged its own gate from 6 uA for about 200 ns after power-up. The
+   pair then drove f off balance through most of the overload phase, and acquire_20mv lost its
+   crossings in two of ten samples. The mirror is now W = 1.5, L = 4, and the 10-sample Monte Carlo
+   reads at most 7.5 mV at 8 mVpp and 5.8 mV at 20 mVpp.
+6. The detector's followers run in weak inversion, and each holds its top low by n Vt ln(duty). A
+   local excess of zeros therefore reads as offset. PRBS-15 begun 1250 bits before its seed puts the
    sparse stretch that follows the seed (79 ones in 250 bits) in the window
-   (acquire_prbs15_late_8mv). Every corner meets 15 mV (8.9 to 14.0 mV), but the 10-sample
-   Monte Carlo at tt reads 7.4 to 18.1 mV with two samples over. With the VGA loop at 1 kHz in a
-   copy of the cells the nominal offset barely moved (10.8 against 12.2 mV at tt, 12.0 against
-   13.7 mV at ss_cold), so the chain loop stores it. With the integrating capacitor at 6.4 pF the
-   Monte Carlo read 0.7 to 14.6 mV, but the slower loop left 16.3 mV after acquisition at 8 mVpp
-   in one sample of acquire_8mv. The capacitor stays at 3.2 pF, and the row
-   offset_prbs15_late_8mv_mc is listed in signoff/pending with these three attempts.
+   (acquire_prbs15_late_8mv). Every corner meets 15 mV (8.9 to 14.0 mV), but the 10-sample Monte
+   Carlo at tt reads 7.4 to 18.1 mV with two samples over. With the VGA loop at 1 kHz in a copy of
+   the cells the nominal offset barely moved (10.8 against 12.2 mV at tt, 12.0 against 13.7 mV at
+   ss_cold), which shows that the chain loop stores it. With the integrating capacitor at 6.4 pF the
+   Monte Carlo read 0.7 to 14.6 mV, but the slower loop left 16.3 mV after acquisition at 8 mVpp in
+   one sample of acquire_8mv. The capacitor stays at 3.2 pF, and the row offset_prbs15_late_8mv_mc
+   is listed in signoff/pending with these three attempts.
 
 The table below gives the 10-sample Monte Carlo at tt of the final cells (signoff sim, extracted VGA
 and post amplifiers), with the 40-sample offset at 1.62 V.
@@ -830,28 +870,32 @@ and post amplifiers), with the 40-sample offset at 1.62 V.
 +--------------------------------------+-------------------------+-------------------------+
 
 The third attempt of note 32 (overload boost at 1.5 times the vpk side, mirrored at 0.75) was run
-again on the cells of note 33, because it had failed only through the fast offset phase. At
-ss_cold acquire_vref250 read 483.7 ns and acquire_prbs15_200mv 2.79 mV and 0.029 UI, and over the
-five corners acquire_vref250 read 240.9 to 269.6 mVpp and agc_step overshoot_up at most 1.25 dB
-(signoff sim, extracted core). The change is kept.
+again on the cells of note 33, because it had failed only through the fast offset phase. At ss_cold
+acquire_vref250 read 483.7 ns and acquire_prbs15_200mv 2.79 mV and 0.029 UI. Over the five corners
+acquire_vref250 read 240.9 to 269.6 mVpp and agc_step overshoot_up at most 1.25 dB (signoff sim,
+extracted core). The change is kept.
 
 34. Overshoot of the 20 dB step under mismatch
 ----------------------------------------------
 
-At every corner agc_step reads at most 1.25 dB of overshoot_up, but the 10-sample Monte Carlo at
-tt (make mc10, extracted core, cells of note 33 with the boost of note 32) reads 0.26 to 3.29 dB,
-with four samples over the 2 dB of the row. The excursion is a dip, not a peak. After the step the
-output stands at the OUTBUF ceiling, the overload boost pulls vc down by about 45 mV within
-20 ns, and the detector's hold still reads the ceiling, so vc passes its final value and the
-envelope falls below the regulated level for about 40 ns (sample 8: 586, 155, 150 and then
-197 mVpp at 11, 31, 51 and 71 ns after the step, against 188 mVpp held). How deep it falls depends
-on where the regulated point lies on the gain curve and on the offsets of the detector and the
-integrator, which mismatch moves. Two attempts were run on copies of the cells with the same
-samples (signoff sim agc_step, 10 samples at tt):
+At every corner agc_step reads at most 1.25 dB of overshoot_up. The 10-sample Monte Carlo at tt
+(make mc10, extracted core, cells of note 33 with the boost of note 32), however, reads 0.26 to
+3.29 dB, with four samples over the 2 dB of the row. The spread is listed in signoff/pending as
+records:mc10_overshoot.
 
-1. The overload boost of the cells before note 32 (threshold 1.75 times the vpk side, full
-   mirror): 0.06 to 4.10 dB. The boost's threshold is not the cause.
-2. The boost's threshold mirror at four times the area (W and L doubled, same ratios): 0.59 to
+The excursion is a dip, not a peak. After the step the output stands at the OUTBUF ceiling, and the
+overload boost pulls vc down by about 45 mV within 20 ns. The detector's hold still reads the
+ceiling. vc therefore passes its final value, and the envelope falls below the regulated level for
+about 40 ns (sample 8 reads 586, 155, 150 and then 197 mVpp at 11, 31, 51 and 71 ns after the step,
+against 188 mVpp held). How deep it falls depends on where the regulated point lies on the gain
+curve and on the offsets of the detector and the integrator, which mismatch moves.
+
+Two attempts were run on copies of the cells with the same samples (signoff sim agc_step, 10 samples
+at tt):
+
+1. The overload boost of the cells before note 32 (threshold 1.75 times the vpk side, full mirror)
+   read 0.06 to 4.10 dB. The boost's threshold is not the cause.
+2. The boost's threshold mirror at four times the area (W and L doubled, same ratios) read 0.59 to
    3.63 dB. The mirror's own mismatch is not the cause either.
 
-Neither is kept. The spread is listed in signoff/pending as records:mc10_overshoot.
+Neither is kept.
