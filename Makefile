@@ -61,15 +61,17 @@ $(LAYOUT_GDS) &: layout/core.py $(VENV)/.installed
 	$(PYTHON) layout/core.py --out build/gds
 
 # Magic's extraction of the drawn cells, taken through their own configurations,
-# with parallel fingers merged for the benches of minga.toml
+# with parallel fingers merged for the benches of minga.toml, and the wiring
+# capacitance of each differential net beside that of its mirror
 extract: $(MERGED)
 
-$(MERGED) &: $(LAYOUT_GDS) layout/merge_fingers.py
+$(MERGED) &: $(LAYOUT_GDS) layout/merge_fingers.py layout/couplings.py
 	$(SIGNOFF) extract signoff/minga_vga.toml minga_vga
 	$(SIGNOFF) extract signoff/minga_post.toml minga_post
 	mkdir -p build/merged
 	$(PYTHON) layout/merge_fingers.py build/extracted/minga_vga.spice build/merged/minga_vga.spice
 	$(PYTHON) layout/merge_fingers.py build/extracted/minga_post.spice build/merged/minga_post.spice
+	$(PYTHON) layout/couplings.py $(MERGED)
 
 # Committed pictures of the drawn cells, made from the GDS
 layout-plots: $(LAYOUT_GDS)

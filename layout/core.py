@@ -52,6 +52,7 @@ TRACK_GAP = 0.20
 TAP_WIDTH = 0.41
 RES_HEAD = 2.16
 RES_GAP = 0.60
+SPLIT_GAP = 0.10        # widens the strip where two gate bars meet on one side
 
 
 def snap(value):
@@ -136,13 +137,19 @@ class Row:
     strips holds the net of every source or drain strip, the outer strips of the
     dummies included, gates the net of every gate with None for a dummy. Nets in
     up leave towards the tracks above, the rest below. Gate nets in top share a
-    poly bar above the row, the rest one below.
+    poly bar above the row, the rest one below, unless sides gives the side of
+    each gate. Each run of one net on one side gets its own bar, whose stubs go
+    to the track named net.side if there is one. The strip at gap is drawn
+    wider, so that two bars that meet there keep their spacing.
     """
 
-    def __init__(self, strips, gates, w, l, up, top):
+    def __init__(self, strips, gates, w, l, up, top, sides=None, gap=None):
         assert len(gates) == len(strips) - 1
         self.strips, self.gates, self.w, self.l = strips, gates, w, l
-        self.up, self.top = set(up), set(top)
+        self.up = set(up)
+        self.sides = sides or [None if net is None else "top" if net in top else "bottom"
+                               for net in gates]
+        self.gap = gap
         self.pitch = l + STRIP
 
     def place(self, x0, y0):
@@ -151,14 +158,19 @@ class Row:
         return self
 
     def strip_x(self, i):
-        return self.x0 + i * self.pitch
+        extra = 0.0
+        if self.gap is not None and i >= self.gap:
+            extra = SPLIT_GAP / 2 if i == self.gap else SPLIT_GAP
+        return self.x0 + i * self.pitch + extra
 
     def gate_x(self, i):
-        return self.strip_x(i) + self.pitch / 2
+        extra = SPLIT_GAP if self.gap is not None and i >= self.gap else 0.0
+        return self.x0 + (i + 0.5) * self.pitch + extra
 
     @property
     def width(self):
-        return (len(self.strips) - 1) * self.pitch + STRIP
+        extra = SPLIT_GAP if self.gap is not None else 0.0
+        return (len(self.strips) - 1) * self.pitch + STRIP + extra
 
     def up_xs(self):
         return [self.strip_x(i) for i, net in enumerate(self.strips) if net in self.up]
@@ -194,17 +206,34 @@ class Row:
                 tracks[net].drop(cell, x, my1 + 0.06)
 
         # gates and their bars
-        sides = {"top": [], "bottom": []}
-        for i, net in enumerate(self.gates):
+        bars = {}
+        for i, (net, side) in enumerate(zip(self.gates, self.sides)):
             if net is not None:
-                sides["top" if net in self.top else "bottom"].append(i)
+                bars.setdefault((side, net), []).append(i)
+        # Where a side has the bars of both gates of a pair, each gate track spans
+        # the row and every stub runs out to the farthest of them, so that both
+        # gates pass the same neighbours for the same length.
+        reach = {"top": -math.inf, "bottom": math.inf}
+        shared = {"top": [], "bottom": []}
+        for side, net in bars:
+            track = tracks.get(f"{net}.{side}") or tracks[net]
+            shared[side].append(track)
+            if side == "top":
+                reach["top"] = max(reach["top"], track.y1)
+            else:
+                reach["bottom"] = min(reach["bottom"], track.y0)
+        for members in shared.values():
+            if len(members) > 1:
+                for track in members:
+                    track.xs += [x_left + M1_STRIP / 2, x_right - M1_STRIP / 2]
+
         npc = {"top": [], "bottom": []}
-        for side, members in sides.items():
-            if not members:
-                continue
-            by0, by1 = self.bar_y(side)
-            net = self.gates[members[0]]
+        for (side, net), members in bars.items():
             first, last = min(members), max(members)
+            assert all(self.gates[i] == net for i in range(first, last + 1)
+                       if self.sides[i] == side), f"bars of {side} side interleave"
+            track = tracks.get(f"{net}.{side}") or tracks[net]
+            by0, by1 = self.bar_y(side)
             box(cell, POLY, self.gate_x(first) - half - 0.1, by0,
                 self.gate_x(last) + half + 0.1, by1)
             cy0 = by0 + 0.08
@@ -225,16 +254,20 @@ class Row:
                 box(cell, MCON, x - CONTACT / 2, cy0, x + CONTACT / 2, cy0 + CONTACT)
                 lx += [x - CONTACT / 2, x + CONTACT / 2]
                 if side == "top":
-                    tracks[net].drop(cell, x, cy0 - 0.06)
+                    track.drop(cell, x, cy0 - 0.06)
+                    y_end = (track.y1, reach["top"])
                 else:
-                    tracks[net].drop(cell, x, cy0 + CONTACT + 0.06)
+                    track.drop(cell, x, cy0 + CONTACT + 0.06)
+                    y_end = (reach["bottom"], track.y0)
+                if y_end[1] > y_end[0]:
+                    box(cell, MET1, x - M1_STRIP / 2, y_end[0], x + M1_STRIP / 2, y_end[1])
             box(cell, LI1, min(lx), cy0, max(lx), cy0 + CONTACT)
 
         for i, net in enumerate(self.gates):
             x = self.gate_x(i)
             y0, y1 = self.y0 - ENDCAP, self.y1 + ENDCAP
             if net is not None:
-                if net in self.top:
+                if self.sides[i] == "top":
                     y1 = self.bar_y("top")[1]
                 else:
                     y0 = self.bar_y("bottom")[0]
@@ -245,7 +278,7 @@ class Row:
             # neighbouring finger's bar
             inner = 1 if i == 0 else i - 1
             outer = 0 if i == 0 else i + 1
-            side = "bottom" if self.gates[inner] in self.top else "top"
+            side = "bottom" if self.sides[inner] == "top" else "top"
             by0, by1 = self.bar_y(side)
             grow = max(0.0, 0.33 - self.l)
             if i == 0:
@@ -277,21 +310,42 @@ class Row:
                 box(cell, NPC, min(xs), by0 - 0.02, max(xs), by1 + 0.02)
 
 
-def pair_row(pattern, drain_a, drain_b, gate_a, gate_b, source, w, l):
-    """Common-source pair in units of two fingers, a pattern such as ABBAAB."""
-    strips, gates = [source, source], [None]
-    for unit in pattern:
+def pair_row(pattern, drain_a, drain_b, gate_a, gate_b, source, w, l, split=None):
+    """Common-source pair in units of two fingers, a pattern such as ABBAAB.
+
+    Gate a has its bar above the row and gate b below. From unit split on the
+    two change sides, so that each gate meets the rising drains and the falling
+    sources alike.
+    """
+    strips, gates, sides = [source, source], [None], [None]
+    for k, unit in enumerate(pattern):
         drain, gate = (drain_a, gate_a) if unit == "A" else (drain_b, gate_b)
+        side = "top" if (unit == "A") == (split is None or k < split) else "bottom"
         strips += [drain, source]
         gates += [gate, gate]
+        sides += [side, side]
     strips.append(source)
     gates.append(None)
-    return Row(strips, gates, w, l, up=[drain_a, drain_b], top=[gate_a])
+    sides.append(None)
+    gap = None
+    if split is not None and pattern[split - 1] != pattern[split]:
+        gap = 2 * split + 1
+    return Row(strips, gates, w, l, up=[drain_a, drain_b], top=[], sides=sides, gap=gap)
 
 
 def centroid_pattern(units):
     """ABBA repeated; an odd unit count ends in AB, off centre by 1/units."""
     return ("ABBA" * units)[: 2 * units]
+
+
+def swapped_halves(units):
+    """AABB repeated over one half and its complement over the other.
+
+    The halves are alike with A and B exchanged, so the pair is exactly common
+    centroid, and split at the middle it needs no wider strip.
+    """
+    half = ("AABB" * units)[:units]
+    return half + half.translate(str.maketrans("AB", "BA"))
 
 
 def tail_row(fingers, w, l, flipped=False):
@@ -439,8 +493,9 @@ def post(sizes):
     cell = gdstk.Cell("minga_post")
     pair, tail, bias, load = sizes["pair"], sizes["tail"], sizes["bias"], sizes["load"]
     finger = pair["w"] / pair["nf"]
-    pattern = centroid_pattern(pair["nf"] // 2)
-    inputs = pair_row(pattern, "outn", "outp", "inp", "inn", "tail", finger, pair["l"])
+    units = pair["nf"] // 2
+    inputs = pair_row(centroid_pattern(units), "outn", "outp", "inp", "inn", "tail", finger,
+                      pair["l"], split=units)
     main, diode = mirror_rows(tail, bias, tail["w"] / tail["nf"], bias["w"])
 
     # rows and tracks from the bottom up
@@ -450,9 +505,11 @@ def post(sizes):
     span = main.width + 1.0 + diode.width
     main.place(centre - span / 2 + STRIP / 2, y0)
     diode.place(main.strip_x(len(main.strips) - 1) + 1.0 + STRIP, y0)
-    middle, y = stack(["ib", "tap", "tail", "inn"], y0 + main.w + MARGIN + TRACK_GAP)
+    middle, y = stack(["ib", "tail", "vss.1", "tap", "inp.bottom", "inn.bottom"],
+                      y0 + main.w + MARGIN + TRACK_GAP)
     inputs.place(0.0, y + TRACK_GAP + MARGIN)
-    above, y = stack(["inp", "outn", "outp"], inputs.y1 + MARGIN + TRACK_GAP)
+    above, y = stack(["inp.top", "inn.top", "tap.2", "vss.2", "outn", "outp", "vss.3"],
+                     inputs.y1 + MARGIN + TRACK_GAP)
     tracks = {**below, **middle, **above}
 
     for row in (main, diode, inputs):
@@ -471,8 +528,11 @@ def post(sizes):
 
     x_min = min(main.strip_x(0), rx0) - 0.4
     x_max = max(diode.strip_x(3), rx0 + res_width) + 0.4
-    taps = [(tracks.pop("tap"), None)]
-    finish(cell, tracks, ["inp", "inn", "ib"], taps, res_top, x_min, x_max, -0.2)
+    taps = [(tracks.pop("tap"), None), (tracks.pop("tap.2"), None)]
+    spines = [[tracks["inp.top"], tracks["inp.bottom"]],
+              [tracks["inn.top"], tracks["inn.bottom"]]]
+    finish(cell, tracks, ["inp.top", "inn.bottom", "ib"], taps, res_top, x_min, x_max, -0.2,
+           spines)
     return cell
 
 
@@ -502,8 +562,9 @@ def vga(sizes):
     steer, inp, tail, bias, drop, load = (
         sizes[k] for k in ("steer", "input", "tail", "bias", "drop", "load"))
     upper = steering_row(steer)
-    inputs = pair_row(centroid_pattern(inp["nf"] // 2), "xn", "xp", "inp", "inn", "tail",
-                      inp["w"] / inp["nf"], inp["l"])
+    units = inp["nf"] // 2
+    inputs = pair_row(swapped_halves(units), "xn", "xp", "inp", "inn", "tail",
+                      inp["w"] / inp["nf"], inp["l"], split=units)
     fingers = tail["nf"] // 4
     finger = tail["w"] / tail["nf"]
     mirror = [tail_row(fingers, finger, tail["l"], flipped=k % 2 == 1) for k in range(4)]
@@ -522,7 +583,7 @@ def vga(sizes):
     span = mirror[0].width + 1.0 + diode.width + 1.3 + res_span + 0.6
     mx = centre - span / 2 + STRIP / 2
     groups = [["vss"], ["ib.a", "tail.a"], ["vss.b", "tap.b"], ["ib.c", "tail.c", "nb"],
-              ["vss.1", "tap", "tail", "inn"]]
+              ["vss.1", "tail", "vss.4", "tap", "inp.bottom", "inn.bottom"]]
     tracks, y = stack(groups[0], 0.0)
     for row, group in zip(mirror, groups[1:]):
         row.place(mx, y + TRACK_GAP + MARGIN)
@@ -537,7 +598,8 @@ def vga(sizes):
 
     # input pair and steering row
     inputs.place(shift * upper.pitch, y + TRACK_GAP + MARGIN)
-    placed, y = stack(["inp", "tap.2", "xn", "xp", "vc2"], inputs.y1 + MARGIN + TRACK_GAP)
+    placed, y = stack(["inp.top", "inn.top", "tap.2", "vss.3", "xn", "xp", "vss.2", "vc2"],
+                      inputs.y1 + MARGIN + TRACK_GAP)
     tracks.update(placed)
     upper.place(0.0, y + TRACK_GAP + MARGIN)
     placed, y = stack(["vc1", "a1n", "a1p", "vdd"], upper.y1 + MARGIN + TRACK_GAP)
@@ -579,11 +641,13 @@ def vga(sizes):
 
     taps = [(tracks.pop("tap.b"), diode.strip_x(0) - 1.0), (tracks.pop("tap"), None),
             (tracks.pop("tap.2"), None)]
-    spines = [[tracks["tail.a"], tracks["tail.c"], tracks["tail"]],
+    spines = [[tracks["inp.top"], tracks["inp.bottom"]],
+              [tracks["inn.top"], tracks["inn.bottom"]],
+              [tracks["tail.a"], tracks["tail.c"], tracks["tail"]],
               [tracks["ib.a"], tracks["ib.c"]]]
     x_min = min(mirror[0].strip_x(0), rx0) - 0.4
     x_max = max(x_route, rx0 + res_width) + 0.4
-    finish(cell, tracks, ["inp", "inn", "ib.c", "xp", "xn", "vc1", "vc2"], taps,
+    finish(cell, tracks, ["inp.top", "inn.bottom", "ib.c", "xp", "xn", "vc1", "vc2"], taps,
            res_top, x_min, x_max, -0.2, spines)
     return cell
 
