@@ -120,10 +120,16 @@ class Track:
 
 
 def stack(items, y):
-    """Tracks and tap strips from y upwards; returns them by name and the top."""
+    """Tracks and tap strips from y upwards; returns them by name and the top.
+
+    An item "space" leaves an empty track's height.
+    """
     placed = {}
     for name in items:
         net = name.split(".")[0]
+        if net == "space":
+            y += TRACK + TRACK_GAP
+            continue
         height = TAP_WIDTH if net == "tap" else TRACK_TALL if net == "tail" else TRACK
         placed[name] = Track(net, y, height)
         y += height + TRACK_GAP
@@ -464,6 +470,18 @@ def spine(cell, x, members):
         t.xs.append(x)
 
 
+def join_gates(cell, row, tracks, gate_a, gate_b):
+    """Top and bottom tracks of each gate joined beside the row, gate a on the left.
+
+    Only one track of each gate runs on to its pin, so the input capacitance
+    grows by no more than the short tracks over the row.
+    """
+    left = row.strip_x(0) - STRIP / 2 - 0.5
+    right = row.strip_x(len(row.strips) - 1) + STRIP / 2 + 0.5
+    spine(cell, left, [tracks[f"{gate_a}.top"], tracks[f"{gate_a}.bottom"]])
+    spine(cell, right, [tracks[f"{gate_b}.top"], tracks[f"{gate_b}.bottom"]])
+
+
 def finish(cell, tracks, pins, taps, res_top, x_min, x_max, y_min, spines=()):
     """Pins at the track ends, the ring, the taps across and the metal 2."""
     x_pin = x_min - 1.0 - 0.6 * len(spines)
@@ -505,15 +523,16 @@ def post(sizes):
     span = main.width + 1.0 + diode.width
     main.place(centre - span / 2 + STRIP / 2, y0)
     diode.place(main.strip_x(len(main.strips) - 1) + 1.0 + STRIP, y0)
-    middle, y = stack(["ib", "tail", "vss.1", "tap", "inp.bottom", "inn.bottom"],
+    middle, y = stack(["ib", "tail", "space", "inp.bottom", "tap", "inn.bottom"],
                       y0 + main.w + MARGIN + TRACK_GAP)
     inputs.place(0.0, y + TRACK_GAP + MARGIN)
-    above, y = stack(["inp.top", "inn.top", "tap.2", "vss.2", "outn", "outp", "vss.3"],
+    above, y = stack(["inp.top", "tap.2", "inn.top", "space", "outn", "outp"],
                      inputs.y1 + MARGIN + TRACK_GAP)
     tracks = {**below, **middle, **above}
 
     for row in (main, diode, inputs):
         row.draw(cell, tracks)
+    join_gates(cell, inputs, tracks, "inp", "inn")
 
     # loads, dummies outside
     res_width = 4 * load["w"] + 3 * RES_GAP
@@ -529,10 +548,7 @@ def post(sizes):
     x_min = min(main.strip_x(0), rx0) - 0.4
     x_max = max(diode.strip_x(3), rx0 + res_width) + 0.4
     taps = [(tracks.pop("tap"), None), (tracks.pop("tap.2"), None)]
-    spines = [[tracks["inp.top"], tracks["inp.bottom"]],
-              [tracks["inn.top"], tracks["inn.bottom"]]]
-    finish(cell, tracks, ["inp.top", "inn.bottom", "ib"], taps, res_top, x_min, x_max, -0.2,
-           spines)
+    finish(cell, tracks, ["inp.top", "inn.bottom", "ib"], taps, res_top, x_min, x_max, -0.2)
     return cell
 
 
@@ -583,7 +599,7 @@ def vga(sizes):
     span = mirror[0].width + 1.0 + diode.width + 1.3 + res_span + 0.6
     mx = centre - span / 2 + STRIP / 2
     groups = [["vss"], ["ib.a", "tail.a"], ["vss.b", "tap.b"], ["ib.c", "tail.c", "nb"],
-              ["vss.1", "tail", "vss.4", "tap", "inp.bottom", "inn.bottom"]]
+              ["vss.1", "tail", "vss.4", "inp.bottom", "tap", "inn.bottom"]]
     tracks, y = stack(groups[0], 0.0)
     for row, group in zip(mirror, groups[1:]):
         row.place(mx, y + TRACK_GAP + MARGIN)
@@ -598,7 +614,7 @@ def vga(sizes):
 
     # input pair and steering row
     inputs.place(shift * upper.pitch, y + TRACK_GAP + MARGIN)
-    placed, y = stack(["inp.top", "inn.top", "tap.2", "vss.3", "xn", "xp", "vss.2", "vc2"],
+    placed, y = stack(["inp.top", "tap.2", "inn.top", "vss.3", "xn", "xp", "vss.2", "vc2"],
                       inputs.y1 + MARGIN + TRACK_GAP)
     tracks.update(placed)
     upper.place(0.0, y + TRACK_GAP + MARGIN)
@@ -609,6 +625,7 @@ def vga(sizes):
         row.draw(cell, track_set)
     inputs.draw(cell, tracks)
     upper.draw(cell, tracks)
+    join_gates(cell, inputs, tracks, "inp", "inn")
 
     # mirror input beside the rows, its drop resistor beyond
     diode.place(mirror[0].strip_x(len(mirror[0].strips) - 1) + 1.0 + STRIP,
@@ -641,9 +658,7 @@ def vga(sizes):
 
     taps = [(tracks.pop("tap.b"), diode.strip_x(0) - 1.0), (tracks.pop("tap"), None),
             (tracks.pop("tap.2"), None)]
-    spines = [[tracks["inp.top"], tracks["inp.bottom"]],
-              [tracks["inn.top"], tracks["inn.bottom"]],
-              [tracks["tail.a"], tracks["tail.c"], tracks["tail"]],
+    spines = [[tracks["tail.a"], tracks["tail.c"], tracks["tail"]],
               [tracks["ib.a"], tracks["ib.c"]]]
     x_min = min(mirror[0].strip_x(0), rx0) - 0.4
     x_max = max(x_route, rx0 + res_width) + 0.4
