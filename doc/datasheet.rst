@@ -406,23 +406,28 @@ en.
 
 ``layout/core.py`` draws minga_vga and minga_post with gdstk. Its device table holds the widths,
 lengths and finger counts of the schematics, so a resize is an edit of that table. Every matched
-row is common-centroid (ABBA units of two fingers) or, for an odd unit count, interdigitated, and
-ends in a dummy finger tied to the strip that it shares. The steering row of the VGA interleaves
-T2 and T3 of both sides on shared vdd strips. The loads are res_high_po rows with a dummy at each
+row is common-centroid in units of two fingers and ends in a dummy finger tied to the strip that it
+shares. The input pair of each cell moves its gate bars to the other side of the row at the
+middle, so each input has a poly bar and a metal-2 track above the row and below it, joined by a
+strap beside the row, and both inputs pass the rising drains and the falling sources alike. The T1
+row of the VGA runs AABBAABB in one half and BBAABBAA in the other. The ABBAAB row of the post
+amplifier has a source strip 0.1 um wider at the middle, where its two lower bars meet. The
+steering row of the VGA interleaves T2 and T3 of both sides on shared vdd strips, and the xp and
+xn tracks below it lie between vss tracks. The loads are res_high_po rows with a dummy at each
 end, strapped to vdd. A contacted p tap rings each cell, and tap strips between the transistor
 rows keep every n diffusion within 15 um of a tap. The ports are met1 pins in the top cell.
 
 The drawn cells are listed below, with the area taken from the size of the GDS bounding box,
 which equals the area figure of each cell's sign-off run.
 
-==========  ==========  ===========  ==========  ========================================================================
+==========  ==========  ===========  ==========  ======================================================================================
 Cell        Width (um)  Height (um)  Area (um2)  Rows
-==========  ==========  ===========  ==========  ========================================================================
-minga_vga   33.985      73.74        2506.1      T2 and T3 row, T1 row, tail mirror in four rows, XMB and XRB, four loads
-minga_post  29.65       32.38        960.1       input pair ABBAAB, 24-finger tail row with XMB, four loads
-==========  ==========  ===========  ==========  ========================================================================
+==========  ==========  ===========  ==========  ======================================================================================
+minga_vga   33.985      76.34        2594.4      T2 and T3 row, T1 row in two halves, tail mirror in four rows, XMB and XRB, four loads
+minga_post  29.65       35.07        1039.8      input pair ABBAAB, 24-finger tail row with XMB, four loads
+==========  ==========  ===========  ==========  ======================================================================================
 
-The chain holds one minga_vga and three minga_post, 5386 um2 of drawn cells. The other blocks
+The chain holds one minga_vga and three minga_post, 5713.8 um2 of drawn cells. The other blocks
 are not drawn, so the area of the whole IP is not known yet.
 
 Each cell has its own configuration (``signoff/minga_vga.toml``, ``signoff/minga_post.toml``),
@@ -435,9 +440,9 @@ SIGNOFF PASS on this design (``signoff run``, extracted). The stage figures are 
 Figure          Limit       tt    ss_hot  ff_cold  Testbench
 ==============  ==========  ====  ======  =======  ==========
 vga_gain (dB)   ≥ 10        12.5  13.7    13.3     vga_stage
-VGA pole (GHz)  2.5 budget  2.71  2.30    3.36     vga_stage
+VGA pole (GHz)  2.5 budget  2.70  2.29    3.35     vga_stage
 pa3_gain (dB)   ≥ 9.5       9.90  10.71   9.94     post_stage
-PA3 pole (GHz)  2.5 budget  2.69  2.18    3.45     post_stage
+PA3 pole (GHz)  2.5 budget  2.67  2.18    3.44     post_stage
 ==============  ==========  ====  ======  =======  ==========
 
 Both stage poles miss their 2.5 GHz budget at ss_hot, while the chain meets its bandwidth row
@@ -447,9 +452,17 @@ Each of a1p and a1n carries 30 fF of extracted wiring, 19 fF of it to xp or xn a
 interleaved strips of the steering row. This coupling cancels the feedthrough of T2's
 drain-source capacitance, so the strips are kept adjacent (design note 24, "Feedthrough through
 T2's drain-source capacitance"). ``make extract`` merges the parallel fingers of Magic's
-extraction into one device each for the testbenches of ``signoff/minga.toml``, which is
-equivalent and several times faster to simulate (design note 21, "Simulation cost of the drawn
-core"). A planted fault in ``signoff/minga_vga.toml`` leaves out the strap that joins the gate
+extraction for the testbenches of ``signoff/minga.toml``, which is several times faster to
+simulate (design note 21, "Simulation cost of the drawn core"). Each merged device is one finger
+with a multiplier, because the kit scales its corner shift of threshold (delvto) with the instance
+width and gives every instance its own body resistance network. Where a dummy has source and drain
+on one net, ext2spice gives it the whole diffusion of that net once more, and the merge gives the
+dummies only what the net's total leaves after the other fingers, so each drawn junction is
+counted once. The merged and the unmerged extraction read the same ac_maxgain at tt (42.10 dB,
+1114.5 MHz) and at ss_hot (44.27 dB, 922.8 MHz) in ``signoff sim``. ``make extract`` then prints
+the wiring capacitance of each differential net to every other net beside that of its mirror
+(``layout/couplings.py``). Every such pair differs by at most 0.3 fF, except the couplings of a1p
+and a1n to vc1 and to vdd, which differ by 1.6 and 2.5 fF in opposite directions. A planted fault in ``signoff/minga_vga.toml`` leaves out the strap that joins the gate
 track of the two lower tail rows to ib, and LVS reports it.
 
 .. figure:: plots/layout_minga_vga.png

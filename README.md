@@ -212,28 +212,44 @@ the model fitted from those cells.
 
 `layout/core.py` draws minga_vga and minga_post with gdstk. Its device table holds the schematic's
 widths, lengths and finger counts, so a resize is an edit of that table. Every matched row is
-common-centroid (ABBA units of two fingers) or, for an odd unit count, interdigitated, and ends in a
-dummy finger tied to the strip it shares. The steering row of the VGA interleaves T2 and T3 of both
-sides on shared vdd strips. The loads are res_high_po rows with a dummy at each end, strapped to vdd.
-A contacted p tap rings each cell, and tap strips between the transistor rows keep every n
-diffusion within 15 um of one. Ports are met1 pins in the top cell. The two cells are listed
-below.
+common-centroid in units of two fingers and ends in a dummy finger tied to the strip it shares. The
+input pair of each cell moves its gate bars to the other side of the row at the middle, so each
+input has a poly bar and a metal-2 track above the row and below it, joined by a strap beside the
+row, and both inputs pass the rising drains and the falling sources alike. The T1 row of the VGA
+runs AABBAABB in one half and BBAABBAA in the other. The ABBAAB row of the post amplifier has a
+source strip 0.1 um wider at the middle, where its two lower bars meet. The steering row of the VGA
+interleaves T2 and T3 of both sides on shared vdd strips, and the xp and xn tracks below it lie
+between vss tracks. The loads are res_high_po rows with a dummy at each end, strapped to vdd. A
+contacted p tap rings each cell, and tap strips between the transistor rows keep every n diffusion
+within 15 um of one. Ports are met1 pins in the top cell. The two cells are listed below.
 
 | cell | size | rows |
 |---|---|---|
-| minga_post | 29.6 x 32.4 um | input pair ABBAAB, 24-finger tail row with XMB beside it, four loads |
-| minga_vga | 34.0 x 73.7 um | T2 and T3 row, T1 row, tail mirror folded into four rows, XMB and XRB beside them, four loads |
+| minga_post | 29.6 x 35.1 um | input pair ABBAAB with its gates changing sides at the middle, 24-finger tail row with XMB beside it, four loads |
+| minga_vga | 34.0 x 76.3 um | T2 and T3 row, T1 row AABBAABB BBAABBAA, tail mirror folded into four rows, XMB and XRB beside them, four loads |
 
 Each cell has its own configuration of kind analog with one row on the block alone, driven through
 a resistance and loaded by the next stage's schematic: the stage gain at maximum gain against the
 chain's budget (VGA at least 10 dB, PA3 with the output buffer on it at least 9.5 dB). The benches
-also print the stage pole, which misses its 2.5 GHz budget at ss_hot (VGA 2.30 GHz, PA3 2.18 GHz,
-extracted), while the whole chain keeps its bandwidth row (935.0 MHz at ss_hot, ac_maxgain, CI run). Each
-of a1p and a1n carries 30 fF of extracted wiring, 19 fF of it to xp or xn along the interleaved
-strips of the steering row. `make extract` takes Magic's extraction of both cells through their
-own configurations and merges parallel fingers for the benches of minga.toml (design note 21, "Simulation cost of the drawn core"). A
-planted fault in minga_vga.toml leaves out the strap that joins the gate track of the two lower
-tail rows to ib, and LVS reports it.
+also print the stage pole, which misses its 2.5 GHz budget at ss_hot (VGA 2.29 GHz, PA3 2.18 GHz,
+`signoff run` of each cell's configuration, extracted), while the whole chain keeps its bandwidth
+row (922.8 MHz at ss_hot, ac_maxgain, signoff sim, extracted core). Each of a1p and a1n carries
+30 fF of extracted wiring, 19 fF of it to xp or xn along the interleaved strips of the steering row.
+
+`make extract` takes Magic's extraction of both cells through their own configurations and merges
+parallel fingers for the benches of minga.toml (design note 21, "Simulation cost of the drawn
+core"). Each merged device is one finger with a multiplier, because the kit scales its corner shift
+of threshold (delvto) with the instance width and gives every instance its own body resistance
+network, so a device of summed width does not behave as its fingers. Where a dummy has source and
+drain on one net, ext2spice gives it the whole diffusion of that net once more, and the merge gives
+the dummies only what the net's total leaves after the other fingers, so each drawn junction is
+counted once. The merged and the unmerged extraction read the same ac_maxgain at tt (42.10 dB,
+1114.5 MHz) and at ss_hot (44.27 dB, 922.8 MHz) in signoff sim. After the merge, `make extract`
+prints the wiring capacitance of each differential net to every other net beside that of its
+mirror (`layout/couplings.py`). Every such pair differs by at most 0.3 fF, except the couplings of
+a1p and a1n to vc1 and to vdd, which differ by 1.6 and 2.5 fF in opposite directions. A planted
+fault in minga_vga.toml leaves out the strap that joins the gate track of the two lower tail rows
+to ib, and LVS reports it.
 
 ![minga_post](doc/plots/layout_minga_post.png)
 ![minga_vga](doc/plots/layout_minga_vga.png)
@@ -250,7 +266,7 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `make` | installs the Python packages into build/venv, draws and extracts the core, and runs the typical acquisition at 8 and 200 mVpp, printing the figures |
 | `make test` | builds from source (stimulus check, device tables, sizing, layout, extraction), runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make layout` | writes build/gds/minga_vga.gds and build/gds/minga_post.gds |
-| `make extract` | extracts both cells with Magic through their own configurations and merges parallel fingers into build/merged, which the benches of minga.toml simulate |
+| `make extract` | extracts both cells with Magic through their own configurations, merges parallel fingers into build/merged, which the benches of minga.toml simulate, and prints the coupling of each differential net beside its mirror |
 | `make layout-plots` | redraws the layout pictures in doc/plots from the GDS |
 | `make plots` | redraws the curves in doc/plots from the typical runs and the curve benches (`make curves`); `make datasheet-plots` adds the layout pictures |
 | `make -k records` | the recorded runs outside CI (mc10, vref250, vref150, crossings, eyes, sweep), configured in mk/records.toml. A run with a missed figure exits non-zero, hence -k |
