@@ -523,6 +523,8 @@ def post(sizes):
     span = main.width + 1.0 + diode.width
     main.place(centre - span / 2 + STRIP / 2, y0)
     diode.place(main.strip_x(len(main.strips) - 1) + 1.0 + STRIP, y0)
+    # Gaps rather than vss tracks part the outer gate tracks from tail and outn,
+    # because every femtofarad on the inputs loads the previous stage.
     middle, y = stack(["ib", "tail", "space", "inp.bottom", "tap", "inn.bottom"],
                       y0 + main.w + MARGIN + TRACK_GAP)
     inputs.place(0.0, y + TRACK_GAP + MARGIN)
@@ -612,7 +614,8 @@ def vga(sizes):
         {"vss": tracks["vss.1"], "tail": tracks["tail.c"], "ib": tracks["ib.c"]},
     ]
 
-    # input pair and steering row
+    # input pair and steering row, xp and xn between vss tracks so that vc2
+    # and the gate tracks see both alike
     inputs.place(shift * upper.pitch, y + TRACK_GAP + MARGIN)
     placed, y = stack(["inp.top", "tap.2", "inn.top", "vss.3", "xn", "xp", "vss.2", "vc2"],
                       inputs.y1 + MARGIN + TRACK_GAP)
