@@ -388,7 +388,7 @@ that the followers' own law is the larger part.
 -------------------------------------
 
 ``make extract`` merges parallel fingers of the extraction (same terminals, model and length) into
-one instance with nf fingers and summed width and junction geometry, as the schematic writes them.
+one instance of one finger's width with m in parallel (note 38 gives why not nf and summed width).
 It keeps every extracted capacitor. Magic extracts every finger as a device. This took the chain
 from about 30 to 450 MOS instances, and each transient ran five to eight times slower (agc_step at
 tt, 20 CPU minutes against 2.5). ac_maxgain reads 1216.1 MHz at tt and 990.6 MHz at ss_hot from the
@@ -1032,3 +1032,51 @@ The rows supply_gain_max and supply_gain_mid hold the worst tone at every corner
 10 mV. The amplitude rows leave 1.5 dB on each side of 200 mVpp, and regulation over the corners
 and the Monte Carlo takes up to 0.8 dB of it (amplitude_8mv_mc, 183.0 to 219.0 mVpp), so 30 mV of
 supply noise above the crossover may take 0.6 dB.
+
+38. Junctions, corner terms and wiring balance of the drawn core
+----------------------------------------------------------------
+
+Magic writes the area and perimeter of each source and drain as an attribute of the terminal, half
+of a shared strip to each finger and an outer strip whole, and ext2spice prints these shares. A
+terminal without them is given the whole node's area and perimeter the first time the node is
+reached, and zero after that. Magic writes such a terminal only where source and drain are one net,
+so every fully shorted dummy carried its net's total on top of the fingers' shares. The VGA tail
+read 278.85 um2 of junction against 141.9 um2 drawn and the post amplifier's 66.83 against 34.65.
+layout/merge_fingers.py takes the total as the largest value on such a dummy and gives the dummies
+what it leaves after the other fingers, so every net reads its drawn area. ac_maxgain did not move,
+because every dummy sits on tail, vss, vdd, nb or ib.
+
+The merged netlist of note 21 read 44.465 dB and 934.97 MHz at ss_hot against 44.273 dB and
+937.5 MHz from Magic's own netlist, and 1130.2 against 1132.7 MHz at tt. The kit shifts the
+threshold at a corner by a delvto that falls with the instance width (15 mV at ss, none at tt), and
+every instance carries its own 50 ohm body resistance network, which nf does not divide. Merged
+devices are now one finger with m in parallel (mult keeps the kit's mismatch scaled to the whole
+area). Both netlists then read 42.099 dB and 1114.5 MHz at tt and 44.273 dB and 922.8 MHz at
+ss_hot with the layout below (ac_maxgain, signoff sim).
+
+The input pairs had inp's bar and track above the row, crossed by the rising drains, and inn's
+below, crossed by the falling sources. The VGA coupled inp to xn by 5.33 fF against 2.30 fF from inn
+to xp, and inp to tail by 2.68 against 8.12 fF. xp ran beside vc2 (7.70 against 4.66 fF), and the
+post amplifier coupled inp to outn by 1.65 against 0.48 fF. Each pair now moves its gates to the
+other side at the middle of the row, each input has a bar and a track on both sides joined by a
+strap beside the row, and every stub runs out to the farther gate track of its side. The VGA's T1
+row runs AABBAABB and BBAABBAA. The post amplifier's ABBAAB row has a source strip 0.1 um wider
+where its lower bars meet. The VGA's xp and xn tracks lie between vss tracks. Every coupling of a
+differential net matches its mirror within 0.3 fF (make extract prints them), except those of a1p
+and a1n to vc1 and vdd (3.37 against 4.98 fF and 4.22 against 1.72 fF). ac_maxgain reads 922.8 MHz
+at ss_hot against 937.5 MHz before, because each post amplifier input carries about 3 fF more.
+Three attempts were run first:
+
+1. Both gate tracks of a side adjacent, joined at the cell's edge. The post amplifier's inp to inn
+   coupling rose from 0.34 to 4.79 fF and ac_maxgain fell to 895.1 MHz at ss_hot. With the former
+   post amplifier the same VGA read 936.5 MHz, so the loss lay in the post amplifier, whose inputs
+   load the stage before. The straps now sit beside the row, a tap strip parts the two tracks of
+   a side, and gaps instead of vss tracks part the outer tracks from tail and outn (914.7 MHz with
+   vss tracks, 922.8 MHz with gaps).
+2. Stubs ending at their own track. inp to tail read 6.04 against 4.55 fF, because the longer
+   stubs of the farther gate run beside the sources. All stubs now reach the farther track.
+3. A tail track above the top mirror row's vss track shorted tail to vss through that row's rising
+   vss strips (LVS). A vss track now parts the tail track from the gate tracks.
+
+vss tracks on both sides of a1p and a1n matched their coupling to vc1 (3.11 against 3.12 fF) but
+added 0.7 fF to each side and left a 1.0 fF gap to the quiet nets, and were not kept.

@@ -549,3 +549,16 @@ the extracted core unless a corner or netlist is named.
      - medium
      - Not repaired. Two attempts on the overload boost are recorded (design note 34).
      - make mc10, listed in signoff/pending as records:mc10_overshoot.
+   * - 7
+     - The merged extraction counted the diffusion of every net with a dummy twice and moved the
+       ss threshold by summed width, so the chain benches read a netlist unlike the layout at the
+       corners. The input wiring coupled inp and inn unequally to the drains, tail and vc2, by up
+       to 5.4 fF.
+     - medium
+     - Each drawn junction counted once, fingers merged as m instances of one finger, input gates
+       with bars and tracks on both sides of their rows, VGA drain tracks between vss tracks
+       (design note 38). Merged and unmerged extraction read the same ac_maxgain at tt and
+       ss_hot.
+     - pytest test_merge_fingers.py, the coupling table that make extract prints, ac_maxgain on
+       merged and unmerged extraction, signoff run of minga_vga.toml and minga_post.toml.
+
