@@ -890,15 +890,19 @@ about 40 ns (sample 8 reads 586, 155, 150 and then 197 mVpp at 11, 31, 51 and 71
 against 188 mVpp held). How deep it falls depends on where the regulated point lies on the gain
 curve and on the offsets of the detector and the integrator, which mismatch moves.
 
-Two attempts were run on copies of the cells with the same samples (signoff sim agc_step, 10 samples
+Three attempts were run on copies of the cells with the same samples (signoff sim agc_step, 10 samples
 at tt):
 
 1. The overload boost of the cells before note 32 (threshold 1.75 times the vpk side, full mirror)
    read 0.06 to 4.10 dB. The boost's threshold is not the cause.
 2. The boost's threshold mirror at four times the area (W and L doubled, same ratios) read 0.59 to
    3.63 dB. The mirror's own mismatch is not the cause either.
+3. The boost's current onto the capacitor node vz instead of vo, so that it no longer steps vc
+   through the zero resistor. overshoot_up read 6.95 dB with nominal devices and 4.56 to
+   11.91 dB over the samples, because the boost's charge then stays on the capacitor after the
+   error has passed. acquire_vref250 at ss_cold read 460.9 ns.
 
-Neither is kept.
+None is kept.
 
 35. Noise at maximum gain and at the 8 mVpp gain
 ------------------------------------------------

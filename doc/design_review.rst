@@ -547,7 +547,7 @@ the extracted core unless a corner or netlist is named.
      - The 10-sample Monte Carlo of agc_step reads overshoot_up of 0.26 to 3.29 dB at tt, four
        samples over 2 dB, while every corner meets the row.
      - medium
-     - Not repaired. Two attempts on the overload boost are recorded (design note 34).
+     - Not repaired. Three attempts on the overload boost are recorded (design note 34).
      - make mc10, listed in signoff/pending as records:mc10_overshoot.
    * - 7
      - The merged extraction counted the diffusion of every net with a dummy twice and moved the
