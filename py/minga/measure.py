@@ -80,16 +80,21 @@ class Table:
         return Table(self.label, self.names, data)
 
 
-def read_table(path, label=None, min_rows=2, timed=True):
-    """Read a wrdata table with a header of column names."""
-    label = label or str(path)
+def read_lines(path, label):
+    """Lines of a text file, or a one-line reason why it cannot be read."""
     try:
         with open(path, encoding="utf-8", errors="replace") as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except FileNotFoundError:
         raise MeasureError(f"{label}: no such file") from None
     except OSError as error:
         raise MeasureError(f"{label}: {error.strerror}") from None
+
+
+def read_table(path, label=None, min_rows=2, timed=True):
+    """Read a wrdata table with a header of column names."""
+    label = label or str(path)
+    lines = read_lines(path, label)
 
     # Header after any leading comment lines
     number = 0
@@ -1009,21 +1014,29 @@ def run_startup(args, where):
     return startup(runs, live)
 
 
-def main(argv=None):
-    args = build_parser().parse_args(argv)
+def guarded(program, command, args):
+    """Figures of command(args) printed, or one line on stderr and exit status 1."""
     try:
-        with warnings.catch_warnings(), np.errstate(divide="raise", invalid="raise"):
-            warnings.simplefilter("error", RuntimeWarning)
-            figures = run(args)
+        figures = command(args)
     except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     except Exception as error:  # a traceback is never printed
         text = " ".join(str(error).split()) or type(error).__name__
-        print(f"measure: cannot measure: {text}", file=sys.stderr)
+        print(f"{program}: cannot measure: {text}", file=sys.stderr)
         return 1
     report(figures)
     return 0
+
+
+def strict(args):
+    with warnings.catch_warnings(), np.errstate(divide="raise", invalid="raise"):
+        warnings.simplefilter("error", RuntimeWarning)
+        return run(args)
+
+
+def main(argv=None):
+    return guarded("measure", strict, build_parser().parse_args(argv))
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from minga import measure  # noqa: E402
-from minga.measure import Figure, MeasureError  # noqa: E402
+from minga.measure import Figure, MeasureError, read_lines  # noqa: E402
 
 TOTAL = "onoise_total"
 PLOTNAME = "Integrated Noise"
@@ -23,13 +23,7 @@ SUM_TOLERANCE = 1e-3
 def read_totals(path, label=None):
     """Names and values of the one point of an ASCII raw file of integrated noise."""
     label = label or str(path)
-    try:
-        with open(path, encoding="utf-8", errors="replace") as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{label}: no such file") from None
-    except OSError as error:
-        raise MeasureError(f"{label}: {error.strerror}") from None
+    lines = read_lines(path, label)
 
     header = {}
     number = 0
@@ -193,18 +187,7 @@ def run(args):
 
 
 def main(argv=None):
-    args = build_parser().parse_args(argv)
-    try:
-        figures = run(args)
-    except MeasureError as error:
-        print(f"noise_share: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:  # a traceback is never printed
-        text = " ".join(str(error).split()) or type(error).__name__
-        print(f"noise_share: cannot measure: {text}", file=sys.stderr)
-        return 1
-    measure.report(figures)
-    return 0
+    return measure.guarded("noise_share", run, build_parser().parse_args(argv))
 
 
 if __name__ == "__main__":

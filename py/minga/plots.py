@@ -42,6 +42,15 @@ def load(runs, bench):
     return folder, table.column("time"), table.column("vout"), table.column("vc")
 
 
+def frame(axes, xlim, ylim, xlabel, ylabel, title):
+    axes.set_xlim(*xlim)
+    axes.set_ylim(*ylim)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(which="both", alpha=0.3)
+
+
 def save(figure, path, stamp, bottom):
     figure.subplots_adjust(bottom=bottom)
     figure.text(0.01, 0.01, f"py/minga/plots.py from {stamp}", fontsize=7)
@@ -149,12 +158,8 @@ def ac_response(curves, out):
             axes.plot(corner_hz, level, "o", color=f"C{number}", markersize=4)
     axes.axvline(750e6, color="0.6", linewidth=0.8, linestyle=":")
     axes.text(730e6, 16, "750 MHz", fontsize=7, color="0.4", ha="right")
-    axes.set_xlim(1e6, 1e10)
-    axes.set_ylim(15, 50)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain (dB)")
-    axes.set_title("Small-signal response at maximum gain, zero input")
-    axes.grid(which="both", alpha=0.3)
+    frame(axes, (1e6, 1e10), (15, 50), "frequency (Hz)", "gain (dB)",
+          "Small-signal response at maximum gain, zero input")
     axes.legend(loc="lower left", title="dots: -3 dB", title_fontsize=7, fontsize=8)
     save(figure, out / "ac_maxgain.png",
          "ac_curve at tt and ss_hot on each netlist (make curves)", 0.17)
@@ -183,12 +188,8 @@ def supply_curve(curves, out):
             axes.semilogx(frequency, modulation, style, marker="o", markersize=3,
                           color=f"C{number}", label=f"{corner}, {label}")
     axes.axhline(0.2, color="0.6", linewidth=0.8, linestyle=":")
-    axes.set_xlim(5e5, 2e9)
-    axes.set_ylim(0, 0.25)
-    axes.set_xlabel("supply frequency (Hz)")
-    axes.set_ylabel("amplitude modulation (dB per 10 mV)")
-    axes.set_title("Gain modulation by the supply, vc held")
-    axes.grid(which="both", alpha=0.3)
+    frame(axes, (5e5, 2e9), (0, 0.25), "supply frequency (Hz)",
+          "amplitude modulation (dB per 10 mV)", "Gain modulation by the supply, vc held")
     axes.legend(loc="upper left", fontsize=7, ncol=2)
     save(figure, out / "supply_gain.png",
          f"supply_gain at {', '.join(SUPPLY_CORNERS)}, {netlists(folders)} (make curves)", 0.17)
