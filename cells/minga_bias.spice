@@ -50,11 +50,11 @@ XMO3   ib_pa2 vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=40   l=1    nf=4  ad=5.8
 XMO4   ib_pa3 vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=40   l=1    nf=4  ad=5.8    as=8.7    pd=41.2   ps=61.8
 
 * ---- ibias outputs -----------------------------------------------------------
-XMO5   ib_buf vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=1    nf=2  ad=2.9    as=5.8    pd=20.6   ps=41.2   $ same as XMB4
+XMO5   ib_buf vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=40   l=1    nf=4  ad=5.8    as=8.7    pd=41.2   ps=61.8   $ twice XMB4, 50 uA
 XMO6   ib_ctl vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=1    nf=2  ad=2.9    as=5.8    pd=20.6   ps=41.2
 XMO7   ib_osv vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=1    nf=2  ad=2.9    as=5.8    pd=20.6   ps=41.2
 XMO8   ib_osc vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=1    nf=2  ad=2.9    as=5.8    pd=20.6   ps=41.2
-XMO9   ib_det vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=1    nf=2  ad=2.9    as=5.8    pd=20.6   ps=41.2
+XMO9   ib_det vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=40   l=1    nf=4  ad=5.8    as=8.7    pd=41.2   ps=61.8   $ twice XMB4, 50 uA
 XMO10  ib_ea  vbq   vdd   vdd sky130_fd_pr__pfet_01v8 w=20   l=1    nf=2  ad=2.9    as=5.8    pd=20.6   ps=41.2
 
 * ---- Outputs grounded while disabled -----------------------------------------

@@ -72,9 +72,9 @@ XMBo  vo   nb   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=1
 * 0.6 dB to the overshoot after a rising step.
 XMUT  tu   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=12.8 l=1 nf=2
 +     ad=1.9  as=3.7  pd=15   ps=30                       $ 10 uA
-XMUa  ua   vpk  tu   vdd  sky130_fd_pr__pfet_01v8 w=8   l=0.5
-+     ad=2.32 as=2.32 pd=16.6 ps=16.6                     $ small, to keep load off vpk
-XMUr  ur   vrp  tu   vdd  sky130_fd_pr__pfet_01v8 w=8   l=0.5
+XMUa  ua   vpk  tu   vdd  sky130_fd_pr__pfet_01v8 w=8   l=0.25
++     ad=2.32 as=2.32 pd=16.6 ps=16.6                     $ small to keep load off vpk, short for XMUT's headroom
+XMUr  ur   vrp  tu   vdd  sky130_fd_pr__pfet_01v8 w=8   l=0.25
 +     ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMUd  ur   ur   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6

@@ -65,12 +65,13 @@ XMI4  dk   db   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 
 * ---- Reference ---------------------------------------------------------------
 * A quarter-size replica of a correction device at a quarter of its current,
-* over a resistor that leaves the correction tails 0.15 V.
+* over a resistor that leaves the correction tails 0.23 V at tt. With 6 k
+* (0.15 V) the tails had no saturation margin left at ff_hot.
 XMPR  fr   pb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=32  l=1   nf=4
 +     ad=4.6  as=7    pd=40   ps=60                       $ 25 uA
 XMR   fr   fr   fs   vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5 nf=2
 +     ad=1.45 as=2.9  pd=10.6 ps=21.2
-XRR   fs   vss  vss  sky130_fd_pr__res_high_po_0p35 l=5.3    $ 6 k
+XRR   fs   vss  vss  sky130_fd_pr__res_high_po_0p35 l=8.6    $ 9.5 k
 
 * ---- Correction pair ---------------------------------------------------------
 * The drain on the cp side sinks more while sp is above sn, which lowers the

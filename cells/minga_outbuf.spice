@@ -18,10 +18,10 @@ XM2   outp inn  tail vss  sky130_fd_pr__nfet_01v8 w=80  l=0.15 nf=16
 +     ad=12   as=12   pd=100 ps=100
 
 * ---- Tail mirror -------------------------------------------------------------
-XMB   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.5
-+     ad=0.58 as=0.58 pd=4.6 ps=4.6                       $ 25 uA ibias copy in
-XMT   tail ib   vss  vss  sky130_fd_pr__nfet_01v8 w=560 l=0.5 nf=80
-+     ad=85   as=85   pd=700 ps=700                       $ x280, 7 mA for a 525 mVpp ceiling
+XMB   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=0.5 nf=4
++     ad=2.32 as=2.32 pd=18.3 ps=18.3                     $ 50 uA ibias copy in, 2 um fingers
+XMT   tail ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1078 l=0.5 nf=154
++     ad=164  as=164  pd=1348 ps=1348                     $ x135, 7 mA for a 525 mVpp ceiling
 
 * ---- Dummies -----------------------------------------------------------------
 XD1   vss  vss  vss  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15

@@ -4,8 +4,12 @@
 .subckt minga_peakdet outp outn vref vpk vrp pkp pkn ib en vdd vss
 
 * ---- Bias --------------------------------------------------------------------
-XMB   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=5    l=1
-+     ad=1.45 as=1.45 pd=10.6 ps=10.6                     $ 25 uA in
+* The diode runs at 2.5 uA per um, so that every mirror on ib has a Vdsat low
+* enough for the preamplifier tails at the slow corners. The long bleeds and
+* XMRB do not follow the diode's Vgs as the L = 1 mirrors do, so their widths
+* are set from simulated currents.
+XMB   ib   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=20   l=1   nf=4
++     ad=4.4  as=4.4  pd=29   ps=29                       $ 50 uA in
 
 * ---- Preamplifier ------------------------------------------------------------
 * A gain of about 3.5 ahead of the followers lifts the peaks well above n Vt,
@@ -20,8 +24,8 @@ XM1   qn   outp ta   vss  sky130_fd_pr__nfet_01v8 w=50   l=0.25 nf=4
 +     ad=9    as=9    pd=64   ps=64                       $ large area, the pair sets the replica offset
 XM2   qp   outn ta   vss  sky130_fd_pr__nfet_01v8 w=50   l=0.25 nf=4
 +     ad=9    as=9    pd=64   ps=64
-XMT1  ta   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=92   l=1   nf=4
-+     ad=17   as=17   pd=118  ps=118                      $ 450 uA at tt (simulated)
+XMT1  ta   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=184  l=1   nf=8
++     ad=30   as=30   pd=210  ps=210                      $ 470 uA at tt (simulated)
 
 * ---- Peak followers and hold capacitors ---------------------------------------
 * The followers are wide and short so that they stay near weak inversion at
@@ -36,10 +40,10 @@ XMDn  fd   qn   pkn  vss  sky130_fd_pr__nfet_01v8 w=8    l=0.25
 +     ad=2.32 as=2.32 pd=16.6 ps=16.6
 XCHp  pkp  vss  sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5    $ 1.2 pF
 XCHn  pkn  vss  sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-XMBp  pkp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2.1  l=4.2
-+     ad=0.61 as=0.61 pd=4.8  ps=4.8                      $ 3.0 uA bleed at tt, 2.2 V/us
-XMBn  pkn  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2.1  l=4.2
-+     ad=0.61 as=0.61 pd=4.8  ps=4.8
+XMBp  pkp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=3.8  l=4.2 nf=2
++     ad=0.83 as=0.83 pd=7.2  ps=7.2                      $ 3.1 uA bleed at tt, 2.2 V/us
+XMBn  pkn  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=3.8  l=4.2 nf=2
++     ad=0.83 as=0.83 pd=7.2  ps=7.2
 
 * ---- Sum of both pins --------------------------------------------------------
 * Averaging the two peaks cancels a differential offset of the output and
@@ -69,24 +73,25 @@ XM3   rn   hp   tr   vss  sky130_fd_pr__nfet_01v8 w=50   l=0.25 nf=4
 +     ad=9    as=9    pd=64   ps=64
 XM4   rp   hn   tr   vss  sky130_fd_pr__nfet_01v8 w=50   l=0.25 nf=4
 +     ad=9    as=9    pd=64   ps=64
-XMT2  tr   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=92   l=1   nf=4
-+     ad=17   as=17   pd=118  ps=118
+XMT2  tr   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=184  l=1   nf=8
++     ad=30   as=30   pd=210  ps=210
 XMR   vdd  rp   vrp  vss  sky130_fd_pr__nfet_01v8 w=8    l=0.25
 +     ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMRB  vrp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=5.5  l=4.2
-+     ad=1.6  as=1.6  pd=11.6 ps=11.6                     $ 9.0 uA at tt, sets the regulated level
+XMRB  vrp  ib   vss  vss  sky130_fd_pr__nfet_01v8 w=10   l=4.2 nf=2
++     ad=2.1  as=2.1  pd=15.8 ps=15.8                     $ 9.4 uA at tt, sets the regulated level
 
 * ---- vref to current ---------------------------------------------------------
-XMN1  pd   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=1
-+     ad=0.29 as=0.29 pd=2.6  ps=2.6                      $ 4.2 uA at tt, 3.2 at ss_cold (narrow)
+XMN1  pd   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=1   nf=2
++     ad=0.44 as=0.44 pd=4.2  ps=4.2                      $ 4.2 uA at tt, 3.1 at ss_cold (narrow)
 XMPD  pd   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
 XMPT  tv   pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
-XMV1  mv   vref tv   vdd  sky130_fd_pr__pfet_01v8 w=16   l=2   nf=2
-+     ad=3.5  as=3.5  pd=26   ps=26                       $ large area, offset reads as vref
-XMV2  gv   fb   tv   vdd  sky130_fd_pr__pfet_01v8 w=16   l=2   nf=2
-+     ad=3.5  as=3.5  pd=26   ps=26
+* The pair is short for a low Vsg, which leaves XMPT its headroom at ss_cold.
+XMV1  mv   vref tv   vdd  sky130_fd_pr__pfet_01v8 w=32   l=1   nf=4
++     ad=5    as=5    pd=41   ps=41                       $ large area, offset reads as vref
+XMV2  gv   fb   tv   vdd  sky130_fd_pr__pfet_01v8 w=32   l=1   nf=4
++     ad=5    as=5    pd=41   ps=41
 XMV3  mv   mv   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=4
 +     ad=1.16 as=1.16 pd=8.6  ps=8.6
 XMV4  gv   mv   vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=4
@@ -126,12 +131,12 @@ XMQT  tqa  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=1
 XMQU  tqb  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=4    l=1
 +     ad=1.16 as=1.16 pd=8.6  ps=8.6                      $ 7.1 uA at tt, 5.2 at ss_cold
 XRQ   tqa  tqb  vss  sky130_fd_pr__res_high_po_0p35 l=2.32   $ 3 k, threshold near 30 mV
-XMQa  vss  vpk  tqa  vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.5 nf=4
-+     ad=7    as=7    pd=52   ps=52                       $ wide for headroom at ss_cold
-XMQb  nq   vrp  tqb  vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.5 nf=4
+XMQa  vss  vpk  tqa  vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.25 nf=4
++     ad=7    as=7    pd=52   ps=52                       $ wide and short, headroom for XMQT at the cold corners
+XMQb  nq   vrp  tqb  vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.25 nf=4
 +     ad=7    as=7    pd=52   ps=52
-XMQs  nq   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=2.6  l=1
-+     ad=0.75 as=0.75 pd=5.8  ps=5.8                      $ 13 uA threshold
+XMQs  nq   ib   vss  vss  sky130_fd_pr__nfet_01v8 w=5.2  l=1   nf=2
++     ad=1.13 as=1.13 pd=8.4  ps=8.4                      $ 13 uA threshold
 XMQd  nq   nq   vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=1
 +     ad=0.58 as=0.58 pd=4.6  ps=4.6
 XMQp  pkp  nq   vss  vss  sky130_fd_pr__nfet_01v8 w=5    l=1
