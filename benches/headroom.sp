@@ -124,9 +124,9 @@ set sources = ( $sources ea_xmk           xea.xmk             n  0 )
 set extracted = ( )
 set extracted = ( $extracted xchain.xvga.x2    xchain.xvga.tail  ib_vga )
 set extracted = ( $extracted xchain.xvga.x194  xchain.xvga.nb    ib_vga )
-set extracted = ( $extracted xchain.xpa1.x0    xchain.xpa1.tail  ib_pa1 )
-set extracted = ( $extracted xchain.xpa2.x0    xchain.xpa2.tail  ib_pa2 )
-set extracted = ( $extracted xchain.xpa3.x0    xchain.xpa3.tail  ib_pa3 )
+set extracted = ( $extracted xchain.xpa1.x3    xchain.xpa1.tail  ib_pa1 )
+set extracted = ( $extracted xchain.xpa2.x3    xchain.xpa2.tail  ib_pa2 )
+set extracted = ( $extracted xchain.xpa3.x3    xchain.xpa3.tail  ib_pa3 )
 
 * ---- Saved device quantities -------------------------------------------------
 let field = 0
