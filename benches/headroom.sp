@@ -68,9 +68,9 @@ set sources = ( $sources bias_xmo10   xbias.xmo10         p  1 )
 * Magic's names in build/merged, checked against their nets below
 set sources = ( $sources vga_xmt      xchain.xvga.x2      n  1 )
 set sources = ( $sources vga_xmb      xchain.xvga.x194    n  1 )
-set sources = ( $sources pa1_xmt      xchain.xpa1.x0      n  1 )
-set sources = ( $sources pa2_xmt      xchain.xpa2.x0      n  1 )
-set sources = ( $sources pa3_xmt      xchain.xpa3.x0      n  1 )
+set sources = ( $sources pa1_xmt      xchain.xpa1.x3      n  1 )
+set sources = ( $sources pa2_xmt      xchain.xpa2.x3      n  1 )
+set sources = ( $sources pa3_xmt      xchain.xpa3.x3      n  1 )
 
 set sources = ( $sources buf_xmt      xchain.xbuf.xmt     n  1 )
 set sources = ( $sources osv_xmta     xchain.xosv.xmta    n  1 )
