@@ -8,11 +8,12 @@ Minga saturation margin of every current source at the regulated operating point
 .include harness/chain_tran.inc
 
 * ---- Sources, 100 ohm differential with 60 ps edges --------------------------
-* The deck regulates 8 mVpp and then 200 mVpp from power-down, because vc, and
-* with it the VGA's output common mode, the split and the integrator output,
-* sits at opposite ends of its range at the two levels. Each level drives the
-* inputs through its own pair of 50 ohm resistors, and the idle pair is raised
-* to 1 G. vcm_shift moves the input common mode from 1.0 V.
+* The deck regulates 8 mVpp and then 200 mVpp, each from power-down. Between
+* the two levels the VGA tail moves by 15 mV, the control split's tails by
+* 33 mV and the integrator's output mirror by 56 mV (ss_cold), so both are
+* read. Each level drives the inputs through its own pair of 50 ohm resistors,
+* and the idle pair is raised to 1 G. vcm_shift moves the common mode from
+* 1.0 V.
 .param vcm_shift = 0
 
 .subckt prbs7_8mv sp sn
@@ -65,7 +66,9 @@ set sources = ( $sources bias_xmo8    xbias.xmo8          p  1 )
 set sources = ( $sources bias_xmo9    xbias.xmo9          p  1 )
 set sources = ( $sources bias_xmo10   xbias.xmo10         p  1 )
 
-* Magic's names in build/merged, checked against their nets below
+* Magic's names in build/merged, checked against their nets below. The VGA
+* tail keeps 48 mV at ss_hot with the inputs at 0.95 V (8 mVpp), under the
+* row, and stays counted.
 set sources = ( $sources vga_xmt      xchain.xvga.x2      n  1 )
 set sources = ( $sources vga_xmb      xchain.xvga.x194    n  1 )
 set sources = ( $sources pa1_xmt      xchain.xpa1.x0      n  1 )
@@ -107,26 +110,30 @@ set sources = ( $sources ea_xmut      xea.xmut            p  1 )
 set sources = ( $sources ea_xmpl      xea.xmpl            p  1 )
 set sources = ( $sources ea_xmp2      xea.xmp2            p  1 )
 
-* ---- Sources printed apart -----------------------------------------------------
-* The control split's tails sit at the edge of triode at ss_cold by design
-* (minga_ctrl), and the top limiter's idle sink (XMK) is starved on purpose
-* while the loop regulates. Both are printed but kept out of margin_mv.
-set sources = ( $sources ctrl_xmn1        xchain.xctrl.xmn1   n  0 )
-set sources = ( $sources ctrl_xmt1        xchain.xctrl.xmt1   p  0 )
-set sources = ( $sources ctrl_xmt2        xchain.xctrl.xmt2   p  0 )
-set sources = ( $sources ctrl_xmf2        xchain.xctrl.xmf2   n  0 )
-set sources = ( $sources ctrl_xmf4        xchain.xctrl.xmf4   n  0 )
-set sources = ( $sources ea_xmk           xea.xmk             n  0 )
+set sources = ( $sources ctrl_xmn1    xchain.xctrl.xmn1   n  1 )
+set sources = ( $sources ctrl_xmf2    xchain.xctrl.xmf2   n  1 )
+set sources = ( $sources ctrl_xmf4    xchain.xctrl.xmf4   n  1 )
 
-* Instance, drain and gate of each extracted device, whose source is vss. The
-* model's terminal resistances put the inner vds up to 2 mV from the nets, and
-* any other device of the cell stands at least 0.1 V away, so 10 mV is allowed.
+* ---- Sources printed apart -----------------------------------------------------
+* The control split's tails carry 12 to 18 uA at ss_cold, in triode under a
+* pair whose Vsg is near 1.2 V there (-24 to 22 mV of margin), and minga_ctrl
+* is not changed here. The top limiter's idle sink (XMK) is starved on purpose
+* while the loop regulates. Both are printed and kept out of margin_mv.
+set sources = ( $sources ctrl_xmt1    xchain.xctrl.xmt1   p  0 )
+set sources = ( $sources ctrl_xmt2    xchain.xctrl.xmt2   p  0 )
+set sources = ( $sources ea_xmk       xea.xmk             n  0 )
+
+* ---- Extracted names ----------------------------------------------------------
+* Instance, drain, gate and width in um of each device named by Magic, whose
+* source is vss. A name is taken only if its vds and vgs lie within 10 mV of
+* its nets and its width is the one drawn. The model's terminal resistances
+* leave up to 2 mV between the inner vds and the nets.
 set extracted = ( )
-set extracted = ( $extracted xchain.xvga.x2    xchain.xvga.tail  ib_vga )
-set extracted = ( $extracted xchain.xvga.x194  xchain.xvga.nb    ib_vga )
-set extracted = ( $extracted xchain.xpa1.x0    xchain.xpa1.tail  ib_pa1 )
-set extracted = ( $extracted xchain.xpa2.x0    xchain.xpa2.tail  ib_pa2 )
-set extracted = ( $extracted xchain.xpa3.x0    xchain.xpa3.tail  ib_pa3 )
+set extracted = ( $extracted xchain.xvga.x2    xchain.xvga.tail  ib_vga  480 )
+set extracted = ( $extracted xchain.xvga.x194  xchain.xvga.nb    ib_vga  12  )
+set extracted = ( $extracted xchain.xpa1.x0    xchain.xpa1.tail  ib_pa1  120 )
+set extracted = ( $extracted xchain.xpa2.x0    xchain.xpa2.tail  ib_pa2  120 )
+set extracted = ( $extracted xchain.xpa3.x0    xchain.xpa3.tail  ib_pa3  120 )
 
 * ---- Saved device quantities -------------------------------------------------
 let field = 0
@@ -147,8 +154,8 @@ end
 
 * ---- Both levels ---------------------------------------------------------------
 * The margins are means over the last 127 bits, the window of the amplitude
-* rows, on a uniform 50 ps grid. A name that the netlist lacks leaves its
-* vector empty, and the run then prints no margin_mv.
+* rows, on a uniform 50 ps grid. A name that the netlist lacks, or an
+* extracted name on another device, prints an error and no margin figure.
 let missing = 0
 let least   = 1e3
 foreach level 8 200
@@ -180,15 +187,20 @@ foreach level 8 200
       set drain = $word
     end
     if field = 3
-      let vds = 0
-      let vgs = 0
-      let vds = @m.xdut.{$instance}.msky130_fd_pr__nfet_01v8[vds]
-      let vgs = @m.xdut.{$instance}.msky130_fd_pr__nfet_01v8[vgs]
+      set gate = $word
+    end
+    if field = 4
+      let vds   = 0
+      let vgs   = 0
+      let width = 0
+      let vds   = @m.xdut.{$instance}.msky130_fd_pr__nfet_01v8[vds]
+      let vgs   = @m.xdut.{$instance}.msky130_fd_pr__nfet_01v8[vgs]
+      let width = 1e6*@m.xdut.{$instance}.msky130_fd_pr__nfet_01v8[w]
       let drain_error = 1000*abs(mean(window*(vds - v(xdut.{$drain}))))/span
-      let gate_error  = 1000*abs(mean(window*(vgs - v(xdut.{$word}))))/span
-      echo "# xdut.$instance: drain $&drain_error mV, gate $&gate_error mV from its nets"
-      if length(vds) lt length(time) | drain_error gt 10 | gate_error gt 10
-        echo "error: xdut.$instance does not join xdut.$drain and xdut.$word ($level mVpp)"
+      let gate_error  = 1000*abs(mean(window*(vgs - v(xdut.{$gate}))))/span
+      echo "# xdut.$instance: drain $&drain_error mV, gate $&gate_error mV from its nets, w $&width um"
+      if length(vds) lt length(time) | drain_error gt 10 | gate_error gt 10 | abs(width - $word) gt 0.01
+        echo "error: xdut.$instance is not the $word um device on xdut.$drain and xdut.$gate ($level mVpp)"
         let missing = missing + 1
       end
       let field = 0
@@ -231,8 +243,10 @@ foreach level 8 200
       let field = 0
     end
   end
-  echo "# $level mVpp: least margin at $level_name"
-  echo "margin_{$level}mv_mv = $&level_least"
+  if missing = 0
+    echo "# $level mVpp: least margin at $level_name"
+    echo "margin_{$level}mv_mv = $&level_least"
+  end
   if level_least lt least
     let least = level_least
   end

@@ -9,7 +9,7 @@ Minga post amplifier stage into the output buffer
 * ---- Supply and bias ---------------------------------------------------------
 Vdd    vdd    0      {vdd}
 Ipa    vdd    ib_pa  50u
-Ibuf   vdd    ib_buf 25u
+Ibuf   vdd    ib_buf 50u
 
 * ---- Source, PA2's 480 ohm loads at its 0.36 V drop --------------------------
 Vsp    sp     0      dc {vdd - 0.36}  ac 0.5

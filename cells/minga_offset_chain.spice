@@ -32,10 +32,10 @@ XRS2  tp   s2   vss  sky130_fd_pr__res_high_po_0p35 l=9.08
 * The mirror runs at a high overdrive, so its diode sits near the level of f
 * at balance and both halves of the pair see the same drain voltage. Its gate
 * is kept small, because 6 uA must charge it within the reset after power-up.
-XMM1  da   da   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=4
-+     ad=0.44 as=0.44 pd=3.6  ps=3.6                      $ Vgs near 0.9 V at 6 uA, small gate
-XMM2  f    da   vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=4
-+     ad=0.44 as=0.44 pd=3.6  ps=3.6
+XMM1  da   da   vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=5
++     ad=0.35 as=0.35 pd=3.0  ps=3.0                      $ Vgs near fr at 6 uA, small gate
+XMM2  f    da   vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=5
++     ad=0.35 as=0.35 pd=3.0  ps=3.0
 
 * ---- Integrator --------------------------------------------------------------
 * The capacitor is returned to the reference fr, so only the correction is

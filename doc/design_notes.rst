@@ -855,3 +855,152 @@ samples (signoff sim agc_step, 10 samples at tt):
    3.63 dB. The mirror's own mismatch is not the cause either.
 
 Neither is kept. The spread is listed in signoff/pending as records:mc10_overshoot.
+
+Saturation margin of the current sources
+----------------------------------------
+
+The bench headroom regulates PRBS-7 at 8 mVpp and then at 200 mVpp, each from power-down (en low
+at the operating point, no ``.ic``, 600 ns), and reads the mean VDS and VDSAT that the model
+reports for every current source over the last 127 bits, the window of the amplitude rows. It
+prints VDS - VDSAT in mV (absolute values) for each source and level, and margin_mv, the least of
+the counted sources at either level. The rows headroom and headroom_cm hold margin_mv to at least
+50 mV at every corner, with the inputs at 1.0 V and at 0.95 and 1.05 V. Both levels are read,
+because between them the VGA tail moves by 15 mV, the control split's tails by 33 mV and the
+integrator's output mirror by 56 mV (ss_cold), while every other source moves by under 3 mV.
+
+Counted are the tails, the mirror outputs that act as sources and the legs that set a bias, 52
+devices. The deck lists what it leaves out and why: diodes, switches, cascodes, pairs, the
+release legs that end at a rail, the start-up kick, and the threshold sinks and outputs of the
+fast bleed and of both boosts, which sit in triode or off while the error is small. The tails of
+the drawn cells are read by Magic's names in the merged extraction (x2 and x194 in minga_vga, x0
+in minga_post). Each name is accepted only if its device's vds and vgs lie within 10 mV of the
+drain and gate nets and its width is the one drawn, so a renumbered extraction prints an error
+and no margin_mv. A copy of the deck pointed at a dummy finger and at a missing name printed both
+errors and no margin_mv.
+
+The table below gives every source under 100 mV at ss_cold with the inputs at 0.95 V, before and
+after the changes listed under it, as the lesser of the two levels (headroom, signoff sim,
+extracted core).
+
++-------------------------------------------+---------+---------+
+| source                                    | before  | after   |
++===========================================+=========+=========+
+| detector V-I tail (XMPT)                  | 7.2     | 74.5    |
++-------------------------------------------+---------+---------+
+| integrator recovery tail (XMUT)           | 34.4    | 125.2   |
++-------------------------------------------+---------+---------+
+| chain loop correction tails (XMC1, XMC2)  | 36.4    | 109.3   |
++-------------------------------------------+---------+---------+
+| detector preamplifier tails (XMT1, XMT2)  | 37.0    | 78.8    |
++-------------------------------------------+---------+---------+
+| fast bleed tails (XMQT, XMQU)             | 44.8    | 147.2   |
++-------------------------------------------+---------+---------+
+| VGA tail (XMT)                            | 65.6    | 65.6    |
++-------------------------------------------+---------+---------+
+| integrator overload tail (XMBT)           | 65.7    | 73.6    |
++-------------------------------------------+---------+---------+
+| chain loop transconductor tail (XMT)      | 88.0    | 95.3    |
++-------------------------------------------+---------+---------+
+| replica bleed (XMRB)                      | 93.0    | 123.7   |
++-------------------------------------------+---------+---------+
+| margin_mv                                 | 7.2     | 65.6    |
++-------------------------------------------+---------+---------+
+
+The changes are listed below.
+
+* Chain loop. XRR is 9.5 k in place of 6 k, so the correction tails stand at 0.23 V at tt. With
+  6 k they had -6.5 mV at ff_hot and 5.0 mV at ss_hot. fr rose with it by about 90 mV, and the
+  mirror of the transconductor is W = 1.2, L = 5 in place of W = 1.5, L = 4, at the same gate
+  area, so its diode again sits within 3 mV of f at tt. Without that, the output offset of the
+  acquisitions moved by about 0.8 mV and offset_prbs15_late_8mv read 14.3 mV at ff_cold.
+* Detector bias. ib_det is 50 uA (XMO9 twice XMB4) into a diode at half the former current
+  density (XMB W = 20 in four fingers), and every mirror on ib is scaled to keep its current.
+  The tails are W = 184. The bleeds and XMRB (L = 4.2) follow the diode's lower Vgs less closely
+  than the L = 1 mirrors, so they are W = 3.8 and W = 10 (not twice 2.1 and 5.5), which holds
+  them within 2 % at tt, ss_cold and ff_hot. ib charges twice the gate area from twice the
+  current, so the detector's release is not later.
+* V-I converter. XMV1 and XMV2 are W = 32, L = 1 in place of W = 16, L = 2, the same area with a
+  lower Vsg, which raises XMPT's VDS by 64 mV at ss_cold.
+* Fast bleed and recovery boost. XMQa, XMQb and XMUa, XMUr are L = 0.25 in place of 0.5. At
+  5 uA a pfet of W = 8 needs 91 to 135 mV less Vsg there, which their tails need at ss_cold and
+  ff_cold, where vpk stands at 0.67 V. The fast bleed tails had 0.5 mV at ff_cold.
+* Output buffer. ib_buf is 50 uA (XMO5 twice XMB4) into XMB W = 8 in four fingers, half the
+  former density, and XMT is W = 1078 in 154 fingers, which holds the tail within 0.6 % of its
+  former current at tt and ss_hot. Its margin at ss_hot rose from 37.3 to 93.1 mV.
+  benches/post_stage.sp feeds the buffer 50 uA to match.
+
+Four attempts were left. Each was run as an operating point of the whole circuit at tt, ss_cold
+and ff_hot, not on the benches.
+
+1. Preamplifier tails at L = 0.5, same W, with XMB doubled. The tails carried 279 uA in place of
+   469 uA at tt, because the shorter device has the higher threshold.
+2. The V-I mirror (XMPD and its copies XMPT, XMQT, XMQU, XMLV) at L = 0.5 with four times the
+   W/L. XMPT's VDSAT fell from 184 to 100 mV, but the fast bleed tails lost 3.5 % of their
+   current at tt and 8 % at ss_cold to channel-length modulation. The fast bleed is their excess
+   over a 13 uA threshold, so its strength would have fallen by about 40 % at tt.
+3. The same mirror four times wider at L = 1. The fast bleed tails then carried 11 to 12 % more.
+   The pair changes above give XMPT and XMQT their margin with the mirror as it was.
+4. The detector's diode doubled at 25 uA with every mirror doubled. The bleeds and XMRB carried
+   10 to 16 % more, the reason for the widths above, and ib would have charged twice the gate
+   area from the same current.
+
+The rows that the changed cells touch were run at tt, ss_cold and ff_hot after each change, and
+again on the final cells. Every one is met. The table below compares the final cells with the
+cells before (signoff sim, extracted core, 1.0 V common mode). The 0.95 and 1.05 V runs lie within
+0.2 mVpp and 0.5 ns of these.
+
++-----------------------------------+------------------------+------------------------+
+| figure                            | before (tt, ss_cold,   | after (tt, ss_cold,    |
+|                                   | ff_hot)                | ff_hot)                |
++===================================+========================+========================+
+| acquire_8mv vout_mvpp             | 194.9, 199.5, 189.7    | 192.9, 198.1, 186.5    |
++-----------------------------------+------------------------+------------------------+
+| acquire_8mv acquire_ns            | 280.8, 320.1, 309.8    | 266.6, 318.9, 297.9    |
++-----------------------------------+------------------------+------------------------+
+| acquire_200mv vout_mvpp           | 197.7, 200.6, 194.5    | 195.7, 199.3, 191.7    |
++-----------------------------------+------------------------+------------------------+
+| acquire_200mv acquire_ns          | 286.9, 355.5, 275.2    | 280.7, 336.4, 268.0    |
++-----------------------------------+------------------------+------------------------+
+| agc_step overshoot_up_db          | 1.25, 0.08, 0.86       | 1.27, 0.09, 1.03       |
++-----------------------------------+------------------------+------------------------+
+| agc_step settle_up_ns             | 82.9, 72.8, 47.7       | 81.5, 73.4, 61.4       |
++-----------------------------------+------------------------+------------------------+
+| agc_step settle_down_ns           | 172.7, 150.9, 261.0    | 172.8, 145.8, 260.8    |
++-----------------------------------+------------------------+------------------------+
+| offset_loop pm_deg                | 75.0, 68.3, 83.7       | 75.4, 67.9, 84.0       |
++-----------------------------------+------------------------+------------------------+
+| gain_range range_db               | 47.6, 46.0, 50.2       | 47.6, 46.0, 50.2       |
++-----------------------------------+------------------------+------------------------+
+
+The runs below were also met. On the final cells: acquire_prbs15_late_8mv at every corner
+(offset 7.8 to 13.5 mV, 8.9 to 14.0 mV in the CI run), detector_fit and model_agreement at tt and
+ss_hot, and post_stage in minga_post.toml (same gain, pole within 0.4 MHz at ss_hot). On the cells
+before the chain-loop mirror change, which moves neither the bias nor the AC path: ac_maxgain
+935.0 MHz at ss_hot as before, outbuf_ceiling 564.0 to 608.0 mVpp over the five corners (565.1
+to 594.6 mVpp with the former buffer), bias_startup 30.7 to 46.9 ns, reenable_8mv at tt, ss_cold
+and ff_hot, and agc_loop_8mv and agc_loop_200mv at ss_cold (73.3 and 70.3 deg). model_agreement reads 0.756 dB at ss_hot
+against 0.593 dB before, under its 0.8 dB. The detector's bias change moves the fitted model to
+193.0 mVpp there (199.9 before) while the transistors move from 196.5 to 193.3 mVpp at 8 mVpp
+and from 213.8 to 210.4 mVpp at 200 mVpp, a dependence on level that the model does not carry
+(note 30). Its fitted follower slope moved from 0.055 to 0.05 and the preamplifier swing by 3 %.
+The 10-sample Monte Carlo of agc_step at tt, run before the chain-loop mirror change, read 0.33
+to 3.13 dB of overshoot_up with four samples over 2 dB, as in records:mc10_overshoot.
+
+Three sources stay short of 50 mV at the rows' conditions.
+
+* The control split's tails (minga_ctrl XMT1 and XMT2) read -11.9 and -23.8 mV at ss_cold while
+  regulating 8 mVpp and 21.6 and -11.1 mV at 200 mVpp, because the pair needs about 1.2 V of Vsg
+  there. The deck prints them apart from margin_mv, and minga_ctrl was not changed. Run on a copy
+  at ss_cold and 0.95 V, the pair at L = 0.25 gave 62.2 and 48.8 mV (8 mVpp), the tails and their
+  diode twice as wide at the same current 14.5 and 2.1 mV, and both together 90.3 and 76.9 mV
+  (126.0 and 91.1 mV at 200 mVpp). The split's rows were not run with either.
+* The top limiter's idle sink (minga_erramp XMK) is starved on purpose while the loop regulates
+  (note 19) and reads -239.7 to -356.5 mV. It is printed apart.
+* The VGA tail, counted, reads 48.3 mV at ss_hot with the inputs at 0.95 V and 8 mVpp (60.8 mV
+  at 200 mVpp), so headroom_cm misses there and is listed in signoff/pending. 50 mV needs the
+  drawn tail mirror at a lower current density, a layout change, or about 7 % less VGA current
+  (61.4 mV at the operating point with 0.95 V and no signal, against 52.4 mV), which lowers the
+  maximum gain at ff_hot where the loop speed is already listed. Neither is built.
+
+At every other corner and common mode margin_mv is at least 52.3 mV (ff_cold, the overload
+tail XMBT), and at ss_cold with 0.95 V it is 65.6 mV, the VGA tail at 8 mVpp.

@@ -13,7 +13,7 @@ Ven    en     0      {vdd}
 * ---- Bias --------------------------------------------------------------------
 Xbias  ibias en ib_vga ib_pa1 ib_pa2 ib_pa3 ib_buf ib_ctl ib_osv ib_osc
 +      ib_det ib_ea vdd 0                              minga_bias
-XLDET  ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XLDET  ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=4.4 as=4.4 pd=29 ps=29
 * The chain offset loop senses the detector and is not part of this bench.
 Vuse   ib_osc vdd    0
 XLEA   ib_ea  ib_ea  0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6  ps=4.6

@@ -20,7 +20,7 @@ Vuse4  ib_pa3 vdd 0
 Vuse5  ib_buf vdd 0
 Vuse6  ib_osv vdd 0
 Vuse7  ib_osc vdd 0
-XLDET  ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XLDET  ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=4.4 as=4.4 pd=29 ps=29
 
 * ---- Detector levels, vpk about the replica level ---------------------------------
 Vrp    vrp    0      {vrp_level}
