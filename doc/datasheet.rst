@@ -132,89 +132,95 @@ commit 7dc2a82.
 
 The rows of the specification are listed below.
 
-==================  =======  =======  ======  ================  ====  ==========================  ===============  ==============  ============
-Row                 Min      Typ      Max     Limit             Unit  Conditions                  Bench            Netlist         State
-==================  =======  =======  ======  ================  ====  ==========================  ===============  ==============  ============
-amplitude_8mv_tt             194.9            168.27 to 237.71  mVpp  tt                          acquire_8mv      extracted core  met
-amplitude_8mv       189.7    194.9    199.5   168.27 to 237.71  mVpp  every corner                acquire_8mv      extracted core  met
-amplitude_200mv_tt           197.7            168.27 to 237.71  mVpp  tt                          acquire_200mv    extracted core  met
-amplitude_200mv     191.6    197.7    213.8   168.27 to 237.71  mVpp  every corner                acquire_200mv    extracted core  met
-startup_8mv         262.9    280.8    320.1   ≤ 498.4           ns    every corner                acquire_8mv      extracted core  met
-startup_200mv       275.2    286.9    355.5   ≤ 498.4           ns    every corner                acquire_200mv    extracted core  met
-ddj_8mv             0.007    0.0111   0.0148  ≤ 0.15            UI    every corner                acquire_8mv      extracted core  met
-ddj_200mv           0.00509  0.00643  0.0105  ≤ 0.15            UI    every corner                acquire_200mv    extracted core  met
-bandwidth           935.0    1130.2   1434.3  ≥ 750             MHz   every corner                ac_maxgain       extracted core  met
-bandwidth_900       935.0    1130.2   1434.3  ≥ 900             MHz   every corner                ac_maxgain       extracted core  met, stretch
-gain_range          46.0     47.6     50.2    ≥ 30              dB    every corner                gain_range       extracted core  met
-gain_range_mc       46.8              48.5    ≥ 30              dB    40 samples at tt, vdd 1.62  gain_range       extracted core  met
-offset_mc           0.0834            4.6     ≤ 15              mV    40 samples at tt, vdd 1.62  offset           extracted core  met
-settle_up           47.7     82.9     82.9    ≤ 400             ns    every corner                agc_step         extracted core  met
-overshoot_up        0.0843   1.2      1.2     ≤ 2               dB    every corner                agc_step         extracted core  met
-settle_down         124.3    172.7    261.0   ≤ 400             ns    every corner                agc_step         extracted core  met
-overshoot_down      0.0603   0.165    0.301   ≤ 2               dB    every corner                agc_step         extracted core  met
-supply_current               16.2             ≤ 25              mA    tt                          acquire_200mv    extracted core  met
-agc_loop_8mv        73.2     73.9     74.7    ≥ 45              deg   every corner                agc_loop_8mv     extracted core  met
-agc_loop_200mv      70.4     71.7     73.2    ≥ 45              deg   every corner                agc_loop_200mv   extracted core  met
-offset_loop         68.3     75.0     83.7    ≥ 45              deg   every corner                offset_loop      extracted core  met
-bias_startup        23.8     32.5     46.9    ≤ 500             ns    every corner                bias_startup     schematic       met
-model_agreement     0.109    0.109    0.593   ≤ 0.8             dB    every corner                model_agreement  extracted core  met
-==================  =======  =======  ======  ================  ====  ==========================  ===============  ==============  ============
+==================  =======  =======  =======  ================  ====  ==========================  ===============  ==============  ============
+Row                 Min      Typ      Max      Limit             Unit  Conditions                  Bench            Netlist         State
+==================  =======  =======  =======  ================  ====  ==========================  ===============  ==============  ============
+amplitude_8mv_tt             193.3             168.27 to 237.71  mVpp  tt                          acquire_8mv      extracted core  met
+amplitude_8mv       187.0    193.3    198.4    168.27 to 237.71  mVpp  every corner                acquire_8mv      extracted core  met
+amplitude_200mv_tt           195.9             168.27 to 237.71  mVpp  tt                          acquire_200mv    extracted core  met
+amplitude_200mv     190.5    195.9    209.8    168.27 to 237.71  mVpp  every corner                acquire_200mv    extracted core  met
+startup_8mv         227.7    272.7    318.5    ≤ 498.4           ns    every corner                acquire_8mv      extracted core  met
+startup_200mv       263.6    298.7    335.5    ≤ 498.4           ns    every corner                acquire_200mv    extracted core  met
+ddj_8mv             0.00687  0.0104   0.0148   ≤ 0.15            UI    every corner                acquire_8mv      extracted core  met
+ddj_200mv           0.00514  0.00671  0.00974  ≤ 0.15            UI    every corner                acquire_200mv    extracted core  met
+bandwidth           922.9    1114.7   1413.7   ≥ 750             MHz   every corner                ac_maxgain       extracted core  met
+bandwidth_900       922.9    1114.7   1413.7   ≥ 900             MHz   every corner                ac_maxgain       extracted core  met, stretch
+gain_range          45.8     47.6     50.4     ≥ 30              dB    every corner                gain_range       extracted core  met
+gain_range_mc       46.8              48.3     ≥ 30              dB    40 samples at tt, vdd 1.62  gain_range       extracted core  met
+offset_mc           0.0443            7.2      ≤ 15              mV    40 samples at tt, vdd 1.62  offset           extracted core  met
+settle_up           39.9     81.4     81.4     ≤ 400             ns    every corner                agc_step         extracted core  met
+overshoot_up        0.084    0.804    0.824    ≤ 2               dB    every corner                agc_step         extracted core  met
+settle_down         123.5    173.9    261.6    ≤ 400             ns    every corner                agc_step         extracted core  met
+overshoot_down      0.0601   0.167    0.306    ≤ 2               dB    every corner                agc_step         extracted core  met
+supply_current               16.2              ≤ 25              mA    tt                          acquire_200mv    extracted core  met
+agc_loop_8mv        81.7     84.6     87.5     ≥ 45              deg   every corner                agc_loop_8mv     extracted core  met
+agc_loop_200mv      78.1     79.1     83.8     ≥ 45              deg   every corner                agc_loop_200mv   extracted core  met
+offset_loop         68.2     75.4     84.0     ≥ 45              deg   every corner                offset_loop      extracted core  met
+bias_startup        30.7     32.5     46.9     ≤ 500             ns    every corner                bias_startup     schematic       met
+model_agreement     0.0827   0.0827   0.732    ≤ 0.8             dB    every corner                model_agreement  extracted core  met
+==================  =======  =======  =======  ================  ====  ==========================  ===============  ==============  ============
 
 The project holds the further rows below.
 
-=========================  =======  =======  ======  ================  ====  ===================================  =======================  ==============  ============
-Row                        Min      Typ      Max     Limit             Unit  Conditions                           Bench                    Netlist         State
-=========================  =======  =======  ======  ================  ====  ===================================  =======================  ==============  ============
-offset_min_gain_mc         0.0901            5.3     ≤ 15              mV    40 samples at tt, vdd 1.62           offset                   extracted core  met
-outbuf_ceiling             565.1    586.7    594.6   ≥ 450             mVpp  every corner                         outbuf_ceiling           extracted core  met
-pa1_margin                 300.4    416.1    535.3   ≥ 50              mV    every corner                         gain_range               extracted core  met
-gain_headroom              9.1      14.1     16.5    ≥ 6               dB    every corner                         gain_range               extracted core  met
-ddj_8mv_mc                 0.0105            0.0293  ≤ 0.15            UI    10 samples at tt                     acquire_8mv              extracted core  met
-ddj_20mv_mc                0.0111            0.0251  ≤ 0.15            UI    10 samples at tt                     acquire_20mv             extracted core  met
-amplitude_8mv_mc           183.0             219.0   168.27 to 237.71  mVpp  10 samples at tt                     acquire_8mv              extracted core  met
-offset_8mv_mc              0.605             7.2     ≤ 15              mV    10 samples at tt                     acquire_8mv              extracted core  met
-offset_20mv_mc             0.0384            5.7     ≤ 15              mV    10 samples at tt                     acquire_20mv             extracted core  met
-offset_step_up             0.162    0.514    0.988   ≤ 15              mV    every corner                         agc_step                 extracted core  met
-offset_step_down           0.201    0.525    0.93    ≤ 15              mV    every corner                         agc_step                 extracted core  met
-amplitude_20mv             188.4    195.9    200.0   168.27 to 237.71  mVpp  every corner                         acquire_20mv             extracted core  met
-edge_peak_200mv            2.0      3.2      6.5     ≤ 20              mV    every corner                         acquire_200mv            extracted core  met
-detector_decay             1.7      2.2      2.7     ≥ 0.3             V/us  every corner                         detector_fit             extracted core  met
-reenable_amplitude         189.0    194.6    199.1   168.27 to 237.71  mVpp  every corner                         reenable_8mv             extracted core  met
-reenable_startup           198.7    247.9    290.5   ≤ 498.4           ns    every corner                         reenable_8mv             extracted core  met
-power_down_current         46.1     55.3     77.8    ≤ 100             uA    every corner                         reenable_8mv             extracted core  met
-amplitude_8mv_cm           189.7             199.5   168.27 to 237.71  mVpp  every corner, vcm_shift -0.05, 0.05  acquire_8mv              extracted core  met
-startup_8mv_cm             262.8             320.1   ≤ 498.4           ns    every corner, vcm_shift -0.05, 0.05  acquire_8mv              extracted core  met
-amplitude_200mv_cm         191.5             214.1   168.27 to 237.71  mVpp  every corner, vcm_shift -0.05, 0.05  acquire_200mv            extracted core  met
-startup_200mv_cm           274.8             355.4   ≤ 498.4           ns    every corner, vcm_shift -0.05, 0.05  acquire_200mv            extracted core  met
-amplitude_toggle_8mv       203.2    212.5    224.2   168.27 to 237.71  mVpp  every corner                         acquire_toggle_8mv       extracted core  met
-amplitude_runs_8mv         193.1    195.8    198.8   168.27 to 237.71  mVpp  every corner                         acquire_runs_8mv         extracted core  met
-amplitude_prbs15_8mv       184.8    194.3    198.8   168.27 to 237.71  mVpp  every corner                         acquire_prbs15_8mv       extracted core  met
-startup_prbs15_8mv         305.1    327.1    395.8   ≤ 498.4           ns    every corner                         acquire_prbs15_8mv       extracted core  met
-ddj_prbs15_8mv             0.0165   0.0259   0.0354  ≤ 0.15            UI    every corner                         acquire_prbs15_8mv       extracted core  met
-offset_prbs15_8mv          2.2      2.2      2.7     ≤ 15              mV    every corner                         acquire_prbs15_8mv       extracted core  met
-amplitude_prbs15_late_8mv  192.0    202.2    207.6   168.27 to 237.71  mVpp  every corner                         acquire_prbs15_late_8mv  extracted core  met
-startup_prbs15_late_8mv    221.8    230.2    312.8   ≤ 498.4           ns    every corner                         acquire_prbs15_late_8mv  extracted core  met
-ddj_prbs15_late_8mv        0.0468   0.0689   0.088   ≤ 0.15            UI    every corner                         acquire_prbs15_late_8mv  extracted core  met
-offset_prbs15_late_8mv     8.9      12.2     14.0    ≤ 15              mV    every corner                         acquire_prbs15_late_8mv  extracted core  met
-amplitude_prbs15_200mv     192.2    198.0    213.6   168.27 to 237.71  mVpp  every corner                         acquire_prbs15_200mv     extracted core  met
-startup_prbs15_200mv       275.7    292.8    390.2   ≤ 498.4           ns    every corner                         acquire_prbs15_200mv     extracted core  met
-ddj_prbs15_200mv           0.0159   0.0205   0.0292  ≤ 0.15            UI    every corner                         acquire_prbs15_200mv     extracted core  met
-offset_prbs15_200mv        2.5      2.5      3.2     ≤ 15              mV    every corner                         acquire_prbs15_200mv     extracted core  met
-amplitude_idle_20mv        187.9    195.8    199.7   168.27 to 237.71  mVpp  every corner                         idle_then_20mv           extracted core  met
-startup_idle_20mv          173.8    173.8    280.7   ≤ 498.4           ns    every corner                         idle_then_20mv           extracted core  met
-ddj_idle_20mv              0.00582  0.0108   0.0143  ≤ 0.15            UI    every corner                         idle_then_20mv           extracted core  met
-offset_idle_20mv           0.23     0.551    0.919   ≤ 15              mV    every corner                         idle_then_20mv           extracted core  met
-amplitude_idle_200mv       191.5    197.7    213.5   168.27 to 237.71  mVpp  every corner                         idle_then_200mv          extracted core  met
-startup_idle_200mv         219.2    248.1    308.2   ≤ 498.4           ns    every corner                         idle_then_200mv          extracted core  met
-ddj_idle_200mv             0.00433  0.00669  0.01    ≤ 0.15            UI    every corner                         idle_then_200mv          extracted core  met
-offset_idle_200mv          0.127    0.507    0.844   ≤ 15              mV    every corner                         idle_then_200mv          extracted core  met
-offset_prbs15_200mv_mc     0.00125           8.1     ≤ 15              mV    10 samples at tt                     acquire_prbs15_200mv     extracted core  met
-offset_prbs15_late_8mv_mc  7.4               18.1    ≤ 15              mV    10 samples at tt                     acquire_prbs15_late_8mv  extracted core  open, listed
-ddj_prbs15_late_8mv_mc     0.0536            0.0897  ≤ 0.15            UI    10 samples at tt                     acquire_prbs15_late_8mv  extracted core  met
-ddj_prbs15_200mv_mc        0.0135            0.0331  ≤ 0.15            UI    10 samples at tt                     acquire_prbs15_200mv     extracted core  met
-offset_idle_20mv_mc        0.345             4.7     ≤ 15              mV    10 samples at tt                     idle_then_20mv           extracted core  met
-ddj_idle_20mv_mc           0.0108            0.0233  ≤ 0.15            UI    10 samples at tt                     idle_then_20mv           extracted core  met
-=========================  =======  =======  ======  ================  ====  ===================================  =======================  ==============  ============
+=========================  =======  =======  ======  ================  ===========  ===================================  =======================  ==============  ============
+Row                        Min      Typ      Max     Limit             Unit         Conditions                           Bench                    Netlist         State
+=========================  =======  =======  ======  ================  ===========  ===================================  =======================  ==============  ============
+offset_min_gain_mc         0.141             4.2     ≤ 15              mV           40 samples at tt, vdd 1.62           offset                   extracted core  met
+outbuf_ceiling             564.0    584.4    608.0   ≥ 450             mVpp         every corner                         outbuf_ceiling           extracted core  met
+pa1_margin                 294.3    414.0    537.7   ≥ 50              mV           every corner                         gain_range               extracted core  met
+gain_headroom              9.2      14.1     16.3    ≥ 6               dB           every corner                         gain_range               extracted core  met
+ddj_8mv_mc                 0.0107            0.0493  ≤ 0.15            UI           10 samples at tt                     acquire_8mv              extracted core  met
+ddj_20mv_mc                0.00979           0.0572  ≤ 0.15            UI           10 samples at tt                     acquire_20mv             extracted core  met
+amplitude_8mv_mc           177.6             217.5   168.27 to 237.71  mVpp         10 samples at tt                     acquire_8mv              extracted core  met
+offset_8mv_mc              1.6               11.0    ≤ 15              mV           10 samples at tt                     acquire_8mv              extracted core  met
+offset_20mv_mc             0.0917            11.8    ≤ 15              mV           10 samples at tt                     acquire_20mv             extracted core  met
+offset_step_up             0.00907  0.454    1.3     ≤ 15              mV           every corner                         agc_step                 extracted core  met
+offset_step_down           0.047    0.513    1.3     ≤ 15              mV           every corner                         agc_step                 extracted core  met
+amplitude_20mv             186.0    194.2    198.9   168.27 to 237.71  mVpp         every corner                         acquire_20mv             extracted core  met
+edge_peak_200mv            1.8      3.0      6.7     ≤ 20              mV           every corner                         acquire_200mv            extracted core  met
+detector_decay             1.7      2.1      2.7     ≥ 0.3             V/us         every corner                         detector_fit             extracted core  met
+reenable_amplitude         186.4    193.0    198.0   168.27 to 237.71  mVpp         every corner                         reenable_8mv             extracted core  met
+reenable_startup           220.7    244.2    283.0   ≤ 498.4           ns           every corner                         reenable_8mv             extracted core  met
+power_down_current         46.0     55.0     77.4    ≤ 100             uA           every corner                         reenable_8mv             extracted core  met
+amplitude_8mv_cm           187.0             198.4   168.27 to 237.71  mVpp         every corner, vcm_shift -0.05, 0.05  acquire_8mv              extracted core  met
+startup_8mv_cm             227.5             318.5   ≤ 498.4           ns           every corner, vcm_shift -0.05, 0.05  acquire_8mv              extracted core  met
+amplitude_200mv_cm         190.5             210.1   168.27 to 237.71  mVpp         every corner, vcm_shift -0.05, 0.05  acquire_200mv            extracted core  met
+startup_200mv_cm           263.3             335.6   ≤ 498.4           ns           every corner, vcm_shift -0.05, 0.05  acquire_200mv            extracted core  met
+headroom                   52.3     91.6     91.6    ≥ 50              mV           every corner                         headroom                 extracted core  met
+headroom_cm                48.8              91.6    ≥ 50              mV           every corner, vcm_shift -0.05, 0.05  headroom                 extracted core  open, listed
+amplitude_toggle_8mv       200.5    211.2    223.2   168.27 to 237.71  mVpp         every corner                         acquire_toggle_8mv       extracted core  met
+amplitude_runs_8mv         190.2    193.9    197.2   168.27 to 237.71  mVpp         every corner                         acquire_runs_8mv         extracted core  met
+amplitude_prbs15_8mv       182.5    192.6    197.8   168.27 to 237.71  mVpp         every corner                         acquire_prbs15_8mv       extracted core  met
+startup_prbs15_8mv         299.0    322.8    392.0   ≤ 498.4           ns           every corner                         acquire_prbs15_8mv       extracted core  met
+ddj_prbs15_8mv             0.0154   0.0248   0.0337  ≤ 0.15            UI           every corner                         acquire_prbs15_8mv       extracted core  met
+offset_prbs15_8mv          2.1      2.3      2.6     ≤ 15              mV           every corner                         acquire_prbs15_8mv       extracted core  met
+amplitude_prbs15_late_8mv  189.5    200.4    206.1   168.27 to 237.71  mVpp         every corner                         acquire_prbs15_late_8mv  extracted core  met
+startup_prbs15_late_8mv    214.4    223.1    301.0   ≤ 498.4           ns           every corner                         acquire_prbs15_late_8mv  extracted core  met
+ddj_prbs15_late_8mv        0.0437   0.0674   0.0856  ≤ 0.15            UI           every corner                         acquire_prbs15_late_8mv  extracted core  met
+offset_prbs15_late_8mv     7.7      11.4     13.5    ≤ 15              mV           every corner                         acquire_prbs15_late_8mv  extracted core  met
+amplitude_prbs15_200mv     191.1    196.1    209.9   168.27 to 237.71  mVpp         every corner                         acquire_prbs15_200mv     extracted core  met
+startup_prbs15_200mv       246.9    281.7    346.7   ≤ 498.4           ns           every corner                         acquire_prbs15_200mv     extracted core  met
+ddj_prbs15_200mv           0.0145   0.0181   0.0264  ≤ 0.15            UI           every corner                         acquire_prbs15_200mv     extracted core  met
+offset_prbs15_200mv        2.4      2.6      3.0     ≤ 15              mV           every corner                         acquire_prbs15_200mv     extracted core  met
+amplitude_idle_20mv        185.5    194.0    198.6   168.27 to 237.71  mVpp         every corner                         idle_then_20mv           extracted core  met
+startup_idle_20mv          202.1    210.9    256.3   ≤ 498.4           ns           every corner                         idle_then_20mv           extracted core  met
+ddj_idle_20mv              0.00562  0.00982  0.0143  ≤ 0.15            UI           every corner                         idle_then_20mv           extracted core  met
+offset_idle_20mv           0.106    0.532    1.3     ≤ 15              mV           every corner                         idle_then_20mv           extracted core  met
+amplitude_idle_200mv       190.3    195.9    209.8   168.27 to 237.71  mVpp         every corner                         idle_then_200mv          extracted core  met
+startup_idle_200mv         209.6    234.0    282.2   ≤ 498.4           ns           every corner                         idle_then_200mv          extracted core  met
+ddj_idle_200mv             0.00435  0.00639  0.01    ≤ 0.15            UI           every corner                         idle_then_200mv          extracted core  met
+offset_idle_200mv          0.0363   0.422    1.2     ≤ 15              mV           every corner                         idle_then_200mv          extracted core  met
+offset_prbs15_200mv_mc     0.0674            5.9     ≤ 15              mV           10 samples at tt                     acquire_prbs15_200mv     extracted core  met
+offset_prbs15_late_8mv_mc  7.5               14.9    ≤ 15              mV           10 samples at tt                     acquire_prbs15_late_8mv  extracted core  met
+ddj_prbs15_late_8mv_mc     0.0532            0.0824  ≤ 0.15            UI           10 samples at tt                     acquire_prbs15_late_8mv  extracted core  met
+ddj_prbs15_200mv_mc        0.0125            0.0281  ≤ 0.15            UI           10 samples at tt                     acquire_prbs15_200mv     extracted core  met
+offset_idle_20mv_mc        0.657             4.7     ≤ 15              mV           10 samples at tt                     idle_then_20mv           extracted core  met
+ddj_idle_20mv_mc           0.0085            0.0235  ≤ 0.15            UI           10 samples at tt                     idle_then_20mv           extracted core  met
+noise_q_8mv                11.7     14.1     19.8    ≥ 9.95                         every corner                         noise                    extracted core  met
+noise_density_100m         2.7      3.2      3.4     ≤ 10              nV/sqrt(Hz)  every corner                         noise                    extracted core  met
+supply_gain_max            0.0791   0.109    0.15    ≤ 0.2             dB           every corner                         supply_gain              extracted core  met
+supply_gain_mid            0.0639            0.142   ≤ 0.2             dB           every corner, vc_place 0.5           supply_gain              extracted core  met
+=========================  =======  =======  ======  ================  ===========  ===================================  =======================  ==============  ============
 
 .. results.py: end
 
@@ -227,7 +233,8 @@ and stays open. bandwidth_900 is the specification's stretch row and gates nothi
 Figure 1 shows acquisition from power-down at tt. The envelope first rises to the output buffer's
 ceiling while vc sits at the top of its swing, and the integrator then cuts the gain until the
 detector balances against the replica. The grey band is the 1.5 dB window of the amplitude rows.
-Figures 1 and 2 were drawn from the cells of this datasheet (commit fa6a42a).
+Figures 1 to 4 were drawn from the cells of commit fa6a42a, before the changes of design notes 37 to
+39, and were not drawn again.
 
 .. figure:: plots/acquisition.png
 
@@ -638,11 +645,11 @@ The model and the transistors at each corner are listed below.
 =======  ===================  =========================  =====================  ===========================  ==========  ======================  ===========================  =============  ==================
 Corner   Model 8 mVpp (mVpp)  Transistors 8 mVpp (mVpp)  Model 200 mVpp (mVpp)  Transistors 200 mVpp (mVpp)  Error (dB)  Model acq. 8 mVpp (ns)  Transistor acq. 8 mVpp (ns)  Model CPU (s)  Transistor CPU (s)
 =======  ===================  =========================  =====================  ===========================  ==========  ======================  ===========================  =============  ==================
-tt       197.4                194.9                      197.4                  197.7                        0.109       191.2                   280.8                        0.723          41.6
-ss_hot   199.9                196.5                      199.7                  213.8                        0.593       197.7                   310.0                        0.804          40.9
-ss_cold  208.4                199.5                      208.4                  200.6                        0.38        241.2                   320.1                        0.705          41.5
-ff_hot   195.5                189.7                      195.0                  194.5                        0.261       287.2                   309.8                        0.803          39.9
-ff_cold  196.2                193.6                      196.2                  191.6                        0.208       209.6                   262.9                        0.738          45.2
+tt       195.1                193.3                      195.2                  195.9                        0.0827      190.7                   272.7                        0.714          42.5
+ss_hot   193.1                193.6                      192.9                  209.8                        0.732       183.5                   227.7                        0.838          40.5
+ss_cold  205.0                198.4                      204.9                  199.5                        0.285       222.4                   318.5                        0.664          40.0
+ff_hot   192.5                187.0                      192.2                  192.1                        0.253       271.0                   297.7                        0.708          40.7
+ff_cold  201.4                192.6                      201.3                  190.5                        0.478       217.7                   257.1                        0.68           40.3
 =======  ===================  =========================  =====================  ===========================  ==========  ======================  ===========================  =============  ==================
 
 .. model_agreement: end
@@ -661,8 +668,11 @@ hold_cap_decade_large, with both hold capacitors ten times too large, fails that
 ----------------
 
 The runs below are recorded outside CI. mc10, vref250, vref150, crossings and the curves were made
-on the cells of commit fa6a42a, which are the cells of the CI run of section 4.2, and eyes and sweep
-on the model fitted from them. The
+on the cells of commit fa6a42a, and eyes and sweep on the model fitted from them. The cells of the
+CI run of section 4.2 differ from them in the control split's midpoint filter, the current-source
+headroom changes of design note 39 and the balanced layout of design note 38, and these records
+were not run again on them. The supply curves of figure 5 were run on the cells with the midpoint
+filter and the balanced layout, before the headroom changes. The
 testbenches and corners that CI does not run are configured in ``mk/records.toml``. A run with a
 missed figure makes its target exit non-zero, so the records are made with ``make -k records``.
 The curves are made with ``make curves``, which ``make plots`` calls.

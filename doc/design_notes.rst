@@ -1088,8 +1088,8 @@ added 0.7 fF to each side and left a 1.0 fF gap to the quiet nets, and were not 
 =======
 Neither is kept. The spread is listed in signoff/pending as records:mc10_overshoot.
 
-Saturation margin of the current sources
-----------------------------------------
+39. Saturation margin of the current sources
+--------------------------------------------
 
 The bench headroom regulates PRBS-7 at 8 mVpp and then at 200 mVpp, each from power-down (en low
 at the operating point, no ``.ic``, 600 ns), and reads the mean VDS and VDSAT that the model

@@ -483,8 +483,9 @@ are at tt on the extracted core unless a corner is named.
        in 250 bits) lies in the window. Every corner meets 15 mV (8.9 to 14.0 mV), and the
        10-sample Monte Carlo at tt reads 7.4 to 18.1 mV. Three attempts are recorded in design
        note 33, item 6.
-     - acquire_prbs15_late_8mv rows at every corner and in the Monte Carlo, the offset row of
-       the Monte Carlo listed in signoff/pending.
+     - acquire_prbs15_late_8mv rows at every corner and in the Monte Carlo. With the chain
+       loop's reference and mirror of design note 39 the Monte Carlo reads 7.5 to 14.9 mV and the
+       row is met (CI run at f8ecd90).
 
 7. Loop measurement, supply, noise, headroom and extraction
 -----------------------------------------------------------
@@ -561,4 +562,16 @@ the extracted core unless a corner or netlist is named.
        ss_hot.
      - pytest test_merge_fingers.py, the coupling table that make extract prints, ac_maxgain on
        merged and unmerged extraction, signoff run of minga_vga.toml and minga_post.toml.
+   * - 8
+     - At ss_cold with the inputs at 0.95 V the preamplifier tails had 37 mV between VDS and
+       VDSAT, the V-I tail 7 mV, the fast-bleed tails 45 mV and the recovery tail 34 mV. The
+       chain-loop correction tails had -6.5 mV at ff_hot and the buffer tail 37 mV at ss_hot.
+     - low
+     - Chain-loop reference at 9.5 k with its mirror resized, detector and buffer tail mirrors at
+       half current density from 50 uA, V-I pair at L = 1, fast-bleed and recovery pairs at
+       L = 0.25 (design note 39). The least margin at ss_cold and 0.95 V went from 7.2 to
+       65.6 mV. The control split's tails and the limiter's idle sink XMK are printed apart. The
+       VGA tail keeps 48.8 mV at ss_hot and 0.95 V and is listed in signoff/pending as
+       minga:spec:headroom_cm.
+     - headroom and headroom_cm (project rows, at least 50 mV) at every corner.
 

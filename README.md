@@ -81,119 +81,128 @@ The locked rows come first.
 
 | row | bench | netlist | tt | least to greatest | state | worst, where |
 |---|---|---|---|---|---|---|
-| amplitude_8mv_tt | acquire_8mv | extracted core | 194.9 | 194.9 to 194.9 | met | 194.936 mVpp (at least 168.27, at most 237.71) at tt |
-| amplitude_8mv | acquire_8mv | extracted core | 194.9 | 189.7 to 199.5 | met | 189.714 mVpp (at least 168.27, at most 237.71) at ff_hot |
-| amplitude_200mv_tt | acquire_200mv | extracted core | 197.7 | 197.7 to 197.7 | met | 197.748 mVpp (at least 168.27, at most 237.71) at tt |
-| amplitude_200mv | acquire_200mv | extracted core | 197.7 | 191.6 to 213.8 | met | 191.558 mVpp (at least 168.27, at most 237.71) at ff_cold |
-| startup_8mv | acquire_8mv | extracted core | 280.8 | 262.9 to 320.1 | met | 320.093 ns (at most 498.4) at ss_cold |
-| startup_200mv | acquire_200mv | extracted core | 286.9 | 275.2 to 355.5 | met | 355.529 ns (at most 498.4) at ss_cold |
-| ddj_8mv | acquire_8mv | extracted core | 0.0111 | 0.007 to 0.0148 | met | 0.014795 UI (at most 0.15) at ss_hot |
-| ddj_200mv | acquire_200mv | extracted core | 0.00643 | 0.00509 to 0.0105 | met | 0.0104645 UI (at most 0.15) at ss_hot |
-| bandwidth | ac_maxgain | extracted core | 1130.2 | 935.0 to 1434.3 | met | 934.967 MHz (at least 750) at ss_hot |
-| bandwidth_900 | ac_maxgain | extracted core | 1130.2 | 935.0 to 1434.3 | met | 934.967 MHz (at least 900) at ss_hot (stretch) |
-| gain_range | gain_range | extracted core | 47.6 | 46.0 to 50.2 | met | 45.9646 dB (at least 30) at ss_cold |
-| gain_range_mc | gain_range | extracted core |  | 46.8 to 48.5 | met | 46.7592 dB (at least 30) at tt vdd=1.62 sample 29 |
-| offset_mc | offset | extracted core |  | 0.0834 to 4.6 | met | 4.63702 mV (at most 15) at tt vdd=1.62 sample 12 |
-| settle_up | agc_step | extracted core | 82.9 | 47.7 to 82.9 | met | 82.8904 ns (at most 400) at tt |
-| overshoot_up | agc_step | extracted core | 1.2 | 0.0843 to 1.2 | met | 1.24996 dB (at most 2) at tt |
-| settle_down | agc_step | extracted core | 172.7 | 124.3 to 261.0 | met | 261.01 ns (at most 400) at ff_hot |
-| overshoot_down | agc_step | extracted core | 0.165 | 0.0603 to 0.301 | met | 0.300849 dB (at most 2) at ss_cold |
-| supply_current | acquire_200mv | extracted core | 16.2 | 16.2 to 16.2 | met | 16.2104 mA (at most 25) at tt |
-| agc_loop_8mv | agc_loop_8mv | extracted core | 73.9 | 73.2 to 74.7 | met | 73.2192 deg (at least 45) at ss_cold |
-| agc_loop_200mv | agc_loop_200mv | extracted core | 71.7 | 70.4 to 73.2 | met | 70.3618 deg (at least 45) at ss_cold |
-| offset_loop | offset_loop | extracted core | 75.0 | 68.3 to 83.7 | met | 68.2598 deg (at least 45) at ss_cold |
-| bias_startup | bias_startup | schematic | 32.5 | 23.8 to 46.9 | met | 46.8973 ns (at most 500) at ss_hot |
-| model_agreement | model_agreement | extracted core | 0.109 | 0.109 to 0.593 | met | 0.5931 dB (at most 0.8) at ss_hot |
+| amplitude_8mv_tt | acquire_8mv | extracted core | 193.3 | 193.3 to 193.3 | met | 193.266 mVpp (at least 168.27, at most 237.71) at tt |
+| amplitude_8mv | acquire_8mv | extracted core | 193.3 | 187.0 to 198.4 | met | 186.988 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| amplitude_200mv_tt | acquire_200mv | extracted core | 195.9 | 195.9 to 195.9 | met | 195.938 mVpp (at least 168.27, at most 237.71) at tt |
+| amplitude_200mv | acquire_200mv | extracted core | 195.9 | 190.5 to 209.8 | met | 190.484 mVpp (at least 168.27, at most 237.71) at ff_cold |
+| startup_8mv | acquire_8mv | extracted core | 272.7 | 227.7 to 318.5 | met | 318.455 ns (at most 498.4) at ss_cold |
+| startup_200mv | acquire_200mv | extracted core | 298.7 | 263.6 to 335.5 | met | 335.478 ns (at most 498.4) at ss_cold |
+| ddj_8mv | acquire_8mv | extracted core | 0.0104 | 0.00687 to 0.0148 | met | 0.0147992 UI (at most 0.15) at ss_hot |
+| ddj_200mv | acquire_200mv | extracted core | 0.00671 | 0.00514 to 0.00974 | met | 0.00974162 UI (at most 0.15) at ss_cold |
+| bandwidth | ac_maxgain | extracted core | 1114.7 | 922.9 to 1413.7 | met | 922.886 MHz (at least 750) at ss_hot |
+| bandwidth_900 | ac_maxgain | extracted core | 1114.7 | 922.9 to 1413.7 | met | 922.886 MHz (at least 900) at ss_hot (stretch) |
+| gain_range | gain_range | extracted core | 47.6 | 45.8 to 50.4 | met | 45.8325 dB (at least 30) at ss_cold |
+| gain_range_mc | gain_range | extracted core |  | 46.8 to 48.3 | met | 46.8048 dB (at least 30) at tt vdd=1.62 sample 29 |
+| offset_mc | offset | extracted core |  | 0.0443 to 7.2 | met | 7.21588 mV (at most 15) at tt vdd=1.62 sample 10 |
+| settle_up | agc_step | extracted core | 81.4 | 39.9 to 81.4 | met | 81.3751 ns (at most 400) at tt |
+| overshoot_up | agc_step | extracted core | 0.804 | 0.084 to 0.824 | met | 0.824241 dB (at most 2) at ss_hot |
+| settle_down | agc_step | extracted core | 173.9 | 123.5 to 261.6 | met | 261.571 ns (at most 400) at ff_hot |
+| overshoot_down | agc_step | extracted core | 0.167 | 0.0601 to 0.306 | met | 0.306254 dB (at most 2) at ss_cold |
+| supply_current | acquire_200mv | extracted core | 16.2 | 16.2 to 16.2 | met | 16.2458 mA (at most 25) at tt |
+| agc_loop_8mv | agc_loop_8mv | extracted core | 84.6 | 81.7 to 87.5 | met | 81.6912 deg (at least 45) at ff_cold |
+| agc_loop_200mv | agc_loop_200mv | extracted core | 79.1 | 78.1 to 83.8 | met | 78.1297 deg (at least 45) at ff_cold |
+| offset_loop | offset_loop | extracted core | 75.4 | 68.2 to 84.0 | met | 68.184 deg (at least 45) at ss_cold |
+| bias_startup | bias_startup | schematic | 32.5 | 30.7 to 46.9 | met | 46.8982 ns (at most 500) at ss_hot |
+| model_agreement | model_agreement | extracted core | 0.0827 | 0.0827 to 0.732 | met | 0.7315 dB (at most 0.8) at ss_hot |
 
 The project's own rows are below.
 
 | row | bench | netlist | tt | least to greatest | state | worst, where |
 |---|---|---|---|---|---|---|
-| offset_min_gain_mc | offset | extracted core |  | 0.0901 to 5.3 | met | 5.27084 mV (at most 15) at tt vdd=1.62 sample 12 |
-| outbuf_ceiling | outbuf_ceiling | extracted core | 586.7 | 565.1 to 594.6 | met | 565.114 mVpp (at least 450) at ff_hot |
-| pa1_margin | gain_range | extracted core | 416.1 | 300.4 to 535.3 | met | 300.395 mV (at least 50) at ff_hot |
-| gain_headroom | gain_range | extracted core | 14.1 | 9.1 to 16.5 | met | 9.0801 dB (at least 6) at ff_hot |
-| ddj_8mv_mc | acquire_8mv | extracted core |  | 0.0105 to 0.0293 | met | 0.0292601 UI (at most 0.15) at tt sample 2 |
-| ddj_20mv_mc | acquire_20mv | extracted core |  | 0.0111 to 0.0251 | met | 0.0251029 UI (at most 0.15) at tt sample 6 |
-| amplitude_8mv_mc | acquire_8mv | extracted core |  | 183.0 to 219.0 | met | 182.965 mVpp (at least 168.27, at most 237.71) at tt sample 4 |
-| offset_8mv_mc | acquire_8mv | extracted core |  | 0.605 to 7.2 | met | 7.16989 mV (at most 15) at tt sample 2 |
-| offset_20mv_mc | acquire_20mv | extracted core |  | 0.0384 to 5.7 | met | 5.72526 mV (at most 15) at tt sample 6 |
-| offset_step_up | agc_step | extracted core | 0.514 | 0.162 to 0.988 | met | 0.987576 mV (at most 15) at ss_hot |
-| offset_step_down | agc_step | extracted core | 0.525 | 0.201 to 0.93 | met | 0.930232 mV (at most 15) at ss_hot |
-| amplitude_20mv | acquire_20mv | extracted core | 195.9 | 188.4 to 200.0 | met | 188.39 mVpp (at least 168.27, at most 237.71) at ff_hot |
-| edge_peak_200mv | acquire_200mv | extracted core | 3.2 | 2.0 to 6.5 | met | 6.54527 mV (at most 20) at ff_cold |
-| detector_decay | detector_fit | extracted core | 2.2 | 1.7 to 2.7 | met | 1.676 V/us (at least 0.3) at ss_hot |
-| reenable_amplitude | reenable_8mv | extracted core | 194.6 | 189.0 to 199.1 | met | 188.977 mVpp (at least 168.27, at most 237.71) at ff_hot |
-| reenable_startup | reenable_8mv | extracted core | 247.9 | 198.7 to 290.5 | met | 290.526 ns (at most 498.4) at ss_cold |
-| power_down_current | reenable_8mv | extracted core | 55.3 | 46.1 to 77.8 | met | 77.7607 uA (at most 100) at ff_cold |
-| amplitude_8mv_cm | acquire_8mv | extracted core |  | 189.7 to 199.5 | met | 189.679 mVpp (at least 168.27, at most 237.71) at ff_hot vcm_shift=-0.05 |
-| startup_8mv_cm | acquire_8mv | extracted core |  | 262.8 to 320.1 | met | 320.102 ns (at most 498.4) at ss_cold vcm_shift=-0.05 |
-| amplitude_200mv_cm | acquire_200mv | extracted core |  | 191.5 to 214.1 | met | 191.534 mVpp (at least 168.27, at most 237.71) at ff_cold vcm_shift=-0.05 |
-| startup_200mv_cm | acquire_200mv | extracted core |  | 274.8 to 355.4 | met | 355.445 ns (at most 498.4) at ss_cold vcm_shift=-0.05 |
-| amplitude_toggle_8mv | acquire_toggle_8mv | extracted core | 212.5 | 203.2 to 224.2 | met | 224.214 mVpp (at least 168.27, at most 237.71) at ss_cold |
-| amplitude_runs_8mv | acquire_runs_8mv | extracted core | 195.8 | 193.1 to 198.8 | met | 193.13 mVpp (at least 168.27, at most 237.71) at ff_hot |
-| amplitude_prbs15_8mv | acquire_prbs15_8mv | extracted core | 194.3 | 184.8 to 198.8 | met | 184.785 mVpp (at least 168.27, at most 237.71) at ff_hot |
-| startup_prbs15_8mv | acquire_prbs15_8mv | extracted core | 327.1 | 305.1 to 395.8 | met | 395.824 ns (at most 498.4) at ss_cold |
-| ddj_prbs15_8mv | acquire_prbs15_8mv | extracted core | 0.0259 | 0.0165 to 0.0354 | met | 0.0354417 UI (at most 0.15) at ss_cold |
-| offset_prbs15_8mv | acquire_prbs15_8mv | extracted core | 2.2 | 2.2 to 2.7 | met | 2.71299 mV (at most 15) at ff_hot |
-| amplitude_prbs15_late_8mv | acquire_prbs15_late_8mv | extracted core | 202.2 | 192.0 to 207.6 | met | 192.032 mVpp (at least 168.27, at most 237.71) at ff_hot |
-| startup_prbs15_late_8mv | acquire_prbs15_late_8mv | extracted core | 230.2 | 221.8 to 312.8 | met | 312.842 ns (at most 498.4) at ss_cold |
-| ddj_prbs15_late_8mv | acquire_prbs15_late_8mv | extracted core | 0.0689 | 0.0468 to 0.088 | met | 0.0879676 UI (at most 0.15) at ss_cold |
-| offset_prbs15_late_8mv | acquire_prbs15_late_8mv | extracted core | 12.2 | 8.9 to 14.0 | met | 13.9898 mV (at most 15) at ff_cold |
-| amplitude_prbs15_200mv | acquire_prbs15_200mv | extracted core | 198.0 | 192.2 to 213.6 | met | 192.223 mVpp (at least 168.27, at most 237.71) at ff_cold |
-| startup_prbs15_200mv | acquire_prbs15_200mv | extracted core | 292.8 | 275.7 to 390.2 | met | 390.162 ns (at most 498.4) at ss_cold |
-| ddj_prbs15_200mv | acquire_prbs15_200mv | extracted core | 0.0205 | 0.0159 to 0.0292 | met | 0.0291862 UI (at most 0.15) at ss_cold |
-| offset_prbs15_200mv | acquire_prbs15_200mv | extracted core | 2.5 | 2.5 to 3.2 | met | 3.15263 mV (at most 15) at ff_hot |
-| amplitude_idle_20mv | idle_then_20mv | extracted core | 195.8 | 187.9 to 199.7 | met | 187.901 mVpp (at least 168.27, at most 237.71) at ff_hot |
-| startup_idle_20mv | idle_then_20mv | extracted core | 173.8 | 173.8 to 280.7 | met | 280.663 ns (at most 498.4) at ss_cold |
-| ddj_idle_20mv | idle_then_20mv | extracted core | 0.0108 | 0.00582 to 0.0143 | met | 0.0142581 UI (at most 0.15) at ss_hot |
-| offset_idle_20mv | idle_then_20mv | extracted core | 0.551 | 0.23 to 0.919 | met | 0.919032 mV (at most 15) at ss_hot |
-| amplitude_idle_200mv | idle_then_200mv | extracted core | 197.7 | 191.5 to 213.5 | met | 191.521 mVpp (at least 168.27, at most 237.71) at ff_cold |
-| startup_idle_200mv | idle_then_200mv | extracted core | 248.1 | 219.2 to 308.2 | met | 308.186 ns (at most 498.4) at ss_cold |
-| ddj_idle_200mv | idle_then_200mv | extracted core | 0.00669 | 0.00433 to 0.01 | met | 0.0100195 UI (at most 0.15) at ss_cold |
-| offset_idle_200mv | idle_then_200mv | extracted core | 0.507 | 0.127 to 0.844 | met | 0.84407 mV (at most 15) at ss_hot |
-| offset_prbs15_200mv_mc | acquire_prbs15_200mv | extracted core |  | 0.00125 to 8.1 | met | 8.0655 mV (at most 15) at tt sample 6 |
-| offset_prbs15_late_8mv_mc | acquire_prbs15_late_8mv | extracted core |  | 7.4 to 18.1 | open, listed | 18.1481 mV (at most 15) at tt sample 6, 2 outside |
-| ddj_prbs15_late_8mv_mc | acquire_prbs15_late_8mv | extracted core |  | 0.0536 to 0.0897 | met | 0.0896708 UI (at most 0.15) at tt sample 6 |
-| ddj_prbs15_200mv_mc | acquire_prbs15_200mv | extracted core |  | 0.0135 to 0.0331 | met | 0.0331349 UI (at most 0.15) at tt sample 6 |
-| offset_idle_20mv_mc | idle_then_20mv | extracted core |  | 0.345 to 4.7 | met | 4.69255 mV (at most 15) at tt sample 6 |
-| ddj_idle_20mv_mc | idle_then_20mv | extracted core |  | 0.0108 to 0.0233 | met | 0.0233172 UI (at most 0.15) at tt sample 10 |
+| offset_min_gain_mc | offset | extracted core |  | 0.141 to 4.2 | met | 4.22266 mV (at most 15) at tt vdd=1.62 sample 26 |
+| outbuf_ceiling | outbuf_ceiling | extracted core | 584.4 | 564.0 to 608.0 | met | 564.01 mVpp (at least 450) at ss_hot |
+| pa1_margin | gain_range | extracted core | 414.0 | 294.3 to 537.7 | met | 294.349 mV (at least 50) at ff_hot |
+| gain_headroom | gain_range | extracted core | 14.1 | 9.2 to 16.3 | met | 9.2102 dB (at least 6) at ff_hot |
+| ddj_8mv_mc | acquire_8mv | extracted core |  | 0.0107 to 0.0493 | met | 0.0492901 UI (at most 0.15) at tt sample 5 |
+| ddj_20mv_mc | acquire_20mv | extracted core |  | 0.00979 to 0.0572 | met | 0.0571599 UI (at most 0.15) at tt sample 5 |
+| amplitude_8mv_mc | acquire_8mv | extracted core |  | 177.6 to 217.5 | met | 177.644 mVpp (at least 168.27, at most 237.71) at tt sample 8 |
+| offset_8mv_mc | acquire_8mv | extracted core |  | 1.6 to 11.0 | met | 11.0369 mV (at most 15) at tt sample 5 |
+| offset_20mv_mc | acquire_20mv | extracted core |  | 0.0917 to 11.8 | met | 11.7521 mV (at most 15) at tt sample 5 |
+| offset_step_up | agc_step | extracted core | 0.454 | 0.00907 to 1.3 | met | 1.33513 mV (at most 15) at ss_hot |
+| offset_step_down | agc_step | extracted core | 0.513 | 0.047 to 1.3 | met | 1.34545 mV (at most 15) at ss_hot |
+| amplitude_20mv | acquire_20mv | extracted core | 194.2 | 186.0 to 198.9 | met | 186.049 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| edge_peak_200mv | acquire_200mv | extracted core | 3.0 | 1.8 to 6.7 | met | 6.67851 mV (at most 20) at ff_cold |
+| detector_decay | detector_fit | extracted core | 2.1 | 1.7 to 2.7 | met | 1.695 V/us (at least 0.3) at ss_hot |
+| reenable_amplitude | reenable_8mv | extracted core | 193.0 | 186.4 to 198.0 | met | 186.411 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| reenable_startup | reenable_8mv | extracted core | 244.2 | 220.7 to 283.0 | met | 283.023 ns (at most 498.4) at ff_hot |
+| power_down_current | reenable_8mv | extracted core | 55.0 | 46.0 to 77.4 | met | 77.4373 uA (at most 100) at ff_cold |
+| amplitude_8mv_cm | acquire_8mv | extracted core |  | 187.0 to 198.4 | met | 186.952 mVpp (at least 168.27, at most 237.71) at ff_hot vcm_shift=-0.05 |
+| startup_8mv_cm | acquire_8mv | extracted core |  | 227.5 to 318.5 | met | 318.498 ns (at most 498.4) at ss_cold vcm_shift=-0.05 |
+| amplitude_200mv_cm | acquire_200mv | extracted core |  | 190.5 to 210.1 | met | 190.477 mVpp (at least 168.27, at most 237.71) at ff_cold vcm_shift=-0.05 |
+| startup_200mv_cm | acquire_200mv | extracted core |  | 263.3 to 335.6 | met | 335.584 ns (at most 498.4) at ss_cold vcm_shift=0.05 |
+| headroom | headroom | extracted core | 91.6 | 52.3 to 91.6 | met | 52.307 mV (at least 50) at ff_cold |
+| headroom_cm | headroom | extracted core |  | 48.8 to 91.6 | open, listed | 48.7967 mV (at least 50) at ss_hot vcm_shift=-0.05, 1 outside |
+| amplitude_toggle_8mv | acquire_toggle_8mv | extracted core | 211.2 | 200.5 to 223.2 | met | 223.22 mVpp (at least 168.27, at most 237.71) at ss_cold |
+| amplitude_runs_8mv | acquire_runs_8mv | extracted core | 193.9 | 190.2 to 197.2 | met | 190.207 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| amplitude_prbs15_8mv | acquire_prbs15_8mv | extracted core | 192.6 | 182.5 to 197.8 | met | 182.49 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| startup_prbs15_8mv | acquire_prbs15_8mv | extracted core | 322.8 | 299.0 to 392.0 | met | 391.98 ns (at most 498.4) at ss_cold |
+| ddj_prbs15_8mv | acquire_prbs15_8mv | extracted core | 0.0248 | 0.0154 to 0.0337 | met | 0.0336803 UI (at most 0.15) at ss_cold |
+| offset_prbs15_8mv | acquire_prbs15_8mv | extracted core | 2.3 | 2.1 to 2.6 | met | 2.56363 mV (at most 15) at ff_hot |
+| amplitude_prbs15_late_8mv | acquire_prbs15_late_8mv | extracted core | 200.4 | 189.5 to 206.1 | met | 189.508 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| startup_prbs15_late_8mv | acquire_prbs15_late_8mv | extracted core | 223.1 | 214.4 to 301.0 | met | 300.985 ns (at most 498.4) at ss_cold |
+| ddj_prbs15_late_8mv | acquire_prbs15_late_8mv | extracted core | 0.0674 | 0.0437 to 0.0856 | met | 0.0855582 UI (at most 0.15) at ss_cold |
+| offset_prbs15_late_8mv | acquire_prbs15_late_8mv | extracted core | 11.4 | 7.7 to 13.5 | met | 13.4997 mV (at most 15) at ff_cold |
+| amplitude_prbs15_200mv | acquire_prbs15_200mv | extracted core | 196.1 | 191.1 to 209.9 | met | 191.069 mVpp (at least 168.27, at most 237.71) at ff_cold |
+| startup_prbs15_200mv | acquire_prbs15_200mv | extracted core | 281.7 | 246.9 to 346.7 | met | 346.726 ns (at most 498.4) at ss_cold |
+| ddj_prbs15_200mv | acquire_prbs15_200mv | extracted core | 0.0181 | 0.0145 to 0.0264 | met | 0.0264234 UI (at most 0.15) at ss_cold |
+| offset_prbs15_200mv | acquire_prbs15_200mv | extracted core | 2.6 | 2.4 to 3.0 | met | 3.02813 mV (at most 15) at ff_hot |
+| amplitude_idle_20mv | idle_then_20mv | extracted core | 194.0 | 185.5 to 198.6 | met | 185.495 mVpp (at least 168.27, at most 237.71) at ff_hot |
+| startup_idle_20mv | idle_then_20mv | extracted core | 210.9 | 202.1 to 256.3 | met | 256.336 ns (at most 498.4) at ss_cold |
+| ddj_idle_20mv | idle_then_20mv | extracted core | 0.00982 | 0.00562 to 0.0143 | met | 0.0143061 UI (at most 0.15) at ss_hot |
+| offset_idle_20mv | idle_then_20mv | extracted core | 0.532 | 0.106 to 1.3 | met | 1.30807 mV (at most 15) at ss_hot |
+| amplitude_idle_200mv | idle_then_200mv | extracted core | 195.9 | 190.3 to 209.8 | met | 190.327 mVpp (at least 168.27, at most 237.71) at ff_cold |
+| startup_idle_200mv | idle_then_200mv | extracted core | 234.0 | 209.6 to 282.2 | met | 282.174 ns (at most 498.4) at ss_cold |
+| ddj_idle_200mv | idle_then_200mv | extracted core | 0.00639 | 0.00435 to 0.01 | met | 0.00999877 UI (at most 0.15) at ss_hot |
+| offset_idle_200mv | idle_then_200mv | extracted core | 0.422 | 0.0363 to 1.2 | met | 1.22766 mV (at most 15) at ss_hot |
+| offset_prbs15_200mv_mc | acquire_prbs15_200mv | extracted core |  | 0.0674 to 5.9 | met | 5.88132 mV (at most 15) at tt sample 8 |
+| offset_prbs15_late_8mv_mc | acquire_prbs15_late_8mv | extracted core |  | 7.5 to 14.9 | met | 14.9275 mV (at most 15) at tt sample 4 |
+| ddj_prbs15_late_8mv_mc | acquire_prbs15_late_8mv | extracted core |  | 0.0532 to 0.0824 | met | 0.0824173 UI (at most 0.15) at tt sample 8 |
+| ddj_prbs15_200mv_mc | acquire_prbs15_200mv | extracted core |  | 0.0125 to 0.0281 | met | 0.0281182 UI (at most 0.15) at tt sample 8 |
+| offset_idle_20mv_mc | idle_then_20mv | extracted core |  | 0.657 to 4.7 | met | 4.73344 mV (at most 15) at tt sample 5 |
+| ddj_idle_20mv_mc | idle_then_20mv | extracted core |  | 0.0085 to 0.0235 | met | 0.0234733 UI (at most 0.15) at tt sample 5 |
+| noise_q_8mv | noise | extracted core | 14.1 | 11.7 to 19.8 | met | 11.7292 (at least 9.95) at ss_hot |
+| noise_density_100m | noise | extracted core | 3.2 | 2.7 to 3.4 | met | 3.39159 nV/sqrt(Hz) (at most 10) at ss_hot |
+| supply_gain_max | supply_gain | extracted core | 0.109 | 0.0791 to 0.15 | met | 0.150302 dB (at most 0.2) at ss_cold |
+| supply_gain_mid | supply_gain | extracted core |  | 0.0639 to 0.142 | met | 0.14162 dB (at most 0.2) at ss_cold vc_place=0.5 |
 
 Each bench's runs took the seconds below, one thread a run, read from the times of the files in its run folders.
 
 | bench | netlist | runs | seconds |
 |---|---|---|---|
-| ac_maxgain | extracted core | 5 | 12 |
-| acquire_200mv | extracted core | 15 | 373 |
-| acquire_20mv | extracted core | 15 | 324 |
-| acquire_8mv | extracted core | 25 | 526 |
-| acquire_prbs15_200mv | extracted core | 15 | 567 |
-| acquire_prbs15_8mv | extracted core | 5 | 187 |
-| acquire_prbs15_late_8mv | extracted core | 15 | 553 |
-| acquire_runs_8mv | extracted core | 5 | 91 |
-| acquire_toggle_8mv | extracted core | 5 | 132 |
-| agc_loop_200mv | extracted core | 5 | 1153 |
-| agc_loop_8mv | extracted core | 5 | 1082 |
-| agc_step | extracted core | 5 | 339 |
-| bias_startup | schematic | 5 | 22 |
-| detector_fit | extracted core | 5 | 246 |
-| gain_range | extracted core | 45 | 165 |
-| idle_then_200mv | extracted core | 5 | 219 |
-| idle_then_20mv | extracted core | 15 | 656 |
-| model_agreement | extracted core | 5 | 527 |
-| offset | extracted core | 40 | 307 |
-| offset_loop | extracted core | 5 | 23 |
-| outbuf_ceiling | extracted core | 5 | 3 |
-| reenable_8mv | extracted core | 5 | 256 |
-| all | | 255 | 7762 |
+| ac_maxgain | extracted core | 5 | 9 |
+| acquire_200mv | extracted core | 15 | 314 |
+| acquire_20mv | extracted core | 15 | 296 |
+| acquire_8mv | extracted core | 25 | 494 |
+| acquire_prbs15_200mv | extracted core | 15 | 657 |
+| acquire_prbs15_8mv | extracted core | 5 | 172 |
+| acquire_prbs15_late_8mv | extracted core | 15 | 655 |
+| acquire_runs_8mv | extracted core | 5 | 88 |
+| acquire_toggle_8mv | extracted core | 5 | 125 |
+| agc_loop_200mv | extracted core | 5 | 566 |
+| agc_loop_8mv | extracted core | 5 | 748 |
+| agc_step | extracted core | 5 | 312 |
+| bias_startup | schematic | 5 | 20 |
+| detector_fit | extracted core | 5 | 225 |
+| gain_range | extracted core | 45 | 121 |
+| headroom | extracted core | 15 | 698 |
+| idle_then_200mv | extracted core | 5 | 256 |
+| idle_then_20mv | extracted core | 15 | 708 |
+| model_agreement | extracted core | 5 | 512 |
+| noise | extracted core | 5 | 136 |
+| offset | extracted core | 40 | 247 |
+| offset_loop | extracted core | 5 | 24 |
+| outbuf_ceiling | extracted core | 5 | 5 |
+| reenable_8mv | extracted core | 5 | 232 |
+| supply_gain | extracted core | 10 | 918 |
+| all | | 285 | 8538 |
 <!-- results.py: end -->
 
-Every locked row is met at every corner. `signoff/pending` lists the Monte Carlo offset of
-PRBS-15 with its sparse stretch in the window (offset_prbs15_late_8mv_mc, design note 33), the
-spread of loop speed at ff_hot (review:loop_speed: the AGC loop crosses over 3.0 times lower at
+Every locked row is met at every corner. `signoff/pending` lists the
+VGA tail's saturation margin at ss_hot with the inputs at 0.95 V (headroom_cm, design note 39),
+the spread of loop speed at ff_hot (review:loop_speed: the AGC loop crosses over 3.0 times lower at
 8 mVpp than at 200 mVpp there, both rows met, design note 29, "AGC loop gain at 8 mVpp at the fast
-hot corner") and the recorded runs below that miss a figure. `doc/design_notes.rst` gives each design
-failure with its cause and fix.
+hot corner") and the recorded runs below that miss a figure (records:mc10_overshoot, design note
+34). `doc/design_notes.rst` gives each design failure with its cause and fix.
 
 The figure below shows the typical acquisition at 8 and 200 mVpp and the eye at 8 mVpp (`make
 plots`, acquire_8mv and acquire_200mv at tt, with the design of the CI run).
@@ -202,8 +211,10 @@ plots`, acquire_8mv and acquire_200mv at tt, with the design of the CI run).
 ![Eye at 8 mVpp](doc/plots/eye_8mv.png)
 
 Runs recorded outside CI are below (`make -k records`). mc10, vref250, vref150 and crossings were
-made on the cells of commit fa6a42a, which are the cells of the CI run above, and eyes and sweep on
-the model fitted from those cells.
+made on the cells of commit fa6a42a, and eyes and sweep on the model fitted from those cells. The
+cells of the CI run above differ from them in the control split's midpoint filter, the
+current-source headroom changes of design note 39 and the balanced layout of design note 38, and
+the records were not run again on them.
 
 | run | make target | result |
 |---|---|---|
@@ -280,6 +291,8 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `make eyes`, `make sweep` | the PRBS-15 eyes and the acquisition sweep on the model, written to doc/model_records.md and doc/plots |
 
 `.ci/run` installs what it needs and calls `make test`. The whole CI run on a clean clone with an
-empty HOME took 19 min 19 s on this machine (8 cores), of which the spec check of `signoff run
-signoff/minga.toml` took 993 s. Its runs took 7762 seconds in all, one thread a run (section 3).
-The agc_loop benches (7.2 us each) and the Monte Carlo acquisitions take most of it.
+empty HOME took 21 min 9 s on this machine (8 cores) at commit f8ecd90,
+of which the spec check of `signoff run signoff/minga.toml` took
+1127 s. Its runs took 8538 seconds in all, one thread a run, and the table of section 3 gives
+each bench's share. That run failed only because the pending row of offset_prbs15_late_8mv_mc had
+nothing left under it, and the row was then removed.
