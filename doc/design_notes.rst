@@ -697,7 +697,7 @@ offset that decayed through the whole window, and DDJ read 0.188 UI at tt and 0.
 
 At vref = 250 mV acquisition took 513.6 ns at ss_cold (acquire_vref250, extracted core), over the
 498.4 ns of the start-up rows. Three changes to minga_erramp were run, and none was kept.
-Acquisition at vref = 250 mV and ss_cold stays listed in signoff/pending with these three attempts.
+The third was later kept with the offset cancellation of note 33 (see the end of that note).
 
 The envelope of that run shows three phases:
 
@@ -851,8 +851,9 @@ Six failures were met on the way, each in a run at tt unless named.
    the cells the nominal offset barely moved (10.8 against 12.2 mV at tt, 12.0 against 13.7 mV at
    ss_cold), which shows that the chain loop stores it. With the integrating capacitor at 6.4 pF the
    Monte Carlo read 0.7 to 14.6 mV, but the slower loop left 16.3 mV after acquisition at 8 mVpp in
-   one sample of acquire_8mv. The capacitor stays at 3.2 pF, and the row offset_prbs15_late_8mv_mc
-   is listed in signoff/pending with these three attempts.
+   one sample of acquire_8mv. The capacitor stays at 3.2 pF. With the chain loop's reference and
+   mirror of note 39 the Monte Carlo reads 7.5 to 14.9 mV and the row is met (CI run at
+   f8ecd90).
 
 The table below gives the 10-sample Monte Carlo at tt of the final cells (signoff sim, extracted VGA
 and post amplifiers), with the 40-sample offset at 1.62 V.
