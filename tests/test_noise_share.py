@@ -4,6 +4,7 @@
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -12,8 +13,13 @@ import make_noise_cases as cases
 from minga import noise_share
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "py" / "minga" / "noise_share.py"
+
+# The cases are written by their generator for each test session, so that no
+# file in the raw format of a simulator's output is committed.
+FOLDER = tempfile.TemporaryDirectory(prefix="noise_cases_")
+CASES = Path(FOLDER.name)
+WRITTEN = cases.write(CASES)
 
 
 # ---- Helpers -----------------------------------------------------------------
@@ -45,15 +51,10 @@ def assert_refused(result, words=""):
 
 # ---- Case files --------------------------------------------------------------
 
-def test_cases_match_their_generator(tmp_path):
-    written = cases.write(tmp_path)
-    assert written
-    for name in written:
-        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
-
-
 def test_cases_carry_title_and_stay_small():
-    for path in CASES.glob("noise_*.raw"):
+    assert WRITTEN
+    for name in WRITTEN:
+        path = CASES / name
         assert path.read_text().splitlines()[0] == f"Title: {cases.TITLE}", path.name
         assert path.stat().st_size < 20_000, path.name
 
