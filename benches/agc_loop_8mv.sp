@@ -50,8 +50,12 @@ wrdata loop.dat vout vc vce iinj ib vclo vchi
 let t_start_ns = t_start*1e9
 let t_win_ns = t_win*1e9
 let a_tone_v = a_tone
-echo "t_start_ns t_win_ns a_tone_v" > injection.dat
-echo "$&t_start_ns $&t_win_ns $&a_tone_v" >> injection.dat
+* The integrator's zero network, read from the circuit, against which the
+* split's input impedance is judged
+let zero_ohm = @r.xdut.xea.xrz.x0.rbody[resistance] + @r.xdut.xea.xrz.x0.rhead[resistance]
+let integrator_farad = @c.xdut.xea.xci.c1[capacitance]
+echo "t_start_ns t_win_ns a_tone_v zero_ohm integrator_farad" > injection.dat
+echo "$&t_start_ns $&t_win_ns $&a_tone_v $&zero_ohm $&integrator_farad" >> injection.dat
 echo "bin" > tones.dat
 foreach bin 3 5 7 9 11 13
   echo "$bin" >> tones.dat

@@ -1002,7 +1002,11 @@ linearly in log frequency between the two tones around it, and crossover_mhz is 
 Both are withheld when the crossover lies outside the tones, when vc sits at a rail, when the
 envelope, less the tones, drifts by more than 0.5 dB across the window, or when the control
 split's input impedance (from the injected current) is less than 20 times the integrator's
-1.65 k and 11 pF at the crossover. It is 151 to 178 times at every tone of the runs.
+zero network at the crossover. The deck reads that network from the circuit (1.92 k with the
+resistor's heads and 11.0 pF at tt), and the ratio is 135 to 173 at every tone at tt
+(agc_loop_8mv and agc_loop_200mv, signoff sim, extracted core). The figure is also withheld
+when the phase of the loop gain at the lowest tone lies outside -180 to 0 degrees, as for a loop
+whose feedback is reversed.
 
 The injection is linear at this level. At tt and 8 mVpp, tones of 2 mV in a 30-period window read
 83.9 degrees at 1.87 MHz, and tones of 1 mV in the 36-period window 84.1 degrees at 1.88 MHz.

@@ -768,7 +768,8 @@ def injection_figures(columns, **options):
     t_win = options.pop("t_win", case["t_win"])
     figures, tones = measure.injection(
         columns["time"], columns["vout"], columns["vc"], columns["vce"], columns["iinj"],
-        case["t_start"], t_win, bins / t_win, ib=columns["ib"], **options)
+        case["t_start"], t_win, bins / t_win, case["zero_ohm"], case["integrator_farad"],
+        ib=columns["ib"], **options)
     return by_name(figures), tones
 
 
@@ -807,6 +808,17 @@ def test_injection_withholds_a_crossover_outside_the_tones(unity_mhz, where):
         assert figures[name].value is None
         assert "crossover outside the tones" in figures[name].reason
         assert where in figures[name].reason
+
+
+@pytest.mark.parametrize("loop_gain, words", [
+    (lambda f: -integrator_loop(2e6, 60.0)(f), "not negative feedback"),
+    (lambda f: 1e-3 * integrator_loop(2e6, 60.0)(f), "crossover outside the tones")],
+    ids=["reversed", "dead"])
+def test_injection_withholds_a_reversed_or_dead_loop(loop_gain, words):
+    figures, _ = injection_figures(cases.injection_run(loop_gain))
+    for name in ("pm_deg", "crossover_mhz"):
+        assert figures[name].value is None
+        assert words in figures[name].reason
 
 
 def test_injection_withholds_a_loop_that_does_not_regulate():
@@ -860,7 +872,8 @@ def write_injection(folder, columns, bins="3 5 7 9 11 13", t_win=None):
     t_win = case["t_win"] if t_win is None else t_win
     (folder / "loop.txt").write_text("\n".join(cases.render(columns)) + "\n")
     (folder / "injection.txt").write_text(
-        f"t_start_ns t_win_ns a_tone_v\n{case['t_start'] / NS} {t_win / NS} {case['tone']}\n")
+        f"t_start_ns t_win_ns a_tone_v zero_ohm integrator_farad\n{case['t_start'] / NS}"
+        f" {t_win / NS} {case['tone']} {case['zero_ohm']} {case['integrator_farad']}\n")
     (folder / "tones.txt").write_text("bin\n" + "\n".join(bins.split()) + "\n")
 
 
@@ -1107,7 +1120,7 @@ def test_supply_command_prints_the_worst_tone(tmp_path):
     time, vout, supply = modulated_run(lambda f: 1.0 + 4.0 * (f == 31e6), lambda f: 0.0)
     lines = ["time vout vsupply"] + [f"{t:.7e} {v:.9g} {s:.9g}" for t, v, s in zip(time, vout, supply)]
     (tmp_path / "supply.dat").write_text("\n".join(lines) + "\n")
-    (tmp_path / "window.dat").write_text("t_start_ns t_win_ns carrier_mhz tone_mv\n300 1000 200 5\n")
+    (tmp_path / "window.dat").write_text("t_start_ns t_win_ns carrier_mhz tone_mv carrier_mv\n300 1000 200 5 100\n")
     (tmp_path / "tones.dat").write_text("f_mhz\n" + "\n".join(f"{f / 1e6:g}" for f in SUPPLY_TONES) + "\n")
     arguments = ("supply", "supply.dat", "--dir", tmp_path, "--window-file", "window.dat",
                  "--tones-file", "tones.dat")
@@ -1115,5 +1128,11 @@ def test_supply_command_prints_the_worst_tone(tmp_path):
     assert not withheld
     assert values["gain_vdd_mhz"] == 31
     assert values["gain_vdd_db"] == pytest.approx(20 * math.log10(1.05), abs=2e-4)
-    (tmp_path / "window.dat").write_text("t_start_ns t_win_ns carrier_mhz tone_mv\n300 1000.5 200 5\n")
+    (tmp_path / "window.dat").write_text("t_start_ns t_win_ns carrier_mhz tone_mv carrier_mv\n300 1000.5 200 5 100\n")
+    assert_refused(run(*arguments))
+    # A dead chain, and a tone list that does not match the deck's sources
+    (tmp_path / "window.dat").write_text("t_start_ns t_win_ns carrier_mhz tone_mv carrier_mv\n300 1000 200 5 400\n")
+    assert_refused(run(*arguments))
+    (tmp_path / "window.dat").write_text("t_start_ns t_win_ns carrier_mhz tone_mv carrier_mv\n300 1000 200 5 100\n")
+    (tmp_path / "tones.dat").write_text("f_mhz\n1\n3\n11\n31\n97\n293\n997\n")
     assert_refused(run(*arguments))

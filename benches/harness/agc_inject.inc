@@ -4,7 +4,7 @@
 * The wiring is that of minga_agc, except that the integrator drives vce and
 * the control split reads vc, so that a series source between them injects
 * into the closed loop. The split's input is a gate (about 0.2 pF with the
-* wire), far above the integrator's 1.65 k and 11 pF at the tones.
+* wire), far above the integrator's zero network (1.92 k and 11.0 pF at tt).
 .include ../../netlist/minga_chain.spice
 .include ../../netlist/minga_agc.spice
 

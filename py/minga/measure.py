@@ -23,8 +23,6 @@ INJECTION_STEP = 50e-12
 DRIFT_ORDER = 4
 SETTLED_DB = 0.5
 MIN_SPLIT_RATIO = 20
-ZERO_OHM = 1650.0
-INTEGRATOR_FARAD = 11e-12
 LIVE_BAND = 0.10
 OFF_FRACTION = 0.10
 ENABLE_VDD = 0.9
@@ -584,6 +582,9 @@ def crossover(tones):
     magnitude = np.array([abs(tone.gain) for tone in tones])
     phase = np.degrees(np.unwrap(np.angle([tone.gain for tone in tones])))
     frequency = np.array([tone.frequency for tone in tones])
+    if not -180 < phase[0] < 0:
+        return None, None, (f"loop gain not negative feedback: {phase[0]:+.1f} deg at"
+                            f" {frequency[0] / 1e6:.3f} MHz")
     falls = [index for index in range(len(tones) - 1)
              if magnitude[index] >= 1 > magnitude[index + 1]]
     if not falls:
@@ -601,9 +602,9 @@ def crossover(tones):
     return 180.0 + at_unity, unity, ""
 
 
-def injection(time, vout, vc, vce, iinj, t_start, t_window, frequencies, ui=UI_PS * 1e-12,
-              vc_range=None, ib=None, ib_nominal=None, dark_start=False,
-              zero_ohm=ZERO_OHM, integrator_farad=INTEGRATOR_FARAD):
+def injection(time, vout, vc, vce, iinj, t_start, t_window, frequencies, zero_ohm,
+              integrator_farad, ui=UI_PS * 1e-12, vc_range=None, ib=None, ib_nominal=None,
+              dark_start=False):
     """AGC loop phase margin and crossover from tones injected in series at vc."""
     names = ("pm_deg", "crossover_mhz")
     t_stop = t_start + t_window
@@ -646,7 +647,8 @@ class SupplyTone(NamedTuple):
     pm_mrad: float         # phase modulation of the carrier, mrad per 10 mV
 
 
-def supply_modulation(time, vout, vsupply, t_start, t_window, carrier, frequencies):
+def supply_modulation(time, vout, vsupply, t_start, t_window, carrier, frequencies,
+                      tone_v=None, carrier_v=None):
     """Amplitude and phase modulation of the carrier by each supply tone.
 
     With the carrier C, the sidebands U at fc + fm and L at fc - fm and the
@@ -666,8 +668,9 @@ def supply_modulation(time, vout, vsupply, t_start, t_window, carrier, frequenci
     output = fit_tones(time[inside], vout[inside], t_start, t_window, components, drift_order=0)[0]
     supply = fit_tones(time[inside], vsupply[inside], t_start, t_window, components, drift_order=0)[0]
     at_carrier = output[index[carrier]]
-    if abs(at_carrier) == 0:
-        raise MeasureError("no carrier at the output")
+    if abs(at_carrier) == 0 or (carrier_v is not None and abs(at_carrier) < carrier_v / 2):
+        raise MeasureError(f"carrier of {1e3 * abs(at_carrier):.3g} mV at the output, less than"
+                           " half of the amplitude the deck set")
     tones = []
     for frequency, low in zip(frequencies, lower):
         upper = output[index[carrier + frequency]] / at_carrier
@@ -675,8 +678,9 @@ def supply_modulation(time, vout, vsupply, t_start, t_window, carrier, frequenci
         side = np.conj(side) if low > 0 else side
         below = side / np.conj(at_carrier)
         tone = supply[index[frequency]]
-        if abs(tone) == 0:
-            raise MeasureError(f"no supply tone at {frequency / 1e6:g} MHz")
+        if abs(tone) == 0 or (tone_v is not None and abs(abs(tone) / tone_v - 1) > 0.1):
+            raise MeasureError(f"supply tone at {frequency / 1e6:g} MHz is {1e3 * abs(tone):.3g} mV,"
+                               " not the amplitude the deck set")
         amplitude = abs((upper + below) / tone) * 0.01
         phase = abs((upper - below) / tone) * 0.01
         tones.append(SupplyTone(frequency, 20 * math.log10(1 + amplitude), 1e3 * phase))
@@ -862,13 +866,10 @@ def build_parser():
     command = commands.add_parser("injection", parents=[common])
     command.add_argument("file")
     command.add_argument("--injection-file", required=True,
-                         help="one-row table of t_start_ns and t_win_ns that the deck wrote")
+                         help="one-row table of t_start_ns, t_win_ns and the integrator's"
+                              " zero_ohm and integrator_farad that the deck wrote")
     command.add_argument("--tones-file", required=True,
                          help="table of the injected tones in column bin, multiples of 1/t_win")
-    command.add_argument("--zero-ohm", type=float, default=ZERO_OHM,
-                         help="integrator's zero resistor, for the impedance ratio")
-    command.add_argument("--integrator-farad", type=float, default=INTEGRATOR_FARAD,
-                         help="integrator's capacitor, for the impedance ratio")
 
     command = commands.add_parser("supply")
     command.add_argument("file")
@@ -957,14 +958,16 @@ def run_injection(args, table, where, optional, shared, dark_start):
     bins = read_table(where(args.tones_file), label=args.tones_file, min_rows=2, timed=False).column("bin")
     if np.any(bins < 1) or np.any(bins != np.rint(bins)) or np.any(np.diff(bins) <= 0):
         raise MeasureError(f"{args.tones_file}: bins must be rising whole numbers from 1")
-    if not (args.zero_ohm >= 0 and args.integrator_farad > 0):
-        raise MeasureError("--zero-ohm and --integrator-farad must be positive")
+    zero_ohm = float(window.column("zero_ohm")[0])
+    integrator_farad = float(window.column("integrator_farad")[0])
+    if not (zero_ohm >= 0 and integrator_farad > 0):
+        raise MeasureError(f"{args.injection_file}: zero_ohm and integrator_farad must be positive")
     columns = _columns(table, ("time", "vout", "vc", "vce", "iinj"), {"ib": optional["ib"]})
     figures, tones = injection(**columns, t_start=t_start, t_window=t_window,
                                frequencies=bins / t_window, ui=shared["ui"],
                                vc_range=shared["vc_range"], ib_nominal=shared["ib_nominal"],
-                               dark_start=dark_start, zero_ohm=args.zero_ohm,
-                               integrator_farad=args.integrator_farad)
+                               dark_start=dark_start, zero_ohm=zero_ohm,
+                               integrator_farad=integrator_farad)
     for tone in tones:
         print(f"# {tone.frequency / 1e6:.3f} MHz: |T| {abs(tone.gain):.3f},"
               f" {math.degrees(np.angle(tone.gain)):.1f} deg, split input"
@@ -988,7 +991,9 @@ def run_supply(args, where):
             raise MeasureError(f"{frequency / 1e6:g} MHz is not a whole number of periods"
                                " in the window")
     tones = supply_modulation(time, table.column("vout"), table.column("vsupply"), t_start,
-                              t_window, carrier, list(frequencies))
+                              t_window, carrier, list(frequencies),
+                              tone_v=float(window.column("tone_mv")[0]) * 1e-3,
+                              carrier_v=float(window.column("carrier_mv")[0]) * 1e-3)
     for tone in tones:
         print(f"# supply {tone.frequency / 1e6:g} MHz: {tone.am_db:.4f} dB per 10 mV,"
               f" {tone.pm_mrad:.3f} mrad per 10 mV")

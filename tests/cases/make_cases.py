@@ -26,7 +26,8 @@ STEP = dict(t_up=450 * NS, t_down=950 * NS, t_end=1450 * NS, mvpp=200.0, jump_db
 STEP_STUCK = dict(t_up=50 * NS, t_down=250 * NS, t_end=400 * NS)
 
 INJECTION = dict(t_start=1000 * NS, t_win=36 * 127 * UI, bins=(3, 5, 7, 9, 11, 13), tone=1e-3,
-                 mvpp=200.0, vc=0.36, ripple=3e-3, drift=2e-3, split_farad=200e-15)
+                 mvpp=200.0, vc=0.36, ripple=3e-3, drift=2e-3, split_farad=200e-15,
+                 zero_ohm=1920.0, integrator_farad=11e-12)
 
 LIVE = {"i_vga": 400e-6, "i_pa": 300e-6, "i_buf": 1.0e-3}
 SETTLED_RATIO = 1.02
