@@ -291,8 +291,7 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | `make eyes`, `make sweep` | the PRBS-15 eyes and the acquisition sweep on the model, written to doc/model_records.md and doc/plots |
 
 `.ci/run` installs what it needs and calls `make test`. The whole CI run on a clean clone with an
-empty HOME took 21 min 9 s on this machine (8 cores) at commit f8ecd90,
-of which the spec check of `signoff run signoff/minga.toml` took
-1127 s. Its runs took 8538 seconds in all, one thread a run, and the table of section 3 gives
-each bench's share. That run failed only because the pending row of offset_prbs15_late_8mv_mc had
-nothing left under it, and the row was then removed.
+empty HOME took 22 min 31 s on this machine (8 cores) at commit d050faf, and ended SIGNOFF OPEN
+for minga with only the listed headroom_cm open, and SIGNOFF PASS for minga_vga and minga_post.
+The tables of section 3 are from the run at f8ecd90 on the same cells, whose runs took 8538
+seconds in all, one thread a run, and give each bench's share.
