@@ -224,8 +224,7 @@ supply_gain_mid            0.0639            0.142   ≤ 0.2             dB     
 
 .. results.py: end
 
-model_agreement has no testbench yet, because the Verilog-A model is not built, so it was not run
-and stays open. bandwidth_900 is the specification's stretch row and gates nothing.
+bandwidth_900 is the specification's stretch row and gates nothing.
 
 4.3 Typical curves
 ~~~~~~~~~~~~~~~~~~
@@ -380,9 +379,11 @@ value, and the overshoot is its largest excursion past the final value once it h
 it. Both are held by the rows settle_up, overshoot_up, settle_down and overshoot_down, and are
 given only if the segment's final value lies within 1 dB of the level held before the step up. The
 20 mVpp segments are long enough that this level and the final one are both regulated, so
-settle_down reads the same against either, within 1 ns at every corner. The output offset over the
-last 127 bits of each segment is held by the project rows offset_step_up and offset_step_down. The
-10-sample Monte Carlo of agc_step at tt is recorded in section 9 (make mc10).
+settle_down reads the same against either, within 1 ns at every corner. overshoot_up is read for
+the step at 0.85 us only; it changes with the step's place in the data pattern, and other places
+read higher. The output offset over the last 127 bits of each segment is held by the project rows
+offset_step_up and offset_step_down. The 10-sample Monte Carlo of agc_step at tt is recorded in
+section 9 (make mc10).
 
 agc_loop_8mv and agc_loop_200mv measure the loop gain while the loop regulates on PRBS-7. The
 integrator's output is broken from the control split's input, and six or seven tones of 1 mV are
@@ -419,8 +420,8 @@ ones to zeros, so the loop runs at one rate at all times. A degenerated PMOS pai
 pkp − pkn on 3.2 pF returned to a reference fr, and f − fr steers a degenerated correction pair
 at a2. The VGA loop (minga_offset) senses the mean of a1 through two gain stages and a low-pass,
 and corrects at the input-pair drains, where its correction scales with the gain split as the
-VGA's own offset does. It takes up that offset within an idle line or an acquisition, so the chain
-loop never carries it into a change of gain.
+VGA's own offset does. At the five corners it takes up that offset within an idle line or an
+acquisition, so the chain loop does not carry it into a change of gain.
 
 offset_loop breaks both loops at the operating point (no data, maximum gain) by double injection
 and prints the worse phase margin (row offset_loop). It prints no phase margin when either loop
@@ -478,6 +479,15 @@ current has charged a small capacitor, about 40 ns after en. The acquisition tes
 with en low at the operating point and raise it at 2 ns, with no initial conditions. The
 start-up rows hold the time after which the envelope stays within 1 dB of its final value, which
 must come before the last 127 bits begin at 498.4 ns.
+
+After power-up, hold en low for at least 10 us once vdd is within its range. The control split's
+midpoint (vcf) is filtered by 200 k and 10 pF (about 2.4 us with its divider) and is not preset by
+en, so with en tied to vdd, or raised soon after a fast supply ramp, the output is outside the
+amplitude band at the end of the 0.6 us run and regulates only later. bias_startup shows only that
+the bias comes up during a ramp with en high, not that the loop acquires. The start-up and
+amplitude rows hold from en raised at a settled operating point. The 10 us is taken from the
+circuit's values and is at least three time constants of the midpoint at every corner. No
+power-up sequence with en held low is among the project's runs.
 
 6.3 Re-enable
 ~~~~~~~~~~~~~
@@ -703,7 +713,10 @@ The curves are made with ``make curves``, which ``make plots`` calls.
        in at most 396.1 ns, and acquire_200mv at 185.7 to 221.2 mVpp. agc_step gives settle_up
        50.3 to 85.2 ns and settle_down 152.9 to 186.1 ns, but overshoot_up reads 0.26 to 3.29 dB,
        with four samples over 2 dB. Listed in ``signoff/pending`` as records:mc10_overshoot
-       (design note 34).
+       (design note 34). With mismatch, the offset that a change of gain releases can outlast
+       the 0.6 us run. A mismatch sample at tt, at 1.62 V and at 1.8 V, was seen to fail this way
+       at 200 mVpp from power-down, with the eye nearly closed at the end of the run, and removes
+       the offset later; the ten samples of mc10 include no such die.
    * - PRBS-15 eyes on the model at 8 and 200 mVpp, tt, ss_cold and ff_hot (model)
      - eyes
      - Every figure met, no bit errors over one whole period from 1.0 us. Eye height 168.2 to

@@ -575,3 +575,9 @@ the extracted core unless a corner or netlist is named.
        minga:spec:headroom_cm.
      - headroom and headroom_cm (project rows, at least 50 mV) at every corner.
 
+   * - 9
+     - The documents overstated the runs: en high at power-up, offset removal on every die,
+       overshoot_up at any step place, an unbuilt model.
+     - medium
+     - en held low 10 us after power-up; claims narrowed to the runs.
+     - Read against each section's named runs.
