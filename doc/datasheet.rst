@@ -381,9 +381,9 @@ given only if the segment's final value lies within 1 dB of the level held befor
 20 mVpp segments are long enough that this level and the final one are both regulated, so
 settle_down reads the same against either, within 1 ns at every corner. overshoot_up is read for
 the step at 0.85 us only; it changes with the step's place in the data pattern, and other places
-read higher. The output offset over the last 127 bits of each segment is held by the project rows
-offset_step_up and offset_step_down. The 10-sample Monte Carlo of agc_step at tt is recorded in
-section 9 (make mc10).
+were seen to read higher in runs outside the project's records. The output offset over the last 127
+bits of each segment is held by the project rows offset_step_up and offset_step_down. The 10-sample
+Monte Carlo of agc_step at tt is recorded in section 9 (make mc10).
 
 agc_loop_8mv and agc_loop_200mv measure the loop gain while the loop regulates on PRBS-7. The
 integrator's output is broken from the control split's input, and six or seven tones of 1 mV are
@@ -481,13 +481,14 @@ start-up rows hold the time after which the envelope stays within 1 dB of its fi
 must come before the last 127 bits begin at 498.4 ns.
 
 After power-up, hold en low for at least 10 us once vdd is within its range. The control split's
-midpoint (vcf) is filtered by 200 k and 10 pF (about 2.4 us with its divider) and is not preset by
-en, so with en tied to vdd, or raised soon after a fast supply ramp, the output is outside the
-amplitude band at the end of the 0.6 us run and regulates only later. bias_startup shows only that
-the bias comes up during a ramp with en high, not that the loop acquires. The start-up and
-amplitude rows hold from en raised at a settled operating point. The 10 us is taken from the
-circuit's values and is at least three time constants of the midpoint at every corner. No
-power-up sequence with en held low is among the project's runs.
+midpoint (vcf) is filtered by 200 k and 10 pF (about 2.4 us at tt with its divider, from the cell's
+values) and is not preset by en, so with en tied to vdd, or raised soon after a fast supply ramp,
+the output is outside the amplitude band at the end of the 0.6 us run and regulates only later.
+This was seen in runs outside the project's records; no power-up sequence, with en tied to vdd or
+held low, is among the project's runs. bias_startup shows only that the bias comes up during a
+ramp with en high, not that the loop acquires. The start-up and amplitude rows hold from en raised
+at a settled operating point. The 10 us is taken from the circuit's values and is at least three
+time constants of the midpoint at every corner.
 
 6.3 Re-enable
 ~~~~~~~~~~~~~
@@ -709,14 +710,14 @@ The curves are made with ``make curves``, which ``make plots`` calls.
        least gain_headroom (6.54 dB) are at ff_hot_low.
    * - 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt
      - mc10
-     - acquire_8mv regulates at 183.0 to 219.0 mVpp with at most 7.2 mV of offset and acquires
-       in at most 396.1 ns, and acquire_200mv at 185.7 to 221.2 mVpp. agc_step gives settle_up
-       50.3 to 85.2 ns and settle_down 152.9 to 186.1 ns, but overshoot_up reads 0.26 to 3.29 dB,
-       with four samples over 2 dB. Listed in ``signoff/pending`` as records:mc10_overshoot
-       (design note 34). With mismatch, the offset that a change of gain releases can outlast
-       the 0.6 us run. A mismatch sample at tt, at 1.62 V and at 1.8 V, was seen to fail this way
-       at 200 mVpp from power-down, with the eye nearly closed at the end of the run, and removes
-       the offset later; the ten samples of mc10 include no such die.
+     - acquire_8mv regulates at 183.0 to 219.0 mVpp with at most 7.2 mV of offset and acquires in
+       at most 396.1 ns, and acquire_200mv at 185.7 to 221.2 mVpp. agc_step gives settle_up 50.3 to
+       85.2 ns and settle_down 152.9 to 186.1 ns, but overshoot_up reads 0.26 to 3.29 dB, with four
+       samples over 2 dB. Listed in ``signoff/pending`` as records:mc10_overshoot (design note 34).
+       With mismatch, the offset that a change of gain releases can outlast the 0.6 us run. A
+       mismatch sample at tt, at 1.62 V and at 1.8 V, was seen to fail this way at 200 mVpp from
+       power-down in a run outside these records, with the eye nearly closed at the end of the run,
+       and removes the offset later; the ten samples of mc10 include no such die.
    * - PRBS-15 eyes on the model at 8 and 200 mVpp, tt, ss_cold and ff_hot (model)
      - eyes
      - Every figure met, no bit errors over one whole period from 1.0 us. Eye height 168.2 to

@@ -56,7 +56,7 @@ characteristics over corners and Monte Carlo, typical curves, layout and the mod
 | outp, outn | out | regulated output into 100 ohm differential and 100 fF per side |
 | vref | in | amplitude reference, referred to vss, 150 to 250 mV (200 mV nominal). The regulated differential output in mVpp follows vref in mV |
 | ibias | in | 100 uA into the pin |
-| en | in | high to run. Low cuts every bias output and grounds it, resets vc to nhi (maximum gain) and empties the hold capacitors. After en rises the detector and the integrator stay in reset until their own bias is live. After power-up, hold en low for at least 10 us once vdd is within its range: the control split's midpoint is filtered by 200 k and 10 pF (about 2.4 us with its divider) and is not preset by en, so with en tied to vdd, or raised soon after a fast supply ramp, the output is outside the amplitude band at the end of the 0.6 us run and regulates only later. The start-up and amplitude rows hold from en raised at a settled operating point |
+| en | in | high to run. Low cuts every bias output and grounds it, resets vc to nhi (maximum gain) and empties the hold capacitors. After en rises the detector and the integrator stay in reset until their own bias is live. After power-up, hold en low for at least 10 us once vdd is within its range, because the control split's filtered midpoint is not preset by en (datasheet section 6.2, "Enable") |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## 3. Results
@@ -221,7 +221,7 @@ the records were not run again on them.
 | acquire_vref250 at every corner | `vref250` | regulates at 240.9 to 269.6 mVpp, within 1.5 dB of 250 mVpp, with acquisition in 324.5 to 483.7 ns (ss_cold) and at most 14.8 mV of edge peak |
 | acquire_vref150 at every corner | `vref150` | regulates at 140.8 to 162.1 mVpp, within 1.5 dB of 150 mVpp, with acquisition in 232.5 to 366.8 ns and at most 14.5 mV of edge peak |
 | crossings: ss_cold, ff at 85 C and 1.62 V, ss cold with low passives, ff hot with high passives | `crossings` | every row of bias_startup, ac_maxgain, gain_range, offset_loop, outbuf_ceiling, acquire_8mv and acquire_200mv met. Amplitude 193.0 to 209.7 mVpp, lowest ceiling 522 mVpp and least gain_headroom 6.54 dB (ff at 85 C and 1.62 V) |
-| 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt | `mc10` | acquire_8mv 183.0 to 219.0 mVpp with at most 7.2 mV of offset and acquisition in at most 396.1 ns, acquire_200mv 185.7 to 221.2 mVpp, agc_step settle_up 50.3 to 85.2 ns and settle_down 152.9 to 186.1 ns. overshoot_up reads 0.26 to 3.29 dB, four samples over 2 dB, listed in signoff/pending (design note 34). With mismatch, the offset that a change of gain releases can outlast the 0.6 us run. A mismatch sample at tt, at 1.62 V and at 1.8 V, was seen to fail this way at 200 mVpp from power-down, with the eye nearly closed at the end of the run, and removes the offset later; the ten samples of mc10 include no such die |
+| 10-sample Monte Carlo of acquire_8mv, acquire_200mv and agc_step at tt | `mc10` | acquire_8mv 183.0 to 219.0 mVpp with at most 7.2 mV of offset and acquisition in at most 396.1 ns, acquire_200mv 185.7 to 221.2 mVpp, agc_step settle_up 50.3 to 85.2 ns and settle_down 152.9 to 186.1 ns. overshoot_up reads 0.26 to 3.29 dB, four samples over 2 dB, listed in signoff/pending (design note 34). With mismatch, the offset that a change of gain releases can outlast the 0.6 us run. A mismatch sample at tt, at 1.62 V and at 1.8 V, was seen to fail this way at 200 mVpp from power-down in a run outside these records, with the eye nearly closed at the end of the run, and removes the offset later; the ten samples of mc10 include no such die |
 | PRBS-15 eyes on the model at 8 and 200 mVpp, tt, ss_cold and ff_hot, one whole period from 1.0 us (model) | `eyes` | every figure met, no bit errors. Eye height 168.2 to 171.8 mV, width 713 to 745 ps, DDJ 0.069 to 0.109 UI, amplitude 195.7 to 208.8 mVpp, acquisition 220.4 to 388.2 ns. The model's offset loop is one high-pass at 0.53 to 0.95 MHz, which PRBS-15 reads as baseline wander (doc/model_records.md) |
 | Acquisition sweep on the model at tt, PRBS-7 from 8 to 200 mVpp in 2 dB steps (model) | `sweep` | every level met: 197.4 mVpp at every level, with acquisition in 189.6 to 241.6 ns. The transistors acquire more slowly, 280.8 and 286.9 ns at 8 and 200 mVpp at tt (CI run) (doc/model_records.md) |
 
