@@ -16,7 +16,7 @@ MERGED     := build/merged/minga_vga.spice build/merged/minga_post.spice
 # as plain python3.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical test build model check-stimulus layout extract layout-plots pytest signoff plots results \
+.PHONY: all typical test build model check-stimulus layout implants extract layout-plots pytest signoff plots results \
         records mc10 vref250 vref150 crossings model-params eyes sweep clean
 
 all: typical
@@ -60,6 +60,11 @@ layout: $(LAYOUT_GDS)
 $(LAYOUT_GDS) &: layout/core.py $(VENV)/.installed
 	$(PYTHON) layout/core.py --out build/gds
 
+# Enclosure of diffusion and tap by their implant (psd.5a, nsd.5a), which
+# neither DRC deck of signoff reports; a miss exits non-zero
+implants: $(LAYOUT_GDS)
+	$(PYTHON) layout/implants.py $(LAYOUT_GDS)
+
 # Magic's extraction of the drawn cells, taken through their own configurations,
 # with parallel fingers merged for the benches of minga.toml, and the wiring
 # capacitance of each differential net beside that of its mirror
@@ -85,7 +90,7 @@ pytest: $(VENV)/.installed
 signoff: $(VENV)/.installed
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-test: build layout extract pytest signoff
+test: build layout implants extract pytest signoff
 
 # ---- Datasheet plots ----------------------------------------------------------------
 # Reads the typical runs that the target typical leaves in build/typical and the

@@ -529,6 +529,8 @@ are not drawn, so the area of the whole IP is not known yet.
 
 Each cell has its own configuration (``signoff/minga_vga.toml``, ``signoff/minga_post.toml``),
 in which it is clean in DRC, matches its schematic in LVS and holds one row on the block alone.
+Neither DRC deck of those runs checks the enclosure of diffusion and tap by psdm and nsdm (psd.5a,
+nsd.5a, 0.125 um); ``make implants`` checks it on both cells in ``make test`` and finds no miss.
 The block is driven through a resistance and loaded by the schematic of the next stage, and the
 row holds its gain at maximum gain against the chain's budget. Both configurations end in
 SIGNOFF PASS on this design (``signoff run``, extracted). The stage figures are listed below.

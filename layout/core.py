@@ -452,9 +452,13 @@ def ring(cell, x0, y0, x1, y1):
 
 
 def tap_strip(cell, strip, x0, x1):
-    """Horizontal tap across the ring, tied to it in li1."""
+    """Horizontal tap across the ring, tied to it in li1.
+
+    psdm encloses the tap by 0.125 on every side, the free end of a strip that
+    stops short of the ring included (psd.5a).
+    """
     box(cell, TAP, x0, strip.y0, x1, strip.y1)
-    box(cell, PSDM, x0, strip.y0 - 0.125, x1, strip.y1 + 0.125)
+    box(cell, PSDM, x0 - 0.125, strip.y0 - 0.125, x1 + 0.125, strip.y1 + 0.125)
     box(cell, LI1, x0, strip.y0, x1, strip.y1)
     cuts(cell, LICON, x0 + 0.5, strip.y0 + 0.12, x1 - 0.5, strip.y1 - 0.12, CONTACT, 0.33)
 

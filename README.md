@@ -45,7 +45,7 @@ characteristics over corners and Monte Carlo, typical curves, layout and the mod
 | Benches (ngspice decks) | `benches/*.sp`, shared harness in `benches/harness/`, stimulus in `benches/stim/` | one for each locked bench. model_agreement and detector_fit are commands (`py/minga/model_agreement.py`) on the block decks of `benches/model/` |
 | Measurement | `py/minga/measure.py`, tests in `tests/` | built |
 | Sizing tables and script | `py/minga/techsweep.py`, `py/minga/sizing.py` | built |
-| Layout of minga_vga and minga_post | `layout/core.py`, GDS in build/gds | DRC clean, LVS matched, extracted |
+| Layout of minga_vga and minga_post | `layout/core.py`, GDS in build/gds | DRC clean (signoff's decks, and `layout/implants.py` for psd.5a and nsd.5a), LVS matched, extracted |
 | Verilog-A model | `model/minga_agc.va`, fitted from block runs (`benches/model/`) by `py/minga/model_agreement.py` | built, agreement met at every corner, records in doc/model_records.md |
 
 ## 2. Pins
@@ -268,6 +268,13 @@ a1p and a1n to vc1 and to vdd, which differ by 1.6 and 2.5 fF in opposite direct
 fault in minga_vga.toml leaves out the strap that joins the gate track of the two lower tail rows
 to ib, and LVS reports it.
 
+Neither DRC deck that signoff runs checks the enclosure of diffusion and tap by their implant
+(psd.5a and nsd.5a, 0.125 um except at a butted edge), so `make implants` (`layout/implants.py`)
+checks it on both GDS files in `make test`, and finds no miss. Every tap strip has psdm 0.125 um
+beyond its ends, the strip of the VGA that stops short of the ring beside XMB included. A second
+planted fault in minga_vga.toml draws the strips' psdm flush with their ends, and `make implants`
+reports it.
+
 ![minga_post](doc/plots/layout_minga_post.png)
 ![minga_vga](doc/plots/layout_minga_vga.png)
 
@@ -281,8 +288,9 @@ SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages into build/venv, draws and extracts the core, and runs the typical acquisition at 8 and 200 mVpp, printing the figures |
-| `make test` | builds from source (stimulus check, device tables, sizing, layout, extraction), runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make test` | builds from source (stimulus check, device tables, sizing, layout, implant check, extraction), runs pytest, then `signoff run` on each configuration in signoff/ |
 | `make layout` | writes build/gds/minga_vga.gds and build/gds/minga_post.gds |
+| `make implants` | checks the enclosure of diffusion and tap by psdm and nsdm (psd.5a, nsd.5a) on both GDS files and exits non-zero on a miss |
 | `make extract` | extracts both cells with Magic through their own configurations, merges parallel fingers into build/merged, which the benches of minga.toml simulate, and prints the coupling of each differential net beside its mirror |
 | `make layout-plots` | redraws the layout pictures in doc/plots from the GDS |
 | `make plots` | redraws the curves in doc/plots from the typical runs and the curve benches (`make curves`); `make datasheet-plots` adds the layout pictures |
