@@ -16,24 +16,21 @@ import sys
 
 import gdstk
 
-DIFF, TAP = (65, 20), (65, 44)
-NSDM, PSDM = (93, 44), (94, 20)
-ENCLOSURE = 0.125
-GRID = 0.005
+from core import DIFF, GRID, NSDM, PSDM, TAP
 
+ENCLOSURE = 0.125
 RULES = {"psd.5a": (PSDM, NSDM), "nsd.5a": (NSDM, PSDM)}
 
 
-def layer(polygons, key):
-    return [p for p in polygons if (p.layer, p.datatype) == key]
+def layer(cell, key):
+    return cell.get_polygons(depth=None, layer=key[0], datatype=key[1])
 
 
 def misses(cell, rule):
     """Bounding boxes of the places where the rule's implant falls short."""
     implant_key, other_key = RULES[rule]
-    polygons = cell.get_polygons(apply_repetitions=True, include_paths=True, depth=None)
-    diffusion = gdstk.boolean(layer(polygons, DIFF), layer(polygons, TAP), "or")
-    implant, other = layer(polygons, implant_key), layer(polygons, other_key)
+    diffusion = gdstk.boolean(layer(cell, DIFF), layer(cell, TAP), "or")
+    implant, other = layer(cell, implant_key), layer(cell, other_key)
     doped = gdstk.boolean(diffusion, implant, "and")
     # diffusion of the other implant that touches this one butts onto it, and
     # near it the other implant may take the place of this one
@@ -45,8 +42,8 @@ def misses(cell, rule):
     grown = gdstk.offset(doped, ENCLOSURE - GRID / 5, join="round", tolerance=64,
                          use_union=True)
     short = gdstk.boolean(gdstk.boolean(grown, implant, "not"), excused, "not")
-    return [tuple(round(float(v), 3) for v in (*p.bounding_box()[0], *p.bounding_box()[1]))
-            for p in short]
+    boxes = [p.bounding_box() for p in short]
+    return [tuple(round(float(v), 3) for v in (*low, *high)) for low, high in boxes]
 
 
 def main():

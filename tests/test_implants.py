@@ -6,8 +6,7 @@ import pytest
 
 import implants
 
-TAP, DIFF = implants.TAP, implants.DIFF
-PSDM, NSDM = implants.PSDM, implants.NSDM
+from core import DIFF, NSDM, PSDM, TAP
 
 
 def drawn(*shapes):
