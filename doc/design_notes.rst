@@ -903,8 +903,7 @@ at tt):
    11.91 dB over the samples, because the boost's charge then stays on the capacitor after the
    error has passed. acquire_vref250 at ss_cold read 460.9 ns.
 
-<<<<<<< HEAD
-None is kept.
+None is kept. The spread is listed in signoff/pending as records:mc10_overshoot.
 
 35. Noise at maximum gain and at the 8 mVpp gain
 ------------------------------------------------
@@ -1090,8 +1089,6 @@ Three attempts were run first:
 
 vss tracks on both sides of a1p and a1n matched their coupling to vc1 (3.11 against 3.12 fF) but
 added 0.7 fF to each side and left a 1.0 fF gap to the quiet nets, and were not kept.
-=======
-Neither is kept. The spread is listed in signoff/pending as records:mc10_overshoot.
 
 39. Saturation margin of the current sources
 --------------------------------------------
@@ -1241,4 +1238,3 @@ Three sources stay short of 50 mV at the rows' conditions.
 
 At every other corner and common mode margin_mv is at least 52.3 mV (ff_cold, the overload
 tail XMBT), and at ss_cold with 0.95 V it is 65.6 mV, the VGA tail at 8 mVpp.
->>>>>>> 3cfd25b
