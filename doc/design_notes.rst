@@ -1238,3 +1238,14 @@ Three sources stay short of 50 mV at the rows' conditions.
 
 At every other corner and common mode margin_mv is at least 52.3 mV (ff_cold, the overload
 tail XMBT), and at ss_cold with 0.95 V it is 65.6 mV, the VGA tail at 8 mVpp.
+
+40. Implant enclosure at the free end of a tap strip
+----------------------------------------------------
+
+psd.5a asks psdm to enclose diffusion and tap by 0.125 um, and neither DRC deck that signoff runs
+holds it. tap_strip drew psdm flush with the ends of each strip. Every strip but one runs into the
+ring, whose psdm covers its ends; the strip of minga_vga that stops short of the ring beside XMB
+left its free end at (19.79, 15.845) with no enclosure. tap_strip now draws psdm 0.125 um beyond
+both ends. ``make implants`` (layout/implants.py) checks psd.5a and nsd.5a on both GDS files in
+``make test``: it reads that one miss on the former layout and none now. Magic's extraction of both
+cells is the same byte for byte, so no figure moves.
